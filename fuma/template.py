@@ -1,0 +1,210 @@
+import math
+from dataclasses import dataclass
+
+from fuma.rules import rule
+
+# project choices, not deck values
+SITE_WIDTH = 0.48
+ROW_HEIGHT = 5.04
+TRACK_PITCH = 0.42
+RAIL_WIDTH = 0.44
+NWELL_EDGE = 2.28
+COLUMN_PITCH = 0.48
+TAP_COLUMN_SITES = 17
+TAP_COLUMN_SPACING = 14
+PAD_SIDE_MARGIN = 0.085
+
+
+def snap(value):
+    grid = rule("grid")
+    return round(round(value / grid) * grid, 3)
+
+
+def snap_up(value):
+    grid = rule("grid")
+    return round(math.ceil(round(value / grid, 6)) * grid, 3)
+
+
+@dataclass(frozen=True)
+class Band:
+    bottom: float
+    top: float
+
+    @property
+    def height(self):
+        return round(self.top - self.bottom, 3)
+
+    @property
+    def middle(self):
+        return round((self.top + self.bottom) / 2, 4)
+
+
+class TemplateError(ValueError):
+    pass
+
+
+class Template:
+    """Vertical plan of one row for NMOS width wn and PMOS width wp (um)."""
+
+    def __init__(self, wn=0.74, wp=1.12):
+        self.wn, self.wp = wn, wp
+        contact = rule("Cnt.a")
+        pad = contact + 2 * rule("Cnt.d")
+        tie = contact + 2 * rule("Cnt.c")
+
+        # rails and tap rows
+        self.vss_rail = Band(snap(-RAIL_WIDTH / 2), snap(RAIL_WIDTH / 2))
+        self.vdd_rail = Band(snap(ROW_HEIGHT - RAIL_WIDTH / 2), snap(ROW_HEIGHT + RAIL_WIDTH / 2))
+        self.ptap = Band(snap(-tie / 2), snap(tie / 2))
+        self.ptap_psd = Band(snap(self.ptap.bottom - rule("pSD.c1")), snap(self.ptap.top + rule("pSD.c1")))
+        self.ntap = Band(snap(ROW_HEIGHT - tie / 2), snap(ROW_HEIGHT + tie / 2))
+
+        # nmos half
+        nmos_bottom = max(self.ptap_psd.top + rule("pSD.j"),
+                          self.ptap.top + rule("Act.b"),
+                          self.ptap.top + rule("Gat.d") + rule("Gat.c"))
+        self.nmos = Band(snap_up(nmos_bottom), snap_up(nmos_bottom + wn))
+        pad_bottom = max(self.nmos.top + rule("Gat.d"), self.nmos.top + rule("Cnt.e") - rule("Cnt.d"))
+        self.npad = Band(snap_up(pad_bottom), snap_up(pad_bottom + pad))
+
+        # rings and well edge
+        self.nwell_bottom = NWELL_EDGE
+        self.pring = Band(snap(NWELL_EDGE - rule("NW.f") - rule("Act.a")), snap(NWELL_EDGE - rule("NW.f")))
+        psd_grow = (rule("pSD.a") - rule("Act.a")) / 2
+        self.pring_psd = Band(snap(self.pring.bottom - psd_grow), snap(self.pring.top + psd_grow))
+        self.nring = Band(snap(NWELL_EDGE + rule("NW.e")), snap(NWELL_EDGE + rule("NW.e") + rule("Act.a")))
+        self.nwell_top = snap(self.ntap.top + rule("NW.e"))
+
+        # pmos half
+        self.ppad = Band(snap(self.nring.top + rule("Gat.d")), snap(self.nring.top + rule("Gat.d") + pad))
+        pmos_bottom = max(self.ppad.top + rule("Gat.d"), self.ppad.top - rule("Cnt.d") + rule("Cnt.e"))
+        self.pmos = Band(snap_up(pmos_bottom), snap_up(pmos_bottom + wp))
+        self.pmos_psd = Band(snap(self.pmos.bottom - rule("pSD.i")), snap(self.pmos.top + rule("pSD.i")))
+
+        # poly reach beyond the strips
+        self.npoly = Band(snap(self.nmos.bottom - rule("Gat.c")), self.npad.top)
+        self.ppoly = Band(self.ppad.bottom, snap(self.pmos.top + rule("Gat.c")))
+
+        self.check()
+
+    def check(self):
+        problems = []
+        if self.npad.top + rule("Gat.d") > self.pring.bottom + 1e-6:
+            problems.append(f"NMOS pad row reaches within Gat.d of the p+ ring (Wn {self.wn} um)")
+        if self.nmos.top + rule("NW.d") > self.nwell_bottom + 1e-6:
+            problems.append("NMOS diffusion within NW.d of the NWell")
+        if self.nmos.top + rule("pSD.j") > self.pring_psd.bottom + 1e-6:
+            problems.append("NMOS gate within pSD.j of the ring pSD")
+        if self.pmos_psd.bottom < self.nring.top + rule("pSD.d1") - 1e-6:
+            problems.append("PMOS pSD within pSD.d1 of the n+ ring")
+        if self.pmos_psd.top + rule("pSD.d1") > self.ntap.bottom + 1e-6:
+            problems.append(f"PMOS pSD reaches within pSD.d1 of the n+ tap row (Wp {self.wp} um)")
+        if self.ppoly.top + rule("Gat.d") > self.ntap.bottom + 1e-6:
+            problems.append("PMOS poly end within Gat.d of the n+ tap row")
+        if min(self.wn, self.wp) < rule("Act.a") - 1e-9:
+            problems.append("a device narrower than Act.a")
+        if problems:
+            raise TemplateError("; ".join(problems))
+
+    # horizontal plan
+    @property
+    def edge_psd(self):
+        """Half-width of the pSD strip over a p+ side segment."""
+        return snap(rule("pSD.a") / 2)
+
+    @property
+    def strip_margin(self):
+        """Least distance from a cell edge to device diffusion."""
+        nmos = self.edge_psd + rule("pSD.d")
+        pmos = max(rule("Act.a") / 2 + rule("Act.b"), self.edge_psd + rule("pSD.c"))
+        return snap_up(max(nmos, pmos))
+
+    def contact_range(self, half, role):
+        """y range for diffusion contacts of a column; role is rail, signal or join."""
+        band = self.nmos if half == "n" else self.pmos
+        enclosure, pad_side = rule("Cnt.c"), PAD_SIDE_MARGIN
+        if half == "n":
+            low, high = band.bottom + enclosure, band.top - pad_side
+        else:
+            low, high = band.bottom + pad_side, band.top - enclosure
+        return snap(low), snap(high)
+
+    def join_row(self, half):
+        """The in-half join row: the contact row next to the pad row."""
+        low, high = self.contact_range(half, "join")
+        size = rule("Cnt.a")
+        return Band(snap(high - size), high) if half == "n" else Band(low, snap(low + size))
+
+    def track_y(self, index):
+        return round(index * TRACK_PITCH, 3)
+
+    def usable_tracks(self):
+        """Metal1 tracks 2 to 10 that run clear of pad rows, diffusion contacts and the rails."""
+        half = rule("M1.a") / 2
+        space = rule("M1.b")
+        blocked = [
+            Band(self.vss_rail.bottom, self.vss_rail.top + rule("M1.e") - space),
+            Band(self.vdd_rail.bottom - rule("M1.e") + space, self.vdd_rail.top),
+            Band(self.contact_range("n", "signal")[0] - rule("M1.c1"), self.contact_range("n", "signal")[1]),
+            Band(self.npad.bottom + rule("Cnt.d") - rule("M1.c1"), self.npad.top - rule("Cnt.d")),
+            Band(self.ppad.bottom + rule("Cnt.d"), self.ppad.top - rule("Cnt.d") + rule("M1.c1")),
+            Band(self.contact_range("p", "signal")[0], self.contact_range("p", "signal")[1] + rule("M1.c1")),
+        ]
+        usable = []
+        for index in range(2, 11):
+            y = self.track_y(index)
+            wire = Band(y - half, y + half)
+            if all(wire.bottom >= band.top + space - 1e-6 or wire.top <= band.bottom - space + 1e-6 for band in blocked):
+                usable.append(index)
+        return usable
+
+    def middle_channel(self):
+        """Tracks that lie over the rings between the two pad rows."""
+        half = rule("M1.a") / 2
+        space = rule("M1.b")
+        low = self.npad.top - rule("Cnt.d") + space + half
+        high = self.ppad.bottom + rule("Cnt.d") - space - half
+        return [index for index in range(2, 11) if low - 1e-6 <= self.track_y(index) <= high + 1e-6]
+
+    def rows(self):
+        """The table of the architecture's row template, as (feature, bottom, top)."""
+        return {
+            "VSS rail": (self.vss_rail.bottom, self.vss_rail.top),
+            "p+ tap row": (self.ptap.bottom, self.ptap.top),
+            "pSD over the tap row": (self.ptap_psd.bottom, self.ptap_psd.top),
+            "NMOS Activ": (self.nmos.bottom, self.nmos.top),
+            "NMOS gate contact row": (self.npad.bottom, self.npad.top),
+            "p+ inner ring segment": (self.pring.bottom, self.pring.top),
+            "pSD over the inner p+ segment": (self.pring_psd.bottom, self.pring_psd.top),
+            "NWell lower edge": (self.nwell_bottom, None),
+            "n+ inner ring segment": (self.nring.bottom, self.nring.top),
+            "PMOS gate contact row": (self.ppad.bottom, self.ppad.top),
+            "PMOS Activ": (self.pmos.bottom, self.pmos.top),
+            "pSD over the PMOS": (self.pmos_psd.bottom, self.pmos_psd.top),
+            "n+ tap row": (self.ntap.bottom, self.ntap.top),
+            "VDD rail": (self.vdd_rail.bottom, self.vdd_rail.top),
+            "NWell upper edge": (self.nwell_top, None),
+        }
+
+
+def tap_columns(sites):
+    """Site indices of tap columns: none below 17 sites, else one within every 14 sites."""
+    if sites < TAP_COLUMN_SITES:
+        return []
+    count = math.ceil(sites / TAP_COLUMN_SPACING) - 1
+    return [round(sites * (k + 1) / (count + 1)) for k in range(count)]
+
+
+def max_widths():
+    """Largest one-finger Wn and Wp that the template accepts, on the 5 nm grid."""
+    def largest(make):
+        low, high = 150, 3000
+        while low < high:
+            middle = (low + high + 1) // 2
+            try:
+                make(middle * 5 / 1000)
+                low = middle
+            except TemplateError:
+                high = middle - 1
+        return low * 5 / 1000
+    return largest(lambda w: Template(wn=w, wp=0.3)), largest(lambda w: Template(wn=0.3, wp=w))
