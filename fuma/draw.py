@@ -336,3 +336,23 @@ def strip_runs(columns):
             runs.append((start, index - 1))
             start = None
     return runs
+
+
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(prog="python -m fuma.draw", description="draw cells from their schematics")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("--spice", default="spice", help="folder of CELL.spice")
+    parser.add_argument("--out", default="build/gds", help="folder for CELL.gds")
+    args = parser.parse_args(argv)
+    for cell in args.cells:
+        try:
+            _, stick, routing = draw_cell(Path(args.spice) / f"{cell}.spice", Path(args.out) / f"{cell}.gds")
+        except (DrawError, OrderingError, RoutingError, ValueError) as error:
+            raise SystemExit(f"draw: {error}")
+        lanes = ", ".join(f"{lane.net} on {lane.layer} track {lane.track}" for lane in routing.lanes) or "none"
+        print(f"{cell}: {len(stick.columns) + 1} sites, gates {' '.join(stick.order)}, lanes {lanes}")
+
+
+if __name__ == "__main__":
+    main()

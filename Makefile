@@ -1,0 +1,60 @@
+CELLS := INV_X1 MAJ3_X1
+SCHEMATICS := INV_X1 MIN3_X1 MAJ3_X1
+PYTHON311 ?= python3.11
+VENV := .venv/fuma
+HDL21 := .venv/hdl21
+PYTHON := $(VENV)/bin/python
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+
+.PHONY: all venvs spice gds lef verilog views test unit unit-rules signoff clean
+
+all: spice gds lef verilog
+
+# venvs
+venvs: $(VENV)/ready $(HDL21)/ready
+
+$(VENV)/ready:
+	$(PYTHON311) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check klayout==0.30.12 pytest==8.3.4
+	$(PYTHON) -c "import klayout.db, pytest"
+	touch $@
+
+$(HDL21)/ready:
+	$(PYTHON311) -m venv $(HDL21)
+	$(HDL21)/bin/pip install --quiet --disable-pip-version-check hdl21==7.0.0 ihp-hdl21==7.0.0
+	$(HDL21)/bin/python -c "import hdl21, ihp_hdl21"
+	touch $@
+
+# views, built under build/
+spice: $(HDL21)/ready
+	$(HDL21)/bin/python -m fuma.circuits build/spice $(SCHEMATICS)
+
+gds: $(VENV)/ready
+	$(PYTHON) -m fuma.draw --spice spice --out build/gds $(CELLS)
+
+lef: gds
+	$(PYTHON) -m fuma.views.lef --gds build/gds --spice spice --out build/lef $(CELLS)
+
+verilog: $(VENV)/ready
+	$(PYTHON) -m fuma.views.verilog build/verilog
+
+# copy fresh views over the committed ones
+views: all
+	cp build/spice/*.spice spice/
+	cp build/lef/*.lef lef/
+	cp build/verilog/*.v verilog/
+
+test: unit signoff
+
+unit: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/fuma.toml
+
+clean:
+	rm -rf build
+
+unit-rules: $(VENV)/ready
+	$(PYTHON) -m pytest -q tests/test_rules.py

@@ -1,0 +1,4 @@
+* subcircuit with no devices
+
+.SUBCKT EMPTY A Y VDD VSS
+.ENDS
