@@ -54,6 +54,7 @@ class Canvas:
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         options = db.SaveLayoutOptions()
         options.write_context_info = False
+        options.gds2_write_timestamps = False
         self.layout.write(str(path), options)
 
 
@@ -141,7 +142,10 @@ def fill_psd(canvas):
     distance = int(round(rule("pSD.b") / 2 / DBU)) - 1
     fill = psd.sized(distance).sized(-distance) - psd
     nplus = canvas.region("Activ") - psd
-    keep = fill - fill.interacting(nplus.sized(int(round(rule("pSD.d") / DBU)) - 1))
+    nwell = canvas.region("NWell")
+    keepout = (nplus - nwell).sized(int(round(rule("pSD.d") / DBU)) - 1) + \
+        (nplus & nwell).sized(int(round(rule("pSD.d1") / DBU)) - 1)
+    keep = fill - keepout
     canvas.replace("pSD", psd + keep)
 
 

@@ -116,7 +116,9 @@ def route(stick, pins=()):
         for index, half in places:
             by_column.setdefault(index, set()).add(half)
         for index, halves in sorted(by_column.items()):
-            reach = "g" if "g" in halves else "np" if halves == {"n", "p"} else halves.pop()
+            reach = "g" if "g" in halves else "np" if halves == {"n", "p"} else next(iter(halves))
+            if strap_at.get(index, net) != net:
+                raise RoutingError(f"{stick.cell}: column {index} would carry straps of {strap_at[index]} and {net}")
             routing.straps.append(Strap(index, net, reach))
             strap_at[index] = net
             for half in "np":

@@ -35,7 +35,7 @@ class Netlist:
 
 
 def parse_value(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)\s*([a-zA-Zµ]*)", text.strip())
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([a-zA-Zµ]*)", text.strip())
     if not match:
         raise OrderingError(f"cannot read the value {text!r}")
     number, unit = match.groups()
@@ -88,8 +88,11 @@ def _device(words):
     count = int(float(params.get("ng", "1"))) * int(float(params.get("m", "1")))
     if count != 1:
         raise OrderingError(f"device {name} has ng or m of {count}; fingers are drawn as devices of their own")
-    return Device(name, kind, drain, gate, source, bulk,
-                  round(parse_value(params["w"]) * 1e6, 4), round(parse_value(params["l"]) * 1e6, 4))
+    try:
+        width, length = parse_value(params["w"]), parse_value(params["l"])
+    except OrderingError as error:
+        raise OrderingError(f"device {name}: {error}") from None
+    return Device(name, kind, drain, gate, source, bulk, round(width * 1e6, 4), round(length * 1e6, 4))
 
 
 @dataclass
@@ -129,6 +132,8 @@ def pair_devices(netlist):
 
 def orderings(netlist, limit=CANDIDATE_LIMIT):
     """Gate orders with device orientations, fewest diffusion breaks first found, at most limit of them."""
+    if limit < 1:
+        raise OrderingError(f"the candidate limit must be 1 or more, not {limit}")
     pair_devices(netlist)
     nmos = sorted(netlist.of_kind("n"), key=lambda device: device.name)
     pmos = sorted(netlist.of_kind("p"), key=lambda device: device.name)
@@ -142,12 +147,17 @@ def orderings(netlist, limit=CANDIDATE_LIMIT):
             ends.append((device.drain, device.source))
         return ends
 
+    # small cells are searched in full, larger ones up to the limit of complete candidates
+    bounded = total > EXHAUSTIVE_COLUMNS
+
     def extend(sequence, used_n, used_p, right_n, right_p, breaks):
-        if len(found) >= limit:
+        if bounded and len(found) >= limit:
             return
         if len(sequence) == total:
-            if breaks <= best[0]:
+            if breaks < best[0]:
                 best[0] = breaks
+                found.clear()
+            if breaks == best[0] and len(found) < limit:
                 found.append((breaks, tuple(sequence)))
             return
         options = []

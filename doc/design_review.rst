@@ -1,0 +1,98 @@
+Design review
+=============
+
+The findings of the design review of the architecture are kept here with the test or run of this project that covers each. A finding whose part is not built yet names the open row of ``signoff/pending`` that stands for it.
+
+Architecture review
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - The deck measures LU.d and LU.d1 along the tie diffusion, and the uncontacted inner ring segments are reached only through the side segments, so a cell of 17 sites or more fails latch-up.
+     - Tap columns within every 14 sites, each a contacted p+ and n+ tie strapped to its rail.
+     - ``tests/test_template.py`` (dummy cells of 1, 2, 16, 17 and 40 sites through the kit's deck, and tapless cells at the limit). No cell of 17 sites or more is built yet (``todo:FA_X1``).
+   * - R2
+     - high
+     - MAJ3_X1 cannot be routed in a model that moves nets to Metal2 only where two verticals come too close, because its A join must pass another gate's strap.
+     - The middle channel is routed as a channel, with Metal2 lanes where a join passes another strap, and orderings ranked by breaks, lanes and width.
+     - ``tests/test_route.py`` on the inverter, nand2, MIN3 and MAJ3 networks; drc and lvs of MAJ3_X1 in ``signoff run``.
+   * - R3
+     - high
+     - Pin C of MAJ3_X1 had no on-grid router access, because gate columns drift against the 0.48 um grid at each contacted gap.
+     - Every column is placed on the 0.48 um grid, and the router picks an access point on each pin with no cell Metal2 near it (see the changed plan below).
+     - ``tests/test_draw.py`` and ``tests/test_lef.py`` (an on-grid landing on every pin); the routed block (``fuma:routed``).
+   * - R4
+     - high
+     - Characterisation on 2 cores would take about 20 CPU-minutes for release 1 with one transient a process.
+     - All cores as workers, one ngspice process for all grid points of an arc, each release's 2-core time stated.
+     - ``.ci/run`` prints each step's time. The characteriser is not built yet (``todo:CHARACTERISATION``).
+   * - R5
+     - high
+     - A C-element is symmetric, so the filter bench cannot see the TFILT input swap written into both views.
+     - The swap is planted in the drawing alone and caught by lvs.
+     - Not built yet (``todo:FAULT_TFILT_SWAP``).
+   * - R6
+     - high
+     - FILL1's two side pSD strips leave a 0.17 um notch against pSD.b.
+     - pSD gaps under pSD.b are filled where the fill keeps clear of n+ diffusion.
+     - ``tests/test_template.py`` (1 and 2 sites alone and abutted); drc and abutment of FILL1 when it is built (``todo:FILL1``).
+   * - R7
+     - medium
+     - A TMR flop two or three rows high barely helps the 10 um replica spacing.
+     - TMRDFF_X1 is one row high with voter, buffers and taps in the spacers.
+     - Not built yet (``todo:SPACING_REPORT``).
+   * - R8
+     - medium
+     - The all-pairs energy sequence races D and RESET_B against CLK on the flip-flops.
+     - Sequential cells get a clocked sequence with inputs half a period from every CLK edge.
+     - Not built yet (``todo:SEQ_ENERGY_BENCH``).
+   * - R9
+     - medium
+     - Metal1 tracks 2 to 10 are not all usable; at Wn = 0.74 um only tracks 5 and 6 cross the middle.
+     - Usable tracks are computed from Wn and Wp; tracks 5 and 6 form the middle channel.
+     - ``tests/test_template.py`` (usable tracks at two widths); ``tests/test_route.py``.
+   * - R10
+     - low
+     - A venv from the system Python 3.13 finds no ihp-hdl21, and the circuits could fall back to plain Python unseen.
+     - The Hdl21 venv is made from ``python3.11`` by name and a failed import fails CI.
+     - ``.ci/run`` and the ``venvs`` target of the Makefile on a clean clone.
+   * - R11
+     - low
+     - A diffusion contact at the Cnt.c minimum below the pad row puts its Metal1 0.166 um from the pad's Metal1.
+     - The contact of each strip nearest the pad row keeps 0.085 um inside the diffusion.
+     - ``tests/test_draw.py`` (contact margin on the pad side); drc of INV_X1 and MAJ3_X1 in ``signoff run``.
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan. Each holds for the plan as written. None could be simulated, because the TMR cells are not built yet, so each stands as an open row and as a rule in the TMR section of the reference manual.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - ID
+     - Case
+     - Rule
+     - Open row
+   * - S1
+     - A strike on a clock buffer in a spacer can pulse the slaves of two or three replicas, while the spacing figure measures storage nodes only.
+     - Each replica has its own clock and reset buffers, and the 10 um rule covers every node that can upset a replica.
+     - ``todo:TMR_CLOCK_STRIKE``
+   * - S2
+     - A voter wired to Q1, Q1, Q3 passes LVS, logic, arcs and energy, because without an upset the replicas agree.
+     - A binding bench upsets each replica in turn, a planted fault wires the voter wrongly, and setup and hold need all three replicas to capture.
+     - ``todo:TMR_REPLICA_UPSET``
+   * - S3
+     - Four nets must cross the middle replica of TMRDFF_X1, more than the channel can carry at a gate column.
+     - Nets that cross a replica run on Metal3 trunks with Metal2 stubs, covered by OBS, tried on a trial TMRDFF_X1 first.
+     - ``todo:TMR_CHANNEL``

@@ -1,0 +1,49 @@
+Fuma reference manual
+=====================
+
+Fuma cells are drawn by the project's synthesiser from their Hdl21 schematics. The schematic is written to ``spice/CELL.spice`` and never derived from the layout, so LVS compares the drawing with the circuit as written. The synthesiser reads the same SPICE file, orders the transistors into a stick diagram, routes the cell in Metal1 and Metal2, and draws it with klayout.db from the rule table in ``fuma/rules.py``.
+
+Row template
+------------
+
+The site ``FumaSite`` is 0.48 um wide and 5.04 um high (12 Metal1 tracks of 0.42 um). Rails are 0.44 um wide and centred on the row edges. Every cell carries two guard rings that serve as its well taps: a p+ ring around the NMOS half and an n+ ring in NWell around the PMOS half. The ring segments under the rails are the tap rows and hold one contact a site. The side segments are centred on the cell edges, so abutted cells share them, and the inner segments run between the two pad rows. The NWell lower edge is at 2.28 um in every cell.
+
+``fuma/template.py`` computes the vertical plan from the rule table. For Wn = 0.74 um and Wp = 1.12 um it gives the table of the architecture exactly, and a finger may be at most Wn = 0.97 um and Wp = 1.45 um. A cell of 17 sites or more gets tap columns, one within every 14 sites, because the deck measures LU.d and LU.d1 along the tie diffusion and the uncontacted inner segments are otherwise too far from a contact.
+
+pSD gaps narrower than pSD.b are filled where the fill keeps pSD.d from n+ diffusion. A one-site cell therefore covers its NMOS half with one pSD rectangle.
+
+Stick diagram
+-------------
+
+Each column of the stick diagram holds one NMOS over one PMOS with the same gate net. ``fuma/stick.py`` pairs the devices, searches gate orders and device orientations for a common Euler path of the two diffusion graphs, and keeps the orders with the fewest diffusion breaks. The search visits devices in name order and stops after a stated count of candidates (4,000), so a rebuild gives the same cell. A netlist whose gate nets drive unequal numbers of NMOS and PMOS devices, or whose bulks are not on the rails, is refused with an error that names the net or device.
+
+Columns alternate between diffusion and gate at a pitch of 0.48 um. This is wider than the contacted pitch of 0.51 um between gates, and it places every column on a vertical routing track, so every pin has an on-grid access point without a search over the width slack. A diffusion break inserts one empty column. The cell width is the number of columns plus one site. The cost is area: INV_X1 takes 4 sites and MAJ3_X1 14 (see the cell report).
+
+Routing
+-------
+
+``fuma/route.py`` routes each cell as a channel.
+
+* A diffusion column on a rail is strapped to that rail in Metal1.
+* A net that lies in one half only and has no pin is joined on the contact row next to the pad row (the join row), if no other net leaves that half between its ends. Rail columns under the join keep their contacts on the rail side, at least M1.b from the join.
+* Every other net is strapped into the middle channel. A gate column carries a Metal1 strap from its NMOS pad to its PMOS pad, and a diffusion net that lies in both halves of one column carries a through strap.
+* The straps of one net are joined by a lane. A lane that passes no other net's strap is Metal1 on track 5 or 6. A lane that passes another strap is Metal2 on track 4, 5 or 6, with a Via1 on each strap it joins. Lanes are assigned by the left-edge method.
+* Each pin gets an access point, a column and track where a router via can land on the pin's Metal1 with no Metal2 of the cell on that track nearby. Gate straps reach up to track 7 for this unless a PMOS join passes over them.
+
+Orderings are ranked by breaks, then by the number of lanes and Metal2 lanes, then by width. An ordering that does not route or leaves a pin without access is dropped, and a cell with no routed ordering fails with an error. Widening a cell adds no lane, so no widening is tried.
+
+The topmost NMOS contact and the lowest PMOS contact keep 0.085 um from the diffusion edge on the pad side. Diffusion contacts at the ends of a strip move inward by up to 5 nm where the side pSD of the ring would otherwise come within pSD.d of the diffusion.
+
+Views
+-----
+
+The LEF abstract gives the size on ``FumaSite``, the rails as VDD and VSS with ``SHAPE ABUTMENT``, each signal pin's Metal1, and every other Metal1 and all Metal2 as OBS. The rails keep their full 0.44 um width across the row edge, as in the kit's own abstracts. The Verilog model is a gate-level description of the function. Specify delays come with the Liberty files.
+
+TMR cells
+---------
+
+TMRDFF_X1 (not built yet) holds three DFFR replicas and a MAJ3 voter in one row. The following rules apply to it, from the second review of the plan.
+
+* Each replica has its own clock and reset buffers, placed with that replica. The 10 um spacing rule covers every node that can upset a replica: its storage nodes and the outputs of its clock and reset buffers. ``fuma/spacing.py`` measures all of them.
+* A binding bench on the extracted cell flips the master and the slave of each replica in turn, for both data values and both clock levels, and requires Q to stay correct. A planted fault wires the voter to Q1, Q1, Q3 and must be caught by it. The setup and hold searches require all three replicas to capture.
+* D, CLK, RESET_B and the far replica's output cross the middle replica, four nets against the three Metal2 lanes of the channel. Sequential cells route such nets on horizontal Metal3 trunks with short Metal2 stubs, covered by OBS in the LEF, and a trial TMRDFF_X1 is routed before the router is extended for release 3.

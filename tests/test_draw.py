@@ -1,0 +1,152 @@
+import time
+from itertools import combinations
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from fuma.draw import draw_cell
+from fuma.layers import LAYERS
+from fuma.rules import rule
+from fuma.stick import RAILS, read_netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["INV_X1", "MAJ3_X1"]
+SITE = 0.48
+TRACK = 0.42
+LANDING = (0.21, 0.29)
+PAD_SIDE = 0.085
+DBU = 0.001
+
+
+class Drawn:
+    def __init__(self, path):
+        self.layout = db.Layout()
+        self.layout.read(str(path))
+        self.cell = self.layout.top_cell()
+
+    def region(self, name):
+        return db.Region(self.cell.begin_shapes_rec(self.layout.layer(*LAYERS[name]))).merged()
+
+    def labels(self):
+        layer = self.layout.layer(*LAYERS["Metal1.text"])
+        return [(shape.text_string, db.Point(shape.text.x, shape.text.y))
+                for shape in self.cell.shapes(layer).each() if shape.is_text()]
+
+
+def units(value):
+    return int(round(value / DBU))
+
+
+def spot(point):
+    return db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+
+
+def centred(point, size):
+    half_width, half_height = units(size[0]) // 2, units(size[1]) // 2
+    return db.Box(point.x - half_width, point.y - half_height, point.x + half_width, point.y + half_height)
+
+
+def inside(box, region):
+    return (db.Region(box) - region).is_empty()
+
+
+@pytest.fixture(scope="module", params=CELLS)
+def drawn(request, tmp_path_factory):
+    cell = request.param
+    path = tmp_path_factory.mktemp(cell) / f"{cell}.gds"
+    canvas, stick, routing = draw_cell(ROOT / "spice" / f"{cell}.spice", path)
+    netlist = read_netlist(ROOT / "spice" / f"{cell}.spice")
+    return cell, netlist, canvas, Drawn(path)
+
+
+def test_whole_sites(drawn):
+    _, _, _, gds = drawn
+    boundary = gds.region("prBoundary").bbox()
+    assert (boundary.left, boundary.bottom, boundary.top) == (0, 0, units(5.04))
+    sites = boundary.right / units(SITE)
+    assert sites == int(sites) and sites >= 1
+
+
+def test_labels_on_pin_metal(drawn):
+    _, netlist, _, gds = drawn
+    metal, pin = gds.region("Metal1"), gds.region("Metal1.pin")
+    labels = gds.labels()
+    assert sorted(text for text, _ in labels) == sorted(netlist.ports)
+    for text, point in labels:
+        assert inside(spot(point).bbox(), metal), text
+        assert inside(spot(point).bbox(), pin), text
+
+
+def test_pin_landing(drawn):
+    _, _, _, gds = drawn
+    pin = gds.region("Metal1.pin")
+    metal2 = gds.region("Metal2")
+    width = gds.region("prBoundary").bbox().right
+    space = units(rule("M2.b")) - 1
+    via = rule("V1.a")
+    pad = (via + 2 * rule("M2.c"), via + 2 * rule("M2.c1"))
+    for text, point in gds.labels():
+        if text in RAILS.values():
+            continue
+        shape = pin.interacting(spot(point))
+        assert not shape.is_empty(), text
+        landings = []
+        for k in range(1, width // units(SITE)):
+            for j in range(13):
+                centre = db.Point(k * units(SITE), j * units(TRACK))
+                metal1 = any(inside(centred(centre, size), shape) for size in (LANDING, LANDING[::-1]))
+                clear = any(metal2.interacting(db.Region(centred(centre, size).enlarged(space, space))).is_empty()
+                            for size in (pad, pad[::-1]))
+                if metal1 and clear:
+                    landings.append((k, j))
+        assert landings, f"pin {text} has no on-grid landing"
+
+
+def test_contact_keeps_off_pad_side(drawn):
+    _, _, _, gds = drawn
+    activ, well = gds.region("Activ"), gds.region("NWell")
+    strips = activ.interacting(gds.region("GatPoly"))
+    assert strips.count() >= 2
+    margin = units(PAD_SIDE)
+    checked = 0
+    for polygon in strips.each():
+        strip = db.Region(polygon)
+        pmos = not strip.inside(well).is_empty()
+        contacts = gds.region("Cont").inside(strip)
+        assert not contacts.is_empty()
+        for contact in contacts.each():
+            box = contact.bbox()
+            grown = db.Box(box.left, box.bottom - margin, box.right, box.top) if pmos else \
+                db.Box(box.left, box.bottom, box.right, box.top + margin)
+            assert inside(grown, strip), f"contact at {box} is within {PAD_SIDE} um of the pad side"
+            checked += 1
+    assert checked > 0
+
+
+def test_metal1_nets_apart(drawn):
+    _, _, canvas, _ = drawn
+    regions = {net: db.Region([shape.to_itype(DBU) for shape in shapes]).merged()
+               for net, shapes in canvas.nets.items()}
+    for first, second in combinations(sorted(regions), 2):
+        assert regions[first].interacting(regions[second]).is_empty(), f"{first} touches {second}"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_rebuild_identical(tmp_path, cell):
+    spice = ROOT / "spice" / f"{cell}.spice"
+    draw_cell(spice, tmp_path / "first.gds")
+    time.sleep(1.1)
+    draw_cell(spice, tmp_path / "second.gds")
+    assert (tmp_path / "first.gds").read_bytes() == (tmp_path / "second.gds").read_bytes()
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_rebuild_identical_shapes(tmp_path, cell):
+    spice = ROOT / "spice" / f"{cell}.spice"
+    draw_cell(spice, tmp_path / "first.gds")
+    draw_cell(spice, tmp_path / "second.gds")
+    first, second = Drawn(tmp_path / "first.gds"), Drawn(tmp_path / "second.gds")
+    for name in LAYERS:
+        assert (first.region(name) ^ second.region(name)).is_empty(), name
+    assert first.labels() == second.labels()

@@ -1,0 +1,233 @@
+import os
+import re
+import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from fuma.draw import draw_cell
+from fuma.stick import OrderingError, orderings, read_netlist, sticks
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE = ROOT / "spice"
+CASES = Path(__file__).resolve().parent / "cases"
+CONTINUOUS = ["spice/INV_X1", "spice/MIN3_X1", "spice/MAJ3_X1", "tests/cases/nand2", "tests/cases/nor2"]
+
+
+def load(name):
+    return read_netlist(ROOT / f"{name}.spice")
+
+
+def inverter_text(width="0.74u", extra=""):
+    return (".SUBCKT ONE A Y VDD VSS\n"
+            f"XNI Y A VSS VSS sg13_lv_nmos w={width} l=0.13u{extra}\n"
+            "XPI Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n"
+            ".ENDS\n")
+
+
+def check_stick(netlist, stick):
+    """The stick holds every device once, each between diffusion columns of its own drain and source."""
+    columns = stick.columns
+    placed = [device for column in columns if column.kind == "gate" for device in column.devices]
+    assert Counter(device.name for device in placed) == Counter(device.name for device in netlist.devices)
+    for index, column in enumerate(columns):
+        if column.kind != "gate":
+            continue
+        left, right = columns[index - 1], columns[index + 1]
+        assert left.kind == right.kind == "diff"
+        n, p = column.devices
+        assert (n.kind, p.kind) == ("n", "p")
+        assert n.gate == p.gate == column.gate
+        assert sorted([left.n, right.n]) == sorted([n.drain, n.source])
+        assert sorted([left.p, right.p]) == sorted([p.drain, p.source])
+    assert stick.breaks == sum(column.kind == "gap" for column in columns)
+    assert stick.order == tuple(columns[index].gate for index in stick.gate_columns())
+
+
+# netlist reader
+
+@pytest.mark.parametrize("cell, ports, count", [
+    ("INV_X1", ["A", "Y", "VDD", "VSS"], 2),
+    ("MIN3_X1", ["A", "B", "C", "Y", "VDD", "VSS"], 10),
+    ("MAJ3_X1", ["A", "B", "C", "Y", "VDD", "VSS"], 12),
+])
+def test_committed_cell(cell, ports, count):
+    netlist = read_netlist(SPICE / f"{cell}.spice")
+    assert netlist.cell == cell
+    assert netlist.ports == ports
+    assert len(netlist.devices) == count
+    assert len(netlist.of_kind("n")) == len(netlist.of_kind("p")) == count // 2
+    assert {device.width for device in netlist.of_kind("n")} == {0.74}
+    assert {device.width for device in netlist.of_kind("p")} == {1.12}
+    assert {device.length for device in netlist.devices} == {0.13}
+    assert all(device.name.startswith("x") for device in netlist.devices)
+
+
+def test_inverter_terminals():
+    netlist = read_netlist(SPICE / "INV_X1.spice")
+    n, p = netlist.devices
+    assert (n.name, n.kind, n.drain, n.gate, n.source, n.bulk) == ("xni", "n", "Y", "A", "VSS", "VSS")
+    assert (p.name, p.kind, p.drain, p.gate, p.source, p.bulk) == ("xpi", "p", "Y", "A", "VDD", "VDD")
+
+
+@pytest.mark.parametrize("width", ["0.74u", "740n", "7.4e-7", "'0.74u'", "0.74U"])
+def test_width_units(tmp_path, width):
+    path = tmp_path / "one.spice"
+    path.write_text(inverter_text(width))
+    assert read_netlist(path).devices[0].width == 0.74
+
+
+def test_named_subcircuit(tmp_path):
+    path = tmp_path / "two.spice"
+    path.write_text(inverter_text().replace("ONE", "FIRST") + inverter_text("0.5u").replace("ONE", "SECOND"))
+    assert read_netlist(path).cell == "FIRST"
+    second = read_netlist(path, cell="SECOND")
+    assert second.cell == "SECOND"
+    assert second.devices[0].width == 0.5
+    with pytest.raises(OrderingError, match="no subcircuit THIRD"):
+        read_netlist(path, cell="THIRD")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("resistor", "the line 'R1 Y VSS 10k' is no MOS device"),
+    ("two_fingers", "XNI has ng or m of 2"),
+    ("empty", "EMPTY has no devices"),
+    ("garbled_width", "cannot read the value 'abc'"),
+])
+def test_broken_netlist(case, message):
+    with pytest.raises(OrderingError, match=re.escape(message)):
+        read_netlist(CASES / f"{case}.spice")
+
+
+@pytest.mark.parametrize("extra, message", [
+    (" m=2", "XNI has ng or m of 2"),
+    (" ng=1 m=1", None),
+])
+def test_multiplier_limit(tmp_path, extra, message):
+    path = tmp_path / "one.spice"
+    path.write_text(inverter_text(extra=extra))
+    if message is None:
+        assert len(read_netlist(path).devices) == 2
+        return
+    with pytest.raises(OrderingError, match=message):
+        read_netlist(path)
+
+
+def test_missing_length(tmp_path):
+    path = tmp_path / "one.spice"
+    path.write_text(inverter_text().replace(" l=0.13u", "", 1))
+    with pytest.raises(OrderingError, match="XNI has no w or l"):
+        read_netlist(path)
+
+
+def test_width_with_two_points(tmp_path):
+    path = tmp_path / "one.spice"
+    path.write_text(inverter_text("0.7.4u"))
+    with pytest.raises(OrderingError, match="0.7.4u"):
+        read_netlist(path)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_netlist(tmp_path / "none.spice")
+
+
+def test_gate_without_pmos():
+    netlist = read_netlist(CASES / "unpaired_gate.spice")
+    with pytest.raises(OrderingError, match="gate net EN drives 1 NMOS and 0 PMOS devices"):
+        orderings(netlist)
+
+
+def test_pmos_bulk_on_vss():
+    netlist = read_netlist(CASES / "pmos_bulk_vss.spice")
+    with pytest.raises(OrderingError, match="XPI has its bulk on VSS, not VDD"):
+        orderings(netlist)
+
+
+# ordering
+
+def test_inverter_one_gate_column():
+    netlist = load("spice/INV_X1")
+    stick = sticks(netlist)[0]
+    check_stick(netlist, stick)
+    assert [column.kind for column in stick.columns] == ["diff", "gate", "diff"]
+    assert stick.gate_columns() == [1]
+    assert stick.order == ("A",)
+    assert stick.breaks == 0
+
+
+@pytest.mark.parametrize("name", CONTINUOUS)
+def test_common_euler_path(name):
+    netlist = load(name)
+    found = sticks(netlist)
+    assert found
+    for stick in found:
+        check_stick(netlist, stick)
+        assert stick.breaks == 0
+        assert "gap" not in [column.kind for column in stick.columns]
+
+
+@pytest.mark.parametrize("name", CONTINUOUS)
+def test_deterministic(name):
+    first, second = sticks(load(name)), sticks(load(name))
+    assert first[0] == second[0]
+    assert first[0].order == second[0].order
+    assert [stick.order for stick in first] == [stick.order for stick in second]
+
+
+def test_same_order_across_hash_seeds():
+    script = ("from fuma.stick import read_netlist, sticks\n"
+              "print([stick.order for stick in sticks(read_netlist('spice/MAJ3_X1.spice'))])\n")
+    outputs = []
+    for seed in ("0", "1"):
+        environment = dict(os.environ, PYTHONHASHSEED=seed)
+        result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, env=environment,
+                                capture_output=True, text=True, check=True)
+        outputs.append(result.stdout)
+    assert outputs[0] == outputs[1]
+
+
+def test_no_common_path_breaks(tmp_path):
+    # each diffusion graph is a star of three edges on the rail, with four odd nodes, so two strips are needed
+    netlist = read_netlist(CASES / "inv3.spice")
+    found = sticks(netlist)
+    for stick in found:
+        check_stick(netlist, stick)
+        assert stick.breaks == 1
+    canvas, stick, routing = draw_cell(CASES / "inv3.spice", tmp_path / "INV3.gds")
+    assert stick.breaks == 1
+    assert "gap" in [column.kind for column in stick.columns]
+    assert (tmp_path / "INV3.gds").stat().st_size > 0
+    assert sorted(routing.access) == ["A", "B", "C", "X", "Y", "Z"]
+
+
+# candidate count
+
+@pytest.mark.parametrize("name", CONTINUOUS + ["tests/cases/inv3"])
+def test_limit_bounds_count(name):
+    netlist = load(name)
+    assert len(orderings(netlist, limit=1)) == 1
+    for limit in (2, 3, 5, 10, 50):
+        assert 1 <= len(orderings(netlist, limit=limit)) <= limit
+
+
+@pytest.mark.parametrize("name", [
+    "spice/INV_X1",
+    "tests/cases/nor2",
+    "tests/cases/nand2",
+    "spice/MIN3_X1",
+    "spice/MAJ3_X1",
+])
+def test_limit_keeps_fewest_breaks(name):
+    # the search is exhaustive up to eight gate columns, so a limit never costs a break there
+    netlist = load(name)
+    assert len(netlist.of_kind("n")) <= 8
+    least = min(stick.breaks for stick in sticks(netlist))
+    assert [stick.breaks for stick in sticks(netlist, limit=1)] == [least]
+
+
+def test_limit_zero():
+    with pytest.raises(OrderingError, match="limit"):
+        orderings(load("spice/INV_X1"), limit=0)

@@ -1,0 +1,31 @@
+# Fuma
+
+Fuma is a standard-cell library for IHP SG13G2 built for triple-modular-redundant logic, and the Python layout synthesiser that draws it. Each cell is written as an Hdl21 netlist, ordered into a stick diagram and drawn with klayout.db from a rule table whose values are those of the kit's DRC deck. The cells sit on a 12-track row of 5.04 um with a guard ring around each device half.
+
+## Set-up
+
+```
+make
+make test
+```
+
+`make` makes the two venvs under `.venv/` (Hdl21 and ihp-hdl21 from `python3.11`, and klayout with pytest) and builds the library under `build/`: schematics, GDS, LEF and Verilog. `make test` runs the unit tests and then `signoff run signoff/fuma.toml` on the whole library. After a change to a generator, `make views` copies the fresh views over the committed ones in `spice/`, `lef/` and `verilog/`.
+
+## Tools
+
+The project needs the kit under `$PDK_ROOT/ihp-sg13g2`, `python3.11`, KLayout, Magic, Netgen, ngspice, Icarus Verilog, GNU make and patch, and the sign-off command `signoff`. `signoff` judges the library. The last line of its run is the verdict, and only a last line of `SIGNOFF PASS` is signed off. A line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `fuma/rules.py` | rule table, each value with the deck's rule name and the deck file that defines it |
+| `fuma/layers.py` | GDS layers of the kit's layer map |
+| `fuma/template.py` | row template computed from the rule table |
+| `fuma/circuits/` | Hdl21 cell generators |
+| `fuma/stick.py`, `fuma/route.py`, `fuma/draw.py` | ordering, in-cell routing, drawing |
+| `fuma/views/` | LEF and Verilog writers |
+| `spice/`, `lef/`, `verilog/` | committed views, each written by the command named in its first line |
+| `signoff/` | `fuma.toml`, the locked `fuma.limits.toml`, and `pending` |
+| `tests/` | unit tests, `cases/` (inputs written here), `faults/` (deliberate test bugs as patches) |
+| `doc/` | reference manual, design review table and cell report |
