@@ -126,13 +126,20 @@ def draw_tap_column(canvas, t, x):
     half = size / 2 + enclosure
     endcap = rule("M1.c1")
 
+    # the straps stop M1.b short of the channel lanes, so a lane can pass the column
+    wire = rule("M1.a") / 2
+    lowest_lane = min(t.middle_channel()) * TRACK_PITCH - wire
+    highest_lane = max(t.middle_channel()) * TRACK_PITCH + wire
+
     canvas.box("Activ", x - half, t.ptap.bottom, x + half, t.pring.top)
     canvas.box("pSD", x - half - rule("pSD.c1"), t.ptap_psd.bottom, x + half + rule("pSD.c1"), t.pring_psd.top)
-    _, top = contact_stack(canvas, x, size / 2 + space, t.pring.top - enclosure)
+    high = min(t.pring.top - enclosure, lowest_lane - rule("M1.b") - endcap)
+    _, top = contact_stack(canvas, x, size / 2 + space, high)
     canvas.box("Metal1", x - size / 2, 0, x + size / 2, top + endcap, "VSS")
 
     canvas.box("Activ", x - half, t.nring.bottom, x + half, t.ntap.top)
-    bottom, _ = contact_stack(canvas, x, t.nring.bottom + enclosure, ROW_HEIGHT - size / 2 - space)
+    low = max(t.nring.bottom + enclosure, highest_lane + rule("M1.b") + endcap)
+    bottom, _ = contact_stack(canvas, x, low, ROW_HEIGHT - size / 2 - space)
     canvas.box("Metal1", x - size / 2, bottom - endcap, x + size / 2, ROW_HEIGHT, "VDD")
 
 

@@ -47,6 +47,11 @@ class Template:
     """Vertical plan of one row for NMOS width wn and PMOS width wp (um)."""
 
     def __init__(self, wn=0.74, wp=1.12):
+        for name, width in (("Wn", wn), ("Wp", wp)):
+            if isinstance(width, bool) or not isinstance(width, (int, float)):
+                raise TemplateError(f"{name} must be a number of um, not {width!r}")
+            if abs(width / rule("grid") - round(width / rule("grid"))) > 1e-6:
+                raise TemplateError(f"{name} {width} um is off the {rule('grid')} um grid")
         self.wn, self.wp = wn, wp
         contact = rule("Cnt.a")
         pad = contact + 2 * rule("Cnt.d")
@@ -159,7 +164,7 @@ class Template:
         return usable
 
     def middle_channel(self):
-        """Tracks that lie over the rings between the two pad rows."""
+        """Tracks between the two pad rows that keep M1.b from both pad contacts."""
         half = rule("M1.a") / 2
         space = rule("M1.b")
         low = self.npad.top - rule("Cnt.d") + space + half
@@ -189,6 +194,8 @@ class Template:
 
 def tap_columns(sites):
     """Site indices of tap columns: none below 17 sites, else one within every 14 sites."""
+    if isinstance(sites, bool) or not isinstance(sites, int) or sites < 1:
+        raise ValueError(f"a cell is a whole number of sites, not {sites!r}")
     if sites < TAP_COLUMN_SITES:
         return []
     count = math.ceil(sites / TAP_COLUMN_SPACING) - 1

@@ -76,7 +76,12 @@ def test_narrowest_device():
     Template(wn=0.15, wp=0.15)
 
 
-@pytest.mark.xfail(strict=True, reason="Template does arithmetic on the width before checking its type")
+@pytest.mark.parametrize("widths", [dict(wn=0.743), dict(wp=1.1201)])
+def test_off_grid_width(widths):
+    with pytest.raises(TemplateError, match="grid"):
+        Template(**widths)
+
+
 @pytest.mark.parametrize("widths", [dict(wn=None), dict(wp="1.12")])
 def test_garbled_width(widths):
     with pytest.raises(TemplateError):
@@ -145,7 +150,6 @@ def test_longest_stretch_reached():
     assert max(stretches(28, tap_columns(28))) == TAP_STRETCH
 
 
-@pytest.mark.xfail(strict=True, reason="tap_columns returns no columns for a count that is no cell width")
 @pytest.mark.parametrize("sites", [0, -3, 2.5])
 def test_garbled_site_count(sites):
     with pytest.raises(ValueError):
