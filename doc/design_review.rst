@@ -96,3 +96,95 @@ These cases were found by reading the plan. Each holds for the plan as written. 
      - Four nets must cross the middle replica of TMRDFF_X1, more than the channel can carry at a gate column.
      - Nets that cross a replica run on Metal3 trunks with Metal2 stubs, covered by OBS, tried on a trial TMRDFF_X1 first.
      - ``todo:TMR_CHANNEL``
+
+Review of the changed plan
+--------------------------
+
+The synthesiser as built changes the architecture's stick and routing plan (a 0.48 um column pitch, in-half joins, Metal2 lanes on tracks 4 to 6, no widening). The requirements and the changed plan were given to a fresh reviewer, who worked the cases below from the kit's deck, the ORFS platform and drawn variants through the kit's deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 27 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - FA_X1 and DFFR_X1 need six and eight channel nets at one column, against three Metal2 lanes, and no ordering of either routes.
+     - More lanes over the device halves, or Metal3 trunks for any cell, before release 2.
+     - Open: ``todo:ROUTER_CAPACITY``.
+   * - C2
+     - high
+     - TIE is refused, because its gate nets drive an NMOS or a PMOS alone.
+     - Columns whose NMOS and PMOS gates differ or whose half is empty.
+     - Open: ``todo:TIE``.
+   * - C3
+     - medium
+     - FILL1 and FILL4 have no devices, which the reader refuses, and the drawing makes at least two sites.
+     - A filler path through the frame alone.
+     - Open: ``todo:FILL1``, ``todo:FILL4``.
+   * - C4
+     - high
+     - A rail column under an in-half join keeps its contacts M1.b below the join, which needs Wn and Wp of 0.705 um or more.
+     - In-half joins that leave the rail column its full contact range.
+     - Open: ``todo:NARROW_JOINS``.
+   * - C5
+     - medium
+     - No diffusion contact fits below 0.315 um of width, and the error named no cell or device.
+     - The drawing refuses such a device with an error naming the cell, net and width.
+     - ``tests/test_draw.py`` (0.315 um draws, 0.31 um fails).
+   * - C6
+     - high
+     - A via on track 4 overlaps the NMOS pad contact for Wn above 0.915 um (V1.c1 in the deck at 0.92 um).
+     - Metal2 lanes and access points use only tracks where a via fits on a gate strap.
+     - ``tests/test_route.py`` (0.915 um routes on track 4; 0.92 um has no track 4 and MAJ3_X1 does not route, C1).
+   * - C7
+     - high
+     - An in-half join across devices of unequal width leaves a gap between the column strap and the join row (an open and M1.b).
+     - A join is refused where the devices it passes differ in width.
+     - ``tests/test_route.py`` (MAJ3_X1 with a narrower C device).
+   * - C8
+     - medium
+     - The router, the drawing test and the LEF test judged pin access three ways, and the LEF test found no point on pin B of MAJ3_X1.
+     - One rule in the router and the LEF test: landing, via pad clear of cell Metal2, and a vertical exit.
+     - ``tests/test_lef.py`` (limits of pad space and exit, every pin of the committed abstracts).
+   * - C9
+     - medium
+     - Horizontal Metal2 lanes of MAJ3_X1 cross 11 of its 14 vertical Metal2 tracks, and its pins leave in one direction only.
+     - Check the block's congestion, and keep cell Metal2 short.
+     - Open: ``fuma:routed``.
+   * - C10
+     - medium
+     - Tap columns in a cell with devices are not placed by the ordering, and their rail straps would cross the join rows.
+     - Strips break at taps, joins never cross them, and the two-column cost is counted.
+     - Open: ``todo:TAP_COLUMNS_WITH_DEVICES``.
+   * - C11
+     - medium
+     - The 0.48 um column pitch puts gates 0.96 um apart. MAJ3_X1 takes 14 sites where about 9 would do, with more junction capacitance on its inner nodes.
+     - Put the gates beside an uncontacted node 0.48 um apart, saving a site for each such node.
+     - Open: ``todo:UNCONTACTED_PITCH``.
+   * - C12
+     - medium
+     - The cell report said that the kit cells need tap cells, which is false (they carry tap rows).
+     - The text corrected; the kit majority is stated as three cell areas without wiring.
+     - ``doc/cells.rst``.
+   * - C13
+     - high
+     - The TMR Metal3 rule alone does not route TMRDFF_X1, which is one flat ordering of about 100 devices.
+     - TMRDFF_X1 is assembled from placed sub-cells, with trunks counted against the block's tracks.
+     - Open: ``todo:TMR_CHANNEL``.
+   * - C14
+     - medium
+     - A replica with its reset tied off passes LVS, logic, the upset bench with RESET_B high, and recovery and removal judged on Q.
+     - Reset and the timing searches need all three replicas; the upset bench runs at both RESET_B levels and needs the flipped replica's own output to change.
+     - Open: ``todo:TMR_REPLICA_UPSET``.
+   * - C15
+     - low
+     - The spacing rule's node list misses each replica's output driver, and an upset ahead of the cell on CLK or RESET_B reaches all replicas.
+     - Every drain diffusion of a replica is measured, and the upstream limit is recorded.
+     - Open: ``todo:TMR_CLOCK_STRIKE``.
+
+Checked and found sound by the reviewer: the drawn INV_X1, MIN3_X1 and MAJ3_X1 in the kit's deck, INV_X1 at twelve width pairs from 0.315 um, every column on a vertical track in either flip, gate straps 0.225 um from the NMOS join row, Metal2 lane ends 0.67 um apart across an abutment, and tap straps stopping short of the Metal1 lanes. Not checked: LVS of the variants, extraction and energy, OpenROAD, abutment, a tap column inside a cell with devices, density and antennas.

@@ -17,7 +17,7 @@ Stick diagram
 
 Each column of the stick diagram holds one NMOS over one PMOS with the same gate net. ``fuma/stick.py`` pairs the devices, searches gate orders and device orientations for a common Euler path of the two diffusion graphs, and keeps the orders with the fewest diffusion breaks. The search visits devices in name order and stops after a stated count of candidates (4,000), so a rebuild gives the same cell. A netlist whose gate nets drive unequal numbers of NMOS and PMOS devices, or whose bulks are not on the rails, is refused with an error that names the net or device.
 
-Columns alternate between diffusion and gate at a pitch of 0.48 um. This is wider than the contacted pitch of 0.51 um between gates, and it places every column on a vertical routing track, so every pin has an on-grid access point without a search over the width slack. A diffusion break inserts one empty column. The cell width is the number of columns plus one site. The cost is area: INV_X1 takes 4 sites and MAJ3_X1 14 (see the cell report).
+Columns alternate between diffusion and gate at a pitch of 0.48 um, so gates stand 0.96 um apart against the contacted gate pitch of 0.51 um. Every column lies on a vertical routing track, so every pin has an on-grid access point without a search over the width slack. A diffusion break inserts one empty column. The cell width is the number of columns plus one site. The cost is area: INV_X1 takes 4 sites and MAJ3_X1 14 (see the cell report).
 
 Routing
 -------
@@ -30,7 +30,9 @@ Routing
 * The straps of one net are joined by a lane. A lane that passes no other net's strap is Metal1 on track 5 or 6. A lane that passes another strap is Metal2 on track 4, 5 or 6, with a Via1 on each strap it joins. Lanes are assigned by the left-edge method.
 * Each pin gets an access point, a column and track where a router via can land on the pin's Metal1 with no Metal2 of the cell on that track nearby. Gate straps reach up to track 7 for this unless a PMOS join passes over them.
 
-Orderings are ranked by breaks, then by the number of lanes and Metal2 lanes, then by width. An ordering that does not route or leaves a pin without access is dropped, and a cell with no routed ordering fails with an error. Widening a cell adds no lane, so no widening is tried.
+Metal2 lanes and access points use only the tracks where a via landing fits on a gate strap between the two pad contacts, so a cell with Wn above 0.915 um loses track 4. An in-half join is refused where the devices it passes differ in width. Orderings are ranked by breaks, then by the number of lanes and Metal2 lanes, then by width. An ordering that does not route or leaves a pin without access is dropped, and a cell with no routed ordering fails with an error. Widening a cell adds no lane, so no widening is tried.
+
+An access point is a grid point on the pin where the Metal1 landing of a Via1 fits, the via's Metal2 pad keeps M2.b from the cell's Metal2 in one orientation, and a vertical Metal2 wire from it reaches the top or the bottom of the cell. The router picks such a point for each pin and labels the pin there, and the LEF test finds the same points in the written abstracts.
 
 The topmost NMOS contact and the lowest PMOS contact keep 0.085 um from the diffusion edge on the pad side. Diffusion contacts at the ends of a strip move inward by up to 5 nm where the side pSD of the ring would otherwise come within pSD.d of the diffusion.
 
@@ -42,8 +44,10 @@ The LEF abstract gives the size on ``FumaSite``, the rails as VDD and VSS with `
 TMR cells
 ---------
 
-TMRDFF_X1 (not built yet) holds three DFFR replicas and a MAJ3 voter in one row. The following rules apply to it, from the second review of the plan.
+TMRDFF_X1 (not built yet) holds three DFFR replicas and a MAJ3 voter in one row. The following rules apply to it, from the second review of the plan and the review of the changed plan.
 
-* Each replica has its own clock and reset buffers, placed with that replica. The 10 um spacing rule covers every node that can upset a replica: its storage nodes and the outputs of its clock and reset buffers. ``fuma/spacing.py`` measures all of them.
-* A binding bench on the extracted cell flips the master and the slave of each replica in turn, for both data values and both clock levels, and requires Q to stay correct. A planted fault wires the voter to Q1, Q1, Q3 and must be caught by it. The setup and hold searches require all three replicas to capture.
-* D, CLK, RESET_B and the far replica's output cross the middle replica, four nets against the three Metal2 lanes of the channel. Sequential cells route such nets on horizontal Metal3 trunks with short Metal2 stubs, covered by OBS in the LEF, and a trial TMRDFF_X1 is routed before the router is extended for release 3.
+* The cell is assembled from placed sub-cells (three replicas, the voter and tap columns), not ordered as one netlist, and a trial TMRDFF_X1 is routed before the router is extended for release 3.
+* Each replica has its own clock and reset buffers, placed with that replica. The 10 um spacing rule covers every drain diffusion of a replica (storage nodes, clock and reset buffers, output driver), assigned to its replica through the extracted netlist, and ``fuma/spacing.py`` measures all of them. An upset of CLK or RESET_B ahead of the cell reaches all three replicas and is outside what the cell can close.
+* A binding bench on the extracted cell flips the master and the slave of each replica in turn, for both data values, both clock levels and both RESET_B levels. It requires the flipped replica's own output to change and Q to stay correct. A planted fault wires the voter to Q1, Q1, Q3 and must be caught by it.
+* Setup, hold, recovery and removal searches, and the reset function, require all three replicas to take the new state, not Q alone.
+* D, CLK, RESET_B and the far replica's output cross the middle replica, more nets than the channel carries. Such nets run on horizontal Metal3 trunks with short Metal2 stubs, covered by OBS in the LEF, and the trunks are counted against the block's Metal3 tracks.

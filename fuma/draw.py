@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 from fuma.layers import LAYERS
-from fuma.route import HIGH_ACCESS, RoutingError, column_x, reaches_high, route
+from fuma.route import HALF_STRAP_TRACK, HIGH_ACCESS, RoutingError, column_x, reaches_high, route
 from fuma.rules import rule
 from fuma.stick import RAILS, OrderingError, read_netlist, sticks
 from fuma.template import ROW_HEIGHT, SITE_WIDTH, TRACK_PITCH, Template, snap, tap_columns
@@ -272,7 +272,12 @@ def draw_devices(canvas, t, stick, routing, width):
         anchor = "low" if (role.startswith("rail") and half == "n") or (role != "rail" and half == "p") else "high"
         if role == "rail" and half == "p":
             anchor = "high"
-        bottom, top = contact_stack(canvas, cx, low, high, anchor=anchor)
+        try:
+            bottom, top = contact_stack(canvas, cx, low, high, anchor=anchor)
+        except ValueError:
+            raise DrawError(f"{stick.cell}: no room for a contact on {net} at column {index}, where the "
+                            f"{'NMOS' if half == 'n' else 'PMOS'} diffusion is {device_width(index, half)} um wide "
+                            f"({role} contacts between {low} and {high} um)") from None
         if role.startswith("rail"):
             if half == "n":
                 canvas.box("Metal1", cx - RAIL_STRAP / 2, 0, cx + RAIL_STRAP / 2, top + endcap, net)
@@ -308,10 +313,10 @@ def draw_devices(canvas, t, stick, routing, width):
             top = spans[(strap.column, "p")][1] + endcap
         elif strap.reach == "n":
             bottom = spans[(strap.column, "n")][0] - endcap
-            top = max(lane_top or 0, t.track_y(4) + 0.145)
+            top = max(lane_top or 0, t.track_y(HALF_STRAP_TRACK["n"]) + ACCESS_REACH)
         else:
             top = spans[(strap.column, "p")][1] + endcap
-            bottom = min(lane_bottom or 99, t.track_y(6) - 0.145)
+            bottom = min(lane_bottom or ROW_HEIGHT, t.track_y(HALF_STRAP_TRACK["p"]) - ACCESS_REACH)
         canvas.box("Metal1", x - SIGNAL_STRAP / 2, bottom, x + SIGNAL_STRAP / 2, top, strap.net)
 
     # lanes
@@ -359,7 +364,7 @@ def main(argv=None):
     for cell in args.cells:
         try:
             _, stick, routing = draw_cell(Path(args.spice) / f"{cell}.spice", Path(args.out) / f"{cell}.gds")
-        except (DrawError, OrderingError, RoutingError, ValueError) as error:
+        except (OSError, ValueError) as error:
             raise SystemExit(f"draw: {error}")
         lanes = ", ".join(f"{lane.net} on {lane.layer} track {lane.track}" for lane in routing.lanes) or "none"
         print(f"{cell}: {len(stick.columns) + 1} sites, gates {' '.join(stick.order)}, lanes {lanes}")

@@ -1,14 +1,18 @@
 from dataclasses import dataclass, field
 
 from fuma.stick import RAILS
-from fuma.template import COLUMN_PITCH
+from fuma.template import COLUMN_PITCH, TRACK_PITCH, Template
 
 M1_LANES = (5, 6)
 M2_LANES = (4, 5, 6)
 ACCESS_TRACKS = (4, 5, 6, 7)
 HIGH_ACCESS = 7
+# a strap from one half reaches at least this track of the channel
+HALF_STRAP_TRACK = {"n": 4, "p": 6}
 # lane ends reach half a via and its endcap beyond the column, and Metal2 needs 0.21 um between ends
 LANE_GAP_COLUMNS = 2
+# half the long side of a via landing (V1.a / 2 + V1.c1)
+LANDING_REACH = 0.145
 
 
 class RoutingError(ValueError):
@@ -55,10 +59,28 @@ class Routing:
         return len(tracks), crossings
 
 
+def template_of(stick):
+    devices = [column.devices for column in stick.columns if column.kind == "gate" and column.devices]
+    if not devices:
+        return Template()
+    return Template(max(n.width for n, _ in devices), max(p.width for _, p in devices))
+
+
+def via_tracks(template, tracks):
+    """Tracks where a via landing fits on a gate strap between the two pad contacts."""
+    bottom = template.npad.bottom + 0.07
+    top = template.ppad.top - 0.07
+    return tuple(track for track in tracks
+                 if track * TRACK_PITCH - LANDING_REACH >= bottom - 1e-6 and track * TRACK_PITCH + LANDING_REACH <= top + 1e-6)
+
+
 def route(stick, pins=()):
     """Straps, in-half joins and channel lanes for a stick diagram."""
     columns = stick.columns
     routing = Routing()
+    template = template_of(stick)
+    metal1_lanes = tuple(track for track in M1_LANES if track in template.middle_channel())
+    metal2_lanes = via_tracks(template, M2_LANES)
     terminals = {}
     for index, column in enumerate(columns):
         if column.kind == "gate":
@@ -94,7 +116,11 @@ def route(stick, pins=()):
         between = [index for index in range(first + 1, last) if columns[index].kind == "diff"]
         blocked = [index for index in between
                    if getattr(columns[index], half) != net and index in channel_columns]
-        if blocked:
+        # the join row sits at one height, so every device it passes must be as wide
+        widths = {columns[index].devices["np".index(half)].width
+                  for index in range(max(first - 1, 0), min(last + 2, len(columns)))
+                  if columns[index].kind == "gate" and columns[index].devices}
+        if blocked or len(widths) > 1:
             channel[net] = places
             continue
         routing.joins.append(Join(half, net, first, last))
@@ -135,8 +161,8 @@ def route(stick, pins=()):
     busy = {}
     for first, last, net, stops in spans:
         crossing = any(strap_at.get(index) not in (None, net) for index in range(first + 1, last))
-        choices = ([("Metal1", track) for track in M1_LANES] if not crossing else []) + \
-                  [("Metal2", track) for track in M2_LANES]
+        choices = ([("Metal1", track) for track in metal1_lanes] if not crossing else []) + \
+                  [("Metal2", track) for track in metal2_lanes]
         for layer, track in choices:
             gap = LANE_GAP_COLUMNS if layer == "Metal2" else 1
             taken = busy.get((layer, track), [])
@@ -147,23 +173,31 @@ def route(stick, pins=()):
         else:
             raise RoutingError(f"{stick.cell}: no lane left for {net} from column {first} to {last}")
 
-    routing.access = pin_access(stick, routing, pins)
+    routing.access = pin_access(stick, routing, pins, (*via_tracks(template, ACCESS_TRACKS[:-1]), HIGH_ACCESS))
     return routing
 
 
-def pin_access(stick, routing, pins):
-    """For each pin, a (column, track) where a router via can land with no Metal2 of the cell near it."""
+def pin_access(stick, routing, pins, tracks=ACCESS_TRACKS):
+    """For each pin, a (column, track) where a router via lands on the pin's Metal1 and its Metal2 can leave the cell.
+
+    The via's Metal2 pad needs no cell Metal2 on its own track within a column, and a vertical Metal2 wire from
+    it must reach the top or the bottom of the cell without passing a lane."""
     access = {}
+    metal2 = [lane for lane in routing.lanes if lane.layer == "Metal2"]
     for net in pins:
         straps = {strap.column: strap for strap in routing.straps if strap.net == net}
         found = None
         for column in sorted(straps, key=lambda index: (abs(index - len(stick.columns) / 2), index)):
-            for track in ACCESS_TRACKS:
+            for track in tracks:
                 if track == HIGH_ACCESS and not reaches_high(routing, straps[column]):
                     continue
-                near = [lane for lane in routing.lanes if lane.layer == "Metal2" and lane.track == track
-                        and lane.first - 1 <= column <= lane.last + 1]
-                if not near:
+                if straps[column].reach == "n" and track != HALF_STRAP_TRACK["n"] or \
+                        straps[column].reach == "p" and track != HALF_STRAP_TRACK["p"]:
+                    continue
+                crowded = any(lane.track == track and lane.first - 1 <= column <= lane.last + 1 for lane in metal2)
+                above = any(lane.track > track and lane.first <= column <= lane.last for lane in metal2)
+                below = any(lane.track < track and lane.first <= column <= lane.last for lane in metal2)
+                if not crowded and not (above and below):
                     found = (column, track)
                     break
             if found:

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from fuma.draw import draw_cell
+from fuma.draw import DrawError, draw_cell
 from fuma.layers import LAYERS
 from fuma.rules import rule
 from fuma.stick import RAILS, read_netlist
@@ -150,3 +150,17 @@ def test_rebuild_identical_shapes(tmp_path, cell):
     for name in LAYERS:
         assert (first.region(name) ^ second.region(name)).is_empty(), name
     assert first.labels() == second.labels()
+
+
+# a diffusion contact needs Cnt.c + Cnt.a + 0.085 um of width
+@pytest.mark.parametrize("width, draws", [(0.315, True), (0.31, False)])
+def test_narrowest_contacted_device(tmp_path, width, draws):
+    spice = tmp_path / "NARROW.spice"
+    spice.write_text(".subckt NARROW A Y VDD VSS\n"
+                     f"xn Y A VSS VSS sg13_lv_nmos w={width}u l=0.13u\n"
+                     "xp Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ends\n")
+    if draws:
+        draw_cell(spice, tmp_path / "NARROW.gds")
+    else:
+        with pytest.raises(DrawError, match="no room for a contact on VSS"):
+            draw_cell(spice, tmp_path / "NARROW.gds")

@@ -207,7 +207,7 @@ def test_every_signal_pin_has_access_point(tmp_path):
 def test_access_points_of_metal2_join(tmp_path):
     _, macro = abstract(tmp_path, joined(tmp_path), "JOIN4", ["A", "Y", "VDD", "VSS"])
     points = access_points(macro)
-    assert points["A"] == [(0.48, 1.26), (0.48, 1.68), (1.44, 1.26), (1.44, 1.68)]
+    assert points["A"] == [(0.48, 1.26), (0.48, 1.68), (0.48, 2.1), (1.44, 1.26), (1.44, 1.68), (1.44, 2.1)]
 
 
 @pytest.mark.parametrize("offset, fits", [(0.0, True), (0.145, True), (0.146, False), (-0.145, True), (-0.146, False)])
@@ -218,7 +218,8 @@ def test_access_point_off_grid(tmp_path, offset, fits):
     assert bool(access_points(macro)["A"]) == fits
 
 
-@pytest.mark.parametrize("left, fits", [(0.795, True), (0.79, False)])
+# the via's Metal2 pad is 0.20 um across in its short orientation, so it fits from 0.79 um
+@pytest.mark.parametrize("left, fits", [(0.79, True), (0.785, False)])
 def test_access_point_metal2_space(tmp_path, left, fits):
     gds = draw(
         tmp_path / "NEAR4.gds", "NEAR4", 4,
@@ -227,6 +228,25 @@ def test_access_point_metal2_space(tmp_path, left, fits):
     )
     _, macro = abstract(tmp_path, gds, "NEAR4", ["A", "VDD", "VSS"])
     assert bool(access_points(macro)["A"]) == fits
+
+
+@pytest.mark.parametrize("gap, fits", [(0.21, True), (0.205, False)])
+def test_access_point_needs_an_exit(tmp_path, gap, fits):
+    # Metal2 across the column below the only landing; above it a bar ends gap short of the exit wire
+    gds = draw(
+        tmp_path / "SHUT4.gds", "SHUT4", 4,
+        pins={"A": [(0.35, 1.955, 0.61, 2.245)]},
+        metal2=[(0.2, 1.0, 0.76, 1.2), (0.0, 3.0, round(0.38 - gap, 3), 3.2)],
+    )
+    _, macro = abstract(tmp_path, gds, "SHUT4", ["A", "VDD", "VSS"])
+    assert bool(access_points(macro)["A"]) == fits
+
+
+def test_committed_cells_have_access():
+    for path in sorted((Path(__file__).resolve().parent.parent / "lef").glob("*_X*.lef")):
+        for cell, macro in read_lef(path).items():
+            points = access_points(macro)
+            assert all(points.values()), f"{cell}: pins without an access point: {[pin for pin, found in points.items() if not found]}"
 
 
 # command line and site

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from fuma.draw import choose
+from fuma.draw import DrawError, choose
 from fuma.route import ACCESS_TRACKS, LANE_GAP_COLUMNS, M1_LANES, M2_LANES, RoutingError, route
 from fuma.stick import RAILS, Column, Stick, read_netlist, sticks
 
@@ -250,3 +250,39 @@ def test_rail_on_wrong_half():
     columns = [Column("diff", n="VDD", p="VDD"), Column("gate", gate="A"), Column("diff", n="Y", p="Y")]
     with pytest.raises(RoutingError, match="VDD on the n diffusion at column 0"):
         route(Stick("WRONG", columns, 0), ["A", "Y"])
+
+
+def resized(tmp_path, changes):
+    """MAJ3_X1 with some device widths changed, as a new SPICE file."""
+    text = (ROOT / "spice" / "MAJ3_X1.spice").read_text()
+    blocks = text.split("\n\n")
+    for index, block in enumerate(blocks):
+        name = block.strip().split("\n")[0].strip()
+        if name in changes:
+            blocks[index] = block.replace("w='0.74u'", f"w='{changes[name]}u'").replace("w='1.12u'", f"w='{changes[name]}u'")
+    path = tmp_path / "MAJ3_X1.spice"
+    path.write_text("\n\n".join(blocks))
+    return read_netlist(path)
+
+
+# a via on track 4 needs the NMOS pad contact to end 0.145 um below the track; without track 4
+# MAJ3_X1 has two Metal2 lanes for its three crossing joins and does not route
+@pytest.mark.parametrize("wn", [0.915, 0.92])
+def test_metal2_tracks_follow_nmos_width(tmp_path, wn):
+    netlist = resized(tmp_path, {name: wn for name in ["xna1", "xnb1", "xnc", "xna2", "xnb2", "xni"]})
+    if wn <= 0.915:
+        _, routing = choose(netlist)
+        assert 4 in {lane.track for lane in routing.lanes if lane.layer == "Metal2"}
+    else:
+        with pytest.raises(DrawError, match="none of"):
+            choose(netlist)
+
+
+def test_no_join_across_a_width_change(tmp_path):
+    netlist = resized(tmp_path, {"xnc": 0.5})
+    stick, routing = choose(netlist)
+    for join in routing.joins:
+        widths = {stick.columns[index].devices["np".index(join.half)].width
+                  for index in range(max(join.first - 1, 0), min(join.last + 2, len(stick.columns)))
+                  if stick.columns[index].kind == "gate"}
+        assert len(widths) == 1, join

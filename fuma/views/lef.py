@@ -322,20 +322,27 @@ def read_lef(path):
 
 
 def access_points(lef_macro):
-    long = nm(RULES["V1.a"].value + 2 * RULES["V1.c1"].value)
-    short = nm(RULES["V1.a"].value + 2 * RULES["V1.c"].value)
+    """On-grid points where a router Via1 lands on a signal pin and its Metal2 can leave the cell.
+
+    The Metal1 landing (V1.c on two sides, V1.c1 on the others) lies inside the pin, the via's Metal2 pad
+    (M2.c and M2.c1) keeps M2.b from every Metal2 obstruction in one orientation, and a vertical Metal2 wire
+    of M2.a from the point reaches the top or the bottom of the cell keeping M2.b from them as well."""
+    via = RULES["V1.a"].value
+    long = nm(via + 2 * RULES["V1.c1"].value)
+    short = nm(via + 2 * RULES["V1.c"].value)
+    pad_long = nm(via + 2 * RULES["M2.c1"].value)
+    pad_short = nm(via + 2 * RULES["M2.c"].value)
+    wire = nm(RULES["M2.a"].value)
     space = nm(RULES["M2.b"].value)
     width, height = nm(lef_macro.width), nm(lef_macro.height)
     pitch_x, pitch_y = nm(TRACK_X), nm(TRACK_Y)
-    blocks = [tuple(nm(value) for value in rect) for rect in lef_macro.obs.get("Metal2", [])]
+    blocks = db.Region()
+    for rect in lef_macro.obs.get("Metal2", []):
+        blocks.insert(db.Box(*(nm(value) for value in rect)))
+    blocks.merge()
 
-    def clear(landing):
-        for left, bottom, right, top in blocks:
-            dx = max(0, left - landing.right, landing.left - right)
-            dy = max(0, bottom - landing.top, landing.bottom - top)
-            if dx * dx + dy * dy < space * space:
-                return False
-        return True
+    def clear(box):
+        return (blocks & db.Region(box).sized(space - 1)).is_empty()
 
     points = {}
     for name, pin in lef_macro.pins.items():
@@ -349,11 +356,13 @@ def access_points(lef_macro):
         for k in range(1, -(-width // pitch_x)):
             for j in range(height // pitch_y + 1):
                 x, y = k * pitch_x, j * pitch_y
-                for across, up in ((long, short), (short, long)):
-                    landing = db.Box(x - across // 2, y - up // 2, x + across // 2, y + up // 2)
-                    if (db.Region(landing) - metal).is_empty() and clear(landing):
-                        found.append((round(x * DBU, 3), round(y * DBU, 3)))
-                        break
+                lands = any((db.Region(db.Box(x - across // 2, y - up // 2, x + across // 2, y + up // 2)) - metal).is_empty()
+                            for across, up in ((long, short), (short, long)))
+                pads = any(clear(db.Box(x - across // 2, y - up // 2, x + across // 2, y + up // 2))
+                           for across, up in ((pad_long, pad_short), (pad_short, pad_long)))
+                leaves = clear(db.Box(x - wire // 2, y, x + wire // 2, height)) or clear(db.Box(x - wire // 2, 0, x + wire // 2, y))
+                if lands and pads and leaves:
+                    found.append((round(x * DBU, 3), round(y * DBU, 3)))
         points[name] = found
     return points
 
