@@ -44,7 +44,7 @@ Architecture review
      - high
      - FILL1's two side pSD strips leave a 0.17 um notch against pSD.b.
      - pSD gaps under pSD.b are filled where the fill keeps clear of n+ diffusion.
-     - ``tests/test_template.py`` (1 and 2 sites alone and abutted); drc and abutment of FILL1 when it is built (``todo:FILL1``).
+     - ``tests/test_template.py`` (1 and 2 sites alone and abutted); drc and abutment of FILL1 in ``signoff run``.
    * - R7
      - medium
      - A TMR flop two or three rows high barely helps the 10 um replica spacing.
@@ -119,13 +119,13 @@ The synthesiser as built changes the architecture's stick and routing plan (a 0.
    * - C2
      - high
      - TIE is refused, because its gate nets drive an NMOS or a PMOS alone.
-     - Columns whose NMOS and PMOS gates differ or whose half is empty.
-     - Open: ``todo:TIE``.
+     - TIE is drawn with a circuit whose gates come in NMOS and PMOS pairs. Columns with unpaired gates stay open.
+     - TIE in ``signoff run`` (drc, lvs, logic); open: ``todo:UNPAIRED_GATES``.
    * - C3
      - medium
      - FILL1 and FILL4 have no devices, which the reader refuses, and the drawing makes at least two sites.
      - A filler path through the frame alone.
-     - Open: ``todo:FILL1``, ``todo:FILL4``.
+     - FILL1 and FILL4 in ``signoff run`` (drc, lvs, abutment, the leakage bench).
    * - C4
      - high
      - A rail column under an in-half join keeps its contacts M1.b below the join, which needs Wn and Wp of 0.705 um or more.

@@ -17,6 +17,8 @@ Stick diagram
 
 Each column of the stick diagram holds one NMOS over one PMOS with the same gate net. ``fuma/stick.py`` pairs the devices, searches gate orders and device orientations for a common Euler path of the two diffusion graphs, and keeps the orders with the fewest diffusion breaks. The search visits devices in name order and stops after a stated count of candidates (4,000), so a rebuild gives the same cell. A netlist whose gate nets drive unequal numbers of NMOS and PMOS devices, or whose bulks are not on the rails, is refused with an error that names the net or device.
 
+A device wider than the template's finger limit (0.97 um NMOS, 1.45 um PMOS) is split by the generator into the fewest fingers that fit, of equal width on the 5 nm grid, before the search. The schematic keeps the single device, and LVS merges the parallel fingers. Fillers have no devices and are drawn from the frame alone, at the width the drawing's filler table gives.
+
 Columns alternate between diffusion and gate at a pitch of 0.48 um, so gates stand 0.96 um apart against the contacted gate pitch of 0.51 um. Every column lies on a vertical routing track, so every pin has an on-grid access point without a search over the width slack. A diffusion break inserts one empty column. The cell width is the number of columns plus one site. The cost is area: INV_X1 takes 4 sites and MAJ3_X1 14 (see the cell report).
 
 Routing

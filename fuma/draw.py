@@ -6,8 +6,8 @@ import klayout.db as db
 from fuma.layers import LAYERS
 from fuma.route import HALF_STRAP_TRACK, HIGH_ACCESS, RoutingError, column_x, reaches_high, route
 from fuma.rules import rule
-from fuma.stick import RAILS, OrderingError, read_netlist, sticks
-from fuma.template import ROW_HEIGHT, SITE_WIDTH, TRACK_PITCH, Template, snap, tap_columns
+from fuma.stick import RAILS, OrderingError, fold, read_netlist, sticks
+from fuma.template import ROW_HEIGHT, SITE_WIDTH, TRACK_PITCH, Template, max_widths, snap, tap_columns
 
 DBU = 0.001
 GATE_STRAP = 0.26
@@ -179,8 +179,29 @@ def choose(netlist, limit=None):
     return best[1], best[2]
 
 
+# cells with no devices, by width in sites
+FILLERS = {"FILL1": 1, "FILL4": 4}
+
+
+def draw_filler(netlist, sites, out=None):
+    if netlist.devices:
+        raise DrawError(f"{netlist.cell} is listed as a filler but has devices")
+    canvas = Canvas(netlist.cell)
+    width = draw_frame(canvas, Template(), sites)
+    fill_psd(canvas)
+    canvas.label("VSS", width / 2, 0)
+    canvas.label("VDD", width / 2, ROW_HEIGHT)
+    if out:
+        canvas.save(out)
+    return canvas
+
+
 def draw_cell(spice, out=None):
     netlist = read_netlist(spice)
+    if netlist.cell in FILLERS:
+        return draw_filler(netlist, FILLERS[netlist.cell], out), None, None
+    wn, wp = max_widths()
+    netlist = fold(netlist, {"n": wn, "p": wp})
     stick, routing = choose(netlist)
     wn = max(device.width for device in netlist.of_kind("n"))
     wp = max(device.width for device in netlist.of_kind("p"))
@@ -366,6 +387,9 @@ def main(argv=None):
             _, stick, routing = draw_cell(Path(args.spice) / f"{cell}.spice", Path(args.out) / f"{cell}.gds")
         except (OSError, ValueError) as error:
             raise SystemExit(f"draw: {error}")
+        if stick is None:
+            print(f"{cell}: {FILLERS[cell]} sites, no devices")
+            continue
         lanes = ", ".join(f"{lane.net} on {lane.layer} track {lane.track}" for lane in routing.lanes) or "none"
         print(f"{cell}: {len(stick.columns) + 1} sites, gates {' '.join(stick.order)}, lanes {lanes}")
 

@@ -68,9 +68,28 @@ def read_netlist(path, cell=None):
             raise OrderingError(f"{path}: the line {line!r} is no MOS device")
     if found is None:
         raise OrderingError(f"{path}: no subcircuit {cell or ''}".strip())
-    if not devices:
-        raise OrderingError(f"{path}: {found} has no devices")
     return Netlist(found, ports, devices)
+
+
+def fold(netlist, limits):
+    """Split each device wider than its finger limit ({"n": um, "p": um}) into equal fingers on the grid."""
+    grid = 5
+    devices = []
+    for device in netlist.devices:
+        width = round(device.width * 1000)
+        limit = round(limits[device.kind] * 1000)
+        count = -(-width // limit)
+        if count <= 1:
+            devices.append(device)
+            continue
+        base, extra = divmod(width // grid, count)
+        if width % grid:
+            raise OrderingError(f"{netlist.cell}: {device.name} is {device.width} um wide, off the 5 nm grid")
+        for index in range(count):
+            finger = (base + (index < extra)) * grid / 1000
+            devices.append(Device(f"{device.name}_f{index}", device.kind, device.drain, device.gate, device.source,
+                                  device.bulk, finger, device.length))
+    return Netlist(netlist.cell, netlist.ports, devices)
 
 
 def _device(words):
@@ -117,6 +136,8 @@ class Stick:
 
 def pair_devices(netlist):
     """Check that each gate net drives as many NMOS as PMOS devices."""
+    if not netlist.devices:
+        raise OrderingError(f"{netlist.cell} has no devices to order")
     count = {}
     for device in netlist.devices:
         count.setdefault(device.gate, {"n": 0, "p": 0})[device.kind] += 1

@@ -243,7 +243,9 @@ def test_access_point_needs_an_exit(tmp_path, gap, fits):
 
 
 def test_committed_cells_have_access():
-    for path in sorted((Path(__file__).resolve().parent.parent / "lef").glob("*_X*.lef")):
+    paths = [path for path in sorted((Path(__file__).resolve().parent.parent / "lef").glob("*.lef")) if path.stem != "fuma_site"]
+    assert paths
+    for path in paths:
         for cell, macro in read_lef(path).items():
             points = access_points(macro)
             assert all(points.values()), f"{cell}: pins without an access point: {[pin for pin, found in points.items() if not found]}"

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from fuma.draw import draw_cell
-from fuma.stick import OrderingError, orderings, read_netlist, sticks
+from fuma.stick import OrderingError, fold, orderings, read_netlist, sticks
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
@@ -93,12 +93,12 @@ def test_named_subcircuit(tmp_path):
 @pytest.mark.parametrize("case, message", [
     ("resistor", "the line 'R1 Y VSS 10k' is no MOS device"),
     ("two_fingers", "XNI has ng or m of 2"),
-    ("empty", "EMPTY has no devices"),
+    ("empty", "EMPTY has no devices to order"),
     ("garbled_width", "cannot read the value 'abc'"),
 ])
 def test_broken_netlist(case, message):
     with pytest.raises(OrderingError, match=re.escape(message)):
-        read_netlist(CASES / f"{case}.spice")
+        sticks(read_netlist(CASES / f"{case}.spice"))
 
 
 @pytest.mark.parametrize("extra, message", [
@@ -231,3 +231,31 @@ def test_limit_keeps_fewest_breaks(name):
 def test_limit_zero():
     with pytest.raises(OrderingError, match="limit"):
         orderings(load("spice/INV_X1"), limit=0)
+
+
+# folding: the finger limits of the template are 0.97 um (NMOS) and 1.45 um (PMOS)
+@pytest.mark.parametrize("width, fingers", [(0.97, [0.97]), (0.975, [0.49, 0.485]), (1.48, [0.74, 0.74]), (2.91, [0.97, 0.97, 0.97])])
+def test_fold_nmos(tmp_path, width, fingers):
+    path = tmp_path / "WIDE.spice"
+    path.write_text(".subckt WIDE A Y VDD VSS\n"
+                    f"xn Y A VSS VSS sg13_lv_nmos w={width}u l=0.13u\n"
+                    "xp Y A VDD VDD sg13_lv_pmos w=1.45u l=0.13u\n.ends\n")
+    folded = fold(read_netlist(path), {"n": 0.97, "p": 1.45})
+    assert [device.width for device in folded.of_kind("n")] == fingers
+    assert [device.width for device in folded.of_kind("p")] == [1.45]
+    assert round(sum(fingers), 3) == width
+
+
+def test_fold_pmos_just_past_limit(tmp_path):
+    path = tmp_path / "WIDE.spice"
+    path.write_text(".subckt WIDE A Y VDD VSS\nxn Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n"
+                    "xp Y A VDD VDD sg13_lv_pmos w=1.455u l=0.13u\n.ends\n")
+    folded = fold(read_netlist(path), {"n": 0.97, "p": 1.45})
+    assert [device.width for device in folded.of_kind("p")] == [0.73, 0.725]
+    assert {device.name for device in folded.of_kind("p")} == {"xp_f0", "xp_f1"}
+
+
+def test_folded_buffer_draws(tmp_path):
+    canvas, stick, _ = draw_cell(ROOT / "spice" / "BUF_X2.spice", tmp_path / "BUF_X2.gds")
+    widths = sorted(column.devices[0].width for column in stick.columns if column.kind == "gate")
+    assert widths == [0.74, 0.74, 0.74]

@@ -11,6 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 TRUTH = {
     "INV_X1": lambda a: 1 - a,
+    "BUF_X2": lambda a: a,
+    "TIE": lambda: "10",
     "MIN3_X1": lambda a, b, c: int(a + b + c < 2),
     "MAJ3_X1": lambda a, b, c: int(a + b + c >= 2),
 }
@@ -30,6 +32,17 @@ def run(command, cwd):
 
 
 def bench(cell, inputs, outputs):
+    if not inputs:
+        connections = ", ".join(f".{port}({port})" for port in outputs)
+        return "\n".join([
+            "`timescale 1ns/1ps",
+            "module bench;",
+            f"\twire {', '.join(outputs)};",
+            f"\t{cell} dut ({connections});",
+            f'\tinitial begin #1 $display("- %b", {{{", ".join(outputs)}}}); $finish; end',
+            "endmodule",
+            "",
+        ])
     count = len(inputs)
     connections = ", ".join(f".{port}({port})" for port in inputs + outputs)
     return "\n".join([
@@ -53,8 +66,11 @@ def bench(cell, inputs, outputs):
 
 # committed views
 
+FILLERS = {"FILL1", "FILL4"}
+
+
 def test_table_covers_cells():
-    assert set(CELLS) == set(TRUTH)
+    assert set(CELLS) == set(TRUTH) | FILLERS
 
 
 @pytest.mark.parametrize("cell", sorted(CELLS))
@@ -71,7 +87,7 @@ def test_compiles_alone(tmp_path, cell):
     run([tool("iverilog"), "-g2012", "-s", cell, "-o", tmp_path / "model.vvp", model], tmp_path)
 
 
-@pytest.mark.parametrize("cell", sorted(CELLS))
+@pytest.mark.parametrize("cell", sorted(TRUTH))
 def test_function(tmp_path, cell):
     table = CELLS[cell]
     inputs, outputs = table["inputs"], table["outputs"]
@@ -79,7 +95,10 @@ def test_function(tmp_path, cell):
     run([tool("iverilog"), "-g2012", "-s", "bench", "-o", tmp_path / "bench.vvp",
          tmp_path / "bench.v", ROOT / "verilog" / f"{cell}.v"], tmp_path)
     lines = [line.split() for line in run([tool("vvp"), "-n", tmp_path / "bench.vvp"], tmp_path).splitlines()]
-    results = {line[0]: line[1] for line in lines if len(line) == 2 and set("".join(line)) <= {"0", "1"}}
+    results = {line[0]: line[1] for line in lines if len(line) == 2 and set("".join(line)) <= {"0", "1", "-"}}
+    if not inputs:
+        assert results == {"-": TRUTH[cell]()}
+        return
 
     assert len(results) == 2 ** len(inputs)
     for bits in itertools.product([0, 1], repeat=len(inputs)):

@@ -1,8 +1,15 @@
+from .buffer import Buffer, BufferSizing
+from .fill import Fill, FillSizing
 from .inverter import Inverter, Sizing
 from .majority import Majority, MajoritySizing, Minority
+from .tie import Tie, TieSizing
 
 CELLS = {
     "INV_X1": (Inverter, Sizing()),
+    "BUF_X2": (Buffer, BufferSizing()),
+    "TIE": (Tie, TieSizing()),
     "MIN3_X1": (Minority, Sizing()),
     "MAJ3_X1": (Majority, MajoritySizing()),
+    "FILL1": (Fill, FillSizing(sites=1)),
+    "FILL4": (Fill, FillSizing(sites=4)),
 }

@@ -247,7 +247,8 @@ def write_lef(gds_path, cell, lef_path, ports, directions=None, command=None):
 
     lines = header(command) + [
         f"MACRO {cell}",
-        "  CLASS CORE ;",
+        # a cell with rails alone is a filler
+        "  CLASS CORE ;" if set(ports) - set(POWER) else "  CLASS CORE SPACER ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {cell} 0 0 ;",
         f"  SIZE {um(box.width())} BY {um(box.height())} ;",

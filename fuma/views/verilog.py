@@ -11,6 +11,16 @@ CELLS = {
         "outputs": ["Y"],
         "functions": {"Y": "!A"},
     },
+    "BUF_X2": {
+        "inputs": ["A"],
+        "outputs": ["X"],
+        "functions": {"X": "A"},
+    },
+    "TIE": {
+        "inputs": [],
+        "outputs": ["HI", "LO"],
+        "functions": {"HI": "1'b1", "LO": "1'b0"},
+    },
     "MIN3_X1": {
         "inputs": ["A", "B", "C"],
         "outputs": ["Y"],
@@ -21,6 +31,8 @@ CELLS = {
         "outputs": ["Y"],
         "functions": {"Y": "(A & B) | (B & C) | (C & A)"},
     },
+    "FILL1": {"inputs": [], "outputs": [], "functions": {}},
+    "FILL4": {"inputs": [], "outputs": [], "functions": {}},
 }
 
 
@@ -31,7 +43,7 @@ def check_ports(cell, inputs, outputs, functions, delays):
             raise ValueError(f"{cell}: {name!r} is not a Verilog identifier")
     if len(set(ports)) != len(ports):
         raise ValueError(f"{cell}: a port is named twice in {ports}")
-    if not outputs:
+    if not outputs and inputs:
         raise ValueError(f"{cell}: no output")
 
     for output in outputs:
@@ -40,7 +52,7 @@ def check_ports(cell, inputs, outputs, functions, delays):
     for output, expression in functions.items():
         if output not in outputs:
             raise ValueError(f"{cell}: function for {output}, which is not an output")
-        unknown = set(IDENTIFIER.findall(expression)) - set(inputs)
+        unknown = set(IDENTIFIER.findall(re.sub(r"\d+'[bB][01]", "", expression))) - set(inputs)
         if unknown:
             raise ValueError(f"{cell}: {output} = {expression} names {sorted(unknown)}, which are not inputs")
 
@@ -61,12 +73,11 @@ def verilog_model(cell, inputs, outputs, functions, delays=None):
         "`celldefine",
         "",
         f"module {cell} ({', '.join(list(outputs) + list(inputs))});",
-        "",
-        f"\toutput {', '.join(outputs)};",
-        f"\tinput {', '.join(inputs)};",
-        "",
-        "\t// function",
     ]
+    lines += [""] if outputs else []
+    lines += [f"\toutput {', '.join(outputs)};"] if outputs else []
+    lines += [f"\tinput {', '.join(inputs)};"] if inputs else []
+    lines += ["", "\t// function"] if outputs else []
     lines += [f"\tassign {output} = {functions[output]};" for output in outputs]
 
     if delays:
