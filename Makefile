@@ -7,9 +7,13 @@ PYTHON := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all venvs spice gds lef verilog views test unit unit-rules signoff clean
+KIT_CELLS := sg13g2_inv_1 sg13g2_buf_2 sg13g2_nand2_1 sg13g2_o21ai_1
+WORKERS ?= $(shell nproc)
+TYPICAL := lib/fuma_typ_1p20V_25C.lib
 
-all: spice gds lef verilog
+.PHONY: all venvs spice gds lef extract lib kit verilog views test unit unit-rules signoff clean
+
+all: spice gds lef lib verilog
 
 # venvs
 venvs: $(VENV)/ready $(HDL21)/ready
@@ -36,16 +40,28 @@ gds: $(VENV)/ready
 lef: gds
 	$(PYTHON) -m fuma.views.lef --gds build/gds --spice spice --out build/lef $(CELLS)
 
+extract: lef
+	signoff extract signoff/fuma.toml $(CELLS) $(KIT_CELLS)
+
+lib: extract
+	$(PYTHON) -m fuma.characterise --workers $(WORKERS) --out build/lib $(CELLS)
+
+kit: extract
+	$(PYTHON) -m fuma.characterise --workers $(WORKERS) --prefix kit --lef $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef \
+		--out build/kit --work build/characterise-kit $(KIT_CELLS)
+
+# specify delays come from the committed typical Liberty
 verilog: $(VENV)/ready
-	$(PYTHON) -m fuma.views.verilog build/verilog
+	$(PYTHON) -m fuma.views.verilog build/verilog --liberty $(TYPICAL)
 
 # copy fresh views over the committed ones
 views: all
 	cp build/spice/*.spice spice/
 	cp build/lef/*.lef lef/
-	cp build/verilog/*.v verilog/
+	cp build/lib/*.lib lib/
+	$(PYTHON) -m fuma.views.verilog verilog --liberty $(TYPICAL)
 
-test: unit signoff
+test: unit kit signoff
 
 unit: all
 	$(PYTHON) -m pytest -q tests

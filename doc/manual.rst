@@ -43,6 +43,33 @@ Views
 
 The LEF abstract gives the size on ``FumaSite``, the rails as VDD and VSS with ``SHAPE ABUTMENT``, each signal pin's Metal1, and every other Metal1 and all Metal2 as OBS. The rails keep their full 0.44 um width across the row edge, as in the kit's own abstracts. The Verilog model is a gate-level description of the function. Specify delays come with the Liberty files.
 
+Characterisation
+----------------
+
+``python -m fuma.characterise CELL...`` writes ``PREFIX_CORNER.lib`` for each corner of the locked limits file from the netlists that ``signoff extract`` writes to ``build/extracted/``. ``make lib`` runs it on the library into ``build/lib/``, and ``make views`` copies the result to ``lib/``. ``make kit`` runs the same code on sg13g2_inv_1, sg13g2_buf_2, sg13g2_nand2_1 and sg13g2_o21ai_1 into ``build/kit/``.
+
+Each arc at each corner is one ngspice process (one thread) in its own run folder, and holds every grid point, side state and edge of the arc, together with the related pin's capacitance runs. The leakage of each cell at each corner is a second process. Processes run in a pool whose size defaults to the machine's cores (``WORKERS`` in the Makefile).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Method
+   * - Delay and slew tables
+     - 7 by 7 on the kit's grids (slew 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF), 50 % delay thresholds and 20 to 80 % slew thresholds. The input is a straight ramp whose 20 to 80 % time is the table's slew, from an ideal source, and the load a capacitor.
+   * - Side states
+     - Every side state that sensitises the arc is simulated, and each table point holds the slowest one. The slew and energy at that point come from the same state.
+   * - Internal energy
+     - Supply charge times VDD over the run, less the leakage over the same time, less the load's C VDD\ :sup:`2` on the rising output edge, in pJ.
+   * - Pin capacitance
+     - Charge from the pin's source over the swing, on a 50 ps edge into a 1 fF load, averaged over the sensitising states.
+   * - Leakage
+     - Supply power at the operating point of every input vector, as ``leakage_power`` with its ``when``, and their mean as ``cell_leakage_power``.
+
+Verilog specify delays are the middle point (slew 0.3294 ns, load 0.0648 pF) of the committed typical tables, so a rebuilt Verilog model follows the committed Liberty and never a fresh run's noise.
+
+The transient runs take at least 200 time steps each. Fewer steps left the delays within 0.5 % but moved the internal energy at light loads by up to 8 %, because the energy is the difference of two larger charges.
+
 TMR cells
 ---------
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from fuma.views.verilog import CELLS, verilog_model, write_verilog
+from fuma.views.verilog import CELLS, MIDDLE, liberty_delays, verilog_model, write_verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -76,7 +76,8 @@ def test_table_covers_cells():
 @pytest.mark.parametrize("cell", sorted(CELLS))
 def test_committed_equals_fresh(tmp_path, cell):
     table = CELLS[cell]
-    fresh = write_verilog(cell, table["inputs"], table["outputs"], table["functions"], folder=tmp_path)
+    delays = liberty_delays(ROOT / "lib" / "fuma_typ_1p20V_25C.lib").get(cell) or None
+    fresh = write_verilog(cell, table["inputs"], table["outputs"], table["functions"], delays, folder=tmp_path)
     assert (ROOT / "verilog" / f"{cell}.v").read_text() == fresh.read_text()
 
 
@@ -137,3 +138,43 @@ def test_specify_with_delays(tmp_path):
 def test_bad_table(arguments, message):
     with pytest.raises(ValueError, match=message):
         verilog_model("INV_X1", *arguments)
+
+
+# specify delays from the typical Liberty
+
+TYPICAL = ROOT / "lib" / "fuma_typ_1p20V_25C.lib"
+
+
+def test_specify_from_middle_point():
+    delays = liberty_delays(TYPICAL)
+    text = TYPICAL.read_text()
+    for cell, arcs in delays.items():
+        model = (ROOT / "verilog" / f"{cell}.v").read_text()
+        for (related, pin), (rise, fall) in arcs.items():
+            assert f"(posedge {related} => ({pin} : {related})) = ({rise:g},{fall:g});" in model
+    # the middle point lies inside every table's range
+    assert MIDDLE == 3 and "index_1 (\"0.0186, 0.0966, 0.174, 0.3294" in text
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("cell_rise", "cell_rose", 1), "without related_pin or cell_rise"),
+    (lambda text: text.replace('related_pin : "A";', "", 1), "without related_pin"),
+    (lambda text: "", "no cell groups"),
+])
+def test_garbled_liberty(tmp_path, damage, message):
+    path = tmp_path / "typ.lib"
+    path.write_text(damage(TYPICAL.read_text()))
+    with pytest.raises(ValueError, match=message):
+        liberty_delays(path)
+
+
+def test_short_table(tmp_path):
+    text = TYPICAL.read_text()
+    start = text.index("cell_rise")
+    end = text.index("  );", start)
+    rows = text[start:end].split("\\\n")
+    short = "\\\n".join(rows[:4]) + "\n          "
+    path = tmp_path / "typ.lib"
+    path.write_text(text[:start] + short + text[end:])
+    with pytest.raises(ValueError, match="smaller than 7 by 7"):
+        liberty_delays(path)

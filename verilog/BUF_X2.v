@@ -10,5 +10,11 @@ module BUF_X2 (X, A);
 	// function
 	assign X = A;
 
+	// timing
+	specify
+		(posedge A => (X : A)) = (0.245254,0.237197);
+		(negedge A => (X : A)) = (0.245254,0.237197);
+	endspecify
+
 endmodule
 `endcelldefine

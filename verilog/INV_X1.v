@@ -10,5 +10,11 @@ module INV_X1 (Y, A);
 	// function
 	assign Y = !A;
 
+	// timing
+	specify
+		(posedge A => (Y : A)) = (0.333318,0.301936);
+		(negedge A => (Y : A)) = (0.333318,0.301936);
+	endspecify
+
 endmodule
 `endcelldefine

@@ -10,5 +10,15 @@ module MAJ3_X1 (Y, A, B, C);
 	// function
 	assign Y = (A & B) | (B & C) | (C & A);
 
+	// timing
+	specify
+		(posedge A => (Y : A)) = (0.382952,0.375812);
+		(negedge A => (Y : A)) = (0.382952,0.375812);
+		(posedge B => (Y : B)) = (0.377838,0.368078);
+		(negedge B => (Y : B)) = (0.377838,0.368078);
+		(posedge C => (Y : C)) = (0.370035,0.365204);
+		(negedge C => (Y : C)) = (0.370035,0.365204);
+	endspecify
+
 endmodule
 `endcelldefine

@@ -10,5 +10,15 @@ module MIN3_X1 (Y, A, B, C);
 	// function
 	assign Y = !((A & B) | (B & C) | (C & A));
 
+	// timing
+	specify
+		(posedge A => (Y : A)) = (0.546258,0.435687);
+		(negedge A => (Y : A)) = (0.546258,0.435687);
+		(posedge B => (Y : B)) = (0.532886,0.425681);
+		(negedge B => (Y : B)) = (0.532886,0.425681);
+		(posedge C => (Y : C)) = (0.533399,0.425785);
+		(negedge C => (Y : C)) = (0.533399,0.425785);
+	endspecify
+
 endmodule
 `endcelldefine

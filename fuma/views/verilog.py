@@ -98,12 +98,46 @@ def write_verilog(cell, inputs, outputs, functions, delays=None, folder="verilog
     return path
 
 
+# the middle point of the kit's 7 x 7 grid
+MIDDLE = 3
+
+
+def liberty_delays(path):
+    """{cell: {(related, pin): (rise, fall)}} at the middle point of each cell_rise and cell_fall table, in ns."""
+    text = Path(path).read_text()
+    found = {}
+    for cell, body in re.findall(r"(?ms)^  cell \((\w+)\) \{(.*?)^  \}", text):
+        arcs = {}
+        for pin, pin_body in re.findall(r"(?ms)^    pin \((\w+)\) \{(.*?)^    \}", body):
+            for timing in re.findall(r"(?ms)^      timing \(\) \{(.*?)^      \}", pin_body):
+                related = re.search(r'related_pin : "(\w+)"', timing)
+                pair = []
+                for kind in ("cell_rise", "cell_fall"):
+                    table = re.search(rf"(?s){kind} \(\w+\) \{{.*?values \((.*?)\);", timing)
+                    if not related or not table:
+                        raise ValueError(f"{path}: {cell}/{pin} has a timing group without related_pin or {kind}")
+                    rows = [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]*)"', table.group(1))]
+                    if len(rows) <= MIDDLE or any(len(row) <= MIDDLE for row in rows):
+                        raise ValueError(f"{path}: {cell}/{pin} {kind} is smaller than 7 by 7")
+                    pair.append(rows[MIDDLE][MIDDLE])
+                arcs[related.group(1), pin] = tuple(pair)
+        found[cell] = arcs
+    if not found:
+        raise ValueError(f"{path}: no cell groups")
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(prog=COMMAND, description="write the Verilog model of every cell")
     parser.add_argument("folder", help="output folder, verilog for the committed views")
+    parser.add_argument("--liberty", help="typical Liberty whose middle table points become specify delays")
     arguments = parser.parse_args()
+    delays = liberty_delays(arguments.liberty) if arguments.liberty else {}
     for cell, table in CELLS.items():
-        print(write_verilog(cell, table["inputs"], table["outputs"], table["functions"], folder=arguments.folder))
+        if arguments.liberty and table["inputs"] and cell not in delays:
+            raise SystemExit(f"verilog: {arguments.liberty} has no cell {cell}")
+        print(write_verilog(cell, table["inputs"], table["outputs"], table["functions"], delays.get(cell) or None,
+                            folder=arguments.folder))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,186 @@
+import sys
+from pathlib import Path
+
+STEP_NS = 1.0
+EDGE_NS = 0.05
+TIME_STEP = "2p"
+LOADS = 4
+
+BENCHES = {
+    "energy_inv": {
+        "title": "INV_X1 and sg13g2_inv_1, energy and FO4 delay",
+        "inputs": ["A"],
+        "function": lambda a: 1 - a,
+        "fuma": ("INV_X1", "A Y", "Y"),
+        "kit": [("sg13g2_inv_1", "Y A")],
+        "kit_output": "Y",
+    },
+    "energy_buf": {
+        "title": "BUF_X2 and sg13g2_buf_2, energy and FO4 delay",
+        "inputs": ["A"],
+        "function": lambda a: a,
+        "fuma": ("BUF_X2", "A X", "X"),
+        "kit": [("sg13g2_buf_2", "X A")],
+        "kit_output": "X",
+    },
+    "energy_maj3": {
+        "title": "MAJ3_X1 and the kit majority, energy and FO4 delay",
+        "inputs": ["A", "B", "C"],
+        "function": lambda a, b, c: int(a + b + c >= 2),
+        "fuma": ("MAJ3_X1", "A B C Y", "Y"),
+        "kit": [
+            ("sg13g2_nand2_1", "NAB A B"),
+            ("sg13g2_o21ai_1", "NABC A B C"),
+            ("sg13g2_nand2_1", "Y NAB NABC"),
+        ],
+        "kit_output": "Y",
+    },
+}
+
+
+def sequence(width):
+    count = 2 ** width
+    unused = {vector: [other for other in range(count) if other != vector] for vector in range(count)}
+    stack = [0]
+    circuit = []
+    while stack:
+        vector = stack[-1]
+        if unused[vector]:
+            stack.append(unused[vector].pop(0))
+        else:
+            circuit.append(stack.pop())
+    return circuit[::-1]
+
+
+def bits(vector, width):
+    return [(vector >> (width - 1 - i)) & 1 for i in range(width)]
+
+
+def ns(value):
+    return f"{value:.4g}n"
+
+
+def level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def source(name, levels):
+    lines = [f"v{name} {name} 0 pwl(0 {level(levels[0])}"]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            start = k * STEP_NS
+            lines.append(f"+ {ns(start)} {level(levels[k - 1])} {ns(start + EDGE_NS)} {level(levels[k])}")
+    lines[-1] += ")"
+    return lines
+
+
+def measures(side, inputs, vectors, function, output):
+    width = len(inputs)
+    names = []
+    lines = []
+    for k in range(1, len(vectors)):
+        before = bits(vectors[k - 1], width)
+        after = bits(vectors[k], width)
+        old = function(*before)
+        new = function(*after)
+        if old == new:
+            continue
+        start = ns(k * STEP_NS)
+        edge = "rise" if new else "fall"
+        for pin, a, b in zip(inputs, before, after):
+            if a == b:
+                continue
+            name = f"{side}_d{len(names) + 1}"
+            names.append(name)
+            trigger = "rise" if b else "fall"
+            lines.append(
+                f"meas tran {name} trig v({side[0]}{pin.lower()}) val=$&half {trigger}=1 td={start}"
+                f" targ v({side[0]}{output.lower()}) val=$&half {edge}=1 td={start} >> delays.txt"
+            )
+    return names, lines
+
+
+def figures(side, names, transitions):
+    start = ns(STEP_NS)
+    stop = ns((transitions + 1) * STEP_NS)
+    duration = f"{transitions * STEP_NS:.4g}e-9"
+    return [
+        f"compose {side}_delays values {' '.join(names)}",
+        f"let {side}_delay = vecmax({side}_delays)",
+        f"let {side}_supply = -v({side}_vdd) * i(v{side})",
+        f"meas tran {side}_total integ {side}_supply from={start} to={stop} >> delays.txt",
+        f"let {side}_power = {side}_total / {duration}",
+        f"let {side}_energy = {side}_total / {transitions}",
+        f"let {side}_pdp = {side}_power * {side}_delay",
+        f"let {side}_power_uw = {side}_power * 1e6",
+        f"let {side}_delay_ps = {side}_delay * 1e12",
+        f"let {side}_pdp_fj = {side}_pdp * 1e15",
+        f"let {side}_energy_fj = {side}_energy * 1e15",
+    ]
+
+
+def deck(name):
+    bench = BENCHES[name]
+    inputs = bench["inputs"]
+    width = len(inputs)
+    vectors = sequence(width)
+    transitions = len(vectors) - 1
+    cell, pins, output = bench["fuma"]
+    lines = [bench["title"], f"* written by python3 benches/energy.py {name}", ""]
+
+    lines.append("* supplies")
+    lines += ["vdrive drive 0 {vdd}", "vload load 0 {vdd}", "vfuma fuma_vdd 0 {vdd}", "vkit kit_vdd 0 {vdd}", ""]
+
+    lines.append(f"* input vectors ({''.join(inputs)}), one each {STEP_NS:g} ns")
+    lines.append("* " + " ".join(format(vector, f"0{width}b") for vector in vectors))
+    for i, pin in enumerate(inputs):
+        lines += source(pin.lower(), [bits(vector, width)[i] for vector in vectors])
+    lines.append("")
+
+    lines.append("* two INV_X1 stages before each input")
+    for side in "fk":
+        for pin in inputs:
+            node = pin.lower()
+            lines.append(f"x{side}{node}1 {node} {side}{node}1 drive 0 INV_X1")
+            lines.append(f"x{side}{node}2 {side}{node}1 {side}{node} drive 0 INV_X1")
+    lines.append("")
+
+    lines.append("* cells")
+    nodes = " ".join("f" + pin.lower() for pin in pins.split())
+    lines.append(f"xfuma {nodes} fuma_vdd 0 {cell}")
+    for i, (kit, ports) in enumerate(bench["kit"]):
+        nodes = " ".join("k" + port.lower() for port in ports.split())
+        lines.append(f"xkit{i + 1} {nodes} kit_vdd 0 {kit}")
+    lines.append("")
+
+    lines.append(f"* {LOADS} INV_X1 loads on each output")
+    for side, node in [("f", output), ("k", bench["kit_output"])]:
+        node = side + node.lower()
+        for j in range(1, LOADS + 1):
+            lines.append(f"x{node}{j} {node} {node}{j} load 0 INV_X1")
+    lines.append("")
+
+    lines.append(".control")
+    lines.append(f"tran {TIME_STEP} {ns((transitions + 1) * STEP_NS)}")
+    lines.append("let half = 0.5 * v(drive)[0]")
+    names = {}
+    for side, node in [("fuma", output), ("kit", bench["kit_output"])]:
+        lines.append("")
+        lines.append(f"* {side} delays and supply energy")
+        names[side], block = measures(side, inputs, vectors, bench["function"], node)
+        lines += block
+        lines += figures(side, names[side], transitions)
+    lines.append("let pdp_ratio = fuma_pdp / kit_pdp")
+    lines.append("")
+    for side in ["fuma", "kit"]:
+        for figure in ["power_uw", "delay_ps", "pdp_fj", "energy_fj"]:
+            lines.append(f'echo "{side}_{figure} = $&{side}_{figure}"')
+    lines.append('echo "pdp_ratio = $&pdp_ratio"')
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    folder = Path(__file__).parent
+    for name in sys.argv[1:] or BENCHES:
+        (folder / f"{name}.sp").write_text(deck(name))

@@ -1,0 +1,303 @@
+MAJ3_X1 and the kit majority, energy and FO4 delay
+* written by python3 benches/energy.py energy_maj3
+
+* supplies
+vdrive drive 0 {vdd}
+vload load 0 {vdd}
+vfuma fuma_vdd 0 {vdd}
+vkit kit_vdd 0 {vdd}
+
+* input vectors (ABC), one each 1 ns
+* 000 001 000 010 000 011 000 100 000 101 000 110 000 111 001 010 001 011 001 100 001 101 001 110 001 111 010 011 010 100 010 101 010 110 010 111 011 100 011 101 011 110 011 111 100 101 100 110 100 111 101 110 101 111 110 111 000
+va a 0 pwl(0 0
++ 7n 0 7.05n {vdd}
++ 8n {vdd} 8.05n 0
++ 9n 0 9.05n {vdd}
++ 10n {vdd} 10.05n 0
++ 11n 0 11.05n {vdd}
++ 12n {vdd} 12.05n 0
++ 13n 0 13.05n {vdd}
++ 14n {vdd} 14.05n 0
++ 19n 0 19.05n {vdd}
++ 20n {vdd} 20.05n 0
++ 21n 0 21.05n {vdd}
++ 22n {vdd} 22.05n 0
++ 23n 0 23.05n {vdd}
++ 24n {vdd} 24.05n 0
++ 25n 0 25.05n {vdd}
++ 26n {vdd} 26.05n 0
++ 29n 0 29.05n {vdd}
++ 30n {vdd} 30.05n 0
++ 31n 0 31.05n {vdd}
++ 32n {vdd} 32.05n 0
++ 33n 0 33.05n {vdd}
++ 34n {vdd} 34.05n 0
++ 35n 0 35.05n {vdd}
++ 36n {vdd} 36.05n 0
++ 37n 0 37.05n {vdd}
++ 38n {vdd} 38.05n 0
++ 39n 0 39.05n {vdd}
++ 40n {vdd} 40.05n 0
++ 41n 0 41.05n {vdd}
++ 42n {vdd} 42.05n 0
++ 43n 0 43.05n {vdd}
++ 56n {vdd} 56.05n 0)
+vb b 0 pwl(0 0
++ 3n 0 3.05n {vdd}
++ 4n {vdd} 4.05n 0
++ 5n 0 5.05n {vdd}
++ 6n {vdd} 6.05n 0
++ 11n 0 11.05n {vdd}
++ 12n {vdd} 12.05n 0
++ 13n 0 13.05n {vdd}
++ 14n {vdd} 14.05n 0
++ 15n 0 15.05n {vdd}
++ 16n {vdd} 16.05n 0
++ 17n 0 17.05n {vdd}
++ 18n {vdd} 18.05n 0
++ 23n 0 23.05n {vdd}
++ 24n {vdd} 24.05n 0
++ 25n 0 25.05n {vdd}
++ 29n {vdd} 29.05n 0
++ 30n 0 30.05n {vdd}
++ 31n {vdd} 31.05n 0
++ 32n 0 32.05n {vdd}
++ 37n {vdd} 37.05n 0
++ 38n 0 38.05n {vdd}
++ 39n {vdd} 39.05n 0
++ 40n 0 40.05n {vdd}
++ 44n {vdd} 44.05n 0
++ 47n 0 47.05n {vdd}
++ 48n {vdd} 48.05n 0
++ 49n 0 49.05n {vdd}
++ 50n {vdd} 50.05n 0
++ 51n 0 51.05n {vdd}
++ 52n {vdd} 52.05n 0
++ 53n 0 53.05n {vdd}
++ 56n {vdd} 56.05n 0)
+vc c 0 pwl(0 0
++ 1n 0 1.05n {vdd}
++ 2n {vdd} 2.05n 0
++ 5n 0 5.05n {vdd}
++ 6n {vdd} 6.05n 0
++ 9n 0 9.05n {vdd}
++ 10n {vdd} 10.05n 0
++ 13n 0 13.05n {vdd}
++ 15n {vdd} 15.05n 0
++ 16n 0 16.05n {vdd}
++ 19n {vdd} 19.05n 0
++ 20n 0 20.05n {vdd}
++ 23n {vdd} 23.05n 0
++ 24n 0 24.05n {vdd}
++ 26n {vdd} 26.05n 0
++ 27n 0 27.05n {vdd}
++ 28n {vdd} 28.05n 0
++ 31n 0 31.05n {vdd}
++ 32n {vdd} 32.05n 0
++ 35n 0 35.05n {vdd}
++ 37n {vdd} 37.05n 0
++ 38n 0 38.05n {vdd}
++ 41n {vdd} 41.05n 0
++ 42n 0 42.05n {vdd}
++ 44n {vdd} 44.05n 0
++ 45n 0 45.05n {vdd}
++ 46n {vdd} 46.05n 0
++ 49n 0 49.05n {vdd}
++ 51n {vdd} 51.05n 0
++ 52n 0 52.05n {vdd}
++ 54n {vdd} 54.05n 0
++ 55n 0 55.05n {vdd}
++ 56n {vdd} 56.05n 0)
+
+* two INV_X1 stages before each input
+xfa1 a fa1 drive 0 INV_X1
+xfa2 fa1 fa drive 0 INV_X1
+xfb1 b fb1 drive 0 INV_X1
+xfb2 fb1 fb drive 0 INV_X1
+xfc1 c fc1 drive 0 INV_X1
+xfc2 fc1 fc drive 0 INV_X1
+xka1 a ka1 drive 0 INV_X1
+xka2 ka1 ka drive 0 INV_X1
+xkb1 b kb1 drive 0 INV_X1
+xkb2 kb1 kb drive 0 INV_X1
+xkc1 c kc1 drive 0 INV_X1
+xkc2 kc1 kc drive 0 INV_X1
+
+* cells
+xfuma fa fb fc fy fuma_vdd 0 MAJ3_X1
+xkit1 knab ka kb kit_vdd 0 sg13g2_nand2_1
+xkit2 knabc ka kb kc kit_vdd 0 sg13g2_o21ai_1
+xkit3 ky knab knabc kit_vdd 0 sg13g2_nand2_1
+
+* 4 INV_X1 loads on each output
+xfy1 fy fy1 load 0 INV_X1
+xfy2 fy fy2 load 0 INV_X1
+xfy3 fy fy3 load 0 INV_X1
+xfy4 fy fy4 load 0 INV_X1
+xky1 ky ky1 load 0 INV_X1
+xky2 ky ky2 load 0 INV_X1
+xky3 ky ky3 load 0 INV_X1
+xky4 ky ky4 load 0 INV_X1
+
+.control
+tran 2p 57n
+let half = 0.5 * v(drive)[0]
+
+* fuma delays and supply energy
+meas tran fuma_d1 trig v(fb) val=$&half rise=1 td=5n targ v(fy) val=$&half rise=1 td=5n >> delays.txt
+meas tran fuma_d2 trig v(fc) val=$&half rise=1 td=5n targ v(fy) val=$&half rise=1 td=5n >> delays.txt
+meas tran fuma_d3 trig v(fb) val=$&half fall=1 td=6n targ v(fy) val=$&half fall=1 td=6n >> delays.txt
+meas tran fuma_d4 trig v(fc) val=$&half fall=1 td=6n targ v(fy) val=$&half fall=1 td=6n >> delays.txt
+meas tran fuma_d5 trig v(fa) val=$&half rise=1 td=9n targ v(fy) val=$&half rise=1 td=9n >> delays.txt
+meas tran fuma_d6 trig v(fc) val=$&half rise=1 td=9n targ v(fy) val=$&half rise=1 td=9n >> delays.txt
+meas tran fuma_d7 trig v(fa) val=$&half fall=1 td=10n targ v(fy) val=$&half fall=1 td=10n >> delays.txt
+meas tran fuma_d8 trig v(fc) val=$&half fall=1 td=10n targ v(fy) val=$&half fall=1 td=10n >> delays.txt
+meas tran fuma_d9 trig v(fa) val=$&half rise=1 td=11n targ v(fy) val=$&half rise=1 td=11n >> delays.txt
+meas tran fuma_d10 trig v(fb) val=$&half rise=1 td=11n targ v(fy) val=$&half rise=1 td=11n >> delays.txt
+meas tran fuma_d11 trig v(fa) val=$&half fall=1 td=12n targ v(fy) val=$&half fall=1 td=12n >> delays.txt
+meas tran fuma_d12 trig v(fb) val=$&half fall=1 td=12n targ v(fy) val=$&half fall=1 td=12n >> delays.txt
+meas tran fuma_d13 trig v(fa) val=$&half rise=1 td=13n targ v(fy) val=$&half rise=1 td=13n >> delays.txt
+meas tran fuma_d14 trig v(fb) val=$&half rise=1 td=13n targ v(fy) val=$&half rise=1 td=13n >> delays.txt
+meas tran fuma_d15 trig v(fc) val=$&half rise=1 td=13n targ v(fy) val=$&half rise=1 td=13n >> delays.txt
+meas tran fuma_d16 trig v(fa) val=$&half fall=1 td=14n targ v(fy) val=$&half fall=1 td=14n >> delays.txt
+meas tran fuma_d17 trig v(fb) val=$&half fall=1 td=14n targ v(fy) val=$&half fall=1 td=14n >> delays.txt
+meas tran fuma_d18 trig v(fb) val=$&half rise=1 td=17n targ v(fy) val=$&half rise=1 td=17n >> delays.txt
+meas tran fuma_d19 trig v(fb) val=$&half fall=1 td=18n targ v(fy) val=$&half fall=1 td=18n >> delays.txt
+meas tran fuma_d20 trig v(fa) val=$&half rise=1 td=21n targ v(fy) val=$&half rise=1 td=21n >> delays.txt
+meas tran fuma_d21 trig v(fa) val=$&half fall=1 td=22n targ v(fy) val=$&half fall=1 td=22n >> delays.txt
+meas tran fuma_d22 trig v(fa) val=$&half rise=1 td=23n targ v(fy) val=$&half rise=1 td=23n >> delays.txt
+meas tran fuma_d23 trig v(fb) val=$&half rise=1 td=23n targ v(fy) val=$&half rise=1 td=23n >> delays.txt
+meas tran fuma_d24 trig v(fc) val=$&half fall=1 td=23n targ v(fy) val=$&half rise=1 td=23n >> delays.txt
+meas tran fuma_d25 trig v(fa) val=$&half fall=1 td=24n targ v(fy) val=$&half fall=1 td=24n >> delays.txt
+meas tran fuma_d26 trig v(fb) val=$&half fall=1 td=24n targ v(fy) val=$&half fall=1 td=24n >> delays.txt
+meas tran fuma_d27 trig v(fc) val=$&half rise=1 td=24n targ v(fy) val=$&half fall=1 td=24n >> delays.txt
+meas tran fuma_d28 trig v(fa) val=$&half rise=1 td=25n targ v(fy) val=$&half rise=1 td=25n >> delays.txt
+meas tran fuma_d29 trig v(fb) val=$&half rise=1 td=25n targ v(fy) val=$&half rise=1 td=25n >> delays.txt
+meas tran fuma_d30 trig v(fa) val=$&half fall=1 td=26n targ v(fy) val=$&half fall=1 td=26n >> delays.txt
+meas tran fuma_d31 trig v(fc) val=$&half fall=1 td=26n targ v(fy) val=$&half fall=1 td=26n >> delays.txt
+meas tran fuma_d32 trig v(fc) val=$&half rise=1 td=27n targ v(fy) val=$&half rise=1 td=27n >> delays.txt
+meas tran fuma_d33 trig v(fc) val=$&half fall=1 td=28n targ v(fy) val=$&half fall=1 td=28n >> delays.txt
+meas tran fuma_d34 trig v(fa) val=$&half rise=1 td=31n targ v(fy) val=$&half rise=1 td=31n >> delays.txt
+meas tran fuma_d35 trig v(fb) val=$&half fall=1 td=31n targ v(fy) val=$&half rise=1 td=31n >> delays.txt
+meas tran fuma_d36 trig v(fc) val=$&half rise=1 td=31n targ v(fy) val=$&half rise=1 td=31n >> delays.txt
+meas tran fuma_d37 trig v(fa) val=$&half fall=1 td=32n targ v(fy) val=$&half fall=1 td=32n >> delays.txt
+meas tran fuma_d38 trig v(fb) val=$&half rise=1 td=32n targ v(fy) val=$&half fall=1 td=32n >> delays.txt
+meas tran fuma_d39 trig v(fc) val=$&half fall=1 td=32n targ v(fy) val=$&half fall=1 td=32n >> delays.txt
+meas tran fuma_d40 trig v(fa) val=$&half rise=1 td=33n targ v(fy) val=$&half rise=1 td=33n >> delays.txt
+meas tran fuma_d41 trig v(fa) val=$&half fall=1 td=34n targ v(fy) val=$&half fall=1 td=34n >> delays.txt
+meas tran fuma_d42 trig v(fa) val=$&half rise=1 td=35n targ v(fy) val=$&half rise=1 td=35n >> delays.txt
+meas tran fuma_d43 trig v(fc) val=$&half rise=1 td=35n targ v(fy) val=$&half rise=1 td=35n >> delays.txt
+meas tran fuma_d44 trig v(fa) val=$&half rise=1 td=37n targ v(fy) val=$&half fall=1 td=37n >> delays.txt
+meas tran fuma_d45 trig v(fb) val=$&half fall=1 td=37n targ v(fy) val=$&half fall=1 td=37n >> delays.txt
+meas tran fuma_d46 trig v(fc) val=$&half fall=1 td=37n targ v(fy) val=$&half fall=1 td=37n >> delays.txt
+meas tran fuma_d47 trig v(fa) val=$&half fall=1 td=38n targ v(fy) val=$&half rise=1 td=38n >> delays.txt
+meas tran fuma_d48 trig v(fb) val=$&half rise=1 td=38n targ v(fy) val=$&half rise=1 td=38n >> delays.txt
+meas tran fuma_d49 trig v(fc) val=$&half rise=1 td=38n targ v(fy) val=$&half rise=1 td=38n >> delays.txt
+meas tran fuma_d50 trig v(fb) val=$&half fall=1 td=44n targ v(fy) val=$&half fall=1 td=44n >> delays.txt
+meas tran fuma_d51 trig v(fc) val=$&half fall=1 td=44n targ v(fy) val=$&half fall=1 td=44n >> delays.txt
+meas tran fuma_d52 trig v(fc) val=$&half rise=1 td=45n targ v(fy) val=$&half rise=1 td=45n >> delays.txt
+meas tran fuma_d53 trig v(fc) val=$&half fall=1 td=46n targ v(fy) val=$&half fall=1 td=46n >> delays.txt
+meas tran fuma_d54 trig v(fb) val=$&half rise=1 td=47n targ v(fy) val=$&half rise=1 td=47n >> delays.txt
+meas tran fuma_d55 trig v(fb) val=$&half fall=1 td=48n targ v(fy) val=$&half fall=1 td=48n >> delays.txt
+meas tran fuma_d56 trig v(fb) val=$&half rise=1 td=49n targ v(fy) val=$&half rise=1 td=49n >> delays.txt
+meas tran fuma_d57 trig v(fc) val=$&half rise=1 td=49n targ v(fy) val=$&half rise=1 td=49n >> delays.txt
+meas tran fuma_d58 trig v(fa) val=$&half fall=1 td=56n targ v(fy) val=$&half fall=1 td=56n >> delays.txt
+meas tran fuma_d59 trig v(fb) val=$&half fall=1 td=56n targ v(fy) val=$&half fall=1 td=56n >> delays.txt
+meas tran fuma_d60 trig v(fc) val=$&half fall=1 td=56n targ v(fy) val=$&half fall=1 td=56n >> delays.txt
+compose fuma_delays values fuma_d1 fuma_d2 fuma_d3 fuma_d4 fuma_d5 fuma_d6 fuma_d7 fuma_d8 fuma_d9 fuma_d10 fuma_d11 fuma_d12 fuma_d13 fuma_d14 fuma_d15 fuma_d16 fuma_d17 fuma_d18 fuma_d19 fuma_d20 fuma_d21 fuma_d22 fuma_d23 fuma_d24 fuma_d25 fuma_d26 fuma_d27 fuma_d28 fuma_d29 fuma_d30 fuma_d31 fuma_d32 fuma_d33 fuma_d34 fuma_d35 fuma_d36 fuma_d37 fuma_d38 fuma_d39 fuma_d40 fuma_d41 fuma_d42 fuma_d43 fuma_d44 fuma_d45 fuma_d46 fuma_d47 fuma_d48 fuma_d49 fuma_d50 fuma_d51 fuma_d52 fuma_d53 fuma_d54 fuma_d55 fuma_d56 fuma_d57 fuma_d58 fuma_d59 fuma_d60
+let fuma_delay = vecmax(fuma_delays)
+let fuma_supply = -v(fuma_vdd) * i(vfuma)
+meas tran fuma_total integ fuma_supply from=1n to=57n >> delays.txt
+let fuma_power = fuma_total / 56e-9
+let fuma_energy = fuma_total / 56
+let fuma_pdp = fuma_power * fuma_delay
+let fuma_power_uw = fuma_power * 1e6
+let fuma_delay_ps = fuma_delay * 1e12
+let fuma_pdp_fj = fuma_pdp * 1e15
+let fuma_energy_fj = fuma_energy * 1e15
+
+* kit delays and supply energy
+meas tran kit_d1 trig v(kb) val=$&half rise=1 td=5n targ v(ky) val=$&half rise=1 td=5n >> delays.txt
+meas tran kit_d2 trig v(kc) val=$&half rise=1 td=5n targ v(ky) val=$&half rise=1 td=5n >> delays.txt
+meas tran kit_d3 trig v(kb) val=$&half fall=1 td=6n targ v(ky) val=$&half fall=1 td=6n >> delays.txt
+meas tran kit_d4 trig v(kc) val=$&half fall=1 td=6n targ v(ky) val=$&half fall=1 td=6n >> delays.txt
+meas tran kit_d5 trig v(ka) val=$&half rise=1 td=9n targ v(ky) val=$&half rise=1 td=9n >> delays.txt
+meas tran kit_d6 trig v(kc) val=$&half rise=1 td=9n targ v(ky) val=$&half rise=1 td=9n >> delays.txt
+meas tran kit_d7 trig v(ka) val=$&half fall=1 td=10n targ v(ky) val=$&half fall=1 td=10n >> delays.txt
+meas tran kit_d8 trig v(kc) val=$&half fall=1 td=10n targ v(ky) val=$&half fall=1 td=10n >> delays.txt
+meas tran kit_d9 trig v(ka) val=$&half rise=1 td=11n targ v(ky) val=$&half rise=1 td=11n >> delays.txt
+meas tran kit_d10 trig v(kb) val=$&half rise=1 td=11n targ v(ky) val=$&half rise=1 td=11n >> delays.txt
+meas tran kit_d11 trig v(ka) val=$&half fall=1 td=12n targ v(ky) val=$&half fall=1 td=12n >> delays.txt
+meas tran kit_d12 trig v(kb) val=$&half fall=1 td=12n targ v(ky) val=$&half fall=1 td=12n >> delays.txt
+meas tran kit_d13 trig v(ka) val=$&half rise=1 td=13n targ v(ky) val=$&half rise=1 td=13n >> delays.txt
+meas tran kit_d14 trig v(kb) val=$&half rise=1 td=13n targ v(ky) val=$&half rise=1 td=13n >> delays.txt
+meas tran kit_d15 trig v(kc) val=$&half rise=1 td=13n targ v(ky) val=$&half rise=1 td=13n >> delays.txt
+meas tran kit_d16 trig v(ka) val=$&half fall=1 td=14n targ v(ky) val=$&half fall=1 td=14n >> delays.txt
+meas tran kit_d17 trig v(kb) val=$&half fall=1 td=14n targ v(ky) val=$&half fall=1 td=14n >> delays.txt
+meas tran kit_d18 trig v(kb) val=$&half rise=1 td=17n targ v(ky) val=$&half rise=1 td=17n >> delays.txt
+meas tran kit_d19 trig v(kb) val=$&half fall=1 td=18n targ v(ky) val=$&half fall=1 td=18n >> delays.txt
+meas tran kit_d20 trig v(ka) val=$&half rise=1 td=21n targ v(ky) val=$&half rise=1 td=21n >> delays.txt
+meas tran kit_d21 trig v(ka) val=$&half fall=1 td=22n targ v(ky) val=$&half fall=1 td=22n >> delays.txt
+meas tran kit_d22 trig v(ka) val=$&half rise=1 td=23n targ v(ky) val=$&half rise=1 td=23n >> delays.txt
+meas tran kit_d23 trig v(kb) val=$&half rise=1 td=23n targ v(ky) val=$&half rise=1 td=23n >> delays.txt
+meas tran kit_d24 trig v(kc) val=$&half fall=1 td=23n targ v(ky) val=$&half rise=1 td=23n >> delays.txt
+meas tran kit_d25 trig v(ka) val=$&half fall=1 td=24n targ v(ky) val=$&half fall=1 td=24n >> delays.txt
+meas tran kit_d26 trig v(kb) val=$&half fall=1 td=24n targ v(ky) val=$&half fall=1 td=24n >> delays.txt
+meas tran kit_d27 trig v(kc) val=$&half rise=1 td=24n targ v(ky) val=$&half fall=1 td=24n >> delays.txt
+meas tran kit_d28 trig v(ka) val=$&half rise=1 td=25n targ v(ky) val=$&half rise=1 td=25n >> delays.txt
+meas tran kit_d29 trig v(kb) val=$&half rise=1 td=25n targ v(ky) val=$&half rise=1 td=25n >> delays.txt
+meas tran kit_d30 trig v(ka) val=$&half fall=1 td=26n targ v(ky) val=$&half fall=1 td=26n >> delays.txt
+meas tran kit_d31 trig v(kc) val=$&half fall=1 td=26n targ v(ky) val=$&half fall=1 td=26n >> delays.txt
+meas tran kit_d32 trig v(kc) val=$&half rise=1 td=27n targ v(ky) val=$&half rise=1 td=27n >> delays.txt
+meas tran kit_d33 trig v(kc) val=$&half fall=1 td=28n targ v(ky) val=$&half fall=1 td=28n >> delays.txt
+meas tran kit_d34 trig v(ka) val=$&half rise=1 td=31n targ v(ky) val=$&half rise=1 td=31n >> delays.txt
+meas tran kit_d35 trig v(kb) val=$&half fall=1 td=31n targ v(ky) val=$&half rise=1 td=31n >> delays.txt
+meas tran kit_d36 trig v(kc) val=$&half rise=1 td=31n targ v(ky) val=$&half rise=1 td=31n >> delays.txt
+meas tran kit_d37 trig v(ka) val=$&half fall=1 td=32n targ v(ky) val=$&half fall=1 td=32n >> delays.txt
+meas tran kit_d38 trig v(kb) val=$&half rise=1 td=32n targ v(ky) val=$&half fall=1 td=32n >> delays.txt
+meas tran kit_d39 trig v(kc) val=$&half fall=1 td=32n targ v(ky) val=$&half fall=1 td=32n >> delays.txt
+meas tran kit_d40 trig v(ka) val=$&half rise=1 td=33n targ v(ky) val=$&half rise=1 td=33n >> delays.txt
+meas tran kit_d41 trig v(ka) val=$&half fall=1 td=34n targ v(ky) val=$&half fall=1 td=34n >> delays.txt
+meas tran kit_d42 trig v(ka) val=$&half rise=1 td=35n targ v(ky) val=$&half rise=1 td=35n >> delays.txt
+meas tran kit_d43 trig v(kc) val=$&half rise=1 td=35n targ v(ky) val=$&half rise=1 td=35n >> delays.txt
+meas tran kit_d44 trig v(ka) val=$&half rise=1 td=37n targ v(ky) val=$&half fall=1 td=37n >> delays.txt
+meas tran kit_d45 trig v(kb) val=$&half fall=1 td=37n targ v(ky) val=$&half fall=1 td=37n >> delays.txt
+meas tran kit_d46 trig v(kc) val=$&half fall=1 td=37n targ v(ky) val=$&half fall=1 td=37n >> delays.txt
+meas tran kit_d47 trig v(ka) val=$&half fall=1 td=38n targ v(ky) val=$&half rise=1 td=38n >> delays.txt
+meas tran kit_d48 trig v(kb) val=$&half rise=1 td=38n targ v(ky) val=$&half rise=1 td=38n >> delays.txt
+meas tran kit_d49 trig v(kc) val=$&half rise=1 td=38n targ v(ky) val=$&half rise=1 td=38n >> delays.txt
+meas tran kit_d50 trig v(kb) val=$&half fall=1 td=44n targ v(ky) val=$&half fall=1 td=44n >> delays.txt
+meas tran kit_d51 trig v(kc) val=$&half fall=1 td=44n targ v(ky) val=$&half fall=1 td=44n >> delays.txt
+meas tran kit_d52 trig v(kc) val=$&half rise=1 td=45n targ v(ky) val=$&half rise=1 td=45n >> delays.txt
+meas tran kit_d53 trig v(kc) val=$&half fall=1 td=46n targ v(ky) val=$&half fall=1 td=46n >> delays.txt
+meas tran kit_d54 trig v(kb) val=$&half rise=1 td=47n targ v(ky) val=$&half rise=1 td=47n >> delays.txt
+meas tran kit_d55 trig v(kb) val=$&half fall=1 td=48n targ v(ky) val=$&half fall=1 td=48n >> delays.txt
+meas tran kit_d56 trig v(kb) val=$&half rise=1 td=49n targ v(ky) val=$&half rise=1 td=49n >> delays.txt
+meas tran kit_d57 trig v(kc) val=$&half rise=1 td=49n targ v(ky) val=$&half rise=1 td=49n >> delays.txt
+meas tran kit_d58 trig v(ka) val=$&half fall=1 td=56n targ v(ky) val=$&half fall=1 td=56n >> delays.txt
+meas tran kit_d59 trig v(kb) val=$&half fall=1 td=56n targ v(ky) val=$&half fall=1 td=56n >> delays.txt
+meas tran kit_d60 trig v(kc) val=$&half fall=1 td=56n targ v(ky) val=$&half fall=1 td=56n >> delays.txt
+compose kit_delays values kit_d1 kit_d2 kit_d3 kit_d4 kit_d5 kit_d6 kit_d7 kit_d8 kit_d9 kit_d10 kit_d11 kit_d12 kit_d13 kit_d14 kit_d15 kit_d16 kit_d17 kit_d18 kit_d19 kit_d20 kit_d21 kit_d22 kit_d23 kit_d24 kit_d25 kit_d26 kit_d27 kit_d28 kit_d29 kit_d30 kit_d31 kit_d32 kit_d33 kit_d34 kit_d35 kit_d36 kit_d37 kit_d38 kit_d39 kit_d40 kit_d41 kit_d42 kit_d43 kit_d44 kit_d45 kit_d46 kit_d47 kit_d48 kit_d49 kit_d50 kit_d51 kit_d52 kit_d53 kit_d54 kit_d55 kit_d56 kit_d57 kit_d58 kit_d59 kit_d60
+let kit_delay = vecmax(kit_delays)
+let kit_supply = -v(kit_vdd) * i(vkit)
+meas tran kit_total integ kit_supply from=1n to=57n >> delays.txt
+let kit_power = kit_total / 56e-9
+let kit_energy = kit_total / 56
+let kit_pdp = kit_power * kit_delay
+let kit_power_uw = kit_power * 1e6
+let kit_delay_ps = kit_delay * 1e12
+let kit_pdp_fj = kit_pdp * 1e15
+let kit_energy_fj = kit_energy * 1e15
+let pdp_ratio = fuma_pdp / kit_pdp
+
+echo "fuma_power_uw = $&fuma_power_uw"
+echo "fuma_delay_ps = $&fuma_delay_ps"
+echo "fuma_pdp_fj = $&fuma_pdp_fj"
+echo "fuma_energy_fj = $&fuma_energy_fj"
+echo "kit_power_uw = $&kit_power_uw"
+echo "kit_delay_ps = $&kit_delay_ps"
+echo "kit_pdp_fj = $&kit_pdp_fj"
+echo "kit_energy_fj = $&kit_energy_fj"
+echo "pdp_ratio = $&pdp_ratio"
+.endc
+.end

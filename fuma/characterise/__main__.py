@@ -1,0 +1,108 @@
+import argparse
+import os
+import re
+import sys
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from fuma.characterise import liberty
+from fuma.characterise.cells import CellError, cell
+from fuma.characterise.leakage import characterise_leakage
+from fuma.characterise.spice import Corner, SimulationError
+from fuma.characterise.timing import characterise_arc
+
+COMMAND = "python -m fuma.characterise"
+
+
+def corners(limits):
+    table = tomllib.loads(Path(limits).read_text())
+    found = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])) for entry in table.get("corner", [])]
+    if not found:
+        raise SimulationError(f"{limits} names no corner")
+    return found
+
+
+def ports(netlist, name):
+    text = Path(netlist).read_text()
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", text)
+    if not match:
+        raise CellError(f"{netlist} has no .subckt {name}")
+    return match.group(1).split()
+
+
+def area(lef, name):
+    text = Path(lef).read_text()
+    match = re.search(rf"MACRO {re.escape(name)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
+    if not match:
+        raise CellError(f"{lef} gives no size for {name}")
+    return round(float(match.group(1)) * float(match.group(2)), 4)
+
+
+def job(task):
+    kind, the_cell, arc, corner, netlist, folder = task
+    if kind == "leakage":
+        return task, characterise_leakage(the_cell, corner, netlist, folder)
+    return task, characterise_arc(the_cell, arc, corner, netlist, folder)
+
+
+def characterise(names, extracted, lefs, work, limits, workers):
+    """{corner: [(Cell, arcs, leakage)]}, every arc of a cell at a corner in one ngspice process."""
+    chosen = corners(limits)
+    cells = []
+    for name in names:
+        netlist = Path(extracted) / f"{name}.spice"
+        if not netlist.is_file():
+            raise SimulationError(f"no extracted netlist {netlist}; run signoff extract first")
+        lef = next((path for path in lefs if path.is_file() and f"MACRO {name}" in path.read_text()), None)
+        if lef is None:
+            raise CellError(f"no LEF abstract of {name}")
+        cells.append((cell(name, ports(netlist, name), area(lef, name)), netlist.resolve()))
+    tasks = []
+    for corner in chosen:
+        for the_cell, netlist in cells:
+            base = Path(work) / corner.name / the_cell.name
+            tasks.append(("leakage", the_cell, None, corner, netlist, base / "leakage"))
+            for arc in the_cell.arcs():
+                tasks.append(("arc", the_cell, arc, corner, netlist, base / f"{arc.related}_{arc.pin}"))
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        done = list(pool.map(job, tasks))
+    found = {corner.name: [] for corner in chosen}
+    for corner in chosen:
+        for the_cell, _ in cells:
+            arcs = {(task[2].related, task[2].pin): result for task, result in done
+                    if task[0] == "arc" and task[1].name == the_cell.name and task[3] == corner}
+            leakage = next(result for task, result in done if task[0] == "leakage" and task[1].name == the_cell.name and task[3] == corner)
+            found[corner.name].append((the_cell, arcs, leakage))
+    return chosen, found, len(tasks)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Liberty from ngspice runs on extracted cells")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("--extracted", default="build/extracted", help="folder of CELL.spice from signoff extract")
+    parser.add_argument("--lef", nargs="+", default=["lef"], help="LEF files or folders that give each cell's size")
+    parser.add_argument("--out", default="build/lib", help="folder for PREFIX_CORNER.lib")
+    parser.add_argument("--prefix", default="fuma")
+    parser.add_argument("--limits", default="signoff/fuma.limits.toml", help="the corners")
+    parser.add_argument("--work", default="build/characterise", help="run folders")
+    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    args = parser.parse_args(argv)
+    if args.workers < 1:
+        parser.error("--workers must be 1 or more")
+    lefs = [path for given in map(Path, args.lef) for path in (sorted(given.glob("*.lef")) if given.is_dir() else [given])]
+    began = time.monotonic()
+    try:
+        chosen, found, count = characterise(args.cells, args.extracted, lefs, args.work, args.limits, args.workers)
+    except (CellError, SimulationError, OSError) as error:
+        raise SystemExit(f"characterise: {error}")
+    for corner in chosen:
+        library = f"{args.prefix}_{corner.name}"
+        command = f"{COMMAND} --prefix {args.prefix} {' '.join(args.cells)}"
+        print(liberty.write(Path(args.out) / f"{library}.lib", library, corner, found[corner.name], command))
+    print(f"characterised {count} runs at {len(chosen)} corners with {args.workers} workers in {time.monotonic() - began:.1f} s")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
