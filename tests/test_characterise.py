@@ -121,6 +121,15 @@ def test_tables_reject_delay_not_positive():
         tables(SIDE_ARC, TYPICAL, results, SIDE_SLEWS, SIDE_LOADS)
 
 
+def test_tables_reject_one_state_not_positive():
+    # a side state whose delay is not positive fails even where the other state is slower
+    results = side_results()
+    results["t.0.1.0.0"][1] = 0.05
+    results["t.1.1.0.0"][1] = 5.0
+    with pytest.raises(SimulationError, match="side state 0"):
+        tables(SIDE_ARC, TYPICAL, results, SIDE_SLEWS, SIDE_LOADS)
+
+
 # ngspice output
 KEYS = ["t.0.1.0.0", "t.0.0.0.0"]
 RISE = "R t.0.1.0.0 1.155E-10 8.64057E-10 3.56493E-10 1.85355E-09 -1.2E-12 -1.29462E-13 0"

@@ -74,7 +74,7 @@ def records(text, keys, fields):
         if not words or words[0] != "R":
             continue
         if len(words) != 2 + fields:
-            raise SimulationError(f"a result line has {len(words) - 2} values, not {fields}: {line!r}")
+            raise SimulationError(f"a measurement failed: a result line has {len(words) - 2} values, not {fields}: {line!r}")
         key, values = words[1], words[2:]
         if not all(NUMBER.fullmatch(value) for value in values):
             raise SimulationError(f"a measurement failed or is no number: {line!r}")

@@ -105,6 +105,9 @@ def tables(arc, corner, results, slews=SLEWS, loads=LOADS):
                     end = START + ramp(slew) + TAIL_NS + TAIL_NS_PER_PF * load
                     supplied = -vdd * (qdd - ileak * end * 1e-9)
                     internal = supplied - (load * 1e-12 * vdd ** 2 if output_edge else 0.0)
+                    if tout - tin <= 0:
+                        raise SimulationError(f"{arc.related} to {arc.pin}: delay {(tout - tin) * 1e3:.3g} ps is not positive "
+                                              f"at slew {slew}, load {load}, side state {s}")
                     options.append((tout - tin, abs(thigh - tlow), internal, s))
                 slowest = pick_slowest(options)
                 found.delay[output_edge, i, j] = slowest[0]
@@ -115,9 +118,6 @@ def tables(arc, corner, results, slews=SLEWS, loads=LOADS):
             charge = results[f"c.{s}.{output_edge}"][6]
             caps[arc.input_edge(output_edge)].append(abs(charge) / vdd)
     found.capacitance = {edge: sum(values) / len(values) for edge, values in caps.items()}
-    for (edge, i, j), value in found.delay.items():
-        if value <= 0:
-            raise SimulationError(f"{arc.related} to {arc.pin}: delay {value * 1e3:.3g} ps is not positive at slew {slews[i]}, load {loads[j]}")
     return found
 
 
