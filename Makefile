@@ -74,3 +74,4 @@ clean:
 
 unit-rules: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests/test_rules.py
+

@@ -3,7 +3,7 @@ from pathlib import Path
 
 STEP_NS = 1.0
 EDGE_NS = 0.05
-TIME_STEP = "2p"
+TIME_STEP = "5p"
 LOADS = 4
 
 BENCHES = {
@@ -95,7 +95,7 @@ def measures(side, inputs, vectors, function, output):
             trigger = "rise" if b else "fall"
             lines.append(
                 f"meas tran {name} trig v({side[0]}{pin.lower()}) val=$&half {trigger}=1 td={start}"
-                f" targ v({side[0]}{output.lower()}) val=$&half {edge}=1 td={start} >> delays.txt"
+                f" targ v({side[0]}{output.lower()}) val=$&half {edge}=1 td={start} >> measures.txt"
             )
     return names, lines
 
@@ -108,7 +108,7 @@ def figures(side, names, transitions):
         f"compose {side}_delays values {' '.join(names)}",
         f"let {side}_delay = vecmax({side}_delays)",
         f"let {side}_supply = -v({side}_vdd) * i(v{side})",
-        f"meas tran {side}_total integ {side}_supply from={start} to={stop} >> delays.txt",
+        f"meas tran {side}_total integ {side}_supply from={start} to={stop} >> measures.txt",
         f"let {side}_power = {side}_total / {duration}",
         f"let {side}_energy = {side}_total / {transitions}",
         f"let {side}_pdp = {side}_power * {side}_delay",
@@ -163,13 +163,12 @@ def deck(name):
     lines.append(".control")
     lines.append(f"tran {TIME_STEP} {ns((transitions + 1) * STEP_NS)}")
     lines.append("let half = 0.5 * v(drive)[0]")
-    names = {}
     for side, node in [("fuma", output), ("kit", bench["kit_output"])]:
         lines.append("")
-        lines.append(f"* {side} delays and supply energy")
-        names[side], block = measures(side, inputs, vectors, bench["function"], node)
+        lines.append(f"* {side} delays from each input that changed, and supply energy")
+        names, block = measures(side, inputs, vectors, bench["function"], node)
         lines += block
-        lines += figures(side, names[side], transitions)
+        lines += figures(side, names, transitions)
     lines.append("let pdp_ratio = fuma_pdp / kit_pdp")
     lines.append("")
     for side in ["fuma", "kit"]:
@@ -177,7 +176,7 @@ def deck(name):
             lines.append(f'echo "{side}_{figure} = $&{side}_{figure}"')
     lines.append('echo "pdp_ratio = $&pdp_ratio"')
     lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines).replace(">>", ">", 1)
 
 
 if __name__ == "__main__":

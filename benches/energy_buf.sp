@@ -34,16 +34,16 @@ xkx3 kx kx3 load 0 INV_X1
 xkx4 kx kx4 load 0 INV_X1
 
 .control
-tran 2p 3n
+tran 5p 3n
 let half = 0.5 * v(drive)[0]
 
-* fuma delays and supply energy
-meas tran fuma_d1 trig v(fa) val=$&half rise=1 td=1n targ v(fx) val=$&half rise=1 td=1n >> delays.txt
-meas tran fuma_d2 trig v(fa) val=$&half fall=1 td=2n targ v(fx) val=$&half fall=1 td=2n >> delays.txt
+* fuma delays from each input that changed, and supply energy
+meas tran fuma_d1 trig v(fa) val=$&half rise=1 td=1n targ v(fx) val=$&half rise=1 td=1n > measures.txt
+meas tran fuma_d2 trig v(fa) val=$&half fall=1 td=2n targ v(fx) val=$&half fall=1 td=2n >> measures.txt
 compose fuma_delays values fuma_d1 fuma_d2
 let fuma_delay = vecmax(fuma_delays)
 let fuma_supply = -v(fuma_vdd) * i(vfuma)
-meas tran fuma_total integ fuma_supply from=1n to=3n >> delays.txt
+meas tran fuma_total integ fuma_supply from=1n to=3n >> measures.txt
 let fuma_power = fuma_total / 2e-9
 let fuma_energy = fuma_total / 2
 let fuma_pdp = fuma_power * fuma_delay
@@ -52,13 +52,13 @@ let fuma_delay_ps = fuma_delay * 1e12
 let fuma_pdp_fj = fuma_pdp * 1e15
 let fuma_energy_fj = fuma_energy * 1e15
 
-* kit delays and supply energy
-meas tran kit_d1 trig v(ka) val=$&half rise=1 td=1n targ v(kx) val=$&half rise=1 td=1n >> delays.txt
-meas tran kit_d2 trig v(ka) val=$&half fall=1 td=2n targ v(kx) val=$&half fall=1 td=2n >> delays.txt
+* kit delays from each input that changed, and supply energy
+meas tran kit_d1 trig v(ka) val=$&half rise=1 td=1n targ v(kx) val=$&half rise=1 td=1n >> measures.txt
+meas tran kit_d2 trig v(ka) val=$&half fall=1 td=2n targ v(kx) val=$&half fall=1 td=2n >> measures.txt
 compose kit_delays values kit_d1 kit_d2
 let kit_delay = vecmax(kit_delays)
 let kit_supply = -v(kit_vdd) * i(vkit)
-meas tran kit_total integ kit_supply from=1n to=3n >> delays.txt
+meas tran kit_total integ kit_supply from=1n to=3n >> measures.txt
 let kit_power = kit_total / 2e-9
 let kit_energy = kit_total / 2
 let kit_pdp = kit_power * kit_delay

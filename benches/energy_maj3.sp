@@ -140,74 +140,74 @@ xky3 ky ky3 load 0 INV_X1
 xky4 ky ky4 load 0 INV_X1
 
 .control
-tran 2p 57n
+tran 5p 57n
 let half = 0.5 * v(drive)[0]
 
-* fuma delays and supply energy
-meas tran fuma_d1 trig v(fb) val=$&half rise=1 td=5n targ v(fy) val=$&half rise=1 td=5n >> delays.txt
-meas tran fuma_d2 trig v(fc) val=$&half rise=1 td=5n targ v(fy) val=$&half rise=1 td=5n >> delays.txt
-meas tran fuma_d3 trig v(fb) val=$&half fall=1 td=6n targ v(fy) val=$&half fall=1 td=6n >> delays.txt
-meas tran fuma_d4 trig v(fc) val=$&half fall=1 td=6n targ v(fy) val=$&half fall=1 td=6n >> delays.txt
-meas tran fuma_d5 trig v(fa) val=$&half rise=1 td=9n targ v(fy) val=$&half rise=1 td=9n >> delays.txt
-meas tran fuma_d6 trig v(fc) val=$&half rise=1 td=9n targ v(fy) val=$&half rise=1 td=9n >> delays.txt
-meas tran fuma_d7 trig v(fa) val=$&half fall=1 td=10n targ v(fy) val=$&half fall=1 td=10n >> delays.txt
-meas tran fuma_d8 trig v(fc) val=$&half fall=1 td=10n targ v(fy) val=$&half fall=1 td=10n >> delays.txt
-meas tran fuma_d9 trig v(fa) val=$&half rise=1 td=11n targ v(fy) val=$&half rise=1 td=11n >> delays.txt
-meas tran fuma_d10 trig v(fb) val=$&half rise=1 td=11n targ v(fy) val=$&half rise=1 td=11n >> delays.txt
-meas tran fuma_d11 trig v(fa) val=$&half fall=1 td=12n targ v(fy) val=$&half fall=1 td=12n >> delays.txt
-meas tran fuma_d12 trig v(fb) val=$&half fall=1 td=12n targ v(fy) val=$&half fall=1 td=12n >> delays.txt
-meas tran fuma_d13 trig v(fa) val=$&half rise=1 td=13n targ v(fy) val=$&half rise=1 td=13n >> delays.txt
-meas tran fuma_d14 trig v(fb) val=$&half rise=1 td=13n targ v(fy) val=$&half rise=1 td=13n >> delays.txt
-meas tran fuma_d15 trig v(fc) val=$&half rise=1 td=13n targ v(fy) val=$&half rise=1 td=13n >> delays.txt
-meas tran fuma_d16 trig v(fa) val=$&half fall=1 td=14n targ v(fy) val=$&half fall=1 td=14n >> delays.txt
-meas tran fuma_d17 trig v(fb) val=$&half fall=1 td=14n targ v(fy) val=$&half fall=1 td=14n >> delays.txt
-meas tran fuma_d18 trig v(fb) val=$&half rise=1 td=17n targ v(fy) val=$&half rise=1 td=17n >> delays.txt
-meas tran fuma_d19 trig v(fb) val=$&half fall=1 td=18n targ v(fy) val=$&half fall=1 td=18n >> delays.txt
-meas tran fuma_d20 trig v(fa) val=$&half rise=1 td=21n targ v(fy) val=$&half rise=1 td=21n >> delays.txt
-meas tran fuma_d21 trig v(fa) val=$&half fall=1 td=22n targ v(fy) val=$&half fall=1 td=22n >> delays.txt
-meas tran fuma_d22 trig v(fa) val=$&half rise=1 td=23n targ v(fy) val=$&half rise=1 td=23n >> delays.txt
-meas tran fuma_d23 trig v(fb) val=$&half rise=1 td=23n targ v(fy) val=$&half rise=1 td=23n >> delays.txt
-meas tran fuma_d24 trig v(fc) val=$&half fall=1 td=23n targ v(fy) val=$&half rise=1 td=23n >> delays.txt
-meas tran fuma_d25 trig v(fa) val=$&half fall=1 td=24n targ v(fy) val=$&half fall=1 td=24n >> delays.txt
-meas tran fuma_d26 trig v(fb) val=$&half fall=1 td=24n targ v(fy) val=$&half fall=1 td=24n >> delays.txt
-meas tran fuma_d27 trig v(fc) val=$&half rise=1 td=24n targ v(fy) val=$&half fall=1 td=24n >> delays.txt
-meas tran fuma_d28 trig v(fa) val=$&half rise=1 td=25n targ v(fy) val=$&half rise=1 td=25n >> delays.txt
-meas tran fuma_d29 trig v(fb) val=$&half rise=1 td=25n targ v(fy) val=$&half rise=1 td=25n >> delays.txt
-meas tran fuma_d30 trig v(fa) val=$&half fall=1 td=26n targ v(fy) val=$&half fall=1 td=26n >> delays.txt
-meas tran fuma_d31 trig v(fc) val=$&half fall=1 td=26n targ v(fy) val=$&half fall=1 td=26n >> delays.txt
-meas tran fuma_d32 trig v(fc) val=$&half rise=1 td=27n targ v(fy) val=$&half rise=1 td=27n >> delays.txt
-meas tran fuma_d33 trig v(fc) val=$&half fall=1 td=28n targ v(fy) val=$&half fall=1 td=28n >> delays.txt
-meas tran fuma_d34 trig v(fa) val=$&half rise=1 td=31n targ v(fy) val=$&half rise=1 td=31n >> delays.txt
-meas tran fuma_d35 trig v(fb) val=$&half fall=1 td=31n targ v(fy) val=$&half rise=1 td=31n >> delays.txt
-meas tran fuma_d36 trig v(fc) val=$&half rise=1 td=31n targ v(fy) val=$&half rise=1 td=31n >> delays.txt
-meas tran fuma_d37 trig v(fa) val=$&half fall=1 td=32n targ v(fy) val=$&half fall=1 td=32n >> delays.txt
-meas tran fuma_d38 trig v(fb) val=$&half rise=1 td=32n targ v(fy) val=$&half fall=1 td=32n >> delays.txt
-meas tran fuma_d39 trig v(fc) val=$&half fall=1 td=32n targ v(fy) val=$&half fall=1 td=32n >> delays.txt
-meas tran fuma_d40 trig v(fa) val=$&half rise=1 td=33n targ v(fy) val=$&half rise=1 td=33n >> delays.txt
-meas tran fuma_d41 trig v(fa) val=$&half fall=1 td=34n targ v(fy) val=$&half fall=1 td=34n >> delays.txt
-meas tran fuma_d42 trig v(fa) val=$&half rise=1 td=35n targ v(fy) val=$&half rise=1 td=35n >> delays.txt
-meas tran fuma_d43 trig v(fc) val=$&half rise=1 td=35n targ v(fy) val=$&half rise=1 td=35n >> delays.txt
-meas tran fuma_d44 trig v(fa) val=$&half rise=1 td=37n targ v(fy) val=$&half fall=1 td=37n >> delays.txt
-meas tran fuma_d45 trig v(fb) val=$&half fall=1 td=37n targ v(fy) val=$&half fall=1 td=37n >> delays.txt
-meas tran fuma_d46 trig v(fc) val=$&half fall=1 td=37n targ v(fy) val=$&half fall=1 td=37n >> delays.txt
-meas tran fuma_d47 trig v(fa) val=$&half fall=1 td=38n targ v(fy) val=$&half rise=1 td=38n >> delays.txt
-meas tran fuma_d48 trig v(fb) val=$&half rise=1 td=38n targ v(fy) val=$&half rise=1 td=38n >> delays.txt
-meas tran fuma_d49 trig v(fc) val=$&half rise=1 td=38n targ v(fy) val=$&half rise=1 td=38n >> delays.txt
-meas tran fuma_d50 trig v(fb) val=$&half fall=1 td=44n targ v(fy) val=$&half fall=1 td=44n >> delays.txt
-meas tran fuma_d51 trig v(fc) val=$&half fall=1 td=44n targ v(fy) val=$&half fall=1 td=44n >> delays.txt
-meas tran fuma_d52 trig v(fc) val=$&half rise=1 td=45n targ v(fy) val=$&half rise=1 td=45n >> delays.txt
-meas tran fuma_d53 trig v(fc) val=$&half fall=1 td=46n targ v(fy) val=$&half fall=1 td=46n >> delays.txt
-meas tran fuma_d54 trig v(fb) val=$&half rise=1 td=47n targ v(fy) val=$&half rise=1 td=47n >> delays.txt
-meas tran fuma_d55 trig v(fb) val=$&half fall=1 td=48n targ v(fy) val=$&half fall=1 td=48n >> delays.txt
-meas tran fuma_d56 trig v(fb) val=$&half rise=1 td=49n targ v(fy) val=$&half rise=1 td=49n >> delays.txt
-meas tran fuma_d57 trig v(fc) val=$&half rise=1 td=49n targ v(fy) val=$&half rise=1 td=49n >> delays.txt
-meas tran fuma_d58 trig v(fa) val=$&half fall=1 td=56n targ v(fy) val=$&half fall=1 td=56n >> delays.txt
-meas tran fuma_d59 trig v(fb) val=$&half fall=1 td=56n targ v(fy) val=$&half fall=1 td=56n >> delays.txt
-meas tran fuma_d60 trig v(fc) val=$&half fall=1 td=56n targ v(fy) val=$&half fall=1 td=56n >> delays.txt
+* fuma delays from each input that changed, and supply energy
+meas tran fuma_d1 trig v(fb) val=$&half rise=1 td=5n targ v(fy) val=$&half rise=1 td=5n > measures.txt
+meas tran fuma_d2 trig v(fc) val=$&half rise=1 td=5n targ v(fy) val=$&half rise=1 td=5n >> measures.txt
+meas tran fuma_d3 trig v(fb) val=$&half fall=1 td=6n targ v(fy) val=$&half fall=1 td=6n >> measures.txt
+meas tran fuma_d4 trig v(fc) val=$&half fall=1 td=6n targ v(fy) val=$&half fall=1 td=6n >> measures.txt
+meas tran fuma_d5 trig v(fa) val=$&half rise=1 td=9n targ v(fy) val=$&half rise=1 td=9n >> measures.txt
+meas tran fuma_d6 trig v(fc) val=$&half rise=1 td=9n targ v(fy) val=$&half rise=1 td=9n >> measures.txt
+meas tran fuma_d7 trig v(fa) val=$&half fall=1 td=10n targ v(fy) val=$&half fall=1 td=10n >> measures.txt
+meas tran fuma_d8 trig v(fc) val=$&half fall=1 td=10n targ v(fy) val=$&half fall=1 td=10n >> measures.txt
+meas tran fuma_d9 trig v(fa) val=$&half rise=1 td=11n targ v(fy) val=$&half rise=1 td=11n >> measures.txt
+meas tran fuma_d10 trig v(fb) val=$&half rise=1 td=11n targ v(fy) val=$&half rise=1 td=11n >> measures.txt
+meas tran fuma_d11 trig v(fa) val=$&half fall=1 td=12n targ v(fy) val=$&half fall=1 td=12n >> measures.txt
+meas tran fuma_d12 trig v(fb) val=$&half fall=1 td=12n targ v(fy) val=$&half fall=1 td=12n >> measures.txt
+meas tran fuma_d13 trig v(fa) val=$&half rise=1 td=13n targ v(fy) val=$&half rise=1 td=13n >> measures.txt
+meas tran fuma_d14 trig v(fb) val=$&half rise=1 td=13n targ v(fy) val=$&half rise=1 td=13n >> measures.txt
+meas tran fuma_d15 trig v(fc) val=$&half rise=1 td=13n targ v(fy) val=$&half rise=1 td=13n >> measures.txt
+meas tran fuma_d16 trig v(fa) val=$&half fall=1 td=14n targ v(fy) val=$&half fall=1 td=14n >> measures.txt
+meas tran fuma_d17 trig v(fb) val=$&half fall=1 td=14n targ v(fy) val=$&half fall=1 td=14n >> measures.txt
+meas tran fuma_d18 trig v(fb) val=$&half rise=1 td=17n targ v(fy) val=$&half rise=1 td=17n >> measures.txt
+meas tran fuma_d19 trig v(fb) val=$&half fall=1 td=18n targ v(fy) val=$&half fall=1 td=18n >> measures.txt
+meas tran fuma_d20 trig v(fa) val=$&half rise=1 td=21n targ v(fy) val=$&half rise=1 td=21n >> measures.txt
+meas tran fuma_d21 trig v(fa) val=$&half fall=1 td=22n targ v(fy) val=$&half fall=1 td=22n >> measures.txt
+meas tran fuma_d22 trig v(fa) val=$&half rise=1 td=23n targ v(fy) val=$&half rise=1 td=23n >> measures.txt
+meas tran fuma_d23 trig v(fb) val=$&half rise=1 td=23n targ v(fy) val=$&half rise=1 td=23n >> measures.txt
+meas tran fuma_d24 trig v(fc) val=$&half fall=1 td=23n targ v(fy) val=$&half rise=1 td=23n >> measures.txt
+meas tran fuma_d25 trig v(fa) val=$&half fall=1 td=24n targ v(fy) val=$&half fall=1 td=24n >> measures.txt
+meas tran fuma_d26 trig v(fb) val=$&half fall=1 td=24n targ v(fy) val=$&half fall=1 td=24n >> measures.txt
+meas tran fuma_d27 trig v(fc) val=$&half rise=1 td=24n targ v(fy) val=$&half fall=1 td=24n >> measures.txt
+meas tran fuma_d28 trig v(fa) val=$&half rise=1 td=25n targ v(fy) val=$&half rise=1 td=25n >> measures.txt
+meas tran fuma_d29 trig v(fb) val=$&half rise=1 td=25n targ v(fy) val=$&half rise=1 td=25n >> measures.txt
+meas tran fuma_d30 trig v(fa) val=$&half fall=1 td=26n targ v(fy) val=$&half fall=1 td=26n >> measures.txt
+meas tran fuma_d31 trig v(fc) val=$&half fall=1 td=26n targ v(fy) val=$&half fall=1 td=26n >> measures.txt
+meas tran fuma_d32 trig v(fc) val=$&half rise=1 td=27n targ v(fy) val=$&half rise=1 td=27n >> measures.txt
+meas tran fuma_d33 trig v(fc) val=$&half fall=1 td=28n targ v(fy) val=$&half fall=1 td=28n >> measures.txt
+meas tran fuma_d34 trig v(fa) val=$&half rise=1 td=31n targ v(fy) val=$&half rise=1 td=31n >> measures.txt
+meas tran fuma_d35 trig v(fb) val=$&half fall=1 td=31n targ v(fy) val=$&half rise=1 td=31n >> measures.txt
+meas tran fuma_d36 trig v(fc) val=$&half rise=1 td=31n targ v(fy) val=$&half rise=1 td=31n >> measures.txt
+meas tran fuma_d37 trig v(fa) val=$&half fall=1 td=32n targ v(fy) val=$&half fall=1 td=32n >> measures.txt
+meas tran fuma_d38 trig v(fb) val=$&half rise=1 td=32n targ v(fy) val=$&half fall=1 td=32n >> measures.txt
+meas tran fuma_d39 trig v(fc) val=$&half fall=1 td=32n targ v(fy) val=$&half fall=1 td=32n >> measures.txt
+meas tran fuma_d40 trig v(fa) val=$&half rise=1 td=33n targ v(fy) val=$&half rise=1 td=33n >> measures.txt
+meas tran fuma_d41 trig v(fa) val=$&half fall=1 td=34n targ v(fy) val=$&half fall=1 td=34n >> measures.txt
+meas tran fuma_d42 trig v(fa) val=$&half rise=1 td=35n targ v(fy) val=$&half rise=1 td=35n >> measures.txt
+meas tran fuma_d43 trig v(fc) val=$&half rise=1 td=35n targ v(fy) val=$&half rise=1 td=35n >> measures.txt
+meas tran fuma_d44 trig v(fa) val=$&half rise=1 td=37n targ v(fy) val=$&half fall=1 td=37n >> measures.txt
+meas tran fuma_d45 trig v(fb) val=$&half fall=1 td=37n targ v(fy) val=$&half fall=1 td=37n >> measures.txt
+meas tran fuma_d46 trig v(fc) val=$&half fall=1 td=37n targ v(fy) val=$&half fall=1 td=37n >> measures.txt
+meas tran fuma_d47 trig v(fa) val=$&half fall=1 td=38n targ v(fy) val=$&half rise=1 td=38n >> measures.txt
+meas tran fuma_d48 trig v(fb) val=$&half rise=1 td=38n targ v(fy) val=$&half rise=1 td=38n >> measures.txt
+meas tran fuma_d49 trig v(fc) val=$&half rise=1 td=38n targ v(fy) val=$&half rise=1 td=38n >> measures.txt
+meas tran fuma_d50 trig v(fb) val=$&half fall=1 td=44n targ v(fy) val=$&half fall=1 td=44n >> measures.txt
+meas tran fuma_d51 trig v(fc) val=$&half fall=1 td=44n targ v(fy) val=$&half fall=1 td=44n >> measures.txt
+meas tran fuma_d52 trig v(fc) val=$&half rise=1 td=45n targ v(fy) val=$&half rise=1 td=45n >> measures.txt
+meas tran fuma_d53 trig v(fc) val=$&half fall=1 td=46n targ v(fy) val=$&half fall=1 td=46n >> measures.txt
+meas tran fuma_d54 trig v(fb) val=$&half rise=1 td=47n targ v(fy) val=$&half rise=1 td=47n >> measures.txt
+meas tran fuma_d55 trig v(fb) val=$&half fall=1 td=48n targ v(fy) val=$&half fall=1 td=48n >> measures.txt
+meas tran fuma_d56 trig v(fb) val=$&half rise=1 td=49n targ v(fy) val=$&half rise=1 td=49n >> measures.txt
+meas tran fuma_d57 trig v(fc) val=$&half rise=1 td=49n targ v(fy) val=$&half rise=1 td=49n >> measures.txt
+meas tran fuma_d58 trig v(fa) val=$&half fall=1 td=56n targ v(fy) val=$&half fall=1 td=56n >> measures.txt
+meas tran fuma_d59 trig v(fb) val=$&half fall=1 td=56n targ v(fy) val=$&half fall=1 td=56n >> measures.txt
+meas tran fuma_d60 trig v(fc) val=$&half fall=1 td=56n targ v(fy) val=$&half fall=1 td=56n >> measures.txt
 compose fuma_delays values fuma_d1 fuma_d2 fuma_d3 fuma_d4 fuma_d5 fuma_d6 fuma_d7 fuma_d8 fuma_d9 fuma_d10 fuma_d11 fuma_d12 fuma_d13 fuma_d14 fuma_d15 fuma_d16 fuma_d17 fuma_d18 fuma_d19 fuma_d20 fuma_d21 fuma_d22 fuma_d23 fuma_d24 fuma_d25 fuma_d26 fuma_d27 fuma_d28 fuma_d29 fuma_d30 fuma_d31 fuma_d32 fuma_d33 fuma_d34 fuma_d35 fuma_d36 fuma_d37 fuma_d38 fuma_d39 fuma_d40 fuma_d41 fuma_d42 fuma_d43 fuma_d44 fuma_d45 fuma_d46 fuma_d47 fuma_d48 fuma_d49 fuma_d50 fuma_d51 fuma_d52 fuma_d53 fuma_d54 fuma_d55 fuma_d56 fuma_d57 fuma_d58 fuma_d59 fuma_d60
 let fuma_delay = vecmax(fuma_delays)
 let fuma_supply = -v(fuma_vdd) * i(vfuma)
-meas tran fuma_total integ fuma_supply from=1n to=57n >> delays.txt
+meas tran fuma_total integ fuma_supply from=1n to=57n >> measures.txt
 let fuma_power = fuma_total / 56e-9
 let fuma_energy = fuma_total / 56
 let fuma_pdp = fuma_power * fuma_delay
@@ -216,71 +216,71 @@ let fuma_delay_ps = fuma_delay * 1e12
 let fuma_pdp_fj = fuma_pdp * 1e15
 let fuma_energy_fj = fuma_energy * 1e15
 
-* kit delays and supply energy
-meas tran kit_d1 trig v(kb) val=$&half rise=1 td=5n targ v(ky) val=$&half rise=1 td=5n >> delays.txt
-meas tran kit_d2 trig v(kc) val=$&half rise=1 td=5n targ v(ky) val=$&half rise=1 td=5n >> delays.txt
-meas tran kit_d3 trig v(kb) val=$&half fall=1 td=6n targ v(ky) val=$&half fall=1 td=6n >> delays.txt
-meas tran kit_d4 trig v(kc) val=$&half fall=1 td=6n targ v(ky) val=$&half fall=1 td=6n >> delays.txt
-meas tran kit_d5 trig v(ka) val=$&half rise=1 td=9n targ v(ky) val=$&half rise=1 td=9n >> delays.txt
-meas tran kit_d6 trig v(kc) val=$&half rise=1 td=9n targ v(ky) val=$&half rise=1 td=9n >> delays.txt
-meas tran kit_d7 trig v(ka) val=$&half fall=1 td=10n targ v(ky) val=$&half fall=1 td=10n >> delays.txt
-meas tran kit_d8 trig v(kc) val=$&half fall=1 td=10n targ v(ky) val=$&half fall=1 td=10n >> delays.txt
-meas tran kit_d9 trig v(ka) val=$&half rise=1 td=11n targ v(ky) val=$&half rise=1 td=11n >> delays.txt
-meas tran kit_d10 trig v(kb) val=$&half rise=1 td=11n targ v(ky) val=$&half rise=1 td=11n >> delays.txt
-meas tran kit_d11 trig v(ka) val=$&half fall=1 td=12n targ v(ky) val=$&half fall=1 td=12n >> delays.txt
-meas tran kit_d12 trig v(kb) val=$&half fall=1 td=12n targ v(ky) val=$&half fall=1 td=12n >> delays.txt
-meas tran kit_d13 trig v(ka) val=$&half rise=1 td=13n targ v(ky) val=$&half rise=1 td=13n >> delays.txt
-meas tran kit_d14 trig v(kb) val=$&half rise=1 td=13n targ v(ky) val=$&half rise=1 td=13n >> delays.txt
-meas tran kit_d15 trig v(kc) val=$&half rise=1 td=13n targ v(ky) val=$&half rise=1 td=13n >> delays.txt
-meas tran kit_d16 trig v(ka) val=$&half fall=1 td=14n targ v(ky) val=$&half fall=1 td=14n >> delays.txt
-meas tran kit_d17 trig v(kb) val=$&half fall=1 td=14n targ v(ky) val=$&half fall=1 td=14n >> delays.txt
-meas tran kit_d18 trig v(kb) val=$&half rise=1 td=17n targ v(ky) val=$&half rise=1 td=17n >> delays.txt
-meas tran kit_d19 trig v(kb) val=$&half fall=1 td=18n targ v(ky) val=$&half fall=1 td=18n >> delays.txt
-meas tran kit_d20 trig v(ka) val=$&half rise=1 td=21n targ v(ky) val=$&half rise=1 td=21n >> delays.txt
-meas tran kit_d21 trig v(ka) val=$&half fall=1 td=22n targ v(ky) val=$&half fall=1 td=22n >> delays.txt
-meas tran kit_d22 trig v(ka) val=$&half rise=1 td=23n targ v(ky) val=$&half rise=1 td=23n >> delays.txt
-meas tran kit_d23 trig v(kb) val=$&half rise=1 td=23n targ v(ky) val=$&half rise=1 td=23n >> delays.txt
-meas tran kit_d24 trig v(kc) val=$&half fall=1 td=23n targ v(ky) val=$&half rise=1 td=23n >> delays.txt
-meas tran kit_d25 trig v(ka) val=$&half fall=1 td=24n targ v(ky) val=$&half fall=1 td=24n >> delays.txt
-meas tran kit_d26 trig v(kb) val=$&half fall=1 td=24n targ v(ky) val=$&half fall=1 td=24n >> delays.txt
-meas tran kit_d27 trig v(kc) val=$&half rise=1 td=24n targ v(ky) val=$&half fall=1 td=24n >> delays.txt
-meas tran kit_d28 trig v(ka) val=$&half rise=1 td=25n targ v(ky) val=$&half rise=1 td=25n >> delays.txt
-meas tran kit_d29 trig v(kb) val=$&half rise=1 td=25n targ v(ky) val=$&half rise=1 td=25n >> delays.txt
-meas tran kit_d30 trig v(ka) val=$&half fall=1 td=26n targ v(ky) val=$&half fall=1 td=26n >> delays.txt
-meas tran kit_d31 trig v(kc) val=$&half fall=1 td=26n targ v(ky) val=$&half fall=1 td=26n >> delays.txt
-meas tran kit_d32 trig v(kc) val=$&half rise=1 td=27n targ v(ky) val=$&half rise=1 td=27n >> delays.txt
-meas tran kit_d33 trig v(kc) val=$&half fall=1 td=28n targ v(ky) val=$&half fall=1 td=28n >> delays.txt
-meas tran kit_d34 trig v(ka) val=$&half rise=1 td=31n targ v(ky) val=$&half rise=1 td=31n >> delays.txt
-meas tran kit_d35 trig v(kb) val=$&half fall=1 td=31n targ v(ky) val=$&half rise=1 td=31n >> delays.txt
-meas tran kit_d36 trig v(kc) val=$&half rise=1 td=31n targ v(ky) val=$&half rise=1 td=31n >> delays.txt
-meas tran kit_d37 trig v(ka) val=$&half fall=1 td=32n targ v(ky) val=$&half fall=1 td=32n >> delays.txt
-meas tran kit_d38 trig v(kb) val=$&half rise=1 td=32n targ v(ky) val=$&half fall=1 td=32n >> delays.txt
-meas tran kit_d39 trig v(kc) val=$&half fall=1 td=32n targ v(ky) val=$&half fall=1 td=32n >> delays.txt
-meas tran kit_d40 trig v(ka) val=$&half rise=1 td=33n targ v(ky) val=$&half rise=1 td=33n >> delays.txt
-meas tran kit_d41 trig v(ka) val=$&half fall=1 td=34n targ v(ky) val=$&half fall=1 td=34n >> delays.txt
-meas tran kit_d42 trig v(ka) val=$&half rise=1 td=35n targ v(ky) val=$&half rise=1 td=35n >> delays.txt
-meas tran kit_d43 trig v(kc) val=$&half rise=1 td=35n targ v(ky) val=$&half rise=1 td=35n >> delays.txt
-meas tran kit_d44 trig v(ka) val=$&half rise=1 td=37n targ v(ky) val=$&half fall=1 td=37n >> delays.txt
-meas tran kit_d45 trig v(kb) val=$&half fall=1 td=37n targ v(ky) val=$&half fall=1 td=37n >> delays.txt
-meas tran kit_d46 trig v(kc) val=$&half fall=1 td=37n targ v(ky) val=$&half fall=1 td=37n >> delays.txt
-meas tran kit_d47 trig v(ka) val=$&half fall=1 td=38n targ v(ky) val=$&half rise=1 td=38n >> delays.txt
-meas tran kit_d48 trig v(kb) val=$&half rise=1 td=38n targ v(ky) val=$&half rise=1 td=38n >> delays.txt
-meas tran kit_d49 trig v(kc) val=$&half rise=1 td=38n targ v(ky) val=$&half rise=1 td=38n >> delays.txt
-meas tran kit_d50 trig v(kb) val=$&half fall=1 td=44n targ v(ky) val=$&half fall=1 td=44n >> delays.txt
-meas tran kit_d51 trig v(kc) val=$&half fall=1 td=44n targ v(ky) val=$&half fall=1 td=44n >> delays.txt
-meas tran kit_d52 trig v(kc) val=$&half rise=1 td=45n targ v(ky) val=$&half rise=1 td=45n >> delays.txt
-meas tran kit_d53 trig v(kc) val=$&half fall=1 td=46n targ v(ky) val=$&half fall=1 td=46n >> delays.txt
-meas tran kit_d54 trig v(kb) val=$&half rise=1 td=47n targ v(ky) val=$&half rise=1 td=47n >> delays.txt
-meas tran kit_d55 trig v(kb) val=$&half fall=1 td=48n targ v(ky) val=$&half fall=1 td=48n >> delays.txt
-meas tran kit_d56 trig v(kb) val=$&half rise=1 td=49n targ v(ky) val=$&half rise=1 td=49n >> delays.txt
-meas tran kit_d57 trig v(kc) val=$&half rise=1 td=49n targ v(ky) val=$&half rise=1 td=49n >> delays.txt
-meas tran kit_d58 trig v(ka) val=$&half fall=1 td=56n targ v(ky) val=$&half fall=1 td=56n >> delays.txt
-meas tran kit_d59 trig v(kb) val=$&half fall=1 td=56n targ v(ky) val=$&half fall=1 td=56n >> delays.txt
-meas tran kit_d60 trig v(kc) val=$&half fall=1 td=56n targ v(ky) val=$&half fall=1 td=56n >> delays.txt
+* kit delays from each input that changed, and supply energy
+meas tran kit_d1 trig v(kb) val=$&half rise=1 td=5n targ v(ky) val=$&half rise=1 td=5n >> measures.txt
+meas tran kit_d2 trig v(kc) val=$&half rise=1 td=5n targ v(ky) val=$&half rise=1 td=5n >> measures.txt
+meas tran kit_d3 trig v(kb) val=$&half fall=1 td=6n targ v(ky) val=$&half fall=1 td=6n >> measures.txt
+meas tran kit_d4 trig v(kc) val=$&half fall=1 td=6n targ v(ky) val=$&half fall=1 td=6n >> measures.txt
+meas tran kit_d5 trig v(ka) val=$&half rise=1 td=9n targ v(ky) val=$&half rise=1 td=9n >> measures.txt
+meas tran kit_d6 trig v(kc) val=$&half rise=1 td=9n targ v(ky) val=$&half rise=1 td=9n >> measures.txt
+meas tran kit_d7 trig v(ka) val=$&half fall=1 td=10n targ v(ky) val=$&half fall=1 td=10n >> measures.txt
+meas tran kit_d8 trig v(kc) val=$&half fall=1 td=10n targ v(ky) val=$&half fall=1 td=10n >> measures.txt
+meas tran kit_d9 trig v(ka) val=$&half rise=1 td=11n targ v(ky) val=$&half rise=1 td=11n >> measures.txt
+meas tran kit_d10 trig v(kb) val=$&half rise=1 td=11n targ v(ky) val=$&half rise=1 td=11n >> measures.txt
+meas tran kit_d11 trig v(ka) val=$&half fall=1 td=12n targ v(ky) val=$&half fall=1 td=12n >> measures.txt
+meas tran kit_d12 trig v(kb) val=$&half fall=1 td=12n targ v(ky) val=$&half fall=1 td=12n >> measures.txt
+meas tran kit_d13 trig v(ka) val=$&half rise=1 td=13n targ v(ky) val=$&half rise=1 td=13n >> measures.txt
+meas tran kit_d14 trig v(kb) val=$&half rise=1 td=13n targ v(ky) val=$&half rise=1 td=13n >> measures.txt
+meas tran kit_d15 trig v(kc) val=$&half rise=1 td=13n targ v(ky) val=$&half rise=1 td=13n >> measures.txt
+meas tran kit_d16 trig v(ka) val=$&half fall=1 td=14n targ v(ky) val=$&half fall=1 td=14n >> measures.txt
+meas tran kit_d17 trig v(kb) val=$&half fall=1 td=14n targ v(ky) val=$&half fall=1 td=14n >> measures.txt
+meas tran kit_d18 trig v(kb) val=$&half rise=1 td=17n targ v(ky) val=$&half rise=1 td=17n >> measures.txt
+meas tran kit_d19 trig v(kb) val=$&half fall=1 td=18n targ v(ky) val=$&half fall=1 td=18n >> measures.txt
+meas tran kit_d20 trig v(ka) val=$&half rise=1 td=21n targ v(ky) val=$&half rise=1 td=21n >> measures.txt
+meas tran kit_d21 trig v(ka) val=$&half fall=1 td=22n targ v(ky) val=$&half fall=1 td=22n >> measures.txt
+meas tran kit_d22 trig v(ka) val=$&half rise=1 td=23n targ v(ky) val=$&half rise=1 td=23n >> measures.txt
+meas tran kit_d23 trig v(kb) val=$&half rise=1 td=23n targ v(ky) val=$&half rise=1 td=23n >> measures.txt
+meas tran kit_d24 trig v(kc) val=$&half fall=1 td=23n targ v(ky) val=$&half rise=1 td=23n >> measures.txt
+meas tran kit_d25 trig v(ka) val=$&half fall=1 td=24n targ v(ky) val=$&half fall=1 td=24n >> measures.txt
+meas tran kit_d26 trig v(kb) val=$&half fall=1 td=24n targ v(ky) val=$&half fall=1 td=24n >> measures.txt
+meas tran kit_d27 trig v(kc) val=$&half rise=1 td=24n targ v(ky) val=$&half fall=1 td=24n >> measures.txt
+meas tran kit_d28 trig v(ka) val=$&half rise=1 td=25n targ v(ky) val=$&half rise=1 td=25n >> measures.txt
+meas tran kit_d29 trig v(kb) val=$&half rise=1 td=25n targ v(ky) val=$&half rise=1 td=25n >> measures.txt
+meas tran kit_d30 trig v(ka) val=$&half fall=1 td=26n targ v(ky) val=$&half fall=1 td=26n >> measures.txt
+meas tran kit_d31 trig v(kc) val=$&half fall=1 td=26n targ v(ky) val=$&half fall=1 td=26n >> measures.txt
+meas tran kit_d32 trig v(kc) val=$&half rise=1 td=27n targ v(ky) val=$&half rise=1 td=27n >> measures.txt
+meas tran kit_d33 trig v(kc) val=$&half fall=1 td=28n targ v(ky) val=$&half fall=1 td=28n >> measures.txt
+meas tran kit_d34 trig v(ka) val=$&half rise=1 td=31n targ v(ky) val=$&half rise=1 td=31n >> measures.txt
+meas tran kit_d35 trig v(kb) val=$&half fall=1 td=31n targ v(ky) val=$&half rise=1 td=31n >> measures.txt
+meas tran kit_d36 trig v(kc) val=$&half rise=1 td=31n targ v(ky) val=$&half rise=1 td=31n >> measures.txt
+meas tran kit_d37 trig v(ka) val=$&half fall=1 td=32n targ v(ky) val=$&half fall=1 td=32n >> measures.txt
+meas tran kit_d38 trig v(kb) val=$&half rise=1 td=32n targ v(ky) val=$&half fall=1 td=32n >> measures.txt
+meas tran kit_d39 trig v(kc) val=$&half fall=1 td=32n targ v(ky) val=$&half fall=1 td=32n >> measures.txt
+meas tran kit_d40 trig v(ka) val=$&half rise=1 td=33n targ v(ky) val=$&half rise=1 td=33n >> measures.txt
+meas tran kit_d41 trig v(ka) val=$&half fall=1 td=34n targ v(ky) val=$&half fall=1 td=34n >> measures.txt
+meas tran kit_d42 trig v(ka) val=$&half rise=1 td=35n targ v(ky) val=$&half rise=1 td=35n >> measures.txt
+meas tran kit_d43 trig v(kc) val=$&half rise=1 td=35n targ v(ky) val=$&half rise=1 td=35n >> measures.txt
+meas tran kit_d44 trig v(ka) val=$&half rise=1 td=37n targ v(ky) val=$&half fall=1 td=37n >> measures.txt
+meas tran kit_d45 trig v(kb) val=$&half fall=1 td=37n targ v(ky) val=$&half fall=1 td=37n >> measures.txt
+meas tran kit_d46 trig v(kc) val=$&half fall=1 td=37n targ v(ky) val=$&half fall=1 td=37n >> measures.txt
+meas tran kit_d47 trig v(ka) val=$&half fall=1 td=38n targ v(ky) val=$&half rise=1 td=38n >> measures.txt
+meas tran kit_d48 trig v(kb) val=$&half rise=1 td=38n targ v(ky) val=$&half rise=1 td=38n >> measures.txt
+meas tran kit_d49 trig v(kc) val=$&half rise=1 td=38n targ v(ky) val=$&half rise=1 td=38n >> measures.txt
+meas tran kit_d50 trig v(kb) val=$&half fall=1 td=44n targ v(ky) val=$&half fall=1 td=44n >> measures.txt
+meas tran kit_d51 trig v(kc) val=$&half fall=1 td=44n targ v(ky) val=$&half fall=1 td=44n >> measures.txt
+meas tran kit_d52 trig v(kc) val=$&half rise=1 td=45n targ v(ky) val=$&half rise=1 td=45n >> measures.txt
+meas tran kit_d53 trig v(kc) val=$&half fall=1 td=46n targ v(ky) val=$&half fall=1 td=46n >> measures.txt
+meas tran kit_d54 trig v(kb) val=$&half rise=1 td=47n targ v(ky) val=$&half rise=1 td=47n >> measures.txt
+meas tran kit_d55 trig v(kb) val=$&half fall=1 td=48n targ v(ky) val=$&half fall=1 td=48n >> measures.txt
+meas tran kit_d56 trig v(kb) val=$&half rise=1 td=49n targ v(ky) val=$&half rise=1 td=49n >> measures.txt
+meas tran kit_d57 trig v(kc) val=$&half rise=1 td=49n targ v(ky) val=$&half rise=1 td=49n >> measures.txt
+meas tran kit_d58 trig v(ka) val=$&half fall=1 td=56n targ v(ky) val=$&half fall=1 td=56n >> measures.txt
+meas tran kit_d59 trig v(kb) val=$&half fall=1 td=56n targ v(ky) val=$&half fall=1 td=56n >> measures.txt
+meas tran kit_d60 trig v(kc) val=$&half fall=1 td=56n targ v(ky) val=$&half fall=1 td=56n >> measures.txt
 compose kit_delays values kit_d1 kit_d2 kit_d3 kit_d4 kit_d5 kit_d6 kit_d7 kit_d8 kit_d9 kit_d10 kit_d11 kit_d12 kit_d13 kit_d14 kit_d15 kit_d16 kit_d17 kit_d18 kit_d19 kit_d20 kit_d21 kit_d22 kit_d23 kit_d24 kit_d25 kit_d26 kit_d27 kit_d28 kit_d29 kit_d30 kit_d31 kit_d32 kit_d33 kit_d34 kit_d35 kit_d36 kit_d37 kit_d38 kit_d39 kit_d40 kit_d41 kit_d42 kit_d43 kit_d44 kit_d45 kit_d46 kit_d47 kit_d48 kit_d49 kit_d50 kit_d51 kit_d52 kit_d53 kit_d54 kit_d55 kit_d56 kit_d57 kit_d58 kit_d59 kit_d60
 let kit_delay = vecmax(kit_delays)
 let kit_supply = -v(kit_vdd) * i(vkit)
-meas tran kit_total integ kit_supply from=1n to=57n >> delays.txt
+meas tran kit_total integ kit_supply from=1n to=57n >> measures.txt
 let kit_power = kit_total / 56e-9
 let kit_energy = kit_total / 56
 let kit_pdp = kit_power * kit_delay
