@@ -11,7 +11,7 @@ KIT_CELLS := sg13g2_inv_1 sg13g2_buf_2 sg13g2_nand2_1 sg13g2_o21ai_1
 WORKERS ?= $(shell nproc)
 TYPICAL := lib/fuma_typ_1p20V_25C.lib
 
-.PHONY: all venvs spice gds lef extract lib kit verilog views test unit unit-rules signoff clean
+.PHONY: all venvs spice gds lef extract lib kit block verilog views test unit unit-rules signoff clean
 
 all: spice gds lef lib verilog
 
@@ -61,7 +61,7 @@ views: all
 	cp build/lib/*.lib lib/
 	$(PYTHON) -m fuma.views.verilog verilog --liberty $(TYPICAL)
 
-test: unit kit signoff
+test: unit kit block signoff
 
 unit: all
 	$(PYTHON) -m pytest -q tests
@@ -75,3 +75,17 @@ clean:
 unit-rules: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests/test_rules.py
 
+
+# routed block
+BLOCK_WORK := $(abspath build/block/work)
+BLOCK_LOGS := $(BLOCK_WORK)/logs/ihp-sg13g2/voted_bus/base
+block: gds lef
+	mkdir -p build/block
+	start=$$(date +%s); \
+	TMPDIR=/tmp $(MAKE) -C build/block -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) \
+		WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(WORKERS) > build/block/flow.log 2>&1 || { tail -30 build/block/flow.log; exit 1; }; \
+	echo "block flow: $$(( $$(date +%s) - start )) s"
+	cp $(BLOCK_WORK)/results/ihp-sg13g2/voted_bus/base/6_final.odb build/block/6_final.odb
+	cp $(BLOCK_WORK)/results/ihp-sg13g2/voted_bus/base/6_final.gds build/block/6_final.gds
+	grep -h "Die area:" $(BLOCK_LOGS)/5_2_route.log | tail -1
+	grep -h "^Total wire length =" $(BLOCK_LOGS)/5_2_route.log | tail -1

@@ -29,12 +29,12 @@ Architecture review
      - high
      - Pin C of MAJ3_X1 had no on-grid router access, because gate columns drift against the 0.48 um grid at each contacted gap.
      - Every column is placed on the 0.48 um grid, and the router picks an access point on each pin with no cell Metal2 near it (see the changed plan below).
-     - ``tests/test_draw.py`` and ``tests/test_lef.py`` (an on-grid landing on every pin); the routed block (``fuma:routed``).
+     - ``tests/test_draw.py`` and ``tests/test_lef.py`` (an on-grid landing on every pin); the routed check of ``signoff run`` on the voted bus.
    * - R4
      - high
      - Characterisation on 2 cores would take about 20 CPU-minutes for release 1 with one transient a process.
      - All cores as workers, one ngspice process for all grid points of an arc, each release's 2-core time stated.
-     - ``.ci/run`` prints each step's time. The characteriser is not built yet (``todo:CHARACTERISATION``).
+     - ``.ci/run`` prints each step's time, and the characteriser prints its own (one ngspice process for each arc and corner).
    * - R5
      - high
      - A C-element is symmetric, so the filter bench cannot see the TFILT input swap written into both views.
@@ -155,7 +155,7 @@ The synthesiser as built changes the architecture's stick and routing plan (a 0.
      - medium
      - Horizontal Metal2 lanes of MAJ3_X1 cross 11 of its 14 vertical Metal2 tracks, and its pins leave in one direction only.
      - Check the block's congestion, and keep cell Metal2 short.
-     - Open: ``fuma:routed``.
+     - The voted bus routes with no violation (routed check of ``signoff run``). A denser block is not tried.
    * - C10
      - medium
      - Tap columns in a cell with devices are not placed by the ordering, and their rail straps would cross the join rows.

@@ -1,0 +1,1 @@
+// the library has no latch; a latch in a design fails mapping

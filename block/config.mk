@@ -1,0 +1,40 @@
+export DESIGN_NAME = voted_bus
+export PLATFORM = ihp-sg13g2
+
+ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+BLOCK := $(ROOT)/block
+
+export VERILOG_FILES = $(BLOCK)/voted_bus.v
+export SDC_FILE = $(BLOCK)/voted_bus.sdc
+
+# the library in place of the platform's cells
+export SC_LEF = $(ROOT)/lef/fuma_site.lef
+export ADDITIONAL_LEFS = $(addprefix $(ROOT)/lef/,INV_X1.lef BUF_X2.lef TIE.lef MIN3_X1.lef MAJ3_X1.lef FILL1.lef FILL4.lef)
+export TYP_LIB_FILES = $(ROOT)/lib/fuma_typ_1p20V_25C.lib
+export SLOW_LIB_FILES = $(ROOT)/lib/fuma_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(ROOT)/lib/fuma_fast_1p32V_m40C.lib
+export LIB_FILES = $(TYP_LIB_FILES)
+export GDS_FILES = $(wildcard $(ROOT)/build/gds/*.gds)
+export FILL_CELLS = FILL4 FILL1
+
+# set by the platform after this file is read
+override export PLACE_SITE = FumaSite
+override export TIEHI_CELL_AND_PORT = TIE HI
+override export TIELO_CELL_AND_PORT = TIE LO
+override export MIN_BUF_CELL_AND_PORTS = BUF_X2 A X
+override export ABC_DRIVER_CELL = BUF_X2
+override export DONT_USE_CELLS =
+override export LATCH_MAP_FILE = $(BLOCK)/cells_latch.v
+override export CLKGATE_MAP_FILE = $(BLOCK)/cells_clkgate.v
+
+# floorplan and power
+export PDN_TCL = $(BLOCK)/pdn.tcl
+export MAKE_TRACKS = $(BLOCK)/make_tracks.tcl
+export CORE_UTILIZATION = 35
+export CORE_MARGIN = 20.16
+
+# keep the structural netlist as written
+export GPL_TIMING_DRIVEN = 0
+export DONT_BUFFER_PORTS = 1
+export SKIP_REPAIR_TIE_FANOUT = 1
+export TMPDIR = /tmp

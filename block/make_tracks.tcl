@@ -1,0 +1,4 @@
+# every routing layer on the cells' grid: 0.48 um in x, 0.42 um in y
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+}

@@ -1,0 +1,47 @@
+Routed block
+============
+
+The voted bus in ``block/`` is a structural netlist of Fuma cells alone, placed and routed by OpenROAD through ORFS on the ihp-sg13g2 platform with the platform's own files left in place. Each of its eight outputs is the MAJ3_X1 vote of three inputs, each input buffered by BUF_X2. Bit 0 is voted a second time through MIN3_X1 and INV_X1 (output ``z``), and TIE drives the outputs ``hi`` and ``lo``. The flow's filler step closes the rows with FILL4 and FILL1, so every row cell of the library is in the block.
+
+``make block`` runs the flow in ``build/block/work`` and copies ``6_final.odb`` and ``6_final.gds`` to ``build/block/``, where the ``[routed]`` section of ``signoff/fuma.toml`` names them.
+
+Configuration
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - ``SC_LEF``, ``ADDITIONAL_LEFS``
+     - ``lef/fuma_site.lef``, then the cell abstracts
+     - the site must be read before the cells; ``SC_LEF`` takes one file
+   * - ``TYP_LIB_FILES``, ``SLOW_LIB_FILES``, ``FAST_LIB_FILES``
+     - ``lib/fuma_CORNER.lib``
+     - the project's Liberty in place of the kit's
+   * - ``PLACE_SITE``, tie, buffer and driver cells, ``DONT_USE_CELLS``, latch and clock-gate maps
+     - ``override export``
+     - the platform sets them after the design configuration is read
+   * - ``MAKE_TRACKS``
+     - ``block/make_tracks.tcl``, 0.48 by 0.42 um on Metal1 to Metal5
+     - the cells' pins lie on this grid
+   * - ``PDN_TCL``
+     - ``block/pdn.tcl``: Metal1 followpins 0.44 um wide, Metal4 straps
+     - the kit's TopMetal straps do not fit a core under 75.6 um
+   * - ``CORE_MARGIN``
+     - 20.16 um
+     - a multiple of 5.04 and of 0.48 um, so rows and tracks line up
+   * - ``GPL_TIMING_DRIVEN``, ``DONT_BUFFER_PORTS``, ``SKIP_REPAIR_TIE_FANOUT``
+     - 0, 1, 1
+     - the resizer would otherwise rewrite the structural netlist
+   * - ``FILL_CELLS``
+     - FILL4 FILL1
+     - fillers alone, no decap
+
+No tap cells are inserted, because every Fuma cell carries its own taps, and no kit cell joins the block, because the kit's row is 3.78 um high.
+
+Figures
+-------
+
+From ``make block`` on 2026-12-19 (8 cores): the die is 87.94 by 87.94 um with a core of 2155.5 um2, the cells take 793.5 um2 (37 %), detailed routing ends with no violation and 1194 um of wire (Metal2 534 um, Metal3 583 um, Metal4 90 um), and the flow takes 66 s. The routed check of ``signoff run`` finds no DRC violation in the block's GDS and matches its 210 devices in LVS. Timing, antennas and metal density of the block are not judged.
