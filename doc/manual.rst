@@ -68,7 +68,7 @@ Each arc at each corner is one ngspice process (one thread) in its own run folde
 
 Verilog specify delays are the middle point (slew 0.3294 ns, load 0.0648 pF) of the committed typical tables, so a rebuilt Verilog model follows the committed Liberty and never a fresh run's noise.
 
-The transient runs take at least 200 time steps each. Fewer steps left the delays within 0.5 % but moved the internal energy at light loads by up to 8 %, because the energy is the difference of two larger charges.
+The transient runs take at least 200 time steps each. In a run of MAJ3_X1 and INV_X1 at the slow corner on 2026-12-19 against 400 steps, 50 and 100 steps left the delays and slews within 0.8 % but moved the internal energy of the first slew row by up to 8 %, because the energy is the difference of two larger charges, while 200 steps kept it within 0.8 %.
 
 TMR cells
 ---------

@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` makes the two venvs under `.venv/` (Hdl21 and ihp-hdl21 from `python3.11`, and klayout with pytest) and builds the library under `build/`: schematics, GDS, LEF and Verilog. `make test` runs the unit tests and then `signoff run signoff/fuma.toml` on the whole library. After a change to a generator, `make views` copies the fresh views over the committed ones in `spice/`, `lef/` and `verilog/`.
+`make` makes the two venvs under `.venv/` (Hdl21 and ihp-hdl21 from `python3.11`, and klayout with pytest) and builds the library under `build/`: schematics, GDS, LEF, the extracted netlists, Liberty at three corners and Verilog. `make test` runs the unit tests, characterises the kit's comparison cells (`make kit`), places and routes the voted bus (`make block`), and then runs `signoff run signoff/fuma.toml` on the whole library. After a change to a generator, `make views` copies the fresh views over the committed ones in `spice/`, `lef/`, `lib/` and `verilog/`.
 
 ## Tools
 
@@ -25,7 +25,10 @@ The project needs the kit under `$PDK_ROOT/ihp-sg13g2`, `python3.11`, KLayout, M
 | `fuma/circuits/` | Hdl21 cell generators |
 | `fuma/stick.py`, `fuma/route.py`, `fuma/draw.py` | ordering, in-cell routing, drawing |
 | `fuma/views/` | LEF and Verilog writers |
-| `spice/`, `lef/`, `verilog/` | committed views, each written by the command named in its first line |
+| `fuma/characterise/` | ngspice characterisation and the Liberty writer |
+| `spice/`, `lef/`, `lib/`, `verilog/` | committed views, each written by the command named in its first line |
+| `benches/` | the filler leakage bench and the energy benches against the kit's cells |
+| `block/` | ORFS configuration of the voted bus |
 | `signoff/` | `fuma.toml`, the locked `fuma.limits.toml`, and `pending` |
 | `tests/` | unit tests, `cases/` (inputs written here), `faults/` (deliberate test bugs as patches) |
 | `doc/` | reference manual, design review table and cell report |
