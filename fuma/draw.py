@@ -7,7 +7,7 @@ from fuma.layers import LAYERS
 from fuma.route import HALF_STRAP_TRACK, HIGH_ACCESS, RoutingError, column_x, reaches_high, route
 from fuma.rules import rule
 from fuma.stick import RAILS, OrderingError, fold, read_netlist, sticks
-from fuma.template import ROW_HEIGHT, SITE_WIDTH, TRACK_PITCH, Template, max_widths, snap, tap_columns
+from fuma.template import PAD_SIDE_MARGIN, ROW_HEIGHT, SITE_WIDTH, TRACK_PITCH, Template, max_widths, snap, tap_columns
 
 DBU = 0.001
 GATE_STRAP = 0.26
@@ -270,29 +270,23 @@ def draw_devices(canvas, t, stick, routing, width):
     for lane in routing.lanes:
         for stop in lane.stops:
             lane_y.setdefault((lane.net, stop), []).append(lane)
-    reach_of = {(strap.column, strap.net): strap.reach for strap in routing.straps}
-    joins = {(join.half, index): join for join in routing.joins for index in (join.first, join.last)}
     spans = {}
     for (index, half), role in sorted(routing.contacted.items()):
         column = columns[index]
         net = getattr(column, half)
         x, cx = column_x(index), contact_x(index)
-        low, high = t.contact_range(half, role)
+        low, high = t.contact_range(half)
         band = t.nmos if half == "n" else t.pmos
-        top_limit = band.bottom + device_width(index, half) - (rule("Cnt.c") if half == "p" else 0.085)
-        if half == "n":
-            high = min(high, snap(top_limit))
-        else:
-            high = min(high, snap(top_limit))
+        top_margin = PAD_SIDE_MARGIN if half == "n" else rule("Cnt.c")
+        high = min(high, snap(band.bottom + device_width(index, half) - top_margin))
         join_row = t.join_row(half)
         if role == "rail_low":
             if half == "n":
                 high = snap(join_row.bottom - rule("M1.b") - endcap)
             else:
                 low = snap(join_row.top + rule("M1.b") + endcap)
-        anchor = "low" if (role.startswith("rail") and half == "n") or (role != "rail" and half == "p") else "high"
-        if role == "rail" and half == "p":
-            anchor = "high"
+        # a lone contact sits on the rail side for a rail, and on the pad side otherwise
+        anchor = "low" if (half == "n") == role.startswith("rail") else "high"
         try:
             bottom, top = contact_stack(canvas, cx, low, high, anchor=anchor)
         except ValueError:

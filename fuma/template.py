@@ -124,8 +124,8 @@ class Template:
         pmos = max(rule("Act.a") / 2 + rule("Act.b"), self.edge_psd + rule("pSD.c"))
         return snap_up(max(nmos, pmos))
 
-    def contact_range(self, half, role):
-        """y range for diffusion contacts of a column; role is rail, signal or join."""
+    def contact_range(self, half):
+        """y range for the diffusion contacts of a column, keeping 0.085 um from the diffusion edge on the pad side."""
         band = self.nmos if half == "n" else self.pmos
         enclosure, pad_side = rule("Cnt.c"), PAD_SIDE_MARGIN
         if half == "n":
@@ -136,7 +136,7 @@ class Template:
 
     def join_row(self, half):
         """The in-half join row: the contact row next to the pad row."""
-        low, high = self.contact_range(half, "join")
+        low, high = self.contact_range(half)
         size = rule("Cnt.a")
         return Band(snap(high - size), high) if half == "n" else Band(low, snap(low + size))
 
@@ -150,10 +150,10 @@ class Template:
         blocked = [
             Band(self.vss_rail.bottom, self.vss_rail.top + rule("M1.e") - space),
             Band(self.vdd_rail.bottom - rule("M1.e") + space, self.vdd_rail.top),
-            Band(self.contact_range("n", "signal")[0] - rule("M1.c1"), self.contact_range("n", "signal")[1]),
+            Band(self.contact_range("n")[0] - rule("M1.c1"), self.contact_range("n")[1]),
             Band(self.npad.bottom + rule("Cnt.d") - rule("M1.c1"), self.npad.top - rule("Cnt.d")),
             Band(self.ppad.bottom + rule("Cnt.d"), self.ppad.top - rule("Cnt.d") + rule("M1.c1")),
-            Band(self.contact_range("p", "signal")[0], self.contact_range("p", "signal")[1] + rule("M1.c1")),
+            Band(self.contact_range("p")[0], self.contact_range("p")[1] + rule("M1.c1")),
         ]
         usable = []
         for index in range(2, 11):
