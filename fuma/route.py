@@ -1,5 +1,6 @@
 from dataclasses import dataclass, field
 
+from fuma.rules import rule
 from fuma.stick import RAILS
 from fuma.template import COLUMN_PITCH, TRACK_PITCH, Template
 
@@ -68,8 +69,8 @@ def template_of(stick):
 
 def via_tracks(template, tracks):
     """Tracks where a via landing fits on a gate strap between the two pad contacts."""
-    bottom = template.npad.bottom + 0.07
-    top = template.ppad.top - 0.07
+    bottom = template.npad.bottom + rule("Cnt.d")
+    top = template.ppad.top - rule("Cnt.d")
     return tuple(track for track in tracks
                  if track * TRACK_PITCH - LANDING_REACH >= bottom - 1e-6 and track * TRACK_PITCH + LANDING_REACH <= top + 1e-6)
 
