@@ -1,6 +1,5 @@
 import argparse
 import os
-import re
 import sys
 import time
 import tomllib
@@ -12,6 +11,7 @@ from fuma.characterise.cells import CellError, cell
 from fuma.characterise.leakage import characterise_leakage
 from fuma.characterise.spice import Corner, SimulationError
 from fuma.characterise.timing import characterise_arc
+from fuma.views.lef import LefError, read_lef, subckt_ports
 
 COMMAND = "python -m fuma.characterise"
 
@@ -24,20 +24,12 @@ def corners(limits):
     return found
 
 
-def ports(netlist, name):
-    text = Path(netlist).read_text()
-    match = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", text)
-    if not match:
-        raise CellError(f"{netlist} has no .subckt {name}")
-    return match.group(1).split()
-
-
-def area(lef, name):
-    text = Path(lef).read_text()
-    match = re.search(rf"MACRO {re.escape(name)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
-    if not match:
-        raise CellError(f"{lef} gives no size for {name}")
-    return round(float(match.group(1)) * float(match.group(2)), 4)
+def area(lefs, name):
+    for path in lefs:
+        macro = read_lef(path).get(name) if path.is_file() else None
+        if macro:
+            return round(macro.width * macro.height, 4)
+    raise CellError(f"no LEF abstract of {name}")
 
 
 def job(task):
@@ -55,10 +47,11 @@ def characterise(names, extracted, lefs, work, limits, workers):
         netlist = Path(extracted) / f"{name}.spice"
         if not netlist.is_file():
             raise SimulationError(f"no extracted netlist {netlist}; run signoff extract first")
-        lef = next((path for path in lefs if path.is_file() and f"MACRO {name}" in path.read_text()), None)
-        if lef is None:
-            raise CellError(f"no LEF abstract of {name}")
-        cells.append((cell(name, ports(netlist, name), area(lef, name)), netlist.resolve()))
+        try:
+            ports = subckt_ports(netlist, name)
+        except LefError as error:
+            raise CellError(str(error)) from None
+        cells.append((cell(name, ports, area(lefs, name)), netlist.resolve()))
     tasks = []
     for corner in chosen:
         for the_cell, netlist in cells:

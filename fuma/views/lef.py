@@ -7,13 +7,12 @@ import klayout.db as db
 
 from fuma.layers import LAYERS
 from fuma.rules import RULES
+from fuma.template import COLUMN_PITCH as TRACK_X
+from fuma.template import RAIL_WIDTH, SITE_WIDTH
+from fuma.template import ROW_HEIGHT as SITE_HEIGHT
+from fuma.template import TRACK_PITCH as TRACK_Y
 
 SITE = "FumaSite"
-SITE_WIDTH = 0.48
-SITE_HEIGHT = 5.04
-TRACK_X = 0.48
-TRACK_Y = 0.42
-RAIL_WIDTH = 0.44
 
 DBU = 0.001
 GRID = round(RULES["grid"].value / DBU)
