@@ -80,6 +80,8 @@ unit-rules: $(VENV)/ready
 BLOCK_WORK := $(abspath build/block/work)
 BLOCK_LOGS := $(BLOCK_WORK)/logs/ihp-sg13g2/voted_bus/base
 block: gds lef
+	@[ -n "$(FLOW_HOME)" ] && [ -f "$(FLOW_HOME)/Makefile" ] || { echo "block: FLOW_HOME does not name the OpenROAD flow scripts"; exit 1; }
+	@command -v openroad >/dev/null && command -v yosys >/dev/null || { echo "block: openroad and yosys must be on PATH"; exit 1; }
 	mkdir -p build/block
 	start=$$(date +%s); \
 	TMPDIR=/tmp $(MAKE) -C build/block -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) \
@@ -88,4 +90,6 @@ block: gds lef
 	cp $(BLOCK_WORK)/results/ihp-sg13g2/voted_bus/base/6_final.odb build/block/6_final.odb
 	cp $(BLOCK_WORK)/results/ihp-sg13g2/voted_bus/base/6_final.gds build/block/6_final.gds
 	grep -h "Die area:" $(BLOCK_LOGS)/5_2_route.log | tail -1
-	grep -h "^Total wire length =" $(BLOCK_LOGS)/5_2_route.log | tail -1
+	grep -h "^Design area" $(BLOCK_LOGS)/6_report.log | tail -1
+	grep -h "^Total wire length" $(BLOCK_LOGS)/5_2_route.log | tail -8 | grep -v " = 0 um"
+	echo "detailed routing iterations: $$(grep -c 'Start .* optimization iteration' $(BLOCK_LOGS)/5_2_route.log)"

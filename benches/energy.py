@@ -37,6 +37,13 @@ BENCHES = {
     },
 }
 
+LEAKAGE = {
+    "leakage_maj3": {
+        "title": "MAJ3_X1 and the kit majority, leakage over the input states",
+        "bench": "energy_maj3",
+    },
+}
+
 
 def sequence(width):
     count = 2 ** width
@@ -179,7 +186,56 @@ def deck(name):
     return "\n".join(lines).replace(">>", ">", 1)
 
 
+def states(width):
+    return [format(vector, f"0{width}b") for vector in range(2 ** width)]
+
+
+def leakage_deck(name):
+    bench = BENCHES[LEAKAGE[name]["bench"]]
+    inputs = bench["inputs"]
+    cell, pins, _ = bench["fuma"]
+    sides = {"fuma": [(cell, pins)], "kit": bench["kit"]}
+    lines = [LEAKAGE[name]["title"], f"* written by python3 benches/energy.py {name}", ""]
+    lines.append("* a high input is tied to its side's own supply, as in the characteriser's leakage runs,")
+    lines.append("* so the supply current holds the gate current of the inputs")
+    lines.append("")
+
+    for state in states(len(inputs)):
+        lines.append(f"* state {''.join(inputs)} = {state}")
+        levels = dict(zip(inputs, state))
+        for side, cells in sides.items():
+            prefix = f"{side[0]}{state}"
+            supply = f"{prefix}_vdd"
+            lines.append(f"v{prefix} {supply} 0 {{vdd}}")
+            for i, (part, ports) in enumerate(cells):
+                nodes = [supply if levels.get(port) == "1" else "0" if port in levels else f"{prefix}_{port.lower()}"
+                         for port in ports.split()]
+                instance = f"x{prefix}_{i + 1}" if len(cells) > 1 else f"x{prefix}"
+                lines.append(f"{instance} {' '.join(nodes)} {supply} 0 {part}")
+        lines.append("")
+
+    lines += [".control", "op", ""]
+    for side in sides:
+        lines.append(f"* {side} supply power in each state, and the mean")
+        names = []
+        for state in states(len(inputs)):
+            prefix = f"{side[0]}{state}"
+            names.append(f"{side}_leakage_{state}_pw")
+            lines.append(f"let {names[-1]} = -v({prefix}_vdd) * i(v{prefix}) * 1e12")
+        lines.append(f"let {side}_leakage_pw = ({' + '.join(names)}) / {len(names)}")
+        lines.append("")
+    lines.append("let leakage_ratio = fuma_leakage_pw / kit_leakage_pw")
+    for side in sides:
+        for state in states(len(inputs)):
+            lines.append(f'echo "{side}_leakage_{state}_pw = $&{side}_leakage_{state}_pw"')
+        lines.append(f'echo "{side}_leakage_pw = $&{side}_leakage_pw"')
+    lines.append('echo "leakage_ratio = $&leakage_ratio"')
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 if __name__ == "__main__":
     folder = Path(__file__).parent
-    for name in sys.argv[1:] or BENCHES:
-        (folder / f"{name}.sp").write_text(deck(name))
+    for name in sys.argv[1:] or [*BENCHES, *LEAKAGE]:
+        text = leakage_deck(name) if name in LEAKAGE else deck(name)
+        (folder / f"{name}.sp").write_text(text)

@@ -44,4 +44,24 @@ No tap cells are inserted, because every Fuma cell carries its own taps, and no 
 Figures
 -------
 
-From ``make block`` on 2026-12-19 (8 cores): the die is 87.94 by 87.94 um with a core of 2155.5 um2, the cells take 793.5 um2 (37 %), detailed routing ends with no violation and 1194 um of wire (Metal2 534 um, Metal3 583 um, Metal4 90 um), and the flow takes 66 s. The routed check of ``signoff run`` finds no DRC violation in the block's GDS and matches its 210 devices in LVS. Timing, antennas and metal density of the block are not judged.
+The figures below are those that ``make block`` printed in ``make test`` on 2026-12-19 (8 cores), taken from the flow's own logs (``5_2_route.log``, ``6_report.log``) and from ``6_report.json``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Die
+     - 87.935 by 87.935 um
+   * - Cell area (``Design area``)
+     - 793 um2, 37 % utilisation
+   * - Cells and fillers (``finish__design__instance__area``)
+     - 2155.5 um2, 214 instances
+   * - Detailed routing
+     - 2 iterations, no violation
+   * - Wire length
+     - 1194 um in all: Metal2 522 um, Metal3 581 um, Metal4 90 um
+   * - Flow time
+     - 66 s
+
+The router rounds each layer's length on its own, so the three layers add to 1193 um against the total of 1194 um. The routed check of ``signoff run`` finds no DRC violation in the block's GDS and matches its devices in LVS. Timing, antennas and metal density of the block are not judged.

@@ -65,6 +65,6 @@ Each cell's width and area beside the kit's counterpart. The Fuma areas are the 
 
 The Fuma row is 5.04 um high against the kit's 3.78 um, because both device halves carry a guard ring. Columns sit at a 0.48 um pitch, so gates stand 0.96 um apart where the kit packs them at the contacted pitch, and MAJ3_X1 spends one site on its uncontacted series node. The kit cells carry their own contacted tap rows under the rails, as the Fuma cells do, so neither side needs tap cells. The kit majority is the sum of three cell areas and leaves out the wiring between them. TIE gives both HI and LO, so it is set beside the kit's two tie cells together.
 
-BUF_X2 folds its output stage (Wn 1.48 um, Wp 2.24 um in the schematic) into two fingers of 0.74 um and 1.12 um. TIE holds a diode-connected NMOS that keeps its bias node low, so HI is driven through a PMOS channel and LO through an NMOS channel, and no gate sits on a rail. FILL1 and FILL4 hold the rails, rings and wells alone, and the one-site filler covers its NMOS half with one pSD rectangle.
+BUF_X2 folds its output stage (Wn 1.48 um, Wp 2.24 um in the schematic) into two fingers of 0.74 um and 1.12 um. TIE holds a diode-connected NMOS that keeps its bias node low, so HI is driven through a PMOS channel and LO through an NMOS channel, and no gate sits on a rail. FILL1 and FILL4 hold the rails, rings and wells alone, and the one-site filler covers its NMOS half with one pSD rectangle. They have no logic and no arcs, so sign-off judges them by the bench ``benches/fill_leakage.sp``, which reads each filler's supply current at every corner against the rows fill1_leakage and fill4_leakage. The extracted fillers hold only a wiring capacitor between VDD and VSS, so the bench reads exactly 0 nA, and these rows can fail only on a short between the rails. They say nothing about the leakage of the wells or the rings.
 
 Sign-off does not judge antennas on a cell library, and no figure here includes them.

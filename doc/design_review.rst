@@ -188,3 +188,61 @@ The synthesiser as built changes the architecture's stick and routing plan (a 0.
      - Open: ``todo:TMR_CLOCK_STRIKE``.
 
 Checked and found sound by the reviewer: the drawn INV_X1, MIN3_X1 and MAJ3_X1 in the kit's deck, INV_X1 at twelve width pairs from 0.315 um, every column on a vertical track in either flip, gate straps 0.225 um from the NMOS join row, Metal2 lane ends 0.67 um apart across an abutment, and tap straps stopping short of the Metal1 lanes. Not checked: LVS of the variants, extraction and energy, OpenROAD, abutment, a tap column inside a cell with devices, density and antennas.
+
+Review of the release 1 evidence
+--------------------------------
+
+Release 1 was rebuilt from a clean clone and its figures, refusals and documents were checked against the runs that made them. The findings below were repaired before release 2 work began.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - ID
+     - Failing case
+     - Repair
+     - Covered by
+   * - E1
+     - The kit majority's leakage in the comparison was the sum of its three cells' means, 9 % (typical) and 16 % (slow) below the majority as wired, and nothing checked it.
+     - The bench ``leakage_maj3`` measures MAJ3_X1 and the wired kit majority over the eight input states at every corner, with the stretch row maj3_leakage_ratio.
+     - ``tests/test_energy_bench.py`` (``test_leakage_bench_against_cells_held_alone``, a second simulation of each cell held alone, and planted swapped and halved figures).
+   * - E2
+     - The kit side of the majority energy bench was tested only for positive figures.
+     - The kit majority is checked against a two-stage RC ln 2 and C VDD\ :sup:`2` calculation with ideal switch cells.
+     - ``tests/test_energy_bench.py`` (``test_majority_deck_against_hand_calculation``, ``test_swapped_kit_output_edge_is_caught``).
+   * - E3
+     - The characteriser's refusals and the drawing's refusal of a cell that needs tap columns had no tests.
+     - One test a refusal, each with a missing or garbled input.
+     - ``tests/test_characterise.py`` (no corner, no LEF abstract, no extracted netlist, a non-unate arc, an unknown cell, a missing port, no models, a bad process, no OSDI, a time-out, a non-finite figure); ``tests/test_draw.py`` (``test_tap_column_limit``, 16 sites draw and 18 are refused).
+   * - E4
+     - The Verilog specify tests compared the committed views with the code that wrote them, so a rise and fall swap in the delay reader would pass.
+     - A small Liberty with distinct values at every table point. The reader refuses a value that is no number, and the writer refuses a delay that is not finite.
+     - ``tests/test_verilog.py`` (``test_small_liberty_middle_point``, ``test_small_liberty_garbled``, ``test_small_liberty_not_finite``).
+   * - E5
+     - The routed block's layer lengths in the block report added to 1207 um against a total of 1194 um, and Metal2 was not the run's figure.
+     - ``make block`` prints the die, the cell area, every layer's length and the number of detailed-routing iterations from the flow's logs, and the report quotes that output.
+     - ``doc/block.rst`` (figures of the named run).
+   * - E6
+     - The planted floating-input patch also removed a via from MIN3_X1, against what its comment said.
+     - The patch names MAJ3_X1, and its first lines say that no other cell is touched.
+     - ``tests/faults/maj3_input_floating.patch`` in the faults check of ``signoff run``.
+   * - E7
+     - R4 promised each release's 2-core time, and no document gave it.
+     - The run times on 8 and 2 cores are tabled in the reference manual with the run that made them.
+     - ``doc/manual.rst`` (Run times).
+   * - E8
+     - ``.ci/run`` checked PDK_ROOT but not FLOW_HOME, and the block step then stopped with "No rule to make target '/Makefile'".
+     - ``.ci/run`` checks FLOW_HOME, openroad and yosys, and the ``block`` target refuses to start without them.
+     - ``.ci/run`` and ``make block`` with FLOW_HOME unset (the message "block: FLOW_HOME does not name the OpenROAD flow scripts").
+   * - E9
+     - The via landing reach (V1.a / 2 + V1.c1) was written as 0.145 um in two files, while Cnt.f, M1.d and M2.d stood in the rule table unread.
+     - The reach is computed once from the table. The drawing refuses a metal island under M1.d or M2.d and a diffusion contact closer than Cnt.f to a gate.
+     - ``tests/test_draw.py`` (``test_metal_area_limit``, ``test_metal_area_counts_merged_islands``, ``test_contact_space_limit``, each with a case just past the rule).
+   * - E10
+     - The filler leakage rows read exactly 0 nA, because the extracted fillers hold only a wiring capacitor, and no document said so.
+     - The fillers' reason in ``signoff/fuma.toml`` and the cell report say that the rows can fail only on a rail short.
+     - ``signoff/fuma.toml``, ``doc/cells.rst``.
+   * - E11
+     - The specification's locked limits gained area goals against the kit, which the project's copy lacked.
+     - The lock is copied, and each goal not met stands in ``signoff/pending`` as ``fuma:goals:NAME`` with its figure.
+     - The lock and goals checks of ``signoff run``.

@@ -7,14 +7,13 @@ from fuma.layers import LAYERS
 from fuma.route import HALF_STRAP_TRACK, HIGH_ACCESS, RoutingError, column_x, reaches_high, route
 from fuma.rules import rule
 from fuma.stick import RAILS, OrderingError, fold, read_netlist, sticks
-from fuma.template import PAD_SIDE_MARGIN, ROW_HEIGHT, SITE_WIDTH, TRACK_PITCH, Template, max_widths, snap, tap_columns
+from fuma.template import (LANDING_REACH, PAD_SIDE_MARGIN, ROW_HEIGHT, SITE_WIDTH, TRACK_PITCH, Template, max_widths, snap,
+                           tap_columns)
 
 DBU = 0.001
 GATE_STRAP = 0.26
 SIGNAL_STRAP = 0.21
 RAIL_STRAP = 0.16
-# half the long side of a router via landing
-ACCESS_REACH = 0.145
 
 
 class Canvas:
@@ -160,6 +159,29 @@ class DrawError(ValueError):
     pass
 
 
+MIN_AREA = {"Metal1": "M1.d", "Metal2": "M2.d"}
+
+
+def check_areas(canvas):
+    """Refuse a drawing with a metal island smaller than its layer's minimum area."""
+    for layer, name in MIN_AREA.items():
+        least = rule(name)
+        for polygon in canvas.region(layer).merged().each():
+            area = polygon.area() * DBU ** 2
+            if area < least - 1e-9:
+                box = polygon.bbox().to_dtype(DBU)
+                raise DrawError(f"{canvas.cell.name}: a {layer} island of {area:.4f} um2 at {box} is under {name} ({least} um2)")
+
+
+def check_contact_space(cell, contact, gates):
+    """Refuse a diffusion contact at x = contact closer than Cnt.f to a gate at one of the x positions gates."""
+    for gate in gates:
+        space = abs(contact - gate) - rule("Gat.a") / 2 - rule("Cnt.a") / 2
+        if space < rule("Cnt.f") - 1e-6:
+            raise DrawError(f"{cell}: a diffusion contact at x = {contact} um is {space:.3f} um from the gate at {gate} um, "
+                            f"under Cnt.f ({rule('Cnt.f')} um)")
+
+
 def choose(netlist, limit=None):
     """The best routed ordering: fewest breaks, then lanes and Metal2 crossings, then width."""
     pins = [port for port in netlist.ports if port not in RAILS.values()]
@@ -191,6 +213,7 @@ def draw_filler(netlist, sites, out=None):
     fill_psd(canvas)
     canvas.label("VSS", width / 2, 0)
     canvas.label("VDD", width / 2, ROW_HEIGHT)
+    check_areas(canvas)
     if out:
         canvas.save(out)
     return canvas
@@ -217,6 +240,7 @@ def draw_cell(spice, out=None):
         canvas.label(net, column_x(column), round(track * TRACK_PITCH, 3))
     canvas.label("VSS", width / 2, 0)
     canvas.label("VDD", width / 2, ROW_HEIGHT)
+    check_areas(canvas)
     if out:
         canvas.save(out)
     return canvas, stick, routing
@@ -275,6 +299,8 @@ def draw_devices(canvas, t, stick, routing, width):
         column = columns[index]
         net = getattr(column, half)
         x, cx = column_x(index), contact_x(index)
+        check_contact_space(stick.cell, cx, [column_x(side) for side in (index - 1, index + 1)
+                                             if 0 <= side < len(columns) and columns[side].kind == "gate"])
         low, high = t.contact_range(half)
         band = t.nmos if half == "n" else t.pmos
         top_margin = PAD_SIDE_MARGIN if half == "n" else rule("Cnt.c")
@@ -320,7 +346,7 @@ def draw_devices(canvas, t, stick, routing, width):
             bottom = t.npad.bottom + rule("Cnt.d")
             top = t.ppad.top - rule("Cnt.d")
             if reaches_high(routing, strap):
-                top = max(top, snap(t.track_y(HIGH_ACCESS) + ACCESS_REACH))
+                top = max(top, snap(t.track_y(HIGH_ACCESS) + LANDING_REACH))
             canvas.box("Metal1", x - GATE_STRAP / 2, bottom, x + GATE_STRAP / 2, top, strap.net)
             continue
         if strap.reach == "np":
@@ -328,10 +354,10 @@ def draw_devices(canvas, t, stick, routing, width):
             top = spans[(strap.column, "p")][1] + endcap
         elif strap.reach == "n":
             bottom = spans[(strap.column, "n")][0] - endcap
-            top = max(lane_top or 0, t.track_y(HALF_STRAP_TRACK["n"]) + ACCESS_REACH)
+            top = max(lane_top or 0, t.track_y(HALF_STRAP_TRACK["n"]) + LANDING_REACH)
         else:
             top = spans[(strap.column, "p")][1] + endcap
-            bottom = min(lane_bottom or ROW_HEIGHT, t.track_y(HALF_STRAP_TRACK["p"]) - ACCESS_REACH)
+            bottom = min(lane_bottom or ROW_HEIGHT, t.track_y(HALF_STRAP_TRACK["p"]) - LANDING_REACH)
         canvas.box("Metal1", x - SIGNAL_STRAP / 2, bottom, x + SIGNAL_STRAP / 2, top, strap.net)
 
     # lanes
@@ -355,7 +381,7 @@ def lane_edge(lane, sense):
     y = lane.track * TRACK_PITCH
     if lane.layer == "Metal1":
         return round(y + sense * rule("M1.a") / 2, 3)
-    return round(y + sense * (rule("V1.a") / 2 + rule("V1.c1")), 3)
+    return round(y + sense * LANDING_REACH, 3)
 
 
 def strip_runs(columns):

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from fuma.rules import rule
 from fuma.stick import RAILS
-from fuma.template import COLUMN_PITCH, TRACK_PITCH, Template
+from fuma.template import COLUMN_PITCH, LANDING_REACH, TRACK_PITCH, Template
 
 M1_LANES = (5, 6)
 M2_LANES = (4, 5, 6)
@@ -12,8 +12,6 @@ HIGH_ACCESS = 7
 HALF_STRAP_TRACK = {"n": 4, "p": 6}
 # lane ends reach half a via and its endcap beyond the column, and Metal2 needs 0.21 um between ends
 LANE_GAP_COLUMNS = 2
-# half the long side of a via landing (V1.a / 2 + V1.c1)
-LANDING_REACH = 0.145
 
 
 class RoutingError(ValueError):

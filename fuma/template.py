@@ -25,6 +25,10 @@ def snap_up(value):
     return round(math.ceil(round(value / grid, 6)) * grid, 3)
 
 
+# half the long side of a via landing
+LANDING_REACH = snap(rule("V1.a") / 2 + rule("V1.c1"))
+
+
 @dataclass(frozen=True)
 class Band:
     bottom: float

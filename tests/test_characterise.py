@@ -1,11 +1,15 @@
 import math
+import os
+import shutil
+import time
 from pathlib import Path
 
 import pytest
 
-from fuma.characterise.cells import Arc, Cell, cell
+from fuma.characterise.__main__ import characterise, corners, main
+from fuma.characterise.cells import LIBRARY, Arc, Cell, CellError, cell
 from fuma.characterise.leakage import characterise_leakage
-from fuma.characterise.spice import Corner, SimulationError, records, run
+from fuma.characterise.spice import Corner, SimulationError, model_lines, records, run
 from fuma.characterise.timing import (FIELDS, LOADS, SLEWS, START, TAIL_NS, TAIL_NS_PER_PF, TableError, arc_deck,
                                       characterise_arc, check_grid, pick_slowest, ramp, tables)
 
@@ -221,3 +225,130 @@ def test_inverter_leakage(tmp_path):
     found = characterise_leakage(cell("INV_X1", ["A", "Y", "VDD", "VSS"], 0.0), TYPICAL, netlist, tmp_path)
     assert set(found) == {(("A", 0),), (("A", 1),)}
     assert all(0 < watts < 1e-9 for watts in found.values())
+
+
+# refusals
+LIMITS = """kind = "cells"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "{name}"
+process = "{process}"
+vdd = 1.2
+temp = 25
+"""
+INV_PORTS = ".subckt INV_X1 A Y VDD VSS\n.ends\n"
+
+
+def limits_file(folder, name="typ_1p20V_25C", process="tt"):
+    path = folder / "limits.toml"
+    path.write_text(LIMITS.format(name=name, process=process))
+    return path
+
+
+def extracted(folder, text):
+    (folder / "extracted").mkdir()
+    (folder / "extracted" / "INV_X1.spice").write_text(text)
+    return folder / "extracted"
+
+
+def test_limits_without_corner_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "cells"\nkit = "ihp-sg13g2"\n')
+    with pytest.raises(SimulationError, match="names no corner"):
+        corners(path)
+    with pytest.raises(SystemExit, match="characterise: .* names no corner"):
+        main(["INV_X1", "--limits", str(path), "--work", str(tmp_path / "work"), "--out", str(tmp_path / "lib")])
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no extracted netlist .*INV_X1.spice"):
+        characterise(["INV_X1"], tmp_path / "extracted", [ROOT / "lef" / "INV_X1.lef"], tmp_path, limits_file(tmp_path), 1)
+
+
+def test_netlist_without_subcircuit_fails(tmp_path):
+    folder = extracted(tmp_path, ".subckt BUF_X2 A X VDD VSS\n.ends\n")
+    with pytest.raises(CellError, match="no .subckt INV_X1"):
+        characterise(["INV_X1"], folder, [ROOT / "lef" / "INV_X1.lef"], tmp_path, limits_file(tmp_path), 1)
+
+
+def test_netlist_missing_port_fails(tmp_path):
+    folder = extracted(tmp_path, ".subckt INV_X1 A VDD VSS\n.ends\n")
+    with pytest.raises(CellError, match="INV_X1: the netlist has no port Y"):
+        characterise(["INV_X1"], folder, [ROOT / "lef" / "INV_X1.lef"], tmp_path, limits_file(tmp_path), 1)
+
+
+@pytest.mark.parametrize("lef", [None, "absent.lef", "BUF_X2.lef"])
+def test_missing_lef_abstract_fails(tmp_path, lef):
+    folder = extracted(tmp_path, INV_PORTS)
+    lefs = [] if lef is None else [ROOT / "lef" / lef]
+    with pytest.raises(CellError, match="no LEF abstract of INV_X1"):
+        characterise(["INV_X1"], folder, lefs, tmp_path, limits_file(tmp_path), 1)
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(CellError, match="XOR2_X1 is not in the characteriser's table"):
+        cell("XOR2_X1", ["A", "B", "Y", "VDD", "VSS"], 0.0)
+
+
+@pytest.mark.parametrize("ports, missing", [
+    (["A", "VDD", "VSS"], "Y"),
+    (["A", "Y", "VDD"], "VSS"),
+    (["Y", "VDD", "VSS"], "A"),
+])
+def test_missing_port_fails(ports, missing):
+    with pytest.raises(CellError, match=f"INV_X1: the netlist has no port {missing}$"):
+        cell("INV_X1", ports, 0.0)
+
+
+def test_non_unate_arc_fails(monkeypatch):
+    monkeypatch.setitem(LIBRARY, "XOR2_X1", (["A", "B"], {"Y": ("A^B", lambda v: v["A"] != v["B"])}))
+    xor = cell("XOR2_X1", ["A", "B", "Y", "VDD", "VSS"], 0.0)
+    with pytest.raises(CellError, match="XOR2_X1: A to Y is not unate"):
+        xor.arcs()
+
+
+@pytest.mark.parametrize("kit", [None, "nokit"])
+def test_kit_without_models_fails(tmp_path, monkeypatch, kit):
+    if kit:
+        models = tmp_path / kit / "libs.tech" / "ngspice" / "models"
+        models.mkdir(parents=True)
+        (models / "cornerMOSlv.lib").write_text("* models of another kit\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SimulationError, match="no ihp-sg13g2 device models under"):
+        model_lines(TYPICAL)
+    with pytest.raises(SimulationError, match="no ihp-sg13g2 device models under"):
+        characterise_arc(inverter("SWINV"), ARC, TYPICAL, CASES / "switch_inverter.spice", tmp_path / "run", (SLEW,), (LOAD,))
+
+
+def test_corner_with_bad_process_fails(tmp_path):
+    corner, = corners(limits_file(tmp_path, "nokit_1p20V_25C", "nokit"))
+    with pytest.raises(SimulationError, match="corner nokit_1p20V_25C: no MOS section for process nokit"):
+        model_lines(corner)
+
+
+def test_kit_without_osdi_fails(tmp_path, monkeypatch):
+    ngspice = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    (ngspice / "models").mkdir(parents=True)
+    (ngspice / "osdi").mkdir()
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib",
+                ngspice / "models")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert model_lines(TYPICAL)
+    with pytest.raises(SimulationError, match="no compiled OSDI models"):
+        run("* no run\n.end\n", tmp_path / "run", "empty")
+
+
+def test_ngspice_time_out_fails(tmp_path):
+    deck = "\n".join(["* transient far longer than the time-out", "v1 in 0 sin(0 1 1g)", "r1 in out 1k", "c1 out 0 1p",
+                      ".control", "tran 1p 1", "quit", ".endc", ".end", ""])
+    began = time.monotonic()
+    with pytest.raises(SimulationError, match="ngspice ran past 2 s on .*long.sp"):
+        run(deck, tmp_path, "long", timeout=2)
+    assert time.monotonic() - began < 10
+
+
+@pytest.mark.parametrize("value", ["1e999", "-1e999"])
+def test_records_reject_non_finite(value):
+    with pytest.raises(SimulationError, match="a result is not finite"):
+        records(f"{RISE}\nR t.0.0.0.0 1e-10 {value} 1e-9 1e-9 0 0 0", KEYS, FIELDS)

@@ -5,9 +5,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from fuma.draw import DrawError, draw_cell
+from fuma.draw import Canvas, DrawError, check_areas, check_contact_space, draw_cell
 from fuma.layers import LAYERS
 from fuma.rules import rule
+from fuma.template import snap
 from fuma.stick import RAILS, read_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -164,3 +165,51 @@ def test_narrowest_contacted_device(tmp_path, width, draws):
     else:
         with pytest.raises(DrawError, match="no room for a contact on VSS"):
             draw_cell(spice, tmp_path / "NARROW.gds")
+
+
+# tap columns from 17 sites; a stick has an odd number of columns, so a cell with devices is an even number of sites
+@pytest.mark.parametrize("count, sites", [(5, 16), (6, 18)])
+def test_tap_column_limit(tmp_path, count, sites):
+    spice = ROOT / "tests" / "cases" / f"inv_chain{count}.spice"
+    out = tmp_path / f"INV_CHAIN{count}.gds"
+    if sites > 16:
+        with pytest.raises(DrawError, match=f"INV_CHAIN{count}: {sites} sites need tap columns, "
+                                            "which the ordering does not place yet"):
+            draw_cell(spice, out)
+        assert not out.exists()
+        return
+    _, stick, _ = draw_cell(spice, out)
+    assert len(stick.columns) + 1 == sites
+    assert Drawn(out).region("prBoundary").bbox().right == units(sites * SITE)
+
+
+# metal islands under M1.d or M2.d and contacts under Cnt.f are refused
+@pytest.mark.parametrize("layer, rule_name", [("Metal1", "M1.d"), ("Metal2", "M2.d")])
+@pytest.mark.parametrize("extra, refused", [(0.0, False), (-0.005, True)])
+def test_metal_area_limit(layer, rule_name, extra, refused):
+    canvas = Canvas("AREA")
+    width = 0.2
+    canvas.box(layer, 0, 0, width, snap(rule(rule_name) / width + extra))
+    if refused:
+        with pytest.raises(DrawError, match=f"AREA: a {layer} island .* under {rule_name}"):
+            check_areas(canvas)
+    else:
+        check_areas(canvas)
+
+
+def test_metal_area_counts_merged_islands():
+    canvas = Canvas("AREA")
+    canvas.box("Metal1", 0, 0, 0.2, 0.3)
+    canvas.box("Metal1", 0, 0.3, 0.2, 0.45)
+    check_areas(canvas)
+    canvas.box("Metal1", 1, 0, 1.2, 0.3)
+    with pytest.raises(DrawError, match="0.0600 um2"):
+        check_areas(canvas)
+
+
+@pytest.mark.parametrize("gates", [[0.0], [1.0, 0.0], [0.0, 1.0]])
+def test_contact_space_limit(gates):
+    reach = rule("Gat.a") / 2 + rule("Cnt.a") / 2 + rule("Cnt.f")
+    check_contact_space("CELL", round(reach, 3), gates)
+    with pytest.raises(DrawError, match="CELL: a diffusion contact at x = 0.25 um is 0.105 um from the gate at 0.0 um"):
+        check_contact_space("CELL", round(reach - 0.005, 3), gates)

@@ -7,8 +7,13 @@ from pathlib import Path
 
 import pytest
 
+from fuma.characterise.__main__ import corners
+from fuma.characterise.spice import model_lines, records, run
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
+EXTRACTED = ROOT / "build" / "extracted"
+CORNERS = corners(ROOT / "signoff" / "fuma.limits.toml")
 
 spec = importlib.util.spec_from_file_location("energy", BENCHES / "energy.py")
 energy = importlib.util.module_from_spec(spec)
@@ -27,11 +32,15 @@ MAJORITY = {
     "down": ("parallel", ("series", "!A", "!B"), ("series", "!C", ("parallel", "!A", "!B"))),
     "rup": 9e3, "rdown": 4e3, "cin": 2e-15, "cout": 3e-15,
 }
-NAND = {"up": ("parallel", "!A", "!B"), "down": ("series", "A", "B"), "rup": 5e3, "rdown": 5e3, "cin": 0, "cout": 1e-15}
+
+# Every input driver of a majority sees 4 fF, as inside its two INV_X1 stages, so rising and falling inputs
+# arrive together and the first stage never glitches. The kit parts fall faster than they rise, so the output
+# nand2 holds its level when one of its inputs rises as the other falls.
+NAND = {"up": ("parallel", "!A", "!B"), "down": ("series", "A", "B"), "rup": 12e3, "rdown": 6e3, "cin": 1e-15, "cout": 2e-15}
 O21AI = {
     "up": ("parallel", ("series", "!A1", "!A2"), "!B1"),
     "down": ("series", ("parallel", "A1", "A2"), "B1"),
-    "rup": 5e3, "rdown": 5e3, "cin": 0, "cout": 1e-15,
+    "rup": 14e3, "rdown": 3e3, "cin": {"A1": 1e-15, "A2": 1e-15, "B1": 2e-15}, "cout": 2.5e-15,
 }
 
 PORTS = {
@@ -61,15 +70,20 @@ def network(expression, top, bottom, lines):
         network(part, upper, lower, lines)
 
 
+def input_capacitance(name):
+    ports, output, part = PORTS[name]
+    if isinstance(part["cin"], dict):
+        return part["cin"]
+    return {port: part["cin"] for port in ports.split() if port not in (output, "VDD", "VSS")}
+
+
 def subcircuit(name):
     ports, output, part = PORTS[name]
     lines = []
     network(part["up"], "VDD", "up", lines)
     network(part["down"], "down", "VSS", lines)
     lines += [f"rup up {output} {part['rup']}", f"rdown down {output} {part['rdown']}", f"cout {output} VSS {part['cout']}"]
-    if part["cin"]:
-        inputs = [port for port in ports.split() if port not in (output, "VDD", "VSS")]
-        lines += [f"c{pin} {pin} VSS {part['cin']}" for pin in inputs]
+    lines += [f"c{pin} {pin} VSS {value}" for pin, value in input_capacitance(name).items() if value]
     return "\n".join([f".subckt {name} {ports}", *lines, ".ends"])
 
 
@@ -112,6 +126,92 @@ def expected(part, rises, transitions):
     }
 
 
+def conducts(expression, levels):
+    if isinstance(expression, str):
+        return bool(levels[expression.lstrip("!")]) != expression.startswith("!")
+    kind, *parts = expression
+    found = [conducts(part, levels) for part in parts]
+    return any(found) if kind == "parallel" else all(found)
+
+
+def kit_cells(name):
+    """(part, {pin: node}, output node, {pin: input capacitance}) of each kit cell, in the bench's order."""
+    cells = []
+    for kit, wiring in energy.BENCHES[name]["kit"]:
+        ports, output, part = PORTS[kit]
+        pins = dict(zip(ports.split(), wiring.split()))
+        cells.append((part, pins, pins[output], input_capacitance(kit)))
+    return cells
+
+
+def wired(name, levels):
+    nodes = dict(levels)
+    for part, pins, output, _ in kit_cells(name):
+        inputs = {pin: nodes[node] for pin, node in pins.items() if node != output}
+        down = conducts(part["down"], inputs)
+        if down == conducts(part["up"], inputs):
+            raise ValueError(f"the ideal part driving {output} is not complementary")
+        nodes[output] = int(not down)
+    return nodes
+
+
+def kit_loads(name):
+    bench = energy.BENCHES[name]
+    cells = kit_cells(name)
+    loads = {output: part["cout"] for part, pins, output, cin in cells}
+    for part, pins, output, cin in cells:
+        for pin, node in pins.items():
+            if node in loads and node != output:
+                loads[node] += cin[pin]
+    loads[bench["kit_output"]] += energy.LOADS * INVERTER["cin"]
+    return loads
+
+
+def expected_kit(name, vectors):
+    """Two stages: each first-stage node crosses half the supply RC ln 2 after the inputs, and the
+    output stage starts when its driven level changes, so its delay adds to that of the node that set it."""
+    bench = energy.BENCHES[name]
+    inputs = bench["inputs"]
+    output = bench["kit_output"]
+    cells = kit_cells(name)
+    loads = kit_loads(name)
+    drivers = {node: part for part, pins, node, cin in cells}
+    last, last_pins, _, _ = cells[-1]
+    first = [node for node in loads if node != output]
+
+    def edge(node, level):
+        return (drivers[node]["rup"] if level else drivers[node]["rdown"]) * loads[node] * math.log(2)
+
+    rises = Counter()
+    delays = []
+    for before, after in zip(vectors, vectors[1:]):
+        old = wired(name, dict(zip(inputs, energy.bits(before, len(inputs)))))
+        new = wired(name, dict(zip(inputs, energy.bits(after, len(inputs)))))
+        rises.update(node for node in loads if new[node] > old[node])
+        nodes = dict(old)
+        driven = [(0.0, old[output])]
+        for time, node in sorted((edge(node, new[node]), node) for node in first if new[node] != old[node]):
+            nodes[node] = new[node]
+            level = int(not conducts(last["down"], {pin: nodes[net] for pin, net in last_pins.items() if net != output}))
+            if level != driven[-1][1]:
+                driven.append((time, level))
+        if [level for time, level in driven] != list(dict.fromkeys([old[output], new[output]])):
+            raise ValueError(f"the kit output glitches from {before:03b} to {after:03b}")
+        if old[output] != new[output]:
+            delays.append(driven[-1][0] + edge(output, new[output]))
+
+    transitions = len(vectors) - 1
+    delay = max(delays)
+    total = sum(count * loads[node] * VDD ** 2 for node, count in rises.items())
+    power = total / (transitions * energy.STEP_NS * 1e-9)
+    return {
+        "delay_ps": delay * 1e12,
+        "energy_fj": total / transitions * 1e15,
+        "power_uw": power * 1e6,
+        "pdp_fj": power * delay * 1e15,
+    }
+
+
 def compare(figures, side, hand):
     return {f"{side}_{key}": (figures[f"{side}_{key}"], value) for key, value in hand.items()
             if abs(figures[f"{side}_{key}"] / value - 1) > TOLERANCE}
@@ -121,6 +221,11 @@ def compare(figures, side, hand):
 @pytest.mark.parametrize("name", list(energy.BENCHES))
 def test_deck_is_generator_output(name):
     assert deck_text(name) == energy.deck(name)
+
+
+@pytest.mark.parametrize("name", list(energy.LEAKAGE))
+def test_leakage_deck_is_generator_output(name):
+    assert deck_text(name) == energy.leakage_deck(name)
 
 
 # ordered pairs
@@ -195,7 +300,72 @@ def test_majority_deck_against_hand_calculation(tmp_path):
     rises = sum(1 for a, b in zip(outputs, outputs[1:]) if b > a)
     figures = simulate(with_ideal_parts(deck_text("energy_maj3")), tmp_path)
     assert compare(figures, "fuma", expected(MAJORITY, rises, len(vectors) - 1)) == {}
-    assert figures["kit_delay_ps"] > 0 and figures["kit_energy_fj"] > 0
+    assert compare(figures, "kit", expected_kit("energy_maj3", vectors)) == {}
+    assert figures["pdp_ratio"] == pytest.approx(figures["fuma_pdp_fj"] / figures["kit_pdp_fj"], rel=1e-3)
+
+
+# kit majority hand calculation
+def test_kit_wiring_gives_majority():
+    for vector in range(8):
+        levels = dict(zip("ABC", energy.bits(vector, 3)))
+        assert wired("energy_maj3", levels)["Y"] == energy.BENCHES["energy_maj3"]["function"](*levels.values())
+
+
+def femtofarads(loads):
+    return {node: round(value * 1e15, 6) for node, value in loads.items()}
+
+
+def test_kit_loads():
+    assert femtofarads(kit_loads("energy_maj3")) == {"NAB": 3.0, "NABC": 3.5, "Y": 10.0}
+
+
+def test_drivers_see_their_first_stage_load():
+    loads = Counter()
+    for part, pins, output, cin in kit_cells("energy_maj3"):
+        loads.update({node: cin[pin] for pin, node in pins.items() if node in energy.BENCHES["energy_maj3"]["inputs"]})
+    assert femtofarads(loads) == femtofarads(dict.fromkeys("ABC", INVERTER["cin"]))
+    assert MAJORITY["cin"] == INVERTER["cin"]
+
+
+def kit_path(first, rise):
+    """Delay of the kit majority through the first-stage node `first` (NAB or NABC), output rising or falling."""
+    stage = {"NAB": (NAND, 3e-15), "NABC": (O21AI, 3.5e-15)}[first]
+    if rise:
+        return (stage[0]["rdown"] * stage[1] + NAND["rup"] * 10e-15) * math.log(2) * 1e12
+    return (stage[0]["rup"] * stage[1] + NAND["rdown"] * 10e-15) * math.log(2) * 1e12
+
+
+def test_kit_worst_delay_is_output_rise_after_nab_falls():
+    assert expected_kit("energy_maj3", energy.sequence(3))["delay_ps"] == pytest.approx(kit_path("NAB", True))
+    assert expected_kit("energy_maj3", [0b000, 0b110])["delay_ps"] == pytest.approx(kit_path("NAB", True))
+    assert kit_path("NAB", True) > max(kit_path("NABC", True), kit_path("NABC", False), kit_path("NAB", False)) * 1.03
+
+
+def test_kit_delay_takes_the_earlier_fall_and_the_later_rise():
+    # 010 to 011: NABC falls alone; 100 to 111: both fall; 111 to 100: both rise
+    assert expected_kit("energy_maj3", [0b010, 0b011])["delay_ps"] == pytest.approx(kit_path("NABC", True))
+    both_fall = expected_kit("energy_maj3", [0b100, 0b111])["delay_ps"]
+    both_rise = expected_kit("energy_maj3", [0b111, 0b100])["delay_ps"]
+    assert both_fall == pytest.approx(kit_path("NABC", True))
+    assert both_rise == pytest.approx(kit_path("NABC", False))
+    assert expected_kit("energy_maj3", [0b100, 0b111, 0b100])["delay_ps"] == pytest.approx(max(both_fall, both_rise))
+    assert expected_kit("energy_maj3", [0b111, 0b100, 0b111])["delay_ps"] == pytest.approx(max(both_fall, both_rise))
+
+
+def test_kit_energy_counts_every_rising_node():
+    # 000 to 111: NAB and NABC fall, Y rises; 111 to 000: NAB and NABC rise, Y falls
+    assert expected_kit("energy_maj3", [0b000, 0b111])["energy_fj"] == pytest.approx(10e-15 * VDD ** 2 * 1e15)
+    assert expected_kit("energy_maj3", [0b111, 0b000])["energy_fj"] == pytest.approx(6.5e-15 * VDD ** 2 * 1e15)
+    # 011 to 110: NAB falls and NABC rises, Y holds
+    hand = expected_kit("energy_maj3", [0b011, 0b110, 0b000])
+    assert hand["energy_fj"] == pytest.approx((3.5e-15 + 3e-15) * VDD ** 2 / 2 * 1e15)
+
+
+def test_kit_glitch_is_refused(monkeypatch):
+    slow = dict(O21AI, rdown=40e3)
+    monkeypatch.setitem(PORTS, "sg13g2_o21ai_1", ("Y A1 A2 B1 VDD VSS", "Y", slow))
+    with pytest.raises(ValueError, match="glitches"):
+        expected_kit("energy_maj3", [0b110, 0b011])
 
 
 # the comparison catches a broken method
@@ -213,6 +383,15 @@ def test_swapped_output_edge_is_caught(tmp_path):
     assert swapped != text
     figures = simulate(with_ideal_parts(swapped), tmp_path)
     assert set(compare(figures, "fuma", expected(INVERTER, 1, 2))) == {"fuma_delay_ps", "fuma_pdp_fj"}
+
+
+def test_swapped_kit_output_edge_is_caught(tmp_path):
+    text = deck_text("energy_maj3")
+    swapped = text.replace("targ v(ky) val=$&half rise=1 td=5n", "targ v(ky) val=$&half fall=1 td=5n", 1)
+    assert swapped != text
+    figures = simulate(with_ideal_parts(swapped), tmp_path)
+    vectors = energy.sequence(3)
+    assert set(compare(figures, "kit", expected_kit("energy_maj3", vectors))) == {"kit_delay_ps", "kit_pdp_fj"}
 
 
 def test_energy_off_by_two_is_caught(tmp_path):
@@ -233,3 +412,236 @@ def test_garbled_deck_fails_clearly(tmp_path):
     text = deck_text("energy_inv").replace("vecmax(fuma_delays)", "vecmax(fuma_delay_list)")
     with pytest.raises(RuntimeError, match="no figures or an error"):
         simulate(with_ideal_parts(text), tmp_path)
+
+
+# leakage bench
+LEAKAGE_TOLERANCE = 0.01
+STATES = energy.states(3)
+LEAKAGE_FIGURES = [f"{side}_leakage{suffix}_pw" for side in ("fuma", "kit") for suffix in [f"_{s}" for s in STATES] + [""]]
+LEAKAGE_FIGURES.append("leakage_ratio")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+def read_figures(text, names):
+    """{name: value} of every line 'name = number' among names; each must be there once, as a finite number."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\w+) =(.*)", line.strip())
+        if not match or match[1] not in names:
+            continue
+        if match[1] in found:
+            raise RuntimeError(f"{match[1]} was printed twice")
+        if not NUMBER.fullmatch(match[2].strip()) or not math.isfinite(float(match[2])):
+            raise RuntimeError(f"{match[1]} is no number: {line!r}")
+        found[match[1]] = float(match[2])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RuntimeError(f"no figure {missing[0]} among {len(found)} found")
+    return found
+
+
+def leakage_table(fuma, kit):
+    """Figures of the leakage bench from the power of each state of each side, in pW."""
+    table = {}
+    for side, states in (("fuma", fuma), ("kit", kit)):
+        table |= {f"{side}_leakage_{state}_pw": states[state] for state in STATES}
+        table[f"{side}_leakage_pw"] = sum(states[state] for state in STATES) / len(STATES)
+    table["leakage_ratio"] = table["fuma_leakage_pw"] / table["kit_leakage_pw"]
+    return table
+
+
+def leakage_misses(figures, hand):
+    return {name: (figures[name], value) for name, value in hand.items() if abs(figures[name] / value - 1) > LEAKAGE_TOLERANCE}
+
+
+def off_resistance(expression, levels):
+    if isinstance(expression, str):
+        return 1 if conducts(expression, levels) else 1e12
+    kind, *parts = expression
+    values = [off_resistance(part, levels) for part in parts]
+    return sum(values) if kind == "series" else 1 / sum(1 / value for value in values)
+
+
+def ideal_power(part, levels):
+    resistance = off_resistance(part["up"], levels) + part["rup"] + part["rdown"] + off_resistance(part["down"], levels)
+    return VDD ** 2 / resistance * 1e12
+
+
+def expected_ideal_leakage(name):
+    bench = energy.LEAKAGE[name]["bench"]
+    inputs = energy.BENCHES[bench]["inputs"]
+    fuma, kit = {}, {}
+    for state in STATES:
+        levels = dict(zip(inputs, map(int, state)))
+        fuma[state] = ideal_power(PORTS[energy.BENCHES[bench]["fuma"][0]][2], levels)
+        nodes = wired(bench, levels)
+        kit[state] = sum(ideal_power(part, {pin: nodes[node] for pin, node in pins.items() if node != output})
+                         for part, pins, output, cin in kit_cells(bench))
+    return leakage_table(fuma, kit)
+
+
+def ideal_leakage(text, folder):
+    (folder / "bench.sp").write_text(with_ideal_parts(text))
+    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    if result.returncode or re.search(r"error|failed", result.stdout + result.stderr, re.I):
+        raise RuntimeError(f"ngspice printed an error:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return read_figures(result.stdout, LEAKAGE_FIGURES)
+
+
+def netlists():
+    paths = [EXTRACTED / f"{cell}.spice" for cell in ("MAJ3_X1", "sg13g2_nand2_1", "sg13g2_o21ai_1")]
+    missing = [path for path in paths if not path.is_file()]
+    if missing:
+        raise RuntimeError(f"no extracted netlist {missing[0]}; run signoff extract first")
+    return paths
+
+
+def device_run(text, folder, name):
+    stdout = run(text, folder, name)
+    if re.search(r"error|failed", (folder / f"{name}.log").read_text(), re.I):
+        raise RuntimeError(f"ngspice printed an error, see {folder / name}.log")
+    return stdout
+
+
+def device_leakage(text, corner, folder):
+    """The bench deck on the extracted cells, with the corner's models and supply in place of signoff's."""
+    title, body = text.split("\n", 1)
+    header = [*model_lines(corner), f".param vdd={corner.vdd:g}", *(f".include {path}" for path in netlists())]
+    return read_figures(device_run("\n".join([title, *header, body]), folder, "bench"), LEAKAGE_FIGURES)
+
+
+def subckt_ports(path, cell):
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            return words[2:]
+    raise RuntimeError(f"no subcircuit {cell} in {path}")
+
+
+def transient_leakage(corner, folder):
+    """Each cell alone at the levels that its pins have in the wired majority, powered up from 0 V and held
+    for 10 ms, with the supply current read at the end. {side: {state: pW}}."""
+    paths = dict(zip(("MAJ3_X1", "sg13g2_nand2_1", "sg13g2_o21ai_1"), netlists()))
+    lines = [f"majorities cell by cell, powered up and held, at {corner.name}", *model_lines(corner),
+             *(f".include {path}" for path in paths.values())]
+    roles = {}
+    for state in STATES:
+        a, b, c = map(int, state)
+        nab = 1 - (a & b)
+        nabc = 1 - ((a | b) & c)
+        cells = [("fuma", "MAJ3_X1", {"A": a, "B": b, "C": c}),
+                 ("nab", "sg13g2_nand2_1", {"A": a, "B": b}),
+                 ("nabc", "sg13g2_o21ai_1", {"A1": a, "A2": b, "B1": c}),
+                 ("y", "sg13g2_nand2_1", {"A": nab, "B": nabc})]
+        for role, cell, levels in cells:
+            key = f"{role}_{state}"
+            roles[key] = ("fuma" if role == "fuma" else "kit", state)
+            supply = f"{key}_vdd"
+            nodes = [supply if port == "VDD" or levels.get(port) == 1 else "0" if port == "VSS" or port in levels
+                     else f"{key}_{port.lower()}" for port in subckt_ports(paths[cell], cell)]
+            lines += [f"v{key} {supply} 0 pwl(0 0 1n {corner.vdd:g})", f"x{key} {' '.join(nodes)} {cell}"]
+    lines += [".option method=gear reltol=1e-4", ".control", "tran 10u 10m uic"]
+    for key in roles:
+        lines += [f"meas tran i_{key} find i(v{key}) at=10m", f'echo "R {key} $&i_{key}"']
+    lines += [".endc", ".end", ""]
+    found = records(device_run("\n".join(lines), folder, "transient"), list(roles), 1)
+    power = {"fuma": Counter(), "kit": Counter()}
+    for key, (side, state) in roles.items():
+        power[side][state] += -found[key][0] * corner.vdd * 1e12
+    return power
+
+
+def swap_states(text, side, first, second):
+    lines = text.split("\n")
+    rows = [next(i for i, line in enumerate(lines) if line.startswith(f"let {side}_leakage_{state}_pw = ")) for state in (first, second)]
+    names = [lines[row].split(" = ")[0] for row in rows]
+    values = [lines[row].split(" = ")[1] for row in rows]
+    lines[rows[0]], lines[rows[1]] = f"{names[0]} = {values[1]}", f"{names[1]} = {values[0]}"
+    return "\n".join(lines)
+
+
+def test_leakage_figures_read_every_name_once():
+    text = "\n".join(f"{name} = {k + 1}.5" for k, name in enumerate(LEAKAGE_FIGURES))
+    figures = read_figures("noise\n" + text + "\nother = 3", LEAKAGE_FIGURES)
+    assert figures["fuma_leakage_000_pw"] == 1.5 and figures["leakage_ratio"] == len(LEAKAGE_FIGURES) + 0.5
+    with pytest.raises(RuntimeError, match="no figure kit_leakage_pw"):
+        read_figures(text.replace("kit_leakage_pw =", "kit_leakage_p ="), LEAKAGE_FIGURES)
+    with pytest.raises(RuntimeError, match="printed twice"):
+        read_figures(text + "\nleakage_ratio = 1", LEAKAGE_FIGURES)
+
+
+@pytest.mark.parametrize("value", ["", "nan", "inf", "1.2.3", "12 pW", "0x10"])
+def test_leakage_figures_refuse_garbled_values(value):
+    text = "\n".join(f"{name} = {value if name == 'kit_leakage_011_pw' else '1'}" for name in LEAKAGE_FIGURES)
+    with pytest.raises(RuntimeError, match="kit_leakage_011_pw is no number"):
+        read_figures(text, LEAKAGE_FIGURES)
+
+
+def test_leakage_table_averages_and_divides():
+    fuma = {state: float(k + 1) for k, state in enumerate(STATES)}
+    kit = {state: 10.0 * (8 - k) for k, state in enumerate(STATES)}
+    table = leakage_table(fuma, kit)
+    assert table["fuma_leakage_pw"] == 4.5 and table["kit_leakage_pw"] == 45.0
+    assert table["leakage_ratio"] == 0.1
+    assert table["kit_leakage_000_pw"] == 80.0 and table["kit_leakage_111_pw"] == 10.0
+
+
+def test_leakage_tolerance_edges():
+    hand = {"kit_leakage_pw": 100.0}
+    assert leakage_misses({"kit_leakage_pw": 100.99}, hand) == {}
+    assert leakage_misses({"kit_leakage_pw": 99.01}, hand) == {}
+    assert set(leakage_misses({"kit_leakage_pw": 101.01}, hand)) == {"kit_leakage_pw"}
+    assert set(leakage_misses({"kit_leakage_pw": 98.99}, hand)) == {"kit_leakage_pw"}
+
+
+def test_ideal_leakage_differs_between_swapped_states():
+    hand = expected_ideal_leakage("leakage_maj3")
+    assert hand["kit_leakage_111_pw"] > 1.2 * hand["kit_leakage_000_pw"]
+    assert len({round(hand[f"fuma_leakage_{state}_pw"], 3) for state in STATES}) > 2
+
+
+def test_leakage_deck_against_ideal_parts(tmp_path):
+    figures = ideal_leakage(deck_text("leakage_maj3"), tmp_path)
+    assert leakage_misses(figures, expected_ideal_leakage("leakage_maj3")) == {}
+
+
+def test_leakage_mean_off_by_two_is_caught(tmp_path):
+    text = deck_text("leakage_maj3")
+    halved = re.sub(r"^(let kit_leakage_pw = .*) / 8$", r"\1 / 16", text, flags=re.M)
+    assert halved != text
+    figures = ideal_leakage(halved, tmp_path)
+    assert set(leakage_misses(figures, expected_ideal_leakage("leakage_maj3"))) == {"kit_leakage_pw", "leakage_ratio"}
+
+
+def test_leakage_swapped_state_is_caught(tmp_path):
+    figures = ideal_leakage(swap_states(deck_text("leakage_maj3"), "kit", "000", "111"), tmp_path)
+    assert set(leakage_misses(figures, expected_ideal_leakage("leakage_maj3"))) == {"kit_leakage_000_pw", "kit_leakage_111_pw"}
+
+
+def test_leakage_deck_without_a_figure_fails(tmp_path):
+    text = deck_text("leakage_maj3")
+    cut = text.replace('echo "kit_leakage_101_pw = $&kit_leakage_101_pw"\n', "")
+    assert cut != text
+    with pytest.raises(RuntimeError, match="no figure kit_leakage_101_pw"):
+        ideal_leakage(cut, tmp_path)
+
+
+def test_garbled_leakage_deck_fails(tmp_path):
+    text = deck_text("leakage_maj3").replace("$&kit_leakage_pw", "$&kit_leakage")
+    with pytest.raises(RuntimeError, match="printed an error"):
+        ideal_leakage(text, tmp_path)
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=[corner.name for corner in CORNERS])
+def test_leakage_bench_against_cells_held_alone(tmp_path, corner):
+    figures = device_leakage(deck_text("leakage_maj3"), corner, tmp_path / "bench")
+    power = transient_leakage(corner, tmp_path / "transient")
+    assert leakage_misses(figures, leakage_table(power["fuma"], power["kit"])) == {}
+
+
+def test_leakage_swapped_state_is_caught_on_the_cells(tmp_path):
+    corner = CORNERS[0]
+    swapped = swap_states(deck_text("leakage_maj3"), "kit", "000", "111")
+    figures = device_leakage(swapped, corner, tmp_path / "bench")
+    power = transient_leakage(corner, tmp_path / "transient")
+    assert set(leakage_misses(figures, leakage_table(power["fuma"], power["kit"]))) == {"kit_leakage_000_pw", "kit_leakage_111_pw"}

@@ -178,3 +178,70 @@ def test_short_table(tmp_path):
     path.write_text(text[:start] + short + text[end:])
     with pytest.raises(ValueError, match="smaller than 7 by 7"):
         liberty_delays(path)
+
+
+# middle point of a small Liberty
+
+# each table's entry at row i, column j is base + i / 10 + j / 100
+BASES = {
+    "A": {"cell_rise": 1, "rise_transition": 3, "cell_fall": 2, "fall_transition": 4, "rise_power": 7, "fall_power": 8},
+    "B": {"cell_rise": 5, "rise_transition": 9, "cell_fall": 6, "fall_transition": 10, "rise_power": 11, "fall_power": 12},
+}
+
+
+def lookup(kind, base, template):
+    rows = [", ".join(f"{base + i / 10 + j / 100:g}" for j in range(7)) for i in range(7)]
+    return [f"        {kind} ({template}) {{",
+            '          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");',
+            '          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");',
+            "          values ( \\",
+            *(f'            "{row}"' + (", \\" if i < 6 else " \\") for i, row in enumerate(rows)),
+            "          );",
+            "        }"]
+
+
+def small_liberty():
+    lines = ["library (small) {", "  cell (AND2_X1) {", "    area : 1.0;", "    pin (Y) {", '      direction : "output";']
+    for related, bases in BASES.items():
+        lines += ["      timing () {", f'        related_pin : "{related}";', "        timing_sense : positive_unate;"]
+        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            lines += lookup(kind, bases[kind], "delay_7x7")
+        lines += ["      }", "      internal_power () {", f'        related_pin : "{related}";']
+        lines += lookup("rise_power", bases["rise_power"], "energy_7x7")
+        lines += lookup("fall_power", bases["fall_power"], "energy_7x7")
+        lines += ["      }"]
+    lines += ["    }", "    pin (A) {", '      direction : "input";', "    }", "  }", "}", ""]
+    return "\n".join(lines)
+
+
+def test_small_liberty_middle_point(tmp_path):
+    path = tmp_path / "small.lib"
+    path.write_text(small_liberty())
+    delays = liberty_delays(path)
+    assert delays == {"AND2_X1": {("A", "Y"): pytest.approx((1.33, 2.33)), ("B", "Y"): pytest.approx((5.33, 6.33))}}
+    text = verilog_model("AND2_X1", ["A", "B"], ["Y"], {"Y": "A & B"}, delays["AND2_X1"])
+    for edge in ("posedge", "negedge"):
+        assert f"({edge} A => (Y : A)) = (1.33,2.33);" in text
+        assert f"({edge} B => (Y : B)) = (5.33,6.33);" in text
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("cell_fall (delay_7x7)", "cell_fell (delay_7x7)", 1), "without related_pin or cell_fall"),
+    (lambda text: text.replace('"6.3, 6.31, 6.32, 6.33,', '"6.3, 6.31, 6.32, 6.3.3,', 1), "AND2_X1/Y cell_fall holds a value that is no number"),
+    (lambda text: text.replace('"1.3, 1.31, 1.32, 1.33,', '"1.3, 1.31, 1.32, ,', 1), "AND2_X1/Y cell_rise holds a value that is no number"),
+])
+def test_small_liberty_garbled(tmp_path, damage, message):
+    text = small_liberty()
+    assert damage(text) != text
+    path = tmp_path / "small.lib"
+    path.write_text(damage(text))
+    with pytest.raises(ValueError, match=message):
+        liberty_delays(path)
+
+
+@pytest.mark.parametrize("word", ["nan", "inf", "1e999"])
+def test_small_liberty_not_finite(tmp_path, word):
+    path = tmp_path / "small.lib"
+    path.write_text(small_liberty().replace('"1.3, 1.31, 1.32, 1.33,', f'"1.3, 1.31, 1.32, {word},', 1))
+    with pytest.raises(ValueError, match="AND2_X1"):
+        verilog_model("AND2_X1", ["A", "B"], ["Y"], {"Y": "A & B"}, liberty_delays(path)["AND2_X1"])

@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 from pathlib import Path
 
@@ -59,7 +60,7 @@ def check_ports(cell, inputs, outputs, functions, delays):
     for (source, target), pair in (delays or {}).items():
         if source not in inputs or target not in outputs:
             raise ValueError(f"{cell}: delay from {source} to {target} is not an input to output arc")
-        if len(pair) != 2 or not all(value > 0 for value in pair):
+        if len(pair) != 2 or not all(math.isfinite(value) and value > 0 for value in pair):
             raise ValueError(f"{cell}: delay from {source} to {target} must be a positive (rise, fall) pair, not {pair}")
 
 
@@ -116,7 +117,10 @@ def liberty_delays(path):
                     table = re.search(rf"(?s){kind} \(\w+\) \{{.*?values \((.*?)\);", timing)
                     if not related or not table:
                         raise ValueError(f"{path}: {cell}/{pin} has a timing group without related_pin or {kind}")
-                    rows = [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]*)"', table.group(1))]
+                    try:
+                        rows = [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]*)"', table.group(1))]
+                    except ValueError:
+                        raise ValueError(f"{path}: {cell}/{pin} {kind} holds a value that is no number") from None
                     if len(rows) <= MIDDLE or any(len(row) <= MIDDLE for row in rows):
                         raise ValueError(f"{path}: {cell}/{pin} {kind} is smaller than 7 by 7")
                     pair.append(rows[MIDDLE][MIDDLE])
