@@ -34,7 +34,7 @@ Architecture review
      - high
      - Characterisation on 2 cores would take about 20 CPU-minutes for release 1 with one transient a process.
      - All cores as workers, one ngspice process for all grid points of an arc, each release's 2-core time stated.
-     - ``.ci/run`` prints each step's time, and the characteriser prints its own (one ngspice process for each arc and corner).
+     - ``.ci/run`` prints each step's time, and the characteriser prints its own (one ngspice process for each arc and corner). The release 1 times on 8 and 2 cores are in the reference manual (Run times).
    * - R5
      - high
      - A C-element is symmetric, so the filter bench cannot see the TFILT input swap written into both views.

@@ -70,6 +70,33 @@ Verilog specify delays are the middle point (slew 0.3294 ns, load 0.0648 pF) of 
 
 The transient runs take at least 200 time steps each. In a run of MAJ3_X1 and INV_X1 at the slow corner on 2026-12-19 against 400 steps, 50 and 100 steps left the delays and slews within 0.8 % but moved the internal energy of the first slew row by up to 8 %, because the energy is the difference of two larger charges, while 200 steps kept it within 0.8 %.
 
+Run times
+---------
+
+Release 1 was timed twice on 2026-12-19. The 8-core run is ``make venvs test`` in a fresh checkout of the commit before the release 1 repairs. The 2-core run is ``.ci/run`` on a clean clone of the commit with the repairs, under ``taskset -c 2,3`` so that ``nproc`` and ``WORKERS`` give 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 8 cores
+     - 2 cores
+   * - Unit tests
+     - 96 s (320 tests)
+     - 137 s (384 tests)
+   * - Characterisation of the library, 45 processes at 3 corners
+     - 62.0 s
+     - 200.2 s
+   * - Characterisation of the kit cells, 33 processes
+     - 30.0 s
+     - 73.2 s
+   * - Block flow
+     - 66 s
+     - 55 s
+   * - Whole run
+     - 384 s
+     - 656 s
+
 TMR cells
 ---------
 
