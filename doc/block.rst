@@ -44,7 +44,7 @@ No tap cells are inserted, because every Fuma cell carries its own taps, and no 
 Figures
 -------
 
-The figures below are those that ``make block`` printed in ``make test`` on 2026-12-19 (8 cores), taken from the flow's own logs (``5_2_route.log``, ``6_report.log``) and from ``6_report.json``.
+The figures below are those that ``make block`` printed on 2026-12-20 (8 cores) with the compact release 2 cells, taken from the flow's own logs (``5_2_route.log``, ``6_report.log``) and from ``6_report.json``. The release 1 cells gave a die of 87.935 um and 793 um2 of cells on 2026-12-19.
 
 .. list-table::
    :header-rows: 1
@@ -52,16 +52,16 @@ The figures below are those that ``make block`` printed in ``make test`` on 2026
    * - Figure
      - Value
    * - Die
-     - 87.935 by 87.935 um
+     - 81.05 by 81.05 um
    * - Cell area (``Design area``)
-     - 793 um2, 37 % utilisation
+     - 581 um2, 36 % utilisation, 35 cells
    * - Cells and fillers (``finish__design__instance__area``)
-     - 2155.5 um2, 214 instances
+     - 1625.7 um2, 173 instances
    * - Detailed routing
-     - 2 iterations, no violation
+     - 3 iterations, no violation
    * - Wire length
-     - 1194 um in all: Metal2 522 um, Metal3 581 um, Metal4 90 um
+     - 1073 um in all: Metal2 605 um, Metal3 459 um, Metal4 7 um
    * - Flow time
-     - 66 s
+     - 63 s
 
-The router rounds each layer's length on its own, so the three layers add to 1193 um against the total of 1194 um. The routed check of ``signoff run`` finds no DRC violation in the block's GDS and matches its devices in LVS. Timing, antennas and metal density of the block are not judged.
+The router rounds each layer's length on its own, so the three layers add to 1071 um against the total of 1073 um. The routed check of ``signoff run`` finds no DRC violation in the block's GDS and matches its devices in LVS. Timing, antennas and metal density of the block are not judged.

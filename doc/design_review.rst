@@ -28,7 +28,7 @@ Architecture review
    * - R3
      - high
      - Pin C of MAJ3_X1 had no on-grid router access, because gate columns drift against the 0.48 um grid at each contacted gap.
-     - Every column is placed on the 0.48 um grid, and the router picks an access point on each pin with no cell Metal2 near it (see the changed plan below).
+     - Release 1 placed every column on the 0.48 um grid. The compact core places the columns freely and then brings one access point of every pin onto the grid, as a bump up to 0.16 um off its strap (K1, K8).
      - ``tests/test_draw.py`` and ``tests/test_lef.py`` (an on-grid landing on every pin); the routed check of ``signoff run`` on the voted bus.
    * - R4
      - high
@@ -115,7 +115,7 @@ The synthesiser as built changes the architecture's stick and routing plan (a 0.
      - high
      - FA_X1 and DFFR_X1 need six and eight channel nets at one column, against three Metal2 lanes, and no ordering of either routes.
      - More lanes over the device halves, or Metal3 trunks for any cell, before release 2.
-     - Open: ``todo:ROUTER_CAPACITY``.
+     - The mirror adder routes with Metal2 on tracks 3 to 7, the poly lane and Metal1 segments (``tests/test_route.py``, ``test_mirror_adder_draws``). The flop case does not: ``tests/test_route.py`` (``test_flop_routes``, a listed miss) and open ``todo:ROUTER_CAPACITY``.
    * - C2
      - high
      - TIE is refused, because its gate nets drive an NMOS or a PMOS alone.
@@ -130,7 +130,7 @@ The synthesiser as built changes the architecture's stick and routing plan (a 0.
      - high
      - A rail column under an in-half join keeps its contacts M1.b below the join, which needs Wn and Wp of 0.705 um or more.
      - In-half joins that leave the rail column its full contact range.
-     - Open: ``todo:NARROW_JOINS``.
+     - Open: ``todo:NARROW_JOINS`` (0.71 um with the compact core's contact margin).
    * - C5
      - medium
      - No diffusion contact fits below 0.315 um of width, and the error named no cell or device.
@@ -140,12 +140,12 @@ The synthesiser as built changes the architecture's stick and routing plan (a 0.
      - high
      - A via on track 4 overlaps the NMOS pad contact for Wn above 0.915 um (V1.c1 in the deck at 0.92 um).
      - Metal2 lanes and access points use only tracks where a via fits on a gate strap.
-     - ``tests/test_route.py`` (0.915 um routes on track 4; 0.92 um has no track 4 and MAJ3_X1 does not route, C1).
+     - Superseded in the compact core: a strap that carries a via reaches past its pad where the via needs it, and the placement keeps M1.b between the pieces of Metal1 by their y ranges (K7; ``tests/test_place.py``).
    * - C7
      - high
      - An in-half join across devices of unequal width leaves a gap between the column strap and the join row (an open and M1.b).
      - A join is refused where the devices it passes differ in width.
-     - ``tests/test_route.py`` (MAJ3_X1 with a narrower C device).
+     - ``tests/test_route.py`` (``test_no_join_across_a_width_change``, ``test_no_join_across_a_width_change_in_the_majority``).
    * - C8
      - medium
      - The router, the drawing test and the LEF test judged pin access three ways, and the LEF test found no point on pin B of MAJ3_X1.
@@ -155,17 +155,17 @@ The synthesiser as built changes the architecture's stick and routing plan (a 0.
      - medium
      - Horizontal Metal2 lanes of MAJ3_X1 cross 11 of its 14 vertical Metal2 tracks, and its pins leave in one direction only.
      - Check the block's congestion, and keep cell Metal2 short.
-     - The voted bus routes with no violation (routed check of ``signoff run``). A denser block is not tried.
+     - The compact core keeps Metal2 to segments that cross another strap and moves the longest into the poly lane; the voted bus routes with no violation (routed check of ``signoff run``). A denser block is not tried.
    * - C10
      - medium
      - Tap columns in a cell with devices are not placed by the ordering, and their rail straps would cross the join rows.
      - Strips break at taps, joins never cross them, and the two-column cost is counted.
-     - Open: ``todo:TAP_COLUMNS_WITH_DEVICES``.
+     - Narrow tap columns in a diffusion break or a split rail column, which no join crosses (``tests/test_route.py``, ``test_mirror_adder_draws``; ``tests/test_draw.py``, ``test_tap_column_limit``).
    * - C11
      - medium
      - The 0.48 um column pitch puts gates 0.96 um apart. MAJ3_X1 takes 14 sites where about 9 would do, with more junction capacitance on its inner nodes.
      - Put the gates beside an uncontacted node 0.48 um apart, saving a site for each such node.
-     - Open: ``todo:UNCONTACTED_PITCH``.
+     - ``tests/test_place.py`` (``test_gates_across_an_uncontacted_series_node``).
    * - C12
      - medium
      - The cell report said that the kit cells need tap cells, which is false (they carry tap rows).
@@ -246,3 +246,90 @@ Release 1 was rebuilt from a clean clone and its figures, refusals and documents
      - The specification's locked limits gained area goals against the kit, which the project's copy lacked.
      - The lock is copied, and each goal not met stands in ``signoff/pending`` as ``fuma:goals:NAME`` with its figure.
      - The lock and goals checks of ``signoff run``.
+
+Review of the compact plan
+--------------------------
+
+The compact stick of release 2 (gates at the contacted pitch, poly groups, pads that move off crossings, straps off their pads, Metal2 on tracks 3 to 7, the poly lane, narrow tap columns and DigiBnd on every cell) was given with the requirements alone to a fresh reviewer. The reviewer worked the cases below by hand and through the kit's deck on small test layouts, and ran Magic's extraction with and without DigiBnd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 27 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - high
+     - In three sites the inverter's A strap stands 0.155 um from the nearest grid line, and a landing on the strap itself fails M1.b against the output strap, so A has no access point.
+     - An access landing is a bump that may stand up to 0.16 um off its strap, and a gate strap may stand up to 0.3 um off its pads.
+     - ``tests/test_lef.py`` (an on-grid landing on every pin of the committed abstracts); INV_X1 in 3 sites through drc and lvs of ``signoff run``.
+   * - K2
+     - high
+     - BUF_X2 needs three gates and four contacted columns, 2.46 um, above the 2.40 um of five sites.
+     - None in this template; the goal stays open with its figure.
+     - Open: ``fuma:goals:buf_area_ratio``.
+   * - K3
+     - high
+     - Six gate columns need at least 3.84 um, above the 3.744 um that the MAJ3_X1 goal allows.
+     - None in this template; the goal stays open with its figure.
+     - Open: ``fuma:goals:maj3_area_ratio``.
+   * - K4
+     - high
+     - The mirror adder needs four nets across the channel at one column against three Metal2 tracks, and with a tap column misses its area goal.
+     - Metal2 on tracks 3 to 7, the poly lane under the straps, and Metal1 segments between neighbouring straps of one net.
+     - ``tests/test_route.py`` (``test_mirror_adder_draws``: the mirror adder routes and draws with a tap column).
+   * - K5
+     - high
+     - MAJ3_X1's pin C is boxed in by trunks on every track, so no Metal2 exit leaves it.
+     - Access candidates are refused where trunks stand above and below or on the same track near, and the placement widens the cell where no candidate can be aligned.
+     - ``tests/test_route.py`` (``test_blocks_exit``); ``tests/test_lef.py`` on the committed MAJ3_X1.
+   * - K6
+     - medium
+     - Contacted tap ties 0.26 um wide beside strip ends at 0.465 um fail Act.b, Cnt.g1, Cnt.g2, pSD.c1 and pSD.d1.
+     - Narrow ties like the side segments, with one contact spot each next to the channel.
+     - ``tests/test_template.py`` (dummy cells of 17 and 40 sites with tap columns through the kit's deck); ``tests/test_draw.py`` (``test_tap_column_passes_the_deck``, 20 sites).
+   * - K7
+     - medium
+     - A landing at tracks 3 to 6 on a through strap fails M1.b against a pad or gate strap 0.34 um away; 0.365 um is needed only where the landing overlaps the neighbour in y.
+     - Spacing is kept between pieces of Metal1 by their y ranges, and a landing counts as 0.21 um only over its own height.
+     - ``tests/test_place.py`` (``test_interact_just_past_metal1_space``).
+   * - K8
+     - medium
+     - The plan aligned one pin, where every pin needs an access point on the grid.
+     - Every pin is aligned, the pins with the fewest choices first.
+     - ``tests/test_lef.py`` (every pin of every committed abstract).
+   * - K9
+     - medium
+     - A router via with its Metal2 pad upright stands 0.175 um from a trunk on the next track.
+     - Access candidates keep two columns from a trunk on their own track and need a clear exit; the LEF test accepts either orientation of the pad.
+     - ``tests/test_lef.py``; the routed block.
+   * - K10
+     - medium
+     - Two Metal2 trunks on one track that end at straps 0.34 to 0.48 um apart leave less than M2.b.
+     - Trunks on one track keep 0.50 um between their end straps in the placement.
+     - ``tests/test_route.py`` (``test_trunks_apart``, ``test_planted_overlap_is_a_clash``).
+   * - K11
+     - medium
+     - A join row under a pad with vertical endcaps stands 0.175 um from it.
+     - The pad-side contact margin is 0.09 um, computed from M1.b and the endcaps.
+     - ``tests/test_template.py``; drc of every cell in ``signoff run``.
+   * - K12
+     - low
+     - A pad-wide poly bar ends next to another group's pad moved toward it fails Gat.b.
+     - Bars end at the gate lines unless the contact's pad reaches further, and the placement keeps Gat.b between the outermost poly of neighbouring groups.
+     - drc of every cell in ``signoff run``.
+   * - K13
+     - medium
+     - Half straps, columns that carry two nets, and the transmission-gate flop are not covered by the plan.
+     - Half straps are access candidates; a column may carry the NMOS strap of one net and the PMOS strap of another, with their trunks ordered in y.
+     - ``tests/test_route.py`` (``test_shared_column_pairs``, ``test_ordered_apart``, ``test_tie_shares_columns``, and ``test_flop_routes`` as a listed miss).
+   * - K14
+     - low
+     - The 3-site inverter relies on DigiBnd; without it the strip ends fail Cnt.c, and the kit's own cells carry no DigiBnd.
+     - Every cell carries one DigiBnd rectangle equal to its outline.
+     - ``tests/test_draw.py`` (``test_one_digibnd_on_the_outline``).
+
+Checked and found sound by the reviewer: the 3-site inverter geometry in deep and flat runs, pad moves of 0.085 um, the 0.255 um contacted pitch, Cnt.f, Cnt.e, M1.c1, abutment of two rows in all four flips with a tap column, tap-row contacts across the DigiBnd edge, LU.d first firing at 17 sites without taps, and Magic's netlist with and without DigiBnd. Not checked by the reviewer: netgen against the schematics, Magic's DRC, antennas and density, OpenROAD pin access, and whole MAJ3_X1, FA and flop layouts. Of these, ``signoff run`` runs netgen on every whole cell and the routed block runs OpenROAD's pin access on every row cell; Magic's DRC, antennas and density are not run on the cells.

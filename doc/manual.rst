@@ -8,35 +8,72 @@ Row template
 
 The site ``FumaSite`` is 0.48 um wide and 5.04 um high (12 Metal1 tracks of 0.42 um). Rails are 0.44 um wide and centred on the row edges. Every cell carries two guard rings that serve as its well taps: a p+ ring around the NMOS half and an n+ ring in NWell around the PMOS half. The ring segments under the rails are the tap rows and hold one contact a site. The side segments are centred on the cell edges, so abutted cells share them, and the inner segments run between the two pad rows. The NWell lower edge is at 2.28 um in every cell.
 
-``fuma/template.py`` computes the vertical plan from the rule table. For Wn = 0.74 um and Wp = 1.12 um it gives the table of the architecture exactly, and a finger may be at most Wn = 0.97 um and Wp = 1.45 um. A cell of 17 sites or more gets tap columns, one within every 14 sites, because the deck measures LU.d and LU.d1 along the tie diffusion and the uncontacted inner segments are otherwise too far from a contact.
+``fuma/template.py`` computes the vertical plan from the rule table. For Wn = 0.74 um and Wp = 1.12 um it gives the table of the architecture exactly, and a finger may be at most Wn = 0.97 um and Wp = 1.45 um. Every cell, fillers included, is covered by one DigiBnd rectangle (layer 16/0) equal to its outline. The kit's deck relaxes the Activ enclosure of a contact inside DigiBnd from Cnt.c (0.07 um) to Cnt.c.digibnd (0.05 um), and the strip ends use the relaxed value, which is what brings an inverter into three sites. In the review of the compact plan the marker was found to change only Cnt.c and the thick-oxide NWell rules in the kit's decks, and Magic extracted the same netlist with and without it, with the marked region as a substrate of its own tied to VSS through the p+ ring.
+
+A cell of 17 sites or more gets a tap column within every 14 sites, because the deck measures LU.d and LU.d1 along the tie diffusion and the uncontacted inner segments are otherwise too far from a contact. A tap column is a pair of narrow ties like the side segments: a p+ tie from the VSS tap row up to the inner p+ segment and an n+ tie from the VDD tap row down to the inner n+ segment. Each tie has one contact spot next to the channel, strapped to its rail in Metal1, and the spots stand M1.b clear of a Metal1 trunk on track 5, the only Metal1 track that crosses a tap column. Device strips keep the same distance from a tap column as from a cell edge.
 
 pSD gaps narrower than pSD.b are filled where the fill keeps pSD.d from n+ diffusion. A one-site cell therefore covers its NMOS half with one pSD rectangle.
 
 Stick diagram
 -------------
 
-Each column of the stick diagram holds one NMOS over one PMOS with the same gate net. ``fuma/stick.py`` pairs the devices, searches gate orders and device orientations for a common Euler path of the two diffusion graphs, and keeps the orders with the fewest diffusion breaks. The search visits devices in name order and stops after a stated count of candidates (4,000), so a rebuild gives the same cell. A netlist whose gate nets drive unequal numbers of NMOS and PMOS devices, or whose bulks are not on the rails, is refused with an error that names the net or device.
+Each column of the stick diagram holds one NMOS over one PMOS with the same gate net. ``fuma/stick.py`` pairs the devices and searches gate orders and device orientations for common Euler paths of the two diffusion graphs with the fewest diffusion breaks. The break count is deepened from a lower bound (the trails that each diffusion graph needs), partial orders that cannot finish within it are remembered, and a count of visits moves the search to the next break count. Sixteen passes, each with its own fixed seed for the order of equal choices, collect up to 4,000 orders in all, and a beam search adds the orders that keep the fewest nets open at every column boundary. Equal choices prefer a gate of the previous column's net, whose pads a poly bar can join. A rebuild therefore gives the same cell. A netlist whose gate nets drive unequal numbers of NMOS and PMOS devices, or whose bulks are not on the rails, is refused with an error that names the net or device.
 
-A device wider than the template's finger limit (0.97 um NMOS, 1.45 um PMOS) is split by the generator into the fewest fingers that fit, of equal width on the 5 nm grid, before the search. The schematic keeps the single device, and LVS merges the parallel fingers. Fillers have no devices and are drawn from the frame alone, at the width the drawing's filler table gives.
+A device wider than the template's finger limit is split by the generator into the fewest fingers that fit, of equal width on the 5 nm grid, before the search. The schematic keeps the single device, and LVS merges the parallel fingers. Fillers have no devices and are drawn from the frame alone, at the width the drawing's filler table gives.
 
-Columns alternate between diffusion and gate at a pitch of 0.48 um, so gates stand 0.96 um apart against the contacted gate pitch of 0.51 um. Every column lies on a vertical routing track, so every pin has an on-grid access point without a search over the width slack. A diffusion break inserts one empty column. The cell width is the number of columns plus one site. The cost is area: INV_X1 takes 4 sites and MAJ3_X1 14 (see the cell report).
+Placement
+---------
+
+``fuma/place.py`` places the columns by difference constraints, solved as longest paths from the left edge, on a 1 nm scale so that every bound stays on the 5 nm grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Least distance (um)
+     - From
+   * - Gate to a contact beside it
+     - 0.255
+     - Gat.a / 2 + Cnt.f + Cnt.a / 2, so gates stand 0.51 apart across a contacted node
+   * - Gate to gate across an uncontacted node
+     - 0.31 in lines, 0.48 through the pads
+     - Gat.a + Gat.b, and the pad rule below
+   * - Strip end contact to a cell edge or a tap column
+     - 0.465
+     - the side segment's pSD (pSD.a / 2) and pSD.d, then Cnt.c.digibnd and half a contact
+   * - Strip end contacts across a diffusion break
+     - 0.47
+     - Act.b, two enclosures and two half contacts
+   * - Pad to pad of different gates
+     - 0.48
+     - Cnt.a + 2 Cnt.d + Gat.b
+   * - Pad to its gate line
+     - at most 0.085
+     - the 0.30 um pad still covers the 0.13 um line
+   * - Metal1 of different nets
+     - M1.b between every two pieces within M1.b of each other in y
+     - straps 0.16 um wide, a via or access landing 0.21 um wide over its 0.29 um
+
+Adjacent gate columns of one net form a poly group. A poly bar in each pad row joins their pads, and the group has one contact in each pad row, at the same x. A diffusion strap that passes a pad row is a crossing there, and the pads beside it move away from it by up to 0.085 um. A gate strap may stand up to 0.3 um off its pads, joined to them by a jog in each pad row, and each gate strap is then set in the middle of the room that its neighbours leave it, which keeps it off the straps beside it. The cell width is the placed width rounded up to whole sites.
+
+The placement then brings one access point of every pin onto the router's grid: a point x = k 0.48 um, y = j 0.42 um where a 0.21 by 0.29 um Via1 landing fits in the pin's Metal1. The landing is drawn as a bump on one of the pin's straps, at most 0.16 um from the strap's centre. Pins with the fewest choices are placed first, and a cell with no aligned choice for a pin is widened by a site, up to two sites.
 
 Routing
 -------
 
-``fuma/route.py`` routes each cell as a channel.
+``fuma/route.py`` routes each cell as a channel between the two pad rows.
 
 * A diffusion column on a rail is strapped to that rail in Metal1.
-* A net that lies in one half only and has no pin is joined on the contact row next to the pad row (the join row), if no other net leaves that half between its ends. Rail columns under the join keep their contacts on the rail side, at least M1.b from the join.
-* Every other net is strapped into the middle channel. A gate column carries a Metal1 strap from its NMOS pad to its PMOS pad, and a diffusion net that lies in both halves of one column carries a through strap.
-* The straps of one net are joined by a lane. A lane that passes no other net's strap is Metal1 on track 5 or 6. A lane that passes another strap is Metal2 on track 4, 5 or 6, with a Via1 on each strap it joins. Lanes are assigned by the left-edge method.
-* Each pin gets an access point, a column and track where a router via can land on the pin's Metal1 with no Metal2 of the cell on that track nearby. Gate straps reach up to track 7 for this unless a PMOS join passes over them.
+* A net that lies in one half only and has no pin is joined on the contact row next to the pad row (the join row), if no other net leaves that half between its ends, no tap column stands there and no other join of that half overlaps it. Rail columns under the join keep their contacts on the rail side, at least M1.b from the join.
+* Every other net is strapped into the channel: each poly group by one gate strap from its NMOS pad to its PMOS pad, and each diffusion column of the net by a half strap, or by a through strap where the net is in both halves of the column. A column may carry the NMOS strap of one net and the PMOS strap of another, and that column's trunks then run with the NMOS one below.
+* The straps of a net are joined by a trunk, split at the straps into segments: Metal1 between neighbouring straps with no other net's strap between them, and Metal2 over each run of gaps that has one. The longest Metal2 segments that keep apart run instead in the poly lane, a pad-high GatPoly row between the two inner rings that passes under every strap and joins each of its straps through a contact.
+* Metal1 segments run on tracks 5, 4 and 6, and only on track 5 across a tap column. Metal2 segments run on tracks 5, 4, 6, 3 and 7, with a Via1 and its landing on every strap they join, and where a Metal1 segment finds no track it crosses in Metal2 too.
 
-Metal2 lanes and access points use only the tracks where a via landing fits on a gate strap between the two pad contacts, so a cell with Wn above 0.915 um loses track 4. An in-half join is refused where the devices it passes differ in width. Orderings are ranked by breaks, then by the number of lanes and Metal2 lanes, then by width. An ordering that does not route or leaves a pin without access is dropped, and a cell with no routed ordering fails with an error. Widening a cell adds no lane, so no widening is tried.
+Orderings are ranked by breaks, then by the number of Metal2 segments and their span, and the best 48 are placed, with every choice of contact member in their poly groups (up to 16) and, where a cell needs one, a tap column at each place that can hold one. The best placement by breaks, sites and Metal2 is drawn, and the drawing's own checks (Metal1 and Metal2 spacing between nets, notches, metal areas, contact space to gates) either pass it or pass on to the next, up to eight.
 
-An access point is a grid point on the pin where the Metal1 landing of a Via1 fits, the via's Metal2 pad keeps M2.b from the cell's Metal2 in one orientation, and a vertical Metal2 wire from it reaches the top or the bottom of the cell. The router picks such a point for each pin and labels the pin there, and the LEF test finds the same points in the written abstracts.
+An access point is a grid point on the pin where the Metal1 landing of a Via1 fits, the via's Metal2 pad keeps M2.b from the cell's Metal2, and a vertical Metal2 wire from it reaches the top or the bottom of the cell without meeting the cell's Metal2. Straps that reach a diffusion offer tracks 2, 3, 8 and 9 over it, and gate straps tracks 3 to 7. The LEF test finds the same points in the written abstracts.
 
-The topmost NMOS contact and the lowest PMOS contact keep 0.085 um from the diffusion edge on the pad side. Diffusion contacts at the ends of a strip move inward by up to 5 nm where the side pSD of the ring would otherwise come within pSD.d of the diffusion.
+The topmost NMOS contact and the lowest PMOS contact keep 0.09 um from the diffusion edge on the pad side, so that a join row keeps M1.b from a pad's Metal1 endcap, and a contact stack that ends below another net's pad, via landing or access landing drops by what M1.b asks. A pad's Metal1 has its endcaps to the sides where that keeps M1.b from every crossing, and above and below otherwise.
 
 Views
 -----

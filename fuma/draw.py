@@ -1,13 +1,15 @@
+import itertools
 import math
 from pathlib import Path
 
 import klayout.db as db
 
 from fuma.layers import LAYERS
-from fuma.route import HALF_STRAP_TRACK, HIGH_ACCESS, RoutingError, column_x, reaches_high, route
+from fuma.place import NM, PlacementError, TapsNeeded, least_sites, nm, pieces, place, strips
+from fuma.route import METAL2_ORDERS, RoutingError, reach_of, route, variants
 from fuma.rules import rule
-from fuma.stick import RAILS, OrderingError, fold, read_netlist, sticks
-from fuma.template import (LANDING_REACH, PAD_SIDE_MARGIN, ROW_HEIGHT, SITE_WIDTH, TRACK_PITCH, Template, max_widths, snap,
+from fuma.stick import RAILS, fold, read_netlist, sticks, tap_places, with_taps
+from fuma.template import (CHANNEL_TRACK, LANDING_REACH, ROW_HEIGHT, SITE_WIDTH, TRACK_PITCH, Template, max_widths, snap,
                            tap_columns)
 
 DBU = 0.001
@@ -22,6 +24,7 @@ class Canvas:
         self.layout.dbu = DBU
         self.cell = self.layout.create_cell(name)
         self.nets = {}
+        self.nets2 = {}
 
     def layer(self, name):
         number, datatype = LAYERS[name]
@@ -34,6 +37,8 @@ class Canvas:
         self.cell.shapes(self.layer(name)).insert(shape)
         if net and name == "Metal1":
             self.nets.setdefault(net, []).append(shape)
+        if net and name == "Metal2":
+            self.nets2.setdefault(net, []).append(shape)
         return shape
 
     def region(self, name):
@@ -74,8 +79,8 @@ def contact_stack(canvas, x, low, high, count=None, anchor="spread"):
     return bottoms[0], bottoms[-1] + size
 
 
-def draw_frame(canvas, template, sites, taps=None):
-    """Rails, both guard rings with their tap rows, wells, tap columns and the outline."""
+def draw_frame(canvas, template, sites, taps=None, tap_x=()):
+    """Rails, both guard rings with their tap rows, wells, tap columns (by site, or by x in um) and the outline."""
     width = round(sites * SITE_WIDTH, 3)
     t = template
     side = rule("Act.a") / 2
@@ -114,31 +119,46 @@ def draw_frame(canvas, template, sites, taps=None):
     # tap columns
     for site in (tap_columns(sites) if taps is None else taps):
         draw_tap_column(canvas, t, (site + 0.5) * SITE_WIDTH)
+    for x in tap_x:
+        draw_tap_column(canvas, t, x)
 
+    # the deck relaxes Cnt.c inside DigiBnd, which every cell carries over its whole outline
+    canvas.box("DigiBnd", 0, 0, width, ROW_HEIGHT)
     canvas.box("prBoundary", 0, 0, width, ROW_HEIGHT)
     return width
 
 
 def draw_tap_column(canvas, t, x):
-    """A p+ tie from the VSS tap row to the inner p+ segment and an n+ tie from the VDD tap row to the inner n+ one."""
-    size, enclosure, space = rule("Cnt.a"), rule("Cnt.c"), rule("Cnt.b")
-    half = size / 2 + enclosure
-    endcap = rule("M1.c1")
+    """Narrow ties from each tap row to its inner ring segment, each with one contact spot next to the channel.
 
-    # the straps stop M1.b short of the channel lanes, so a lane can pass the column
-    wire = rule("M1.a") / 2
-    lowest_lane = min(t.middle_channel()) * TRACK_PITCH - wire
-    highest_lane = max(t.middle_channel()) * TRACK_PITCH + wire
+    The spots sit so that their rail straps keep M1.b from a Metal1 trunk on the channel track, which is
+    the only Metal1 track that crosses a tap column."""
+    size, enclosure = rule("Cnt.a"), rule("Cnt.c.digibnd")
+    endcap, space = rule("M1.c1"), rule("M1.b")
+    side, psd = rule("Act.a") / 2, t.edge_psd
+    spot = size / 2 + enclosure
+    trunk = rule("M1.a") / 2
+    channel = t.track_y(CHANNEL_TRACK)
 
-    canvas.box("Activ", x - half, t.ptap.bottom, x + half, t.pring.top)
-    canvas.box("pSD", x - half - rule("pSD.c1"), t.ptap_psd.bottom, x + half + rule("pSD.c1"), t.pring_psd.top)
-    high = min(t.pring.top - enclosure, lowest_lane - rule("M1.b") - endcap)
-    _, top = contact_stack(canvas, x, size / 2 + space, high)
+    # p+ tie and its spot below the inner p+ segment
+    canvas.box("Activ", x - side, t.ptap.bottom, x + side, t.pring.top)
+    canvas.box("pSD", x - psd, t.ptap_psd.bottom, x + psd, t.pring_psd.top)
+    top = snap(channel - trunk - space - endcap)
+    if top + enclosure > t.pring.bottom + 1e-6:
+        raise DrawError(f"{canvas.cell.name}: the p+ tap spot at x = {x} um does not fit under the inner ring")
+    canvas.box("Activ", x - spot, top - size - enclosure, x + spot, t.pring.bottom)
+    grow = max(rule("pSD.a") / 2, size / 2 + rule("Cnt.g2"), spot + rule("pSD.c1"))
+    canvas.box("pSD", x - grow, top - size - max(rule("Cnt.g2"), enclosure + rule("pSD.c1")), x + grow, t.pring_psd.top)
+    canvas.box("Cont", x - size / 2, top - size, x + size / 2, top)
     canvas.box("Metal1", x - size / 2, 0, x + size / 2, top + endcap, "VSS")
 
-    canvas.box("Activ", x - half, t.nring.bottom, x + half, t.ntap.top)
-    low = max(t.nring.bottom + enclosure, highest_lane + rule("M1.b") + endcap)
-    bottom, _ = contact_stack(canvas, x, low, ROW_HEIGHT - size / 2 - space)
+    # n+ tie and its spot on the inner n+ segment
+    canvas.box("Activ", x - side, t.nring.bottom, x + side, t.ntap.top)
+    bottom = snap(t.nring.bottom + enclosure)
+    if bottom - endcap < channel + trunk + space - 1e-6:
+        raise DrawError(f"{canvas.cell.name}: the n+ tap spot at x = {x} um comes within M1.b of the channel track")
+    canvas.box("Activ", x - spot, t.nring.bottom, x + spot, bottom + size + enclosure)
+    canvas.box("Cont", x - size / 2, bottom, x + size / 2, bottom + size)
     canvas.box("Metal1", x - size / 2, bottom - endcap, x + size / 2, ROW_HEIGHT, "VDD")
 
 
@@ -183,22 +203,65 @@ def check_contact_space(cell, contact, gates):
 
 
 def choose(netlist, limit=None):
-    """The best routed ordering: fewest breaks, then lanes and Metal2 crossings, then width."""
+    """Routed and placed orderings, best first: fewest breaks, then sites, then Metal2 trunks and their span."""
     pins = [port for port in netlist.ports if port not in RAILS.values()]
     candidates = sticks(netlist) if limit is None else sticks(netlist, limit)
-    best, failures = None, []
-    for stick in candidates:
+    failures, routed = [], []
+
+    # orderings ranked by their first routing, and only the best of them placed
+    for number, stick in enumerate(candidates):
         try:
             routing = route(stick, pins)
         except RoutingError as error:
             failures.append(str(error))
             continue
-        key = (stick.breaks, *routing.cost(), len(stick.columns))
-        if best is None or key < best[0]:
-            best = (key, stick, routing)
-    if best is None:
+        routed.append(((stick.breaks, *routing.cost(), number), stick))
+    routed.sort(key=lambda entry: entry[0])
+    ranked = []
+    for (*_, number), stick in routed[:SHORTLIST]:
+        for tapped, routing, sites in routings(stick, pins, failures):
+            ranked.append(((stick.breaks, sites, *routing.cost(), number), tapped, routing))
+    ranked.sort(key=lambda entry: entry[0])
+
+    # pins brought onto the grid, best first, until the least width left exceeds the best placed
+    found = []
+    for key, stick, routing in ranked:
+        if len(found) >= PLACED or found and key[1] > min(entry[0][1] for entry in found):
+            break
+        try:
+            placement = place(stick, routing, pins)
+        except PlacementError as error:
+            failures.append(str(error))
+            continue
+        found.append(((stick.breaks, placement.sites, *routing.cost(), key[-1]), stick, routing, placement))
+    if not found:
         raise DrawError(f"{netlist.cell}: none of {len(candidates)} orderings routes; first reason: {failures[0]}")
-    return best[1], best[2]
+    found.sort(key=lambda entry: entry[0])
+    return [entry[1:] for entry in found]
+
+
+# orderings placed, best routed first, and placements aligned
+SHORTLIST = 48
+PLACED = 24
+
+
+def routings(stick, pins, failures):
+    """Routings of a stick over its contact choices and track orders, with their least sites, and with one tap column
+    at each place that can hold one where the stick is too wide."""
+    found, wide = [], False
+    for contacts, order in itertools.product(variants(stick), range(len(METAL2_ORDERS))):
+        try:
+            routing = route(stick, pins, contacts, order)
+            found.append((stick, routing, least_sites(stick, routing)))
+        except TapsNeeded as error:
+            failures.append(str(error))
+            wide = True
+        except (RoutingError, PlacementError) as error:
+            failures.append(str(error))
+    if wide and not any(column.kind == "tap" for column in stick.columns):
+        for index in tap_places(stick):
+            found += routings(with_taps(stick, {index}), pins, failures)
+    return found
 
 
 # cells with no devices, by width in sites
@@ -225,174 +288,295 @@ def draw_cell(spice, out=None):
         return draw_filler(netlist, FILLERS[netlist.cell], out), None, None
     wn, wp = max_widths()
     netlist = fold(netlist, {"n": wn, "p": wp})
-    stick, routing = choose(netlist)
-    wn = max(device.width for device in netlist.of_kind("n"))
-    wp = max(device.width for device in netlist.of_kind("p"))
-    template = Template(wn, wp)
-    canvas = Canvas(netlist.cell)
-    sites = len(stick.columns) + 1
-    width = draw_frame(canvas, template, sites, taps=[])
-    if tap_columns(sites):
-        raise DrawError(f"{netlist.cell}: {sites} sites need tap columns, which the ordering does not place yet")
-    draw_devices(canvas, template, stick, routing, width)
+    problems = []
+    for stick, routing, placement in choose(netlist)[:DRAW_TRIES]:
+        canvas = Canvas(netlist.cell)
+        try:
+            draw_layout(canvas, stick, routing, placement)
+            check_areas(canvas)
+            check_spacing(canvas)
+        except DrawError as error:
+            problems.append(str(error))
+            continue
+        if out:
+            canvas.save(out)
+        return canvas, stick, routing
+    raise DrawError(f"{netlist.cell}: none of the best {DRAW_TRIES} placements draws cleanly; first reason: {problems[0]}")
+
+
+# placements drawn, best first, until one passes the drawing's own checks
+DRAW_TRIES = 8
+
+
+def draw_layout(canvas, stick, routing, placement):
+    template = routing.template
+    width = draw_frame(canvas, template, placement.sites, taps=[], tap_x=[x / NM for x in placement.taps.values()])
+    draw_devices(canvas, stick, routing, placement)
+    close_notches(canvas)
     fill_psd(canvas)
-    for net, (column, track) in routing.access.items():
-        canvas.label(net, column_x(column), round(track * TRACK_PITCH, 3))
+    for net, (column, track, x) in placement.access.items():
+        canvas.label(net, x / NM, round(track * TRACK_PITCH, 3))
     canvas.label("VSS", width / 2, 0)
     canvas.label("VDD", width / 2, ROW_HEIGHT)
-    check_areas(canvas)
-    if out:
-        canvas.save(out)
-    return canvas, stick, routing
 
 
-def draw_devices(canvas, t, stick, routing, width):
+def draw_devices(canvas, stick, routing, placement):
+    t = routing.template
     columns = stick.columns
     size = rule("Cnt.a")
     endcap = rule("M1.c1")
-    margin = t.strip_margin
-    contact_reach = size / 2 + rule("Cnt.c")
+    reach = LANDING_REACH
+    contacted = {index for index, _ in routing.contacted}
 
-    def contact_x(index):
-        x = column_x(index)
-        return min(max(x, margin + contact_reach), width - margin - contact_reach)
+    def at(index):
+        return placement.x[index] / NM
 
     def device_width(index, half):
-        widths = [getattr(column.devices[0 if half == "n" else 1], "width")
+        widths = [column.devices["np".index(half)].width
                   for column in (columns[index - 1] if index > 0 else None, columns[index + 1] if index + 1 < len(columns) else None)
                   if column is not None and column.kind == "gate"]
         return min(widths)
 
-    # diffusion and poly
+    # diffusion and gate lines
+    gate_half = rule("Gat.a") / 2
+    end = size / 2 + rule("Cnt.c.digibnd")
     for index, column in enumerate(columns):
         if column.kind != "gate":
             continue
-        x = column_x(index)
-        left = max(column_x(index - 1) - contact_reach, margin)
-        right = min(column_x(index + 1) + contact_reach, width - margin)
+        x = at(index)
+        edges = []
+        for side, sense in ((index - 1, -1), (index + 1, 1)):
+            if side in contacted:
+                edges.append(at(side) + sense * end)
+            elif 0 <= side + sense < len(columns) and columns[side + sense].kind == "gate":
+                edges.append((x + at(side + sense)) / 2)
+            else:
+                edges.append(x + sense * (gate_half + rule("Act.c")))
         n, p = column.devices
-        canvas.box("Activ", left, t.nmos.bottom, right, t.nmos.bottom + n.width)
-        canvas.box("Activ", left, t.pmos.bottom, right, t.pmos.bottom + p.width)
-        gate = rule("Gat.a") / 2
-        canvas.box("GatPoly", x - gate, t.npoly.bottom, x + gate, t.npad.bottom)
-        canvas.box("GatPoly", x - gate, t.ppad.top, x + gate, snap(t.pmos.bottom + p.width + rule("Gat.c")))
-        pad = size / 2 + rule("Cnt.d")
-        canvas.box("GatPoly", x - pad, t.npad.bottom, x + pad, t.npad.top)
-        canvas.box("GatPoly", x - pad, t.ppad.bottom, x + pad, t.ppad.top)
-        canvas.box("Cont", x - size / 2, t.npad.bottom + rule("Cnt.d"), x + size / 2, t.npad.top - rule("Cnt.d"))
-        canvas.box("Cont", x - size / 2, t.ppad.bottom + rule("Cnt.d"), x + size / 2, t.ppad.top - rule("Cnt.d"))
+        canvas.box("Activ", edges[0], t.nmos.bottom, edges[1], t.nmos.bottom + n.width)
+        canvas.box("Activ", edges[0], t.pmos.bottom, edges[1], t.pmos.bottom + p.width)
+        canvas.box("GatPoly", x - gate_half, t.npoly.bottom, x + gate_half, t.npad.bottom)
+        canvas.box("GatPoly", x - gate_half, t.ppad.top, x + gate_half, snap(t.pmos.bottom + p.width + rule("Gat.c")))
 
     # pSD over each PMOS strip
-    strips = strip_runs(columns)
-    for first, last in strips:
-        left = max(column_x(first) - contact_reach, margin) - rule("pSD.c")
-        right = min(column_x(last) + contact_reach, width - margin) + rule("pSD.c")
-        canvas.box("pSD", left, t.pmos_psd.bottom, right, t.pmos_psd.top)
+    for first, last in strips(columns):
+        left = at(first) - end if first in contacted else at(first + 1) - gate_half - rule("Act.c")
+        right = at(last) + end if last in contacted else at(last - 1) + gate_half + rule("Act.c")
+        canvas.box("pSD", left - rule("pSD.c"), t.pmos_psd.bottom, right + rule("pSD.c"), t.pmos_psd.top)
 
-    # diffusion contacts and their metal
-    lane_y = {}
-    for lane in routing.lanes:
-        for stop in lane.stops:
-            lane_y.setdefault((lane.net, stop), []).append(lane)
+    # poly pads, one contact a group in each pad row, and the gate strap between them
+    pad = size / 2 + rule("Cnt.d")
+    npad_contact = (t.npad.bottom + rule("Cnt.d"), t.npad.top - rule("Cnt.d"))
+    ppad_contact = (t.ppad.bottom + rule("Cnt.d"), t.ppad.top - rule("Cnt.d"))
+    styles = pad_styles(stick, routing, placement)
+    for group in routing.groups:
+        c = placement.pads[group.contact] / NM
+        s = placement.straps[group.contact] / NM
+        low = min(at(group.members[0]) - gate_half, c - pad)
+        high = max(at(group.members[-1]) + gate_half, c + pad)
+        for band, contact in ((t.npad, npad_contact), (t.ppad, ppad_contact)):
+            canvas.box("GatPoly", low, band.bottom, high, band.top)
+            canvas.box("Cont", c - size / 2, contact[0], c + size / 2, contact[1])
+            if styles[group.contact] == "h":
+                canvas.box("Metal1", c - size / 2 - endcap, contact[0], c + size / 2 + endcap, contact[1], group.net)
+            else:
+                canvas.box("Metal1", c - size / 2, contact[0] - endcap, c + size / 2, contact[1] + endcap, group.net)
+            # the jog to the strap, in the contact's own height
+            canvas.box("Metal1", min(c, s) - size / 2, contact[0], max(c, s) + size / 2, contact[1], group.net)
+        canvas.box("Metal1", s - size / 2, npad_contact[0], s + size / 2, ppad_contact[1], group.net)
+
+    # trunks, with a landing on every strap a Metal2 trunk stops at
+    strap_x = {(strap.column, strap.net): (placement.straps[strap.column] if strap.reach == "g" else placement.x[strap.column]) / NM
+               for strap in routing.straps}
+    via = rule("V1.a") / 2
+    for trunk in routing.trunks:
+        y = trunk.track * TRACK_PITCH
+        xs = [strap_x[(column, trunk.net)] for column in trunk.stops]
+        if trunk.layer == "Metal1":
+            half = rule("M1.a") / 2
+            canvas.box("Metal1", min(xs) - size / 2, y - half, max(xs) + size / 2, y + half, trunk.net)
+            continue
+        if trunk.layer == "GatPoly":
+            canvas.box("GatPoly", min(xs) - pad, t.lane.bottom, max(xs) + pad, t.lane.top)
+            for x in xs:
+                canvas.box("Cont", x - size / 2, t.lane.bottom + rule("Cnt.d"), x + size / 2, t.lane.top - rule("Cnt.d"))
+                canvas.box("Metal1", x - size / 2, t.lane.bottom + rule("Cnt.d") - endcap, x + size / 2,
+                           t.lane.top - rule("Cnt.d") + endcap, trunk.net)
+            continue
+        canvas.box("Metal2", min(xs) - via - rule("M2.c1"), y - via - rule("M2.c"), max(xs) + via + rule("M2.c1"),
+                   y + via + rule("M2.c"), trunk.net)
+        for x in xs:
+            canvas.box("Via1", x - via, y - via, x + via, y + via)
+            canvas.box("Metal1", x - via - rule("V1.c"), y - reach, x + via + rule("V1.c"), y + reach, trunk.net)
+
+    # access landings on the grid, joined to their straps
+    landing = via + rule("V1.c")
+    for net, (column, track, x) in placement.access.items():
+        y, x = t.track_y(track), x / NM
+        centre = strap_x[(column, net)]
+        canvas.box("Metal1", x - landing, y - reach, x + landing, y + reach, net)
+        canvas.box("Metal1", min(x - landing, centre - size / 2), y - rule("M1.a") / 2, max(x + landing, centre + size / 2),
+                   y + rule("M1.a") / 2, net)
+
+    # gate straps reach every landing drawn on them
+    for strap in routing.straps:
+        if strap.reach != "g":
+            continue
+        x = strap_x[(strap.column, strap.net)]
+        ys = [t.track_y(track) for track in routing.via_tracks(strap.net, strap.column)]
+        ys += [t.track_y(track) for net, (column, track, _) in placement.access.items() if net == strap.net and column == strap.column]
+        if ys:
+            canvas.box("Metal1", x - size / 2, min(min(ys) - reach, npad_contact[0]), x + size / 2,
+                       max(max(ys) + reach, ppad_contact[1]), strap.net)
+
+    # diffusion contacts and their metal, each stack kept clear of the other nets' metal drawn above
+    drawn = {net: [shape for shape in shapes] for net, shapes in canvas.nets.items()}
     spans = {}
+    join_rows = {half: t.join_row(half) for half in "np"}
     for (index, half), role in sorted(routing.contacted.items()):
-        column = columns[index]
-        net = getattr(column, half)
-        x, cx = column_x(index), contact_x(index)
-        check_contact_space(stick.cell, cx, [column_x(side) for side in (index - 1, index + 1)
-                                             if 0 <= side < len(columns) and columns[side].kind == "gate"])
+        net = getattr(columns[index], half)
+        x = at(index)
+        check_contact_space(stick.cell, x, [at(side) for side in (index - 1, index + 1)
+                                            if 0 <= side < len(columns) and columns[side].kind == "gate"])
         low, high = t.contact_range(half)
         band = t.nmos if half == "n" else t.pmos
-        top_margin = PAD_SIDE_MARGIN if half == "n" else rule("Cnt.c")
-        high = min(high, snap(band.bottom + device_width(index, half) - top_margin))
-        join_row = t.join_row(half)
+        if half == "n":
+            high = min(high, snap(band.bottom + device_width(index, half) - t.pad_side_margin))
+        else:
+            high = min(high, snap(band.bottom + device_width(index, half) - rule("Cnt.c")))
         if role == "rail_low":
             if half == "n":
-                high = snap(join_row.bottom - rule("M1.b") - endcap)
+                high = snap(join_rows["n"].bottom - rule("M1.b") - endcap)
             else:
-                low = snap(join_row.top + rule("M1.b") + endcap)
-        # a lone contact sits on the rail side for a rail, and on the pad side otherwise
+                low = snap(join_rows["p"].top + rule("M1.b") + endcap)
+        elif role != "join" and not routing.strap_at(index, half):
+            if half == "n":
+                high = min(high, clear_below(drawn, net, x, low) - endcap)
+            else:
+                low = max(low, clear_above(drawn, net, x, high) + endcap)
         anchor = "low" if (half == "n") == role.startswith("rail") else "high"
         try:
-            bottom, top = contact_stack(canvas, cx, low, high, anchor=anchor)
+            bottom, top = contact_stack(canvas, x, low, high, anchor=anchor)
         except ValueError:
             raise DrawError(f"{stick.cell}: no room for a contact on {net} at column {index}, where the "
                             f"{'NMOS' if half == 'n' else 'PMOS'} diffusion is {device_width(index, half)} um wide "
                             f"({role} contacts between {low} and {high} um)") from None
+        spans[(index, half)] = (bottom, top)
         if role.startswith("rail"):
             if half == "n":
-                canvas.box("Metal1", cx - RAIL_STRAP / 2, 0, cx + RAIL_STRAP / 2, top + endcap, net)
+                canvas.box("Metal1", x - size / 2, 0, x + size / 2, top + endcap, net)
             else:
-                canvas.box("Metal1", cx - RAIL_STRAP / 2, bottom - endcap, cx + RAIL_STRAP / 2, ROW_HEIGHT, net)
-            continue
-        spans[(index, half)] = (bottom, top)
-        if role == "join":
-            canvas.box("Metal1", x - SIGNAL_STRAP / 2, bottom - endcap if half == "n" else bottom,
-                       x + SIGNAL_STRAP / 2, top if half == "n" else top + endcap, net)
+                canvas.box("Metal1", x - size / 2, bottom - endcap, x + size / 2, ROW_HEIGHT, net)
+        elif role == "join":
+            canvas.box("Metal1", x - size / 2, bottom - endcap if half == "n" else bottom,
+                       x + size / 2, top if half == "n" else top + endcap, net)
 
     # in-half joins on the contact row next to the pad row
     for join in routing.joins:
-        row = t.join_row(join.half)
-        reach = size / 2 + endcap
-        canvas.box("Metal1", column_x(join.first) - reach, row.bottom, column_x(join.last) + reach, row.top, join.net)
+        row = join_rows[join.half]
+        canvas.box("Metal1", at(join.first) - size / 2 - endcap, row.bottom, at(join.last) + size / 2 + endcap, row.top, join.net)
 
-    # straps into the channel
+    # diffusion straps into the channel
+    trunk_y = {}
+    for trunk in routing.trunks:
+        extent = reach_of(trunk.layer)
+        y = trunk.track * TRACK_PITCH
+        low, high = trunk_y.get(trunk.net, (y - extent, y + extent))
+        trunk_y[trunk.net] = (min(low, y - extent), max(high, y + extent))
     for strap in routing.straps:
-        x = column_x(strap.column)
-        lanes = lane_y.get((strap.net, strap.column), [])
-        lane_top = max((lane_edge(lane, +1) for lane in lanes), default=None)
-        lane_bottom = min((lane_edge(lane, -1) for lane in lanes), default=None)
         if strap.reach == "g":
-            bottom = t.npad.bottom + rule("Cnt.d")
-            top = t.ppad.top - rule("Cnt.d")
-            if reaches_high(routing, strap):
-                top = max(top, snap(t.track_y(HIGH_ACCESS) + LANDING_REACH))
-            canvas.box("Metal1", x - GATE_STRAP / 2, bottom, x + GATE_STRAP / 2, top, strap.net)
             continue
-        if strap.reach == "np":
-            bottom = spans[(strap.column, "n")][0] - endcap
-            top = spans[(strap.column, "p")][1] + endcap
-        elif strap.reach == "n":
-            bottom = spans[(strap.column, "n")][0] - endcap
-            top = max(lane_top or 0, t.track_y(HALF_STRAP_TRACK["n"]) + LANDING_REACH)
-        else:
-            top = spans[(strap.column, "p")][1] + endcap
-            bottom = min(lane_bottom or ROW_HEIGHT, t.track_y(HALF_STRAP_TRACK["p"]) - LANDING_REACH)
-        canvas.box("Metal1", x - SIGNAL_STRAP / 2, bottom, x + SIGNAL_STRAP / 2, top, strap.net)
+        x = at(strap.column)
+        low, high = trunk_y.get(strap.net, (None, None))
+        bottom = spans[(strap.column, "n")][0] - endcap if "n" in strap.reach else low
+        top = spans[(strap.column, "p")][1] + endcap if "p" in strap.reach else high
+        if bottom is None:
+            bottom = spans[(strap.column, "p")][0] - endcap
+        if top is None:
+            top = spans[(strap.column, "n")][1] + endcap
+        canvas.box("Metal1", x - size / 2, bottom, x + size / 2, top, strap.net)
 
-    # lanes
-    for lane in routing.lanes:
-        y = t.track_y(lane.track)
-        if lane.layer == "Metal1":
-            half = rule("M1.a") / 2
-            reach = SIGNAL_STRAP / 2
-            canvas.box("Metal1", column_x(lane.first) - reach, y - half, column_x(lane.last) + reach, y + half, lane.net)
+
+def pad_styles(stick, routing, placement):
+    """'h' (endcaps to the sides) where the wider pad metal keeps M1.b from every crossing, else 'v'."""
+    found = pieces(stick, routing, placement.landings)
+    wide = nm(rule("Cnt.a") / 2 + rule("M1.c1"))
+    styles = {}
+    for group in routing.groups:
+        c = placement.pads[group.contact]
+        style = "h"
+        for piece in found:
+            if piece.net == group.net or piece.kind not in ("strap", "bump", "via"):
+                continue
+            for node, offset in piece.left + piece.right:
+                table = {"x": placement.x, "c": placement.pads, "s": placement.straps, "t": placement.taps}
+                x = (0 if node == "L" else table[node[0]][node[1]]) + offset
+                if abs(x - c) < wide + nm(rule("M1.b")):
+                    style = "v"
+        styles[group.contact] = style
+    return styles
+
+
+def clear_below(drawn, net, x, floor):
+    """Highest metal top of a contact stack at x that keeps M1.b (Euclidean) from other nets' metal above floor."""
+    space, half = rule("M1.b"), rule("Cnt.a") / 2
+    limit = 10.0
+    for other, shapes in drawn.items():
+        if other == net:
             continue
-        via = rule("V1.a") / 2
-        half = via + rule("M2.c")
-        reach = via + rule("M2.c1")
-        canvas.box("Metal2", column_x(lane.first) - reach, y - half, column_x(lane.last) + reach, y + half)
-        for stop in lane.stops:
-            x = column_x(stop)
-            canvas.box("Via1", x - via, y - via, x + via, y + via)
+        for shape in shapes:
+            box = shape.bbox() if hasattr(shape, "bbox") else shape
+            if box.bottom <= floor:
+                continue
+            gap = max(0.0, box.left - (x + half), (x - half) - box.right)
+            if gap < space:
+                limit = min(limit, box.bottom - math.sqrt(space ** 2 - gap ** 2))
+    return math.floor(round(limit / rule("grid"), 6)) * rule("grid")
 
 
-def lane_edge(lane, sense):
-    y = lane.track * TRACK_PITCH
-    if lane.layer == "Metal1":
-        return round(y + sense * rule("M1.a") / 2, 3)
-    return round(y + sense * LANDING_REACH, 3)
+def clear_above(drawn, net, x, ceiling):
+    space, half = rule("M1.b"), rule("Cnt.a") / 2
+    limit = -10.0
+    for other, shapes in drawn.items():
+        if other == net:
+            continue
+        for shape in shapes:
+            box = shape.bbox() if hasattr(shape, "bbox") else shape
+            if box.top >= ceiling:
+                continue
+            gap = max(0.0, box.left - (x + half), (x - half) - box.right)
+            if gap < space:
+                limit = max(limit, box.top + math.sqrt(space ** 2 - gap ** 2))
+    return math.ceil(round(limit / rule("grid"), 6)) * rule("grid")
 
 
-def strip_runs(columns):
-    runs, start = [], None
-    for index, column in enumerate(columns + [None]):
-        if column is not None and column.kind in ("diff", "gate"):
-            start = index if start is None else start
-        elif start is not None:
-            runs.append((start, index - 1))
-            start = None
-    return runs
+def close_notches(canvas):
+    """Fill the notches and gaps under M1.b inside each net's own Metal1, as one net's straps, pads and landings leave them."""
+    distance = int(round(rule("M1.b") / 2 / DBU)) - 1
+    layer = canvas.layer("Metal1")
+    for net, shapes in canvas.nets.items():
+        region = db.Region([shape.to_itype(DBU) for shape in shapes]).merged()
+        closed = region.sized(distance).sized(-distance).merged()
+        added = closed - region
+        if added.is_empty():
+            continue
+        canvas.cell.shapes(layer).insert(added)
+        shapes.extend(polygon.to_dtype(DBU) for polygon in added.each())
+
+
+def check_spacing(canvas):
+    """Refuse a drawing where Metal1 or Metal2 of two nets come closer than M1.b or M2.b."""
+    for layer, nets, name in (("Metal1", canvas.nets, "M1.b"), ("Metal2", canvas.nets2, "M2.b")):
+        space = int(round(rule(name) / DBU))
+        regions = {net: db.Region([shape.to_itype(DBU) for shape in shapes]).merged() for net, shapes in nets.items()}
+        for first, second in itertools.combinations(sorted(regions), 2):
+            near = regions[first].separation_check(regions[second], space)
+            touching = regions[first] & regions[second]
+            if not near.is_empty() or not touching.is_empty():
+                raise DrawError(f"{canvas.cell.name}: {layer} of {first} and {second} come closer than {name}")
+        for net, region in regions.items():
+            if not region.notch_check(space).is_empty():
+                raise DrawError(f"{canvas.cell.name}: {layer} of {net} has a notch under {name}")
 
 
 def main(argv=None):
@@ -404,14 +588,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
     for cell in args.cells:
         try:
-            _, stick, routing = draw_cell(Path(args.spice) / f"{cell}.spice", Path(args.out) / f"{cell}.gds")
+            canvas, stick, routing = draw_cell(Path(args.spice) / f"{cell}.spice", Path(args.out) / f"{cell}.gds")
         except (OSError, ValueError) as error:
             raise SystemExit(f"draw: {error}")
         if stick is None:
             print(f"{cell}: {FILLERS[cell]} sites, no devices")
             continue
-        lanes = ", ".join(f"{lane.net} on {lane.layer} track {lane.track}" for lane in routing.lanes) or "none"
-        print(f"{cell}: {len(stick.columns) + 1} sites, gates {' '.join(stick.order)}, lanes {lanes}")
+        sites = round(canvas.region("prBoundary").bbox().width() * DBU / SITE_WIDTH)
+        trunks = ", ".join(f"{trunk.net} on {trunk.layer}" + (f" track {trunk.track}" if trunk.layer != "GatPoly" else "")
+                           for trunk in routing.trunks) or "none"
+        print(f"{cell}: {sites} sites, gates {' '.join(stick.order)}, trunks {trunks}")
 
 
 if __name__ == "__main__":

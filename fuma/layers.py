@@ -8,6 +8,7 @@ LAYERS = {
     "Metal2": (10, 0),
     "Metal2.pin": (10, 2),
     "pSD": (14, 0),
+    "DigiBnd": (16, 0),
     "Via1": (19, 0),
     "NWell": (31, 0),
     "prBoundary": (189, 0),

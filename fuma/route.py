@@ -1,21 +1,33 @@
+import itertools
 from dataclasses import dataclass, field
 
 from fuma.rules import rule
 from fuma.stick import RAILS
-from fuma.template import COLUMN_PITCH, LANDING_REACH, TRACK_PITCH, Template
+from fuma.template import CHANNEL_TRACK, LANDING_REACH, TRACK_PITCH, Template
 
-M1_LANES = (5, 6)
-M2_LANES = (4, 5, 6)
-ACCESS_TRACKS = (4, 5, 6, 7)
-HIGH_ACCESS = 7
-# a strap from one half reaches at least this track of the channel
-HALF_STRAP_TRACK = {"n": 4, "p": 6}
-# lane ends reach half a via and its endcap beyond the column, and Metal2 needs 0.21 um between ends
-LANE_GAP_COLUMNS = 2
+# Metal1 trunks by the side their net takes at a column it shares, Metal2 trunks in order of preference;
+# tracks 3 and 7 lie over the pad rows, where a strap that carries a via reaches past its pad
+METAL1_TRACKS = {"low": 4, "": 5, "high": 6}
+METAL2_TRACKS = (5, 4, 6, 3, 7)
+# the track orders tried for Metal2 segments, each a different first choice
+METAL2_ORDERS = ((5, 4, 6, 3, 7), (4, 5, 6, 3, 7), (6, 5, 4, 7, 3))
+# access tracks over each diffusion, nearest the rail first
+DIFFUSION_ACCESS = {"n": (2, 3), "p": (9, 8)}
+# Metal2 trunk ends on one track, and a router via beside a trunk end, keep this many columns apart
+TRUNK_GAP_COLUMNS = 2
+# contact choices tried for a cell's poly groups
+VARIANT_LIMIT = 16
 
 
 class RoutingError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Group:
+    net: str
+    members: tuple
+    contact: int
 
 
 @dataclass(frozen=True)
@@ -34,7 +46,7 @@ class Join:
 
 
 @dataclass(frozen=True)
-class Lane:
+class Trunk:
     net: str
     layer: str
     track: int
@@ -45,17 +57,29 @@ class Lane:
 
 @dataclass
 class Routing:
+    template: Template
+    groups: list = field(default_factory=list)
     straps: list = field(default_factory=list)
     joins: list = field(default_factory=list)
-    lanes: list = field(default_factory=list)
+    trunks: list = field(default_factory=list)
     rails: list = field(default_factory=list)
     contacted: dict = field(default_factory=dict)
-    access: dict = field(default_factory=dict)
+    candidates: dict = field(default_factory=dict)
 
     def cost(self):
-        tracks = {(lane.layer, lane.track) for lane in self.lanes}
-        crossings = sum(lane.layer == "Metal2" for lane in self.lanes)
-        return len(tracks), crossings
+        metal2 = [trunk for trunk in self.trunks if trunk.layer == "Metal2"]
+        return len(metal2), sum(trunk.last - trunk.first for trunk in metal2)
+
+    def strap_at(self, column, half=None):
+        for strap in self.straps:
+            if strap.column == column and (half is None or half in strap.reach or strap.reach == "g"):
+                return strap
+        return None
+
+    def via_tracks(self, net, column=None):
+        """Tracks of the net's Metal2 trunks, or of those that stop at one column."""
+        return sorted({trunk.track for trunk in self.trunks if trunk.net == net and trunk.layer == "Metal2" and
+                       (column is None or column in trunk.stops)})
 
 
 def template_of(stick):
@@ -65,68 +89,88 @@ def template_of(stick):
     return Template(max(n.width for n, _ in devices), max(p.width for _, p in devices))
 
 
-def via_tracks(template, tracks):
-    """Tracks where a via landing fits on a gate strap between the two pad contacts."""
-    bottom = template.npad.bottom + rule("Cnt.d")
-    top = template.ppad.top - rule("Cnt.d")
-    return tuple(track for track in tracks
-                 if track * TRACK_PITCH - LANDING_REACH >= bottom - 1e-6 and track * TRACK_PITCH + LANDING_REACH <= top + 1e-6)
+def poly_groups(stick):
+    """Runs of gate columns of one net with one diffusion column between each pair."""
+    runs = []
+    for index, column in enumerate(stick.columns):
+        if column.kind != "gate":
+            continue
+        if runs and stick.columns[runs[-1][-1]].gate == column.gate and index - runs[-1][-1] == 2:
+            runs[-1].append(index)
+        else:
+            runs.append([index])
+    return [tuple(run) for run in runs]
 
 
-def route(stick, pins=()):
-    """Straps, in-half joins and channel lanes for a stick diagram."""
+def variants(stick, limit=VARIANT_LIMIT):
+    """Choices of the contact member of every poly group, the middle member first."""
+    options = []
+    for run in poly_groups(stick):
+        middle = (len(run) - 1) / 2
+        options.append(sorted(run, key=lambda index: (abs(run.index(index) - middle), index)))
+    return list(itertools.islice(itertools.product(*options), limit))
+
+
+def route(stick, pins=(), contacts=None, order=0):
+    """Poly groups, straps, in-half joins and channel trunks for a stick diagram, with the order-th track order."""
     columns = stick.columns
-    routing = Routing()
     template = template_of(stick)
-    metal1_lanes = tuple(track for track in M1_LANES if track in template.middle_channel())
-    metal2_lanes = via_tracks(template, M2_LANES)
-    terminals = {}
-    for index, column in enumerate(columns):
-        if column.kind == "gate":
-            terminals.setdefault(column.gate, []).append((index, "g"))
-        elif column.kind == "diff":
-            for half in "np":
-                net = getattr(column, half)
-                if net == RAILS[half]:
-                    routing.rails.append((index, half))
-                    routing.contacted[(index, half)] = "rail"
-                elif net in RAILS.values():
-                    raise RoutingError(f"{stick.cell}: {net} on the {half} diffusion at column {index}")
-                else:
-                    terminals.setdefault(net, []).append((index, half))
+    routing = Routing(template)
+    runs = poly_groups(stick)
+    contacts = contacts or variants(stick, 1)[0]
+    if len(contacts) != len(runs) or any(contact not in run for contact, run in zip(contacts, runs)):
+        raise RoutingError(f"{stick.cell}: the contact choice {contacts} does not fit the poly groups {runs}")
+    routing.groups = [Group(columns[run[0]].gate, run, contact) for run, contact in zip(runs, contacts)]
 
-    channel = {}
-    local = {}
+    # terminals of every net
+    terminals = {}
+    for group in routing.groups:
+        terminals.setdefault(group.net, []).append((group.contact, "g"))
+    for index, column in enumerate(columns):
+        if column.kind != "diff":
+            continue
+        for half in "np":
+            net = getattr(column, half)
+            if net == RAILS[half]:
+                routing.rails.append((index, half))
+                routing.contacted[(index, half)] = "rail"
+            elif net in RAILS.values():
+                raise RoutingError(f"{stick.cell}: {net} on the {half} diffusion at column {index}")
+            else:
+                terminals.setdefault(net, []).append((index, half))
+
+    channel, local = {}, {}
     for net, places in sorted(terminals.items()):
         halves = {half for _, half in places}
-        if halves == {"n"} or halves == {"p"}:
-            if len(places) == 1 and net not in pins:
-                continue
-            if net not in pins:
+        if halves in ({"n"}, {"p"}) and net not in pins:
+            if len(places) > 1:
                 local[net] = places
-                continue
+            continue
         channel[net] = places
 
-    # joins inside one half, where nothing else leaves that half in between
-    channel_columns = {index for places in channel.values() for index, half in places}
-    for net, places in sorted(local.items()):
+    # joins inside one half, where nothing else leaves that half in between, no tap column stands and no other
+    # join of that half runs
+    channel_places = {place for places in channel.values() for place in places}
+    for net, places in sorted(local.items(), key=lambda item: (min(index for index, _ in item[1]), item[0])):
         half = places[0][1]
         first, last = min(index for index, _ in places), max(index for index, _ in places)
         between = [index for index in range(first + 1, last) if columns[index].kind == "diff"]
-        blocked = [index for index in between
-                   if getattr(columns[index], half) != net and index in channel_columns]
+        blocked = [index for index in between if getattr(columns[index], half) != net and (index, half) in channel_places]
+        blocked += [index for index in range(first, last) if columns[index].kind == "tap"]
+        blocked += [join.net for join in routing.joins if join.half == half and first <= join.last and join.first <= last]
         # the join row sits at one height, so every device it passes must be as wide
         widths = {columns[index].devices["np".index(half)].width
                   for index in range(max(first - 1, 0), min(last + 2, len(columns)))
                   if columns[index].kind == "gate" and columns[index].devices}
         if blocked or len(widths) > 1:
             channel[net] = places
+            channel_places |= set(places)
             continue
         routing.joins.append(Join(half, net, first, last))
         for index, _ in places:
             routing.contacted[(index, half)] = "join"
         for index in between:
-            if (index, half) in routing.contacted and routing.contacted[(index, half)] == "rail":
+            if routing.contacted.get((index, half)) == "rail":
                 routing.contacted[(index, half)] = "rail_low"
     for join in routing.joins:
         for index in range(join.first + 1, join.last):
@@ -135,86 +179,188 @@ def route(stick, pins=()):
                 raise RoutingError(f"{stick.cell}: the {join.net} join passes a contacted {getattr(columns[index], join.half)}")
 
     # straps into the channel
-    strap_at = {}
+    taken = {}
     for net, places in sorted(channel.items()):
         by_column = {}
         for index, half in places:
             by_column.setdefault(index, set()).add(half)
         for index, halves in sorted(by_column.items()):
             reach = "g" if "g" in halves else "np" if halves == {"n", "p"} else next(iter(halves))
-            if strap_at.get(index, net) != net:
-                raise RoutingError(f"{stick.cell}: column {index} would carry straps of {strap_at[index]} and {net}")
+            for half in ("np" if reach in ("g", "np") else reach):
+                if taken.get((index, half), net) != net:
+                    raise RoutingError(f"{stick.cell}: column {index} would carry straps of {taken[(index, half)]} and {net}")
+                taken[(index, half)] = net
             routing.straps.append(Strap(index, net, reach))
-            strap_at[index] = net
             for half in "np":
                 if half in halves:
                     routing.contacted[(index, half)] = "signal"
 
-    # lanes: left-edge assignment, Metal1 where no other strap lies between
-    spans = []
-    for net, places in sorted(channel.items()):
-        stops = sorted({index for index, _ in places})
-        if len(stops) > 1:
-            spans.append((stops[0], stops[-1], net, tuple(stops)))
-    spans.sort()
-    busy = {}
-    for first, last, net, stops in spans:
-        crossing = any(strap_at.get(index) not in (None, net) for index in range(first + 1, last))
-        choices = ([("Metal1", track) for track in metal1_lanes] if not crossing else []) + \
-                  [("Metal2", track) for track in metal2_lanes]
-        for layer, track in choices:
-            gap = LANE_GAP_COLUMNS if layer == "Metal2" else 1
-            taken = busy.get((layer, track), [])
-            if all(first - end >= gap or start - last >= gap for start, end in taken):
-                busy.setdefault((layer, track), []).append((first, last))
-                routing.lanes.append(Lane(net, layer, track, first, last, stops))
-                break
-        else:
-            raise RoutingError(f"{stick.cell}: no lane left for {net} from column {first} to {last}")
-
-    routing.access = pin_access(stick, routing, pins, (*via_tracks(template, ACCESS_TRACKS[:-1]), HIGH_ACCESS))
+    assign_trunks(stick, routing, METAL2_ORDERS[order])
+    routing.candidates = access_candidates(stick, routing, pins)
     return routing
 
 
-def pin_access(stick, routing, pins, tracks=ACCESS_TRACKS):
-    """For each pin, a (column, track) where a router via lands on the pin's Metal1 and its Metal2 can leave the cell.
+def shared(routing):
+    """{column: (NMOS strap's net, PMOS strap's net)} where a column carries straps of two nets, whose trunks must then
+    run with the NMOS one below."""
+    by_column = {}
+    for strap in routing.straps:
+        by_column.setdefault(strap.column, []).append(strap)
+    found = {}
+    for column, straps in by_column.items():
+        if len(straps) == 2:
+            low = next(strap.net for strap in straps if strap.reach == "n")
+            high = next(strap.net for strap in straps if strap.reach == "p")
+            found[column] = (low, high)
+    return found
 
-    The via's Metal2 pad needs no cell Metal2 on its own track within a column, and a vertical Metal2 wire from
-    it must reach the top or the bottom of the cell without passing a lane."""
-    access = {}
-    metal2 = [lane for lane in routing.lanes if lane.layer == "Metal2"]
+
+def segments(routing, net, stops):
+    """A net's trunk split at its stops: Metal1 between neighbouring stops with no other net's strap between them,
+    Metal2 over each run of gaps that has one."""
+    crossed = [any(strap.net != net and a < strap.column < b for strap in routing.straps) for a, b in zip(stops, stops[1:])]
+    found = []
+    for index, crossing in enumerate(crossed):
+        layer = "Metal2" if crossing else "Metal1"
+        if found and found[-1][0] == layer:
+            found[-1][1].append(stops[index + 1])
+        else:
+            found.append((layer, [stops[index], stops[index + 1]]))
+    return [(layer, tuple(part)) for layer, part in found]
+
+
+def assign_trunks(stick, routing, metal2_tracks=METAL2_TRACKS):
+    pairs = shared(routing)
+    ordered = {net for pair in pairs.values() for net in pair}
+    strap_columns = {}
+    for strap in routing.straps:
+        strap_columns.setdefault(strap.net, set()).add(strap.column)
+    spans = []
+    for net, found in sorted(strap_columns.items()):
+        stops = tuple(sorted(found))
+        if len(stops) < 2:
+            continue
+        for layer, part in segments(routing, net, stops):
+            spans.append((part[0], part[-1], net, part, layer))
+
+    # the longest crossing segments that keep apart run in the poly lane, under every strap
+    lane = lane_track(routing.template)
+    for index, (first, last, net, stops, layer) in sorted(enumerate(spans), key=lambda item: (
+            -(item[1][1] - item[1][0]), item[1][0], item[1][2])):
+        if layer != "Metal2" or net in ordered:
+            continue
+        if all(first - other[1] >= TRUNK_GAP_COLUMNS or other[0] - last >= TRUNK_GAP_COLUMNS
+               for other in spans if other[4] == "GatPoly"):
+            spans[index] = (first, last, net, stops, "GatPoly")
+
+    placed = [Trunk(net, layer, lane, first, last, stops) for first, last, net, stops, layer in spans if layer == "GatPoly"]
+    for first, last, net, stops, layer in sorted(spans, key=lambda span: (span[4] == "Metal2", span[0], span[1], span[2])):
+        if layer == "GatPoly":
+            continue
+        lows = [pairs[column][1] for column in stops if column in pairs and pairs[column][0] == net]
+        highs = [pairs[column][0] for column in stops if column in pairs and pairs[column][1] == net]
+        # a tap column lets a Metal1 trunk pass on the channel track alone
+        over_tap = any(stick.columns[index].kind == "tap" for index in range(first, last))
+        if layer == "Metal1":
+            tracks = [CHANNEL_TRACK] if over_tap else [METAL1_TRACKS[""], METAL1_TRACKS["low"], METAL1_TRACKS["high"]]
+        else:
+            tracks = list(metal2_tracks)
+        if lows and not highs:
+            tracks.sort()
+        elif highs and not lows:
+            tracks.sort(reverse=True)
+        # a Metal1 segment that finds no track may still cross in Metal2
+        choices = [(layer, track) for track in tracks]
+        if layer == "Metal1":
+            choices += [("Metal2", track) for track in metal2_tracks]
+        for layer, track in choices:
+            clash = any(trunk.layer == layer and trunk.track == track and
+                        not (first - trunk.last >= gap_columns(layer, trunk.net == net) or
+                             trunk.first - last >= gap_columns(layer, trunk.net == net))
+                        for trunk in placed)
+            if clash or not ordered_apart(pairs, placed, Trunk(net, layer, track, first, last, stops)):
+                continue
+            placed.append(Trunk(net, layer, track, first, last, stops))
+            break
+        else:
+            raise RoutingError(f"{stick.cell}: no track left for {net} from column {first} to {last}")
+    routing.trunks = placed
+
+
+def gap_columns(layer, same_net):
+    if same_net:
+        return 1
+    return TRUNK_GAP_COLUMNS if layer in ("Metal2", "GatPoly") else 1
+
+
+def ordered_apart(pairs, placed, trunk):
+    """In every column that the trunk shares, the NMOS strap's trunk stays M1.b below the PMOS strap's trunk."""
+    for column in trunk.stops:
+        if column not in pairs:
+            continue
+        low_net, high_net = pairs[column]
+        if trunk.net not in (low_net, high_net):
+            continue
+        other = high_net if trunk.net == low_net else low_net
+        for partner in placed:
+            if partner.net != other or column not in partner.stops:
+                continue
+            low, high = (trunk, partner) if trunk.net == low_net else (partner, trunk)
+            gap = (high.track - low.track) * TRACK_PITCH - reach_of(high.layer) - reach_of(low.layer)
+            if gap < rule("M1.b") - 1e-6:
+                return False
+    return True
+
+
+def lane_track(template):
+    """The poly lane's height in tracks."""
+    return template.lane.middle / TRACK_PITCH
+
+
+def reach_of(layer):
+    """How far a strap reaches past a trunk of the layer that it joins."""
+    if layer == "Metal2":
+        return LANDING_REACH
+    if layer == "GatPoly":
+        return rule("Cnt.a") / 2 + rule("M1.c1")
+    return rule("M1.a") / 2
+
+
+def access_candidates(stick, routing, pins):
+    """For each pin, the (strap column, track) pairs where a router via can land and leave the cell in Metal2."""
+    found = {}
+    metal2 = [trunk for trunk in routing.trunks if trunk.layer == "Metal2"]
     for net in pins:
-        straps = {strap.column: strap for strap in routing.straps if strap.net == net}
-        found = None
-        for column in sorted(straps, key=lambda index: (abs(index - len(stick.columns) / 2), index)):
+        trunk_tracks = [trunk.track for trunk in routing.trunks if trunk.net == net]
+        options = []
+        for strap in routing.straps:
+            if strap.net != net:
+                continue
+            tracks = []
+            for half in "np":
+                if half in strap.reach:
+                    tracks += DIFFUSION_ACCESS[half]
+            if strap.reach in ("g", "np"):
+                tracks += METAL2_TRACKS
+            elif strap.reach == "n":
+                tracks += [track for track in METAL2_TRACKS if track <= max(trunk_tracks, default=0)]
+            else:
+                tracks += [track for track in METAL2_TRACKS if track >= min(trunk_tracks, default=99)]
+            tracks = list(dict.fromkeys(tracks))
             for track in tracks:
-                if track == HIGH_ACCESS and not reaches_high(routing, straps[column]):
+                if blocks_exit(metal2, strap.column, track):
                     continue
-                if straps[column].reach == "n" and track != HALF_STRAP_TRACK["n"] or \
-                        straps[column].reach == "p" and track != HALF_STRAP_TRACK["p"]:
-                    continue
-                crowded = any(lane.track == track and lane.first - 1 <= column <= lane.last + 1 for lane in metal2)
-                above = any(lane.track > track and lane.first <= column <= lane.last for lane in metal2)
-                below = any(lane.track < track and lane.first <= column <= lane.last for lane in metal2)
-                if not crowded and not (above and below):
-                    found = (column, track)
-                    break
-            if found:
-                break
-        if found is None:
+                options.append((strap.column, track))
+        if not options:
             raise RoutingError(f"{stick.cell}: pin {net} has no on-grid access point")
-        access[net] = found
-    return access
+        found[net] = options
+    return found
 
 
-def column_x(index):
-    return round((index + 1) * COLUMN_PITCH, 3)
-
-
-def reaches_high(routing, strap):
-    """Gate straps rise past the PMOS pad row to the high access track unless a PMOS join passes over them."""
-    if strap.reach == "np":
-        return True
-    if strap.reach != "g":
-        return False
-    return not any(join.half == "p" and join.first < strap.column < join.last for join in routing.joins)
+def blocks_exit(metal2, column, track):
+    """A router via at (column, track) sits too close to a Metal2 trunk on its track, or has trunks above and below."""
+    near = [trunk for trunk in metal2 if trunk.first - TRUNK_GAP_COLUMNS <= column <= trunk.last + TRUNK_GAP_COLUMNS]
+    crowded = any(trunk.track == track for trunk in near)
+    above = any(trunk.track > track for trunk in near)
+    below = any(trunk.track < track for trunk in near)
+    return crowded or (above and below)

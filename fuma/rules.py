@@ -30,6 +30,7 @@ RULES = {rule.name: rule for rule in [
     # diffusion
     Rule("Act.a", 0.15, JSON),
     Rule("Act.b", 0.21, JSON),
+    Rule("Act.c", 0.23, JSON),
 
     # poly
     Rule("Gat.a", 0.13, JSON),
@@ -51,9 +52,11 @@ RULES = {rule.name: rule for rule in [
     Rule("Cnt.a", 0.16, JSON),
     Rule("Cnt.b", 0.18, JSON),
     Rule("Cnt.c", 0.07, JSON),
+    Rule("Cnt.c.digibnd", 0.05, JSON, "Cnt_c_digibnd"),
     Rule("Cnt.d", 0.07, JSON),
     Rule("Cnt.e", 0.14, JSON),
     Rule("Cnt.f", 0.11, JSON),
+    Rule("Cnt.g2", 0.09, JSON),
 
     # metal1
     Rule("M1.a", 0.16, JSON),

@@ -12,7 +12,8 @@ NWELL_EDGE = 2.28
 COLUMN_PITCH = 0.48
 TAP_COLUMN_SITES = 17
 TAP_COLUMN_SPACING = 14
-PAD_SIDE_MARGIN = 0.085
+# the Metal1 track that crosses a tap column between its two rail straps
+CHANNEL_TRACK = 5
 
 
 def snap(value):
@@ -90,6 +91,10 @@ class Template:
         self.pmos = Band(snap_up(pmos_bottom), snap_up(pmos_bottom + wp))
         self.pmos_psd = Band(snap(self.pmos.bottom - rule("pSD.i")), snap(self.pmos.top + rule("pSD.i")))
 
+        # the poly lane between the rings, a pad high, clear of both rings and of the p+ ring's pSD
+        middle = (self.pring.top + self.nring.bottom) / 2
+        self.lane = Band(snap(middle - pad / 2), snap(middle + pad / 2))
+
         # poly reach beyond the strips
         self.npoly = Band(snap(self.nmos.bottom - rule("Gat.c")), self.npad.top)
         self.ppoly = Band(self.ppad.bottom, snap(self.pmos.top + rule("Gat.c")))
@@ -110,6 +115,9 @@ class Template:
             problems.append(f"PMOS pSD reaches within pSD.d1 of the n+ tap row (Wp {self.wp} um)")
         if self.ppoly.top + rule("Gat.d") > self.ntap.bottom + 1e-6:
             problems.append("PMOS poly end within Gat.d of the n+ tap row")
+        if self.lane.bottom < max(self.pring.top + rule("Gat.d"), self.pring_psd.top) - 1e-6 or \
+                self.lane.top + rule("Gat.d") > self.nring.bottom + 1e-6:
+            problems.append("the poly lane does not fit between the inner rings")
         if min(self.wn, self.wp) < rule("Act.a") - 1e-9:
             problems.append("a device narrower than Act.a")
         if problems:
@@ -128,10 +136,16 @@ class Template:
         pmos = max(rule("Act.a") / 2 + rule("Act.b"), self.edge_psd + rule("pSD.c"))
         return snap_up(max(nmos, pmos))
 
+    @property
+    def pad_side_margin(self):
+        """Diffusion edge to the nearest contact on the pad side, so that a join row keeps M1.b from a pad's endcap."""
+        contact_gap = self.npad.bottom + rule("Cnt.d") - self.nmos.top
+        return snap(rule("M1.b") + rule("M1.c1") - contact_gap)
+
     def contact_range(self, half):
-        """y range for the diffusion contacts of a column, keeping 0.085 um from the diffusion edge on the pad side."""
+        """y range for the diffusion contacts of a column, keeping the pad side margin from the pad side."""
         band = self.nmos if half == "n" else self.pmos
-        enclosure, pad_side = rule("Cnt.c"), PAD_SIDE_MARGIN
+        enclosure, pad_side = rule("Cnt.c"), self.pad_side_margin
         if half == "n":
             low, high = band.bottom + enclosure, band.top - pad_side
         else:

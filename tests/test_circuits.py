@@ -14,7 +14,7 @@ MIRROR = ["na1", "nb1", "nc", "na2", "nb2", "pa1", "pb1", "pc", "pa2", "pb2"]
 CELLS = {
     "INV_X1": (["A", "Y", "VDD", "VSS"], ["ni", "pi"]),
     "BUF_X2": (["A", "X", "VDD", "VSS"], ["n0", "p0", "n1", "p1"]),
-    "TIE": (["HI", "LO", "VDD", "VSS"], ["na", "pa", "nb", "pb", "nc", "pc"]),
+    "TIE": (["HI", "LO", "VDD", "VSS"], ["nk", "pk", "nd", "pd"]),
     "MIN3_X1": (["A", "B", "C", "Y", "VDD", "VSS"], MIRROR),
     "MAJ3_X1": (["A", "B", "C", "Y", "VDD", "VSS"], MIRROR + ["ni", "pi"]),
     "FILL1": (["VDD", "VSS"], []),
@@ -103,6 +103,17 @@ def test_devices(name):
     assert subckt.ports == ports
     assert sorted(subckt.devices) == sorted(instances)
     assert device_errors(subckt) == []
+
+
+# keepers diode-connected, drivers cross-coupled, as (drain, gate, source, bulk)
+@pytest.mark.parametrize("name, nodes", [
+    ("nk", ["LO", "LO", "VSS", "VSS"]),
+    ("pk", ["HI", "HI", "VDD", "VDD"]),
+    ("nd", ["LO", "HI", "VSS", "VSS"]),
+    ("pd", ["HI", "LO", "VDD", "VDD"]),
+])
+def test_tie_devices(name, nodes):
+    assert read_subckt(SPICE / "TIE.spice").devices[name].nodes == nodes
 
 
 def test_header():

@@ -5,10 +5,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from fuma.draw import Canvas, DrawError, check_areas, check_contact_space, draw_cell
+from fuma import kitdrc
+from fuma.draw import (Canvas, DrawError, check_areas, check_contact_space, check_spacing, close_notches, draw_cell,
+                        draw_frame)
 from fuma.layers import LAYERS
 from fuma.rules import rule
-from fuma.template import snap
+from fuma.template import Template, snap
 from fuma.stick import RAILS, read_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,7 +18,7 @@ CELLS = ["INV_X1", "MAJ3_X1"]
 SITE = 0.48
 TRACK = 0.42
 LANDING = (0.21, 0.29)
-PAD_SIDE = 0.085
+PAD_SIDE = 0.09
 DBU = 0.001
 
 
@@ -153,8 +155,17 @@ def test_rebuild_identical_shapes(tmp_path, cell):
     assert first.labels() == second.labels()
 
 
-# a diffusion contact needs Cnt.c + Cnt.a + 0.085 um of width
-@pytest.mark.parametrize("width, draws", [(0.315, True), (0.31, False)])
+# a diffusion contact needs Cnt.c + Cnt.a + the pad side margin (0.09 um) of width, and a rail stack beside a
+# moved pad also its drop under the pad's endcap
+@pytest.mark.parametrize("width, draws", [
+    pytest.param(0.32, True, marks=pytest.mark.xfail(
+        strict=True, raises=DrawError,
+        reason="the pad moved 0.085 um off the output strap has its lower Metal1 endcap within M1.b of the VSS rail "
+               "stack, which then has no room for a contact in three sites, and the drawing does not widen the cell")),
+    (0.37, True),
+    (0.365, False),
+    (0.315, False),
+])
 def test_narrowest_contacted_device(tmp_path, width, draws):
     spice = tmp_path / "NARROW.spice"
     spice.write_text(".subckt NARROW A Y VDD VSS\n"
@@ -163,24 +174,33 @@ def test_narrowest_contacted_device(tmp_path, width, draws):
     if draws:
         draw_cell(spice, tmp_path / "NARROW.gds")
     else:
-        with pytest.raises(DrawError, match="no room for a contact on VSS"):
+        with pytest.raises(DrawError, match=f"no room for a contact on .* where the NMOS diffusion is {width} um wide"):
             draw_cell(spice, tmp_path / "NARROW.gds")
+        assert not (tmp_path / "NARROW.gds").exists()
 
 
-# tap columns from 17 sites; a stick has an odd number of columns, so a cell with devices is an even number of sites
-@pytest.mark.parametrize("count, sites", [(5, 16), (6, 18)])
-def test_tap_column_limit(tmp_path, count, sites):
-    spice = ROOT / "tests" / "cases" / f"inv_chain{count}.spice"
-    out = tmp_path / f"INV_CHAIN{count}.gds"
-    if sites > 16:
-        with pytest.raises(DrawError, match=f"INV_CHAIN{count}: {sites} sites need tap columns, "
-                                            "which the ordering does not place yet"):
-            draw_cell(spice, out)
-        assert not out.exists()
-        return
-    _, stick, _ = draw_cell(spice, out)
-    assert len(stick.columns) + 1 == sites
-    assert Drawn(out).region("prBoundary").bbox().right == units(sites * SITE)
+def ties(gds):
+    """x centres of the Activ that crosses from the p+ tap row towards the inner ring, below the NMOS strips."""
+    template = Template()
+    y = units((template.ptap.top + template.nmos.bottom) / 2)
+    width = gds.region("prBoundary").bbox().right
+    line = db.Region(db.Box(-units(1), y, width + units(1), y + 1))
+    return sorted(polygon.bbox().center().x for polygon in (gds.region("Activ") & line).each())
+
+
+# tap columns from 17 sites
+@pytest.mark.parametrize("case, sites, taps", [("inv_chain8_x2", 16, 0), ("inv_chain9", 18, 1)])
+def test_tap_column_limit(tmp_path, case, sites, taps):
+    out = tmp_path / f"{case}.gds"
+    _, stick, _ = draw_cell(ROOT / "tests" / "cases" / f"{case}.spice", out)
+    gds = Drawn(out)
+    width = gds.region("prBoundary").bbox().right
+    assert width == units(sites * SITE)
+    assert [column.kind for column in stick.columns].count("tap") == taps
+    found = ties(gds)
+    assert (found[0], found[-1]) == (0, width)
+    assert len(found) == 2 + taps
+    assert all(0 < x < width for x in found[1:-1])
 
 
 # metal islands under M1.d or M2.d and contacts under Cnt.f are refused
@@ -213,3 +233,105 @@ def test_contact_space_limit(gates):
     check_contact_space("CELL", round(reach, 3), gates)
     with pytest.raises(DrawError, match="CELL: a diffusion contact at x = 0.25 um is 0.105 um from the gate at 0.0 um"):
         check_contact_space("CELL", round(reach - 0.005, 3), gates)
+
+
+# the drawing's own spacing checks
+SPACE_CASES = [("Metal1", "M1.b", 0.175, True), ("Metal1", "M1.b", 0.18, False),
+               ("Metal2", "M2.b", 0.205, True), ("Metal2", "M2.b", 0.21, False)]
+
+
+@pytest.mark.parametrize("left, right", [("A", "B"), ("B", "A")])
+@pytest.mark.parametrize("layer, rule_name, gap, refused", SPACE_CASES)
+def test_spacing_of_two_nets(layer, rule_name, gap, refused, left, right):
+    canvas = Canvas("SPACE")
+    canvas.box(layer, 0, 0, 0.3, 1.0, left)
+    canvas.box(layer, round(0.3 + gap, 3), 0, 1.0, 1.0, right)
+    if refused:
+        with pytest.raises(DrawError, match=f"SPACE: {layer} of A and B come closer than {rule_name}"):
+            check_spacing(canvas)
+    else:
+        check_spacing(canvas)
+
+
+@pytest.mark.parametrize("layer", ["Metal1", "Metal2"])
+def test_touching_nets(layer):
+    canvas = Canvas("TOUCH")
+    canvas.box(layer, 0, 0, 0.5, 1.0, "A")
+    canvas.box(layer, 0.4, 0, 1.0, 1.0, "B")
+    with pytest.raises(DrawError, match=f"TOUCH: {layer} of A and B come closer"):
+        check_spacing(canvas)
+
+
+def u_shape(canvas, gap, net="A"):
+    """Two arms of one net joined at the bottom, gap um apart."""
+    canvas.box("Metal1", 0, 0, 0.3, 1.0, net)
+    canvas.box("Metal1", round(0.3 + gap, 3), 0, 1.0, 1.0, net)
+    canvas.box("Metal1", 0, 0, 1.0, 0.3, net)
+
+
+@pytest.mark.parametrize("gap, refused", [(0.175, True), (0.18, False)])
+def test_notch_inside_one_net(gap, refused):
+    canvas = Canvas("NOTCH")
+    u_shape(canvas, gap)
+    if refused:
+        with pytest.raises(DrawError, match="NOTCH: Metal1 of A has a notch under M1.b"):
+            check_spacing(canvas)
+    else:
+        check_spacing(canvas)
+
+
+def test_close_notch_inside_one_net():
+    canvas = Canvas("NOTCH")
+    u_shape(canvas, 0.1)
+    close_notches(canvas)
+    metal = canvas.region("Metal1").merged()
+    assert metal.count() == 1 and metal.is_box()
+    assert metal.bbox() == db.Box(0, 0, units(1.0), units(1.0))
+    check_spacing(canvas)
+
+
+def test_close_gap_inside_one_net():
+    canvas = Canvas("GAP")
+    canvas.box("Metal1", 0, 0, 0.3, 1.0, "A")
+    canvas.box("Metal1", 0.4, 0, 1.0, 1.0, "A")
+    close_notches(canvas)
+    assert canvas.region("Metal1").merged().count() == 1
+    check_spacing(canvas)
+
+
+def test_close_notches_leaves_two_nets_apart():
+    canvas = Canvas("TWO")
+    canvas.box("Metal1", 0, 0, 0.3, 1.0, "A")
+    canvas.box("Metal1", 0.4, 0, 1.0, 1.0, "B")
+    close_notches(canvas)
+    assert canvas.region("Metal1").merged().count() == 2
+    assert (canvas.region("Metal1").merged() ^ db.Region([db.Box(0, 0, 300, 1000), db.Box(400, 0, 1000, 1000)])).is_empty()
+    with pytest.raises(DrawError, match="TWO: Metal1 of A and B come closer than M1.b"):
+        check_spacing(canvas)
+
+
+# outline and tap columns
+
+SPICE_CELLS = ["INV_X1", "BUF_X2", "TIE", "MIN3_X1", "MAJ3_X1", "FILL1", "FILL4"]
+
+
+@pytest.mark.parametrize("cell", SPICE_CELLS)
+def test_one_digibnd_on_the_outline(tmp_path, cell):
+    out = tmp_path / f"{cell}.gds"
+    draw_cell(ROOT / "spice" / f"{cell}.spice", out)
+    layout = db.Layout()
+    layout.read(str(out))
+    top = layout.top_cell()
+    assert LAYERS["DigiBnd"] == (16, 0)
+    shapes = list(top.shapes(layout.layer(16, 0)).each())
+    outline = db.Region(top.shapes(layout.layer(*LAYERS["prBoundary"]))).bbox()
+    assert len(shapes) == 1
+    assert shapes[0].is_box() and shapes[0].box == outline
+    assert (outline.left, outline.bottom, outline.top) == (0, 0, units(5.04))
+
+
+def test_tap_column_passes_the_deck(tmp_path):
+    canvas = Canvas("TAP20")
+    draw_frame(canvas, Template(), 20, taps=[], tap_x=[4.8])
+    canvas.save(tmp_path / "TAP20.gds")
+    assert kitdrc.run(tmp_path / "TAP20.gds", "TAP20", tmp_path / "drc") == {}

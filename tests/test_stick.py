@@ -1,4 +1,5 @@
 import os
+import random
 import re
 import subprocess
 import sys
@@ -8,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from fuma.draw import draw_cell
-from fuma.stick import OrderingError, fold, orderings, read_netlist, sticks
+from fuma.stick import (BEAM_WIDTH, Column, Device, Netlist, OrderingError, Search, Stick, beam, fold, key_of, orderings,
+                        read_netlist, sticks, tap_places, to_stick, with_taps)
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
@@ -200,17 +202,24 @@ def test_no_common_path_breaks(tmp_path):
     assert stick.breaks == 1
     assert "gap" in [column.kind for column in stick.columns]
     assert (tmp_path / "INV3.gds").stat().st_size > 0
-    assert sorted(routing.access) == ["A", "B", "C", "X", "Y", "Z"]
+    assert sorted(routing.candidates) == ["A", "B", "C", "X", "Y", "Z"]
 
 
 # candidate count
 
 @pytest.mark.parametrize("name", CONTINUOUS + ["tests/cases/inv3"])
 def test_limit_bounds_count(name):
+    # at most limit orders of the depth-first passes, then the beam's orders that those passes did not find
     netlist = load(name)
-    assert len(orderings(netlist, limit=1)) == 1
-    for limit in (2, 3, 5, 10, 50):
-        assert 1 <= len(orderings(netlist, limit=limit)) <= limit
+    for limit in (1, 2, 3, 5, 10, 50):
+        found = orderings(netlist, limit=limit)
+        keys = [key_of(order) for order in found]
+        breaks = {to_stick(netlist.cell, order).breaks for order in found}
+        assert len(breaks) == 1
+        beamed = {key_of(order) for order in beam(Search(netlist), breaks.pop(), set())}
+        assert found and len(set(keys)) == len(keys)
+        assert set(keys[limit:]) <= beamed
+        assert len(found) <= limit + min(len(beamed), BEAM_WIDTH)
 
 
 @pytest.mark.parametrize("name", [
@@ -219,13 +228,21 @@ def test_limit_bounds_count(name):
     "tests/cases/nand2",
     "spice/MIN3_X1",
     "spice/MAJ3_X1",
+    "tests/cases/inv3",
 ])
 def test_limit_keeps_fewest_breaks(name):
-    # the search is exhaustive up to eight gate columns, so a limit never costs a break there
     netlist = load(name)
-    assert len(netlist.of_kind("n")) <= 8
     least = min(stick.breaks for stick in sticks(netlist))
-    assert [stick.breaks for stick in sticks(netlist, limit=1)] == [least]
+    assert least == exhaustive(netlist)
+    assert {stick.breaks for stick in sticks(netlist, limit=1)} == {least}
+
+
+def test_independent_of_global_random():
+    netlist = load("spice/MAJ3_X1")
+    random.seed(1)
+    first = [key_of(order) for order in orderings(netlist, limit=20)]
+    random.seed(2)
+    assert [key_of(order) for order in orderings(netlist, limit=20)] == first
 
 
 def test_limit_zero():
@@ -259,3 +276,124 @@ def test_folded_buffer_draws(tmp_path):
     canvas, stick, _ = draw_cell(ROOT / "spice" / "BUF_X2.spice", tmp_path / "BUF_X2.gds")
     widths = sorted(column.devices[0].width for column in stick.columns if column.kind == "gate")
     assert widths == [0.74, 0.74, 0.74]
+
+
+# least break count
+
+def random_netlist(rng):
+    """One to five gate columns on three gate nets, each device between two nodes drawn from its half."""
+    devices = []
+    for index in range(rng.randint(1, 5)):
+        net = rng.choice("ABC")
+        drain, source = rng.sample(["VSS", "a", "b", "c", "Y"], 2)
+        devices.append(Device(f"n{index}", "n", drain, net, source, "VSS", 0.74, 0.13))
+        drain, source = rng.sample(["VDD", "d", "e", "f", "Y"], 2)
+        devices.append(Device(f"p{index}", "p", drain, net, source, "VDD", 1.12, 0.13))
+    return Netlist("RANDOM", ["Y"], devices)
+
+
+def random_netlists():
+    rng = random.Random(7)
+    return [random_netlist(rng) for _ in range(100)]
+
+
+def exhaustive(netlist, used_n=frozenset(), used_p=frozenset(), right_n=None, right_p=None):
+    """Fewest breaks over every completion of a partial order, with every device pair in both orientations."""
+    nmos, pmos = netlist.of_kind("n"), netlist.of_kind("p")
+    best = [None]
+
+    def sides(device):
+        return [(device.source, device.drain), (device.drain, device.source)]
+
+    def extend(used_n, used_p, right_n, right_p, breaks):
+        if best[0] is not None and breaks >= best[0]:
+            return
+        if len(used_n) == len(nmos):
+            best[0] = breaks
+            return
+        for n in nmos:
+            for p in pmos:
+                if n.name in used_n or p.name in used_p or n.gate != p.gate:
+                    continue
+                for left_n, out_n in sides(n):
+                    for left_p, out_p in sides(p):
+                        broken = right_n is not None and (left_n != right_n or left_p != right_p)
+                        extend(used_n | {n.name}, used_p | {p.name}, out_n, out_p, breaks + broken)
+
+    extend(used_n, used_p, right_n, right_p, 0)
+    return best[0]
+
+
+def test_least_breaks_match_exhaustive_search():
+    netlists = random_netlists()
+    assert max(exhaustive(netlist) for netlist in netlists) >= 2
+    for netlist in netlists:
+        least = exhaustive(netlist)
+        assert {to_stick(netlist.cell, order).breaks for order in orderings(netlist, limit=5)} == {least}, netlist
+
+
+def test_lower_bound_never_exceeds_the_count():
+    for netlist in random_netlists():
+        search = Search(netlist)
+        assert search.least_breaks(frozenset(), frozenset(), None, None, False) <= exhaustive(netlist), netlist
+        for n in search.nmos:
+            for p in search.pmos:
+                if n.gate != p.gate:
+                    continue
+                for _, out_n in search.sides(n):
+                    for _, out_p in search.sides(p):
+                        used_n, used_p = frozenset({n.name}), frozenset({p.name})
+                        rest = exhaustive(netlist, used_n, used_p, out_n, out_p)
+                        assert search.least_breaks(used_n, used_p, out_n, out_p, True) <= rest, (netlist, n, p)
+
+
+def test_exhaustive_search_counts_a_break():
+    # each inverter of inv3 is a star on the rails, so the three need at least one break
+    assert exhaustive(load("tests/cases/inv3")) == 1
+
+
+# tap columns
+
+def tappable():
+    columns = [Column("diff", n="Y", p="Y"), Column("gate", gate="A"), Column("diff", n="VSS", p="VDD"),
+               Column("gate", gate="B"), Column("diff", n="Z", p="Z"), Column("gap"), Column("diff", n="X", p="X"),
+               Column("gate", gate="C"), Column("diff", n="VSS", p="VDD")]
+    return Stick("TAPS", columns, 1, ("A", "B", "C"))
+
+
+def kinds(stick):
+    return [column.kind for column in stick.columns]
+
+
+def test_tap_places():
+    assert tap_places(tappable()) == [2, 5]
+
+
+def test_no_tap_place_at_the_ends():
+    columns = [Column("diff", n="VSS", p="VDD"), Column("gate", gate="A"), Column("diff", n="VSS", p="VDD")]
+    assert tap_places(Stick("ENDS", columns, 0)) == []
+
+
+def test_tap_on_a_gap():
+    tapped = with_taps(tappable(), {5})
+    assert kinds(tapped) == ["diff", "gate", "diff", "gate", "diff", "tap", "diff", "gate", "diff"]
+    assert (tapped.breaks, tapped.order) == (1, ("A", "B", "C"))
+
+
+def test_tap_on_a_rail_column():
+    tapped = with_taps(tappable(), {2})
+    assert kinds(tapped) == ["diff", "gate", "diff", "tap", "diff", "gate", "diff", "gap", "diff", "gate", "diff"]
+    assert [(column.n, column.p) for column in (tapped.columns[2], tapped.columns[4])] == [("VSS", "VDD")] * 2
+
+
+def test_taps_on_both():
+    tapped = with_taps(tappable(), {2, 5})
+    assert kinds(tapped).count("tap") == 2 and "gap" not in kinds(tapped)
+    assert len(tapped.columns) == len(tappable().columns) + 2
+
+
+@pytest.mark.parametrize("index", [0, 1, 4, 6, -1])
+def test_tap_refused(index):
+    index = index % len(tappable().columns)
+    with pytest.raises(OrderingError, match=f"TAPS: column {index} can hold no tap column"):
+        with_taps(tappable(), {index})

@@ -12,8 +12,8 @@ module INV_X1 (Y, A);
 
 	// timing
 	specify
-		(posedge A => (Y : A)) = (0.333318,0.301936);
-		(negedge A => (Y : A)) = (0.333318,0.301936);
+		(posedge A => (Y : A)) = (0.332543,0.3011);
+		(negedge A => (Y : A)) = (0.332543,0.3011);
 	endspecify
 
 endmodule

@@ -12,12 +12,12 @@ module MAJ3_X1 (Y, A, B, C);
 
 	// timing
 	specify
-		(posedge A => (Y : A)) = (0.382952,0.375812);
-		(negedge A => (Y : A)) = (0.382952,0.375812);
-		(posedge B => (Y : B)) = (0.377838,0.368078);
-		(negedge B => (Y : B)) = (0.377838,0.368078);
-		(posedge C => (Y : C)) = (0.370035,0.365204);
-		(negedge C => (Y : C)) = (0.370035,0.365204);
+		(posedge A => (Y : A)) = (0.377869,0.370386);
+		(negedge A => (Y : A)) = (0.377869,0.370386);
+		(posedge B => (Y : B)) = (0.369126,0.357173);
+		(negedge B => (Y : B)) = (0.369126,0.357173);
+		(posedge C => (Y : C)) = (0.364889,0.358414);
+		(negedge C => (Y : C)) = (0.364889,0.358414);
 	endspecify
 
 endmodule

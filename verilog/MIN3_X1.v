@@ -12,12 +12,12 @@ module MIN3_X1 (Y, A, B, C);
 
 	// timing
 	specify
-		(posedge A => (Y : A)) = (0.546258,0.435687);
-		(negedge A => (Y : A)) = (0.546258,0.435687);
-		(posedge B => (Y : B)) = (0.532886,0.425681);
-		(negedge B => (Y : B)) = (0.532886,0.425681);
-		(posedge C => (Y : C)) = (0.533399,0.425785);
-		(negedge C => (Y : C)) = (0.533399,0.425785);
+		(posedge A => (Y : A)) = (0.544418,0.434098);
+		(negedge A => (Y : A)) = (0.544418,0.434098);
+		(posedge B => (Y : B)) = (0.527159,0.421404);
+		(negedge B => (Y : B)) = (0.527159,0.421404);
+		(posedge C => (Y : C)) = (0.531638,0.423927);
+		(negedge C => (Y : C)) = (0.531638,0.423927);
 	endspecify
 
 endmodule

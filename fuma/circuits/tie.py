@@ -12,19 +12,16 @@ class TieSizing:
 
 @h.generator
 def Tie(params: TieSizing) -> h.Module:
-    # the diode-connected NMOS holds x low, so y rises, LO falls and HI rises; pb and nc stay off
+    # the diode-connected pair pulls LO down and HI up from any start, and the cross-coupled pair then
+    # holds each output on its rail through a channel
     cell = h.Module()
     ports(cell, ["HI", "LO", "VDD", "VSS"])
-    cell.add(h.Signal(), name="x")
-    cell.add(h.Signal(), name="y")
 
-    # bias
-    cell.na = nmos(params.wn)(d=cell.x, g=cell.x, s=cell.VSS, b=cell.VSS)
-    cell.pa = pmos(params.wp)(d=cell.y, g=cell.x, s=cell.VDD, b=cell.VDD)
+    # keepers
+    cell.nk = nmos(params.wn)(d=cell.LO, g=cell.LO, s=cell.VSS, b=cell.VSS)
+    cell.pk = pmos(params.wp)(d=cell.HI, g=cell.HI, s=cell.VDD, b=cell.VDD)
 
-    # outputs
-    cell.nb = nmos(params.wn)(d=cell.LO, g=cell.y, s=cell.VSS, b=cell.VSS)
-    cell.pb = pmos(params.wp)(d=cell.y, g=cell.y, s=cell.VDD, b=cell.VDD)
-    cell.nc = nmos(params.wn)(d=cell.x, g=cell.LO, s=cell.VSS, b=cell.VSS)
-    cell.pc = pmos(params.wp)(d=cell.HI, g=cell.LO, s=cell.VDD, b=cell.VDD)
+    # drivers
+    cell.nd = nmos(params.wn)(d=cell.LO, g=cell.HI, s=cell.VSS, b=cell.VSS)
+    cell.pd = pmos(params.wp)(d=cell.HI, g=cell.LO, s=cell.VDD, b=cell.VDD)
     return cell

@@ -23,7 +23,7 @@ The project needs the kit under `$PDK_ROOT/ihp-sg13g2`, `python3.11`, KLayout, M
 | `fuma/layers.py` | GDS layers of the kit's layer map |
 | `fuma/template.py` | row template computed from the rule table |
 | `fuma/circuits/` | Hdl21 cell generators |
-| `fuma/stick.py`, `fuma/route.py`, `fuma/draw.py` | ordering, in-cell routing, drawing |
+| `fuma/stick.py`, `fuma/route.py`, `fuma/place.py`, `fuma/draw.py` | ordering, in-cell routing, placement of the columns, drawing |
 | `fuma/views/` | LEF and Verilog writers |
 | `fuma/characterise/` | ngspice characterisation and the Liberty writer |
 | `spice/`, `lef/`, `lib/`, `verilog/` | committed views, each written by the command named in its first line |
