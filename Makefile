@@ -1,4 +1,4 @@
-CELLS := INV_X1 BUF_X2 TIE MIN3_X1 MAJ3_X1 FILL1 FILL4
+CELLS := INV_X1 BUF_X2 TIE MIN3_X1 MAJ3_X1 FA_X1 FILL1 FILL4
 SCHEMATICS := $(CELLS)
 PYTHON311 ?= python3.11
 VENV := .venv/fuma
@@ -8,6 +8,8 @@ export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
 KIT_CELLS := sg13g2_inv_1 sg13g2_buf_2 sg13g2_nand2_1 sg13g2_o21ai_1
+# kit cells of the mapped full adder, extracted for the benches alone
+KIT_ADDER := sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1
 WORKERS ?= $(shell nproc)
 TYPICAL := lib/fuma_typ_1p20V_25C.lib
 
@@ -41,10 +43,10 @@ lef: gds
 	$(PYTHON) -m fuma.views.lef --gds build/gds --spice spice --out build/lef $(CELLS)
 
 extract: lef
-	signoff extract signoff/fuma.toml $(CELLS) $(KIT_CELLS)
+	signoff extract signoff/fuma.toml $(CELLS) $(KIT_CELLS) $(KIT_ADDER)
 
 lib: extract
-	$(PYTHON) -m fuma.characterise --workers $(WORKERS) --out build/lib $(CELLS)
+	$(PYTHON) -m fuma.characterise --workers $(WORKERS) --lef build/lef --out build/lib $(CELLS)
 
 kit: extract
 	$(PYTHON) -m fuma.characterise --workers $(WORKERS) --prefix kit --lef $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef \
@@ -54,8 +56,8 @@ kit: extract
 verilog: $(VENV)/ready
 	$(PYTHON) -m fuma.views.verilog build/verilog --liberty $(TYPICAL)
 
-# copy fresh views over the committed ones
-views: all
+# copy fresh views over the committed ones; the Verilog follows the copied typical Liberty
+views: spice gds lef lib
 	cp build/spice/*.spice spice/
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/

@@ -10,30 +10,42 @@ BENCHES = {
     "energy_inv": {
         "title": "INV_X1 and sg13g2_inv_1, energy and FO4 delay",
         "inputs": ["A"],
-        "function": lambda a: 1 - a,
-        "fuma": ("INV_X1", "A Y", "Y"),
+        "outputs": {"Y": lambda a: 1 - a},
+        "fuma": ("INV_X1", "A Y"),
         "kit": [("sg13g2_inv_1", "Y A")],
-        "kit_output": "Y",
     },
     "energy_buf": {
         "title": "BUF_X2 and sg13g2_buf_2, energy and FO4 delay",
         "inputs": ["A"],
-        "function": lambda a: a,
-        "fuma": ("BUF_X2", "A X", "X"),
+        "outputs": {"X": lambda a: a},
+        "fuma": ("BUF_X2", "A X"),
         "kit": [("sg13g2_buf_2", "X A")],
-        "kit_output": "X",
     },
     "energy_maj3": {
         "title": "MAJ3_X1 and the kit majority, energy and FO4 delay",
         "inputs": ["A", "B", "C"],
-        "function": lambda a, b, c: int(a + b + c >= 2),
-        "fuma": ("MAJ3_X1", "A B C Y", "Y"),
+        "outputs": {"Y": lambda a, b, c: int(a + b + c >= 2)},
+        "fuma": ("MAJ3_X1", "A B C Y"),
         "kit": [
             ("sg13g2_nand2_1", "NAB A B"),
             ("sg13g2_o21ai_1", "NABC A B C"),
             ("sg13g2_nand2_1", "Y NAB NABC"),
         ],
-        "kit_output": "Y",
+    },
+    "energy_fa": {
+        "title": "FA_X1 and the kit full adder, energy and FO4 delay",
+        "inputs": ["A", "B", "CI"],
+        "outputs": {
+            "S": lambda a, b, ci: a ^ b ^ ci,
+            "CO": lambda a, b, ci: int(a + b + ci >= 2),
+        },
+        "fuma": ("FA_X1", "A B CI S CO"),
+        "kit": [
+            ("sg13g2_and2_1", "G A CI"),
+            ("sg13g2_xor2_1", "X A CI"),
+            ("sg13g2_a21o_1", "CO B X G"),
+            ("sg13g2_xor2_1", "S B X"),
+        ],
     },
 }
 
@@ -41,6 +53,10 @@ LEAKAGE = {
     "leakage_maj3": {
         "title": "MAJ3_X1 and the kit majority, leakage over the input states",
         "bench": "energy_maj3",
+    },
+    "leakage_fa": {
+        "title": "FA_X1 and the kit full adder, leakage over the input states",
+        "bench": "energy_fa",
     },
 }
 
@@ -63,6 +79,10 @@ def bits(vector, width):
     return [(vector >> (width - 1 - i)) & 1 for i in range(width)]
 
 
+def joined(inputs):
+    return "".join(inputs) if all(len(pin) == 1 for pin in inputs) else " ".join(inputs)
+
+
 def ns(value):
     return f"{value:.4g}n"
 
@@ -81,29 +101,29 @@ def source(name, levels):
     return lines
 
 
-def measures(side, inputs, vectors, function, output):
+def measures(side, inputs, vectors, outputs):
     width = len(inputs)
     names = []
     lines = []
     for k in range(1, len(vectors)):
         before = bits(vectors[k - 1], width)
         after = bits(vectors[k], width)
-        old = function(*before)
-        new = function(*after)
-        if old == new:
-            continue
         start = ns(k * STEP_NS)
-        edge = "rise" if new else "fall"
-        for pin, a, b in zip(inputs, before, after):
-            if a == b:
+        for output, function in outputs.items():
+            new = function(*after)
+            if function(*before) == new:
                 continue
-            name = f"{side}_d{len(names) + 1}"
-            names.append(name)
-            trigger = "rise" if b else "fall"
-            lines.append(
-                f"meas tran {name} trig v({side[0]}{pin.lower()}) val=$&half {trigger}=1 td={start}"
-                f" targ v({side[0]}{output.lower()}) val=$&half {edge}=1 td={start} >> measures.txt"
-            )
+            edge = "rise" if new else "fall"
+            for pin, a, b in zip(inputs, before, after):
+                if a == b:
+                    continue
+                name = f"{side}_d{len(names) + 1}"
+                names.append(name)
+                trigger = "rise" if b else "fall"
+                lines.append(
+                    f"meas tran {name} trig v({side[0]}{pin.lower()}) val=$&half {trigger}=1 td={start}"
+                    f" targ v({side[0]}{output.lower()}) val=$&half {edge}=1 td={start} >> measures.txt"
+                )
     return names, lines
 
 
@@ -132,13 +152,14 @@ def deck(name):
     width = len(inputs)
     vectors = sequence(width)
     transitions = len(vectors) - 1
-    cell, pins, output = bench["fuma"]
+    outputs = bench["outputs"]
+    cell, pins = bench["fuma"]
     lines = [bench["title"], f"* written by python3 benches/energy.py {name}", ""]
 
     lines.append("* supplies")
     lines += ["vdrive drive 0 {vdd}", "vload load 0 {vdd}", "vfuma fuma_vdd 0 {vdd}", "vkit kit_vdd 0 {vdd}", ""]
 
-    lines.append(f"* input vectors ({''.join(inputs)}), one each {STEP_NS:g} ns")
+    lines.append(f"* input vectors ({joined(inputs)}), one each {STEP_NS:g} ns")
     lines.append("* " + " ".join(format(vector, f"0{width}b") for vector in vectors))
     for i, pin in enumerate(inputs):
         lines += source(pin.lower(), [bits(vector, width)[i] for vector in vectors])
@@ -161,19 +182,20 @@ def deck(name):
     lines.append("")
 
     lines.append(f"* {LOADS} INV_X1 loads on each output")
-    for side, node in [("f", output), ("k", bench["kit_output"])]:
-        node = side + node.lower()
-        for j in range(1, LOADS + 1):
-            lines.append(f"x{node}{j} {node} {node}{j} load 0 INV_X1")
+    for side in "fk":
+        for output in outputs:
+            node = side + output.lower()
+            for j in range(1, LOADS + 1):
+                lines.append(f"x{node}{j} {node} {node}{j} load 0 INV_X1")
     lines.append("")
 
     lines.append(".control")
     lines.append(f"tran {TIME_STEP} {ns((transitions + 1) * STEP_NS)}")
     lines.append("let half = 0.5 * v(drive)[0]")
-    for side, node in [("fuma", output), ("kit", bench["kit_output"])]:
+    for side in ["fuma", "kit"]:
         lines.append("")
         lines.append(f"* {side} delays from each input that changed, and supply energy")
-        names, block = measures(side, inputs, vectors, bench["function"], node)
+        names, block = measures(side, inputs, vectors, outputs)
         lines += block
         lines += figures(side, names, transitions)
     lines.append("let pdp_ratio = fuma_pdp / kit_pdp")
@@ -193,7 +215,7 @@ def states(width):
 def leakage_deck(name):
     bench = BENCHES[LEAKAGE[name]["bench"]]
     inputs = bench["inputs"]
-    cell, pins, _ = bench["fuma"]
+    cell, pins = bench["fuma"]
     sides = {"fuma": [(cell, pins)], "kit": bench["kit"]}
     lines = [LEAKAGE[name]["title"], f"* written by python3 benches/energy.py {name}", ""]
     lines.append("* a high input is tied to its side's own supply, as in the characteriser's leakage runs,")
@@ -201,7 +223,7 @@ def leakage_deck(name):
     lines.append("")
 
     for state in states(len(inputs)):
-        lines.append(f"* state {''.join(inputs)} = {state}")
+        lines.append(f"* state {joined(inputs)} = {state}")
         levels = dict(zip(inputs, state))
         for side, cells in sides.items():
             prefix = f"{side[0]}{state}"

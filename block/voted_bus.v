@@ -1,8 +1,8 @@
 // eight voted bits: each output is the majority of three buffered copies
-module voted_bus (a, b, c, y, z, hi, lo);
+module voted_bus (a, b, c, y, z, s, co, hi, lo);
   input [7:0] a, b, c;
   output [7:0] y;
-  output z, hi, lo;
+  output z, s, co, hi, lo;
 
   wire [7:0] a_buf, b_buf, c_buf;
   wire y0_n;
@@ -20,6 +20,9 @@ module voted_bus (a, b, c, y, z, hi, lo);
   // a second vote of bit 0 through the minority gate
   MIN3_X1 vote_n (.A(a_buf[0]), .B(b_buf[0]), .C(c_buf[0]), .Y(y0_n));
   INV_X1 vote_inv (.A(y0_n), .Y(z));
+
+  // the three buffered copies of bit 1 added
+  FA_X1 add (.A(a_buf[1]), .B(b_buf[1]), .CI(c_buf[1]), .S(s), .CO(co));
 
   TIE tie (.HI(hi), .LO(lo));
 endmodule

@@ -1,7 +1,7 @@
 Routed block
 ============
 
-The voted bus in ``block/`` is a structural netlist of Fuma cells alone, placed and routed by OpenROAD through ORFS on the ihp-sg13g2 platform with the platform's own files left in place. Each of its eight outputs is the MAJ3_X1 vote of three inputs, each input buffered by BUF_X2. Bit 0 is voted a second time through MIN3_X1 and INV_X1 (output ``z``), and TIE drives the outputs ``hi`` and ``lo``. The flow's filler step closes the rows with FILL4 and FILL1, so every row cell of the library is in the block.
+The voted bus in ``block/`` is a structural netlist of Fuma cells alone, placed and routed by OpenROAD through ORFS on the ihp-sg13g2 platform with the platform's own files left in place. Each of its eight outputs is the MAJ3_X1 vote of three inputs, each input buffered by BUF_X2. Bit 0 is voted a second time through MIN3_X1 and INV_X1 (output ``z``), FA_X1 adds the three buffered copies of bit 1 (outputs ``s`` and ``co``), and TIE drives the outputs ``hi`` and ``lo``. The flow's filler step closes the rows with FILL4 and FILL1, so every row cell of the library is in the block.
 
 ``make block`` runs the flow in ``build/block/work`` and copies ``6_final.odb`` and ``6_final.gds`` to ``build/block/``, where the ``[routed]`` section of ``signoff/fuma.toml`` names them.
 

@@ -48,17 +48,31 @@ typ_1p20V_25C (tt, 1.20 V, 25 C).
      -
    * - MAJ3_X1
      - 24.192
-     - 157.6
-     - 11.58
+     - 157.8
+     - 11.62
      - 212.1
-     - 1.825
-     - 0.861
+     - 1.833
+     - 0.865
    * - kit majority
      - 23.587
      - 169.2
      - 12.52
      - 290.6
      - 2.119
+     -
+   * - FA_X1
+     - 50.803
+     - 300.0
+     - 28.33
+     - 471.3
+     - 8.500
+     - 0.892
+   * - kit mapped adder
+     - 50.803
+     - 277.7
+     - 34.30
+     - 611.7
+     - 9.527
      -
 
 Slow corner
@@ -106,11 +120,11 @@ slow_1p08V_125C (ss, 1.08 V, 125 C).
      -
    * - MAJ3_X1
      - 24.192
-     - 250.7
-     - 9.24
-     - 905.5
-     - 2.317
-     - 0.875
+     - 250.9
+     - 9.28
+     - 905.6
+     - 2.329
+     - 0.879
    * - kit majority
      - 23.587
      - 266.0
@@ -118,10 +132,26 @@ slow_1p08V_125C (ss, 1.08 V, 125 C).
      - 1326.8
      - 2.648
      -
+   * - FA_X1
+     - 50.803
+     - 480.6
+     - 22.55
+     - 1984.7
+     - 10.837
+     - 0.906
+   * - kit mapped adder
+     - 50.803
+     - 438.9
+     - 27.26
+     - 3067.7
+     - 11.963
+     -
 
-All three Fuma cells now have the lower or nearly equal PDP. BUF_X2 and MAJ3_X1 are below their kit counterparts at both corners, with shorter delays. INV_X1 is 6 % above sg13g2_inv_1. It has the kit inverter's device sizes, and its drain diffusion is now slightly smaller than the kit's (0.237 and 0.358 um2 against 0.252 and 0.381 um2 in the extracted netlists), so the difference lies in the wiring: the input's pads and strap add 0.26 fF of capacitance to the output against 0.07 fF in the kit cell, which the input's rise and the output's fall both charge. The fast corner (fast_1p32V_m40C) was run by the same command, and gives PDP ratios of 1.057 (INV_X1), 0.975 (BUF_X2) and 0.823 (MAJ3_X1).
+FA_X1 is compared with the kit's mapped full adder, what yosys and ABC make of a one-bit adder on the kit's typical Liberty: g = sg13g2_and2_1(A, CI), x = sg13g2_xor2_1(A, CI), CO = sg13g2_a21o_1(A1 = B, A2 = x, B1 = g) and S = sg13g2_xor2_1(B, x). Both outputs carry the FO4 load, and the FO4 delay is the worst over both outputs' transitions.
 
-MAJ3_X1 leaks 0.730 (typical), 0.682 (slow) and 0.747 (fast) times as much as the kit majority as wired, from the stretch row maj3_leakage_ratio of the bench ``leakage_maj3`` in the same run.
+BUF_X2, MAJ3_X1 and FA_X1 have the lower PDP. BUF_X2 and MAJ3_X1 are below their kit counterparts at both corners, with shorter delays. INV_X1 is 6 % above sg13g2_inv_1. It has the kit inverter's device sizes, and its drain diffusion is now slightly smaller than the kit's (0.237 and 0.358 um2 against 0.252 and 0.381 um2 in the extracted netlists), so the difference lies in the wiring: the input's pads and strap add 0.26 fF of capacitance to the output against 0.07 fF in the kit cell, which the input's rise and the output's fall both charge. The fast corner (fast_1p32V_m40C) was run by the same command, and gives PDP ratios of 1.057 (INV_X1), 0.975 (BUF_X2), 0.826 (MAJ3_X1) and 0.898 (FA_X1). FA_X1 is 8 to 10 % slower than the kit's mapped adder, whose S path runs through two XOR gates, and spends 17 % less energy per transition.
+
+MAJ3_X1 leaks 0.730 (typical), 0.682 (slow) and 0.747 (fast) times as much as the kit majority as wired, and FA_X1 0.770, 0.647 and 0.910 times as much as the kit's mapped adder, from the stretch rows maj3_leakage_ratio and fa_leakage_ratio of the benches ``leakage_maj3`` and ``leakage_fa`` in the same run.
 
 Sources of the figures
 ----------------------
@@ -132,26 +162,27 @@ Sources of the figures
    * - Figure
      - Source
    * - Area
-     - ``SIZE`` of the macro in ``lef/CELL.lef`` and in the kit's ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef``. The kit majority is the sum of its three cells.
+     - ``SIZE`` of the macro in ``lef/CELL.lef`` and in the kit's ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef``. The kit majority and the kit's mapped adder are the sums of their cells.
    * - FO4 delay, energy, PDP
-     - ``signoff run signoff/fuma.toml``, 2026-12-20, benches ``energy_inv``, ``energy_buf`` and ``energy_maj3`` at each corner of the table, as printed in ``build/signoff/fuma/spec/BENCH/CORNER/run.log`` (figures ``fuma_delay_ps``, ``fuma_energy_fj``, ``fuma_pdp_fj``, the ``kit_`` figures and ``pdp_ratio``).
+     - ``signoff run signoff/fuma.toml``, 2026-12-20, benches ``energy_inv``, ``energy_buf``, ``energy_maj3`` and ``energy_fa`` at each corner of the table, as printed in ``build/signoff/fuma/spec/BENCH/CORNER/run.log`` (figures ``fuma_delay_ps``, ``fuma_energy_fj``, ``fuma_pdp_fj``, the ``kit_`` figures and ``pdp_ratio``).
    * - Leakage, Fuma
      - ``cell_leakage_power`` (the mean over input states) of ``lib/fuma_CORNER.lib``, the Liberty that the project's characteriser writes (``make lib``), as it stood on 2026-12-20.
    * - Leakage, kit
-     - ``cell_leakage_power`` of ``build/kit/kit_CORNER.lib``, written by ``make kit`` on 2026-12-20. The kit majority is measured as wired by the bench ``leakage_maj3`` (``signoff run signoff/fuma.toml``, 2026-12-20, figure ``kit_leakage_pw``), the mean over the eight states of A, B and C of VDD times its supply current, with every high input tied to that supply as in the characteriser's leakage runs.
+     - ``cell_leakage_power`` of ``build/kit/kit_CORNER.lib``, written by ``make kit`` on 2026-12-20. The kit majority and the kit's mapped adder are measured as wired by the benches ``leakage_maj3`` and ``leakage_fa`` (``signoff run signoff/fuma.toml``, 2026-12-20, figures ``kit_leakage_pw``), the mean over the eight input states of VDD times the supply current, with every high input tied to that supply as in the characteriser's leakage runs.
 
 Method
 ------
 
-The benches are ``benches/energy_inv.sp``, ``benches/energy_buf.sp`` and ``benches/energy_maj3.sp``, written by ``python3 benches/energy.py``. Each input is driven from an ideal source with 50 ps edges through two INV_X1 stages, and each output drives four INV_X1 inputs, for the kit cells too. The inputs step through a sequence in which every ordered pair of distinct input vectors appears once as consecutive vectors (0, 1, 0 for one input and 56 changes for three), one vector a nanosecond. In the waveforms of the slow corner, every output is within 1 mV of its rail before the next vector. All cells, kit cells included, are the netlists of ``signoff extract``, which carry the devices and the wiring capacitance.
+The benches are ``benches/energy_inv.sp``, ``benches/energy_buf.sp``, ``benches/energy_maj3.sp`` and ``benches/energy_fa.sp``, written by ``python3 benches/energy.py``. Each input is driven from an ideal source with 50 ps edges through two INV_X1 stages, and each output drives four INV_X1 inputs, for the kit cells too. The inputs step through a sequence in which every ordered pair of distinct input vectors appears once as consecutive vectors (0, 1, 0 for one input and 56 changes for three), one vector a nanosecond. In the waveforms of the slow corner, every output is within 1 mV of its rail before the next vector. All cells, kit cells included, are the netlists of ``signoff extract``, which carry the devices and the wiring capacitance.
 
-The delay of an output transition is measured from the 50 % point of each input that changed, at the cell's own pin, to the 50 % point of the output, and the FO4 delay is the largest over all output transitions. The energy is that of the cell's own VDD source over the whole sequence, so it contains the charging of the load gates and the cell's leakage, but not the energy of the drivers or of the loads. The energy per transition is that energy over the number of vector changes, and the average power is the same energy over the sequence's duration, so with one vector a nanosecond the power in uW equals the energy per transition in fJ. The PDP is the average power times the FO4 delay, as defined in Low Power Dynamic CMOS Full-Adder Cell, section IV. ``tests/test_energy_bench.py`` runs the same decks with ideal switch cells in place of the extracted ones and compares the results with RC ln 2 and C VDD\ :sup:`2`, for the kit majority as the sum of its two stages. The leakage bench holds one MAJ3_X1 and one wired kit majority for each of the eight input states in one operating point. The same test file compares it at every corner with a second simulation, in which each cell is simulated alone at the inputs that the majority gives it, powered up and held for 10 ms, and the kit cells are summed for each state. The two agreed within 1.2e-5 of each figure in a run of 2026-12-19 on the release 1 cells.
+The delay of an output transition is measured from the 50 % point of each input that changed, at the cell's own pin, to the 50 % point of each output that changed, and the FO4 delay is the largest over all of them. The energy is that of the cell's own VDD source over the whole sequence, so it contains the charging of the load gates and the cell's leakage, but not the energy of the drivers or of the loads. The energy per transition is that energy over the number of vector changes, and the average power is the same energy over the sequence's duration, so with one vector a nanosecond the power in uW equals the energy per transition in fJ. The PDP is the average power times the FO4 delay, as defined in Low Power Dynamic CMOS Full-Adder Cell, section IV. ``tests/test_energy_bench.py`` runs the same decks with ideal switch cells in place of the extracted ones and compares the results with RC ln 2 and C VDD\ :sup:`2`, for the kit majority and the kit's mapped adder as the sums of their stages (for the adder's S, with the partial swings of its glitches), and it runs yosys and ABC on a one-bit adder with the kit's typical Liberty to check that the bench wires the adder as they map it. The leakage benches hold one Fuma cell and one wired kit counterpart for each of the eight input states in one operating point. The same test file compares it at every corner with a second simulation, in which each cell is simulated alone at the inputs that the wiring gives it, powered up and held for 10 ms, and the kit cells are summed for each state. The two agreed within 1.2e-5 of each figure in a run of 2026-12-19 on the release 1 cells.
 
 Left out
 --------
 
 - Antennas, because sign-off does not judge antennas on a cell library.
-- The wiring between the three kit cells of the majority. They are joined by ideal nets in the bench, and their area is the sum of the three cells, with no routing.
+- The wiring between the kit cells of the majority and of the mapped adder. They are joined by ideal nets in the benches, and their areas are the sums of their cells, with no routing.
+- The resistance of the poly lanes, which the extraction leaves out with all wire resistance. A lane is 0.30 um wide and at most a few micrometres long, some 10 squares of salicided poly.
 - Wire resistance, because the extraction gives capacitance only.
 - The energy that the drivers spend on the cell's input capacitance, which is drawn from the drivers' supply.
 - The two rows differ in height (5.04 um for Fuma and 3.78 um for the kit), and each area is that of its own row.

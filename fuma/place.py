@@ -357,8 +357,8 @@ def pieces(stick, routing, landings):
     for index, column in enumerate(stick.columns):
         if column.kind == "tap":
             channel = CHANNEL_TRACK * TRACK_PITCH
-            found.append(centred(index, "VSS", "stack", ("t", index), 0.0, channel - rule("M1.a") / 2 - rule("M1.b"), STRAP // 2))
-            found.append(centred(index, "VDD", "stack", ("t", index), channel + rule("M1.a") / 2 + rule("M1.b"), 5.04, STRAP // 2))
+            found.append(centred(index, "VSS", "tap", ("t", index), 0.0, channel - rule("M1.a") / 2 - rule("M1.b"), STRAP // 2))
+            found.append(centred(index, "VDD", "tap", ("t", index), channel + rule("M1.a") / 2 + rule("M1.b"), 5.04, STRAP // 2))
 
     # access landings as bumps on their straps, at a fixed grid point
     for column, net, track, x in landings:

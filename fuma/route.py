@@ -243,10 +243,17 @@ def assign_trunks(stick, routing, metal2_tracks=METAL2_TRACKS):
         for layer, part in segments(routing, net, stops):
             spans.append((part[0], part[-1], net, part, layer))
 
-    # the longest crossing segments that keep apart run in the poly lane, under every strap
+    # a via on a diffusion strap stands beside the pads of its neighbours unless it lies in the middle of the channel,
+    # so segments that stop at diffusion straps go first to the poly lane and to the channel track
+    diffusion = {(strap.net, strap.column) for strap in routing.straps if strap.reach != "g"}
+
+    def stops_on_diffusion(span):
+        return sum((span[2], column) in diffusion for column in span[3])
+
+    # then the longest crossing segments that keep apart run in the poly lane, under every strap
     lane = lane_track(routing.template)
     for index, (first, last, net, stops, layer) in sorted(enumerate(spans), key=lambda item: (
-            -(item[1][1] - item[1][0]), item[1][0], item[1][2])):
+            -stops_on_diffusion(item[1]), -(item[1][1] - item[1][0]), item[1][0], item[1][2])):
         if layer != "Metal2" or net in ordered:
             continue
         if all(first - other[1] >= TRUNK_GAP_COLUMNS or other[0] - last >= TRUNK_GAP_COLUMNS
@@ -254,7 +261,8 @@ def assign_trunks(stick, routing, metal2_tracks=METAL2_TRACKS):
             spans[index] = (first, last, net, stops, "GatPoly")
 
     placed = [Trunk(net, layer, lane, first, last, stops) for first, last, net, stops, layer in spans if layer == "GatPoly"]
-    for first, last, net, stops, layer in sorted(spans, key=lambda span: (span[4] == "Metal2", span[0], span[1], span[2])):
+    for first, last, net, stops, layer in sorted(spans, key=lambda span: (span[4] == "Metal2", -stops_on_diffusion(span),
+                                                                          span[0], span[1], span[2])):
         if layer == "GatPoly":
             continue
         lows = [pairs[column][1] for column in stops if column in pairs and pairs[column][0] == net]
@@ -265,6 +273,8 @@ def assign_trunks(stick, routing, metal2_tracks=METAL2_TRACKS):
             tracks = [CHANNEL_TRACK] if over_tap else [METAL1_TRACKS[""], METAL1_TRACKS["low"], METAL1_TRACKS["high"]]
         else:
             tracks = list(metal2_tracks)
+            if stops_on_diffusion((first, last, net, stops)):
+                tracks.sort(key=lambda track: track != CHANNEL_TRACK)
         if lows and not highs:
             tracks.sort()
         elif highs and not lows:

@@ -1,5 +1,8 @@
 import importlib.util
+import itertools
+import json
 import math
+import os
 import re
 import subprocess
 from collections import Counter
@@ -43,14 +46,44 @@ O21AI = {
     "rup": 14e3, "rdown": 3e3, "cin": {"A1": 1e-15, "A2": 1e-15, "B1": 2e-15}, "cout": 2.5e-15,
 }
 
+# The adder's two networks each give an input 1 fF, and so do the two kit cells on each input, so every
+# input driver again sees 4 fF.
+SUM = {
+    "up": ("parallel", ("series", "A", "!B", "!CI"), ("series", "!A", "B", "!CI"),
+           ("series", "!A", "!B", "CI"), ("series", "A", "B", "CI")),
+    "down": ("parallel", ("series", "!A", "!B", "!CI"), ("series", "A", "B", "!CI"),
+             ("series", "A", "!B", "CI"), ("series", "!A", "B", "CI")),
+    "rup": 7e3, "rdown": 6e3, "cin": 1e-15, "cout": 3e-15,
+}
+CARRY = {
+    "up": ("parallel", ("series", "A", "B"), ("series", "CI", ("parallel", "A", "B"))),
+    "down": ("parallel", ("series", "!A", "!B"), ("series", "!CI", ("parallel", "!A", "!B"))),
+    "rup": 9e3, "rdown": 5e3, "cin": 1e-15, "cout": 2.5e-15,
+}
+AND = {"up": ("series", "A", "B"), "down": ("parallel", "!A", "!B"), "rup": 9e3, "rdown": 5e3, "cin": 1e-15, "cout": 2e-15}
+XOR = {
+    "up": ("parallel", ("series", "A", "!B"), ("series", "!A", "B")),
+    "down": ("parallel", ("series", "A", "B"), ("series", "!A", "!B")),
+    "rup": 11e3, "rdown": 7e3, "cin": 1e-15, "cout": 2.5e-15,
+}
+A21O = {
+    "up": ("parallel", ("series", "A1", "A2"), "B1"),
+    "down": ("series", ("parallel", "!A1", "!A2"), "!B1"),
+    "rup": 9e3, "rdown": 5e3, "cin": {"A1": 1e-15, "A2": 1.5e-15, "B1": 2e-15}, "cout": 2e-15,
+}
+
 PORTS = {
-    "INV_X1": ("A Y VDD VSS", "Y", INVERTER),
-    "sg13g2_inv_1": ("Y A VDD VSS", "Y", KIT_INVERTER),
-    "BUF_X2": ("A X VDD VSS", "X", BUFFER),
-    "sg13g2_buf_2": ("X A VDD VSS", "X", KIT_BUFFER),
-    "MAJ3_X1": ("A B C Y VDD VSS", "Y", MAJORITY),
-    "sg13g2_nand2_1": ("Y A B VDD VSS", "Y", NAND),
-    "sg13g2_o21ai_1": ("Y A1 A2 B1 VDD VSS", "Y", O21AI),
+    "INV_X1": ("A Y VDD VSS", {"Y": INVERTER}),
+    "sg13g2_inv_1": ("Y A VDD VSS", {"Y": KIT_INVERTER}),
+    "BUF_X2": ("A X VDD VSS", {"X": BUFFER}),
+    "sg13g2_buf_2": ("X A VDD VSS", {"X": KIT_BUFFER}),
+    "MAJ3_X1": ("A B C Y VDD VSS", {"Y": MAJORITY}),
+    "sg13g2_nand2_1": ("Y A B VDD VSS", {"Y": NAND}),
+    "sg13g2_o21ai_1": ("Y A1 A2 B1 VDD VSS", {"Y": O21AI}),
+    "FA_X1": ("A B CI S CO VDD VSS", {"S": SUM, "CO": CARRY}),
+    "sg13g2_and2_1": ("X A B VDD VSS", {"X": AND}),
+    "sg13g2_xor2_1": ("X A B VDD VSS", {"X": XOR}),
+    "sg13g2_a21o_1": ("X A1 A2 B1 VDD VSS", {"X": A21O}),
 }
 
 
@@ -71,18 +104,25 @@ def network(expression, top, bottom, lines):
 
 
 def input_capacitance(name):
-    ports, output, part = PORTS[name]
-    if isinstance(part["cin"], dict):
-        return part["cin"]
-    return {port: part["cin"] for port in ports.split() if port not in (output, "VDD", "VSS")}
+    """{pin: capacitance} of a cell, summed over the networks of its outputs."""
+    ports, parts = PORTS[name]
+    pins = [port for port in ports.split() if port not in (*parts, "VDD", "VSS")]
+    total = dict.fromkeys(pins, 0.0)
+    for part in parts.values():
+        for pin in pins:
+            total[pin] += part["cin"][pin] if isinstance(part["cin"], dict) else part["cin"]
+    return total
 
 
 def subcircuit(name):
-    ports, output, part = PORTS[name]
+    ports, parts = PORTS[name]
     lines = []
-    network(part["up"], "VDD", "up", lines)
-    network(part["down"], "down", "VSS", lines)
-    lines += [f"rup up {output} {part['rup']}", f"rdown down {output} {part['rdown']}", f"cout {output} VSS {part['cout']}"]
+    for output, part in parts.items():
+        up, down = f"up_{output}", f"down_{output}"
+        network(part["up"], "VDD", up, lines)
+        network(part["down"], down, "VSS", lines)
+        lines += [f"rup_{output} {up} {output} {part['rup']}", f"rdown_{output} {down} {output} {part['rdown']}",
+                  f"cout_{output} {output} VSS {part['cout']}"]
     lines += [f"c{pin} {pin} VSS {value}" for pin, value in input_capacitance(name).items() if value]
     return "\n".join([f".subckt {name} {ports}", *lines, ".ends"])
 
@@ -138,7 +178,8 @@ def kit_cells(name):
     """(part, {pin: node}, output node, {pin: input capacitance}) of each kit cell, in the bench's order."""
     cells = []
     for kit, wiring in energy.BENCHES[name]["kit"]:
-        ports, output, part = PORTS[kit]
+        ports, parts = PORTS[kit]
+        (output, part), = parts.items()
         pins = dict(zip(ports.split(), wiring.split()))
         cells.append((part, pins, pins[output], input_capacitance(kit)))
     return cells
@@ -163,7 +204,8 @@ def kit_loads(name):
         for pin, node in pins.items():
             if node in loads and node != output:
                 loads[node] += cin[pin]
-    loads[bench["kit_output"]] += energy.LOADS * INVERTER["cin"]
+    for output in bench["outputs"]:
+        loads[output] += energy.LOADS * INVERTER["cin"]
     return loads
 
 
@@ -172,7 +214,7 @@ def expected_kit(name, vectors):
     output stage starts when its driven level changes, so its delay adds to that of the node that set it."""
     bench = energy.BENCHES[name]
     inputs = bench["inputs"]
-    output = bench["kit_output"]
+    output, = bench["outputs"]
     cells = kit_cells(name)
     loads = kit_loads(name)
     drivers = {node: part for part, pins, node, cin in cells}
@@ -210,6 +252,110 @@ def expected_kit(name, vectors):
         "power_uw": power * 1e6,
         "pdp_fj": power * delay * 1e15,
     }
+
+
+def hand_figures(delays, total, transitions):
+    delay = max(delays)
+    power = total / (transitions * energy.STEP_NS * 1e-9)
+    return {
+        "delay_ps": delay * 1e12,
+        "energy_fj": total / transitions * 1e15,
+        "power_uw": power * 1e6,
+        "pdp_fj": power * delay * 1e15,
+    }
+
+
+def expected_cell(name, vectors):
+    """The Fuma cell, one network for each output: each output that changes crosses half the supply
+    RC ln 2 after the inputs, and each rise takes C VDD^2 from the supply."""
+    bench = energy.BENCHES[name]
+    ports, parts = PORTS[bench["fuma"][0]]
+    width = len(bench["inputs"])
+    delays = []
+    total = 0.0
+    for before, after in zip(vectors, vectors[1:]):
+        for output, function in bench["outputs"].items():
+            old = function(*energy.bits(before, width))
+            new = function(*energy.bits(after, width))
+            if old == new:
+                continue
+            part = parts[output]
+            load = energy.LOADS * INVERTER["cin"] + part["cout"]
+            delays.append((part["rup"] if new else part["rdown"]) * load * math.log(2))
+            total += new * load * VDD ** 2
+    return hand_figures(delays, total, len(vectors) - 1)
+
+
+def driven_level(part, pins, output, seen):
+    return int(not conducts(part["down"], {pin: seen[node] for pin, node in pins.items() if node != output}))
+
+
+def kit_transition(name, before, after):
+    """Kit nodes from one input vector to the next, each an RC step towards the level that its cell drives
+    at the time. A node's readers see it change when it crosses half the supply, so a cell whose inputs change
+    at different times drives a glitch, and the node then turns back from part of its swing.
+    Returns the static levels before and after, the volts that each node rises and the times at which each
+    node crosses half the supply."""
+    bench = energy.BENCHES[name]
+    inputs = bench["inputs"]
+    cells = kit_cells(name)
+    loads = kit_loads(name)
+    old = wired(name, dict(zip(inputs, energy.bits(before, len(inputs)))))
+    new = wired(name, dict(zip(inputs, energy.bits(after, len(inputs)))))
+    seen = old | {pin: new[pin] for pin in inputs}
+    segments = {node: (0.0, VDD * old[node], old[node]) for node in loads}
+    resistance = {node: (part["rdown"], part["rup"]) for part, pins, node, cin in cells}
+    rises = Counter()
+    crossings = {node: [] for node in loads}
+
+    def voltage(node, time):
+        start, volts, level = segments[node]
+        target = VDD * level
+        return target + (volts - target) * math.exp(-(time - start) / (resistance[node][level] * loads[node]))
+
+    time = 0.0
+    while True:
+        for part, pins, node, cin in cells:
+            level = driven_level(part, pins, node, seen)
+            if level != segments[node][2]:
+                volts = voltage(node, time)
+                if segments[node][2]:
+                    rises[node] += volts - segments[node][1]
+                segments[node] = (time, volts, level)
+        upcoming = []
+        for node, (start, volts, level) in segments.items():
+            if seen[node] != level:
+                target = VDD * level
+                tau = resistance[node][level] * loads[node]
+                upcoming.append((start + tau * math.log((volts - target) / (VDD / 2 - target)), node))
+        if not upcoming:
+            break
+        time = min(upcoming)[0]
+        for when, node in upcoming:
+            if when <= time:
+                seen[node] = segments[node][2]
+                crossings[node].append((when, seen[node]))
+
+    for node, (start, volts, level) in segments.items():
+        if level:
+            rises[node] += VDD - volts
+    return old, new, rises, crossings
+
+
+def expected_waveforms(name, vectors):
+    """The kit side of any bench: the delay of each output that changes is its first crossing of half the
+    supply in the new direction, and each node's supply energy is its capacitance times VDD times the volts
+    it rises."""
+    loads = kit_loads(name)
+    delays = []
+    total = 0.0
+    for before, after in zip(vectors, vectors[1:]):
+        old, new, rises, crossings = kit_transition(name, before, after)
+        total += sum(loads[node] * VDD * volts for node, volts in rises.items())
+        for output in energy.BENCHES[name]["outputs"]:
+            if old[output] != new[output]:
+                delays.append(next(when for when, level in crossings[output] if level == new[output]))
+    return hand_figures(delays, total, len(vectors) - 1)
 
 
 def compare(figures, side, hand):
@@ -259,7 +405,7 @@ def test_sequence_visits_every_pair_once(width):
     assert len(vectors) == 2 ** width * (2 ** width - 1) + 1
 
 
-@pytest.mark.parametrize("name, width", [("energy_inv", 1), ("energy_buf", 1), ("energy_maj3", 3)])
+@pytest.mark.parametrize("name, width", [("energy_inv", 1), ("energy_buf", 1), ("energy_maj3", 3), ("energy_fa", 3)])
 def test_deck_sources_visit_every_pair_once(name, width):
     vectors = deck_vectors(name)
     assert pair_problems(vectors, width) == []
@@ -304,11 +450,27 @@ def test_majority_deck_against_hand_calculation(tmp_path):
     assert figures["pdp_ratio"] == pytest.approx(figures["fuma_pdp_fj"] / figures["kit_pdp_fj"], rel=1e-3)
 
 
+def test_adder_deck_against_hand_calculation(tmp_path):
+    vectors = energy.sequence(3)
+    figures = simulate(with_ideal_parts(deck_text("energy_fa")), tmp_path)
+    assert compare(figures, "fuma", expected_cell("energy_fa", vectors)) == {}
+    assert compare(figures, "kit", expected_waveforms("energy_fa", vectors)) == {}
+    assert figures["pdp_ratio"] == pytest.approx(figures["fuma_pdp_fj"] / figures["kit_pdp_fj"], rel=1e-3)
+
+
+def test_waveforms_agree_with_the_majority_calculation():
+    vectors = energy.sequence(3)
+    outputs = [int(bin(v).count("1") >= 2) for v in vectors]
+    rises = sum(1 for a, b in zip(outputs, outputs[1:]) if b > a)
+    assert expected_waveforms("energy_maj3", vectors) == pytest.approx(expected_kit("energy_maj3", vectors), rel=1e-9)
+    assert expected_cell("energy_maj3", vectors) == pytest.approx(expected(MAJORITY, rises, len(vectors) - 1), rel=1e-9)
+
+
 # kit majority hand calculation
 def test_kit_wiring_gives_majority():
     for vector in range(8):
         levels = dict(zip("ABC", energy.bits(vector, 3)))
-        assert wired("energy_maj3", levels)["Y"] == energy.BENCHES["energy_maj3"]["function"](*levels.values())
+        assert wired("energy_maj3", levels)["Y"] == energy.BENCHES["energy_maj3"]["outputs"]["Y"](*levels.values())
 
 
 def femtofarads(loads):
@@ -363,9 +525,121 @@ def test_kit_energy_counts_every_rising_node():
 
 def test_kit_glitch_is_refused(monkeypatch):
     slow = dict(O21AI, rdown=40e3)
-    monkeypatch.setitem(PORTS, "sg13g2_o21ai_1", ("Y A1 A2 B1 VDD VSS", "Y", slow))
+    monkeypatch.setitem(PORTS, "sg13g2_o21ai_1", ("Y A1 A2 B1 VDD VSS", {"Y": slow}))
     with pytest.raises(ValueError, match="glitches"):
         expected_kit("energy_maj3", [0b110, 0b011])
+
+
+# full adder hand calculation
+ADDER_LOADS = {"G": 4e-15, "X": 5e-15, "CO": 10e-15, "S": 10.5e-15}
+ADDER_DRIVERS = {"G": AND, "X": XOR, "CO": A21O, "S": XOR}
+
+
+def adder_sum(vector):
+    a, b, ci = energy.bits(vector, 3)
+    return {"S": (a + b + ci) & 1, "CO": (a + b + ci) >> 1}
+
+
+def stage(node, rise):
+    part = ADDER_DRIVERS[node]
+    return (part["rup"] if rise else part["rdown"]) * ADDER_LOADS[node] * math.log(2)
+
+
+def fuma_path(output, rise):
+    part = {"S": SUM, "CO": CARRY}[output]
+    return (part["rup"] if rise else part["rdown"]) * (energy.LOADS * INVERTER["cin"] + part["cout"]) * math.log(2) * 1e12
+
+
+def test_kit_wiring_gives_full_adder():
+    for vector in range(8):
+        levels = dict(zip(["A", "B", "CI"], energy.bits(vector, 3)))
+        nodes = wired("energy_fa", levels)
+        assert {"S": nodes["S"], "CO": nodes["CO"]} == adder_sum(vector)
+        functions = energy.BENCHES["energy_fa"]["outputs"]
+        assert {output: function(*levels.values()) for output, function in functions.items()} == adder_sum(vector)
+
+
+def test_adder_kit_loads():
+    assert femtofarads(kit_loads("energy_fa")) == femtofarads(ADDER_LOADS)
+
+
+def test_adder_drivers_see_their_first_stage_load():
+    loads = Counter()
+    for part, pins, output, cin in kit_cells("energy_fa"):
+        loads.update({node: cin[pin] for pin, node in pins.items() if node in energy.BENCHES["energy_fa"]["inputs"]})
+    assert femtofarads(loads) == femtofarads(dict.fromkeys(["A", "B", "CI"], INVERTER["cin"]))
+    assert femtofarads(input_capacitance("FA_X1")) == femtofarads(dict.fromkeys(["A", "B", "CI"], INVERTER["cin"]))
+
+
+@pytest.mark.parametrize("name", list(PORTS))
+def test_ideal_ports_follow_extracted_netlists(name):
+    assert PORTS[name][0].split() == subckt_ports(EXTRACTED / f"{name}.spice", name)
+
+
+def test_fuma_adder_delay_takes_the_worse_output():
+    # 000 to 011: carry rises alone; 011 to 001: carry falls and sum rises; 001 to 000: sum falls
+    assert expected_cell("energy_fa", [0b000, 0b001])["delay_ps"] == pytest.approx(fuma_path("S", True))
+    assert expected_cell("energy_fa", [0b000, 0b011])["delay_ps"] == pytest.approx(fuma_path("CO", True))
+    assert expected_cell("energy_fa", [0b000, 0b011, 0b001])["delay_ps"] == pytest.approx(fuma_path("CO", True))
+    assert expected_cell("energy_fa", [0b011, 0b001, 0b000, 0b011])["delay_ps"] == pytest.approx(fuma_path("CO", True))
+    assert expected_cell("energy_fa", [0b011, 0b001])["delay_ps"] == pytest.approx(fuma_path("S", True))
+    assert fuma_path("CO", True) > 1.1 * max(fuma_path("S", True), fuma_path("S", False), fuma_path("CO", False))
+
+
+def test_fuma_adder_energy_counts_both_outputs():
+    # 000 to 111: both rise; 111 to 000: both fall
+    both = (2 * energy.LOADS * INVERTER["cin"] + SUM["cout"] + CARRY["cout"]) * VDD ** 2
+    assert expected_cell("energy_fa", [0b000, 0b111])["energy_fj"] == pytest.approx(both * 1e15)
+    assert expected_cell("energy_fa", [0b111, 0b000])["energy_fj"] == 0
+
+
+def test_adder_kit_worst_delay_is_sum_rise_after_x_rises():
+    worst = (stage("X", True) + stage("S", True)) * 1e12
+    others = [stage("X", True) + stage("CO", True), stage("G", True) + stage("CO", True), stage("X", False) + stage("S", True),
+              stage("X", True) + stage("S", False), stage("X", False) + stage("CO", False), stage("G", False) + stage("CO", False)]
+    assert worst > 1.1 * max(others) * 1e12
+    assert expected_waveforms("energy_fa", energy.sequence(3))["delay_ps"] == pytest.approx(worst)
+    assert expected_waveforms("energy_fa", [0b000, 0b001])["delay_ps"] == pytest.approx(worst)
+
+
+def test_adder_kit_delay_takes_the_worse_output():
+    # 010 to 011: x rises, carry rises and sum falls after it; 001 to 011: both outputs follow B alone
+    carry = (stage("X", True) + stage("CO", True)) * 1e12
+    assert carry > 1.03 * (stage("X", True) + stage("S", False)) * 1e12
+    assert expected_waveforms("energy_fa", [0b010, 0b011])["delay_ps"] == pytest.approx(carry)
+    assert expected_waveforms("energy_fa", [0b001, 0b011])["delay_ps"] == pytest.approx(stage("CO", True) * 1e12)
+    # 000 to 001 is the worst; first, then last
+    worst = (stage("X", True) + stage("S", True)) * 1e12
+    assert expected_waveforms("energy_fa", [0b000, 0b001, 0b011])["delay_ps"] == pytest.approx(worst)
+    assert expected_waveforms("energy_fa", [0b011, 0b010, 0b000, 0b001])["delay_ps"] == pytest.approx(worst)
+
+
+def test_adder_kit_energy_counts_partial_swings():
+    # 000 to 011: x and carry rise; sum follows B up until x crosses, then turns back
+    glitch = VDD * (1 - math.exp(-stage("X", True) / (XOR["rup"] * ADDER_LOADS["S"])))
+    hand = (ADDER_LOADS["X"] + ADDER_LOADS["CO"]) * VDD ** 2 + ADDER_LOADS["S"] * VDD * glitch
+    assert expected_waveforms("energy_fa", [0b000, 0b011])["energy_fj"] == pytest.approx(hand * 1e15)
+    assert 0.1 * VDD < glitch < 0.4 * VDD
+
+    # 111 to 011: g falls before x rises, so the carry sags and recovers; sum falls
+    sag = VDD * (1 - math.exp(-(stage("X", True) - stage("G", False)) / (A21O["rdown"] * ADDER_LOADS["CO"])))
+    hand = ADDER_LOADS["X"] * VDD ** 2 + ADDER_LOADS["CO"] * VDD * sag
+    assert expected_waveforms("energy_fa", [0b111, 0b011])["energy_fj"] == pytest.approx(hand * 1e15)
+    assert 0.1 * VDD < sag < 0.4 * VDD
+
+
+def test_kit_glitch_crossing_half_is_timed(monkeypatch):
+    fast = dict(A21O, rdown=1e3)
+    monkeypatch.setitem(PORTS, "sg13g2_a21o_1", ("X A1 A2 B1 VDD VSS", {"X": fast}))
+    # 111 to 011: the carry now crosses half while g is low and x not yet high, and crosses back after x
+    fall = fast["rdown"] * ADDER_LOADS["CO"]
+    low = VDD * math.exp(-(stage("X", True) - stage("G", False)) / fall)
+    rise = fast["rup"] * ADDER_LOADS["CO"]
+    old, new, rises, crossings = kit_transition("energy_fa", 0b111, 0b011)
+    assert old["CO"] == new["CO"] == 1
+    assert crossings["CO"] == [(pytest.approx(stage("G", False) + fall * math.log(2)), 0),
+                               (pytest.approx(stage("X", True) + rise * math.log((VDD - low) / (VDD / 2))), 1)]
+    assert rises["CO"] == pytest.approx(VDD - low)
 
 
 # the comparison catches a broken method
@@ -400,6 +674,77 @@ def test_energy_off_by_two_is_caught(tmp_path):
     assert halved != text
     figures = simulate(with_ideal_parts(halved), tmp_path)
     assert set(compare(figures, "fuma", expected(INVERTER, 1, 2))) == {"fuma_energy_fj"}
+
+
+def adder_measure(text, side, output):
+    """The first measure line of a side of energy_fa that targets an output."""
+    target = f"targ v({side[0]}{output.lower()})"
+    return next(line for line in text.split("\n") if line.startswith(f"meas tran {side}_d") and target in line)
+
+
+@pytest.mark.parametrize("side, output", [("fuma", "S"), ("fuma", "CO"), ("kit", "S"), ("kit", "CO")])
+def test_swapped_adder_edge_is_caught(tmp_path, side, output):
+    text = deck_text("energy_fa")
+    line = adder_measure(text, side, output)
+    edge = re.search(r"targ \S+ val=\S+ (rise|fall)=1", line)
+    swapped = text.replace(line, line[:edge.start(1)] + {"rise": "fall", "fall": "rise"}[edge[1]] + line[edge.end(1):])
+    assert swapped != text
+    figures = simulate(with_ideal_parts(swapped), tmp_path)
+    vectors = energy.sequence(3)
+    hand = {"fuma": expected_cell("energy_fa", vectors), "kit": expected_waveforms("energy_fa", vectors)}
+    other = "kit" if side == "fuma" else "fuma"
+    assert set(compare(figures, side, hand[side])) == {f"{side}_delay_ps", f"{side}_pdp_fj"}
+    assert compare(figures, other, hand[other]) == {}
+
+
+@pytest.mark.parametrize("side", ["fuma", "kit"])
+def test_adder_energy_off_by_two_is_caught(tmp_path, side):
+    text = deck_text("energy_fa")
+    halved = text.replace(f"let {side}_energy = {side}_total / 56", f"let {side}_energy = {side}_total / 112")
+    assert halved != text
+    figures = simulate(with_ideal_parts(halved), tmp_path)
+    vectors = energy.sequence(3)
+    hand = expected_cell("energy_fa", vectors) if side == "fuma" else expected_waveforms("energy_fa", vectors)
+    assert set(compare(figures, side, hand)) == {f"{side}_energy_fj"}
+
+
+def adder_measures(text):
+    """(side, input, its edge, output, its edge, step) of each delay measure in the deck."""
+    found = re.findall(r"^meas tran (\w+)_d\d+ trig v\(\w(\w+)\) val=\$&half (rise|fall)=1 td=(\d+)n"
+                       r" targ v\(\w(\w+)\) val=\$&half (rise|fall)=1 td=(\d+)n >>? measures.txt$", text, re.M)
+    if not found:
+        raise ValueError("no delay measures")
+    if any(start != stop for side, pin, edge, start, output, level, stop in found):
+        raise ValueError("a measure's trigger and target start in different steps")
+    return Counter((side, pin, edge, output, level, int(start)) for side, pin, edge, start, output, level, stop in found)
+
+
+def test_adder_measures_every_changed_input_to_every_changed_output():
+    vectors = energy.sequence(3)
+    want = Counter()
+    for k, (before, after) in enumerate(zip(vectors, vectors[1:]), 1):
+        old, new = adder_sum(before), adder_sum(after)
+        for output in ("S", "CO"):
+            if old[output] == new[output]:
+                continue
+            for pin, a, b in zip(["a", "b", "ci"], energy.bits(before, 3), energy.bits(after, 3)):
+                if a != b:
+                    for side in ("fuma", "kit"):
+                        want[(side, pin, "rise" if b else "fall", output.lower(), "rise" if new[output] else "fall", k)] += 1
+    found = adder_measures(deck_text("energy_fa"))
+    assert found == want
+    assert len(re.findall(r"^meas tran \w+_d\d+ ", deck_text("energy_fa"), re.M)) == sum(want.values())
+
+
+def test_adder_measure_check_refuses_a_garbled_deck():
+    text = deck_text("energy_fa")
+    line = adder_measure(text, "kit", "CO")
+    missing = adder_measures(text) - adder_measures(text.replace(line + "\n", ""))
+    assert list(missing.elements()) == list(adder_measures(line).elements())
+    with pytest.raises(ValueError, match="different steps"):
+        adder_measures(text.replace(line, line.replace("td=5n >>", "td=6n >>")))
+    with pytest.raises(ValueError, match="no delay measures"):
+        adder_measures(text.split(".control")[0])
 
 
 def test_deck_without_figures_fails_clearly(tmp_path):
@@ -473,7 +818,7 @@ def expected_ideal_leakage(name):
     fuma, kit = {}, {}
     for state in STATES:
         levels = dict(zip(inputs, map(int, state)))
-        fuma[state] = ideal_power(PORTS[energy.BENCHES[bench]["fuma"][0]][2], levels)
+        fuma[state] = sum(ideal_power(part, levels) for part in PORTS[energy.BENCHES[bench]["fuma"][0]][1].values())
         nodes = wired(bench, levels)
         kit[state] = sum(ideal_power(part, {pin: nodes[node] for pin, node in pins.items() if node != output})
                          for part, pins, output, cin in kit_cells(bench))
@@ -488,9 +833,35 @@ def ideal_leakage(text, folder):
     return read_figures(result.stdout, LEAKAGE_FIGURES)
 
 
-def netlists():
-    paths = [EXTRACTED / f"{cell}.spice" for cell in ("MAJ3_X1", "sg13g2_nand2_1", "sg13g2_o21ai_1")]
-    missing = [path for path in paths if not path.is_file()]
+def majority_held(state):
+    a, b, c = map(int, state)
+    nab = 1 - (a & b)
+    nabc = 1 - ((a | b) & c)
+    return [("fuma", "MAJ3_X1", {"A": a, "B": b, "C": c}),
+            ("nab", "sg13g2_nand2_1", {"A": a, "B": b}),
+            ("nabc", "sg13g2_o21ai_1", {"A1": a, "A2": b, "B1": c}),
+            ("y", "sg13g2_nand2_1", {"A": nab, "B": nabc})]
+
+
+def adder_held(state):
+    a, b, ci = map(int, state)
+    g = a & ci
+    x = a ^ ci
+    return [("fuma", "FA_X1", {"A": a, "B": b, "CI": ci}),
+            ("g", "sg13g2_and2_1", {"A": a, "B": ci}),
+            ("x", "sg13g2_xor2_1", {"A": a, "B": ci}),
+            ("co", "sg13g2_a21o_1", {"A1": b, "A2": x, "B1": g}),
+            ("s", "sg13g2_xor2_1", {"A": b, "B": x})]
+
+
+# each cell of a leakage bench with the levels that its inputs have in each state, written out apart from the bench
+HELD = {"leakage_maj3": majority_held, "leakage_fa": adder_held}
+
+
+def netlists(name):
+    cells = dict.fromkeys(cell for state in STATES for role, cell, levels in HELD[name](state))
+    paths = {cell: EXTRACTED / f"{cell}.spice" for cell in cells}
+    missing = [path for path in paths.values() if not path.is_file()]
     if missing:
         raise RuntimeError(f"no extracted netlist {missing[0]}; run signoff extract first")
     return paths
@@ -503,10 +874,10 @@ def device_run(text, folder, name):
     return stdout
 
 
-def device_leakage(text, corner, folder):
+def device_leakage(name, text, corner, folder):
     """The bench deck on the extracted cells, with the corner's models and supply in place of signoff's."""
     title, body = text.split("\n", 1)
-    header = [*model_lines(corner), f".param vdd={corner.vdd:g}", *(f".include {path}" for path in netlists())]
+    header = [*model_lines(corner), f".param vdd={corner.vdd:g}", *(f".include {path}" for path in netlists(name).values())]
     return read_figures(device_run("\n".join([title, *header, body]), folder, "bench"), LEAKAGE_FIGURES)
 
 
@@ -518,22 +889,15 @@ def subckt_ports(path, cell):
     raise RuntimeError(f"no subcircuit {cell} in {path}")
 
 
-def transient_leakage(corner, folder):
-    """Each cell alone at the levels that its pins have in the wired majority, powered up from 0 V and held
+def transient_leakage(name, corner, folder):
+    """Each cell alone at the levels that its pins have in the wired circuit, powered up from 0 V and held
     for 10 ms, with the supply current read at the end. {side: {state: pW}}."""
-    paths = dict(zip(("MAJ3_X1", "sg13g2_nand2_1", "sg13g2_o21ai_1"), netlists()))
-    lines = [f"majorities cell by cell, powered up and held, at {corner.name}", *model_lines(corner),
+    paths = netlists(name)
+    lines = [f"{name} cell by cell, powered up and held, at {corner.name}", *model_lines(corner),
              *(f".include {path}" for path in paths.values())]
     roles = {}
     for state in STATES:
-        a, b, c = map(int, state)
-        nab = 1 - (a & b)
-        nabc = 1 - ((a | b) & c)
-        cells = [("fuma", "MAJ3_X1", {"A": a, "B": b, "C": c}),
-                 ("nab", "sg13g2_nand2_1", {"A": a, "B": b}),
-                 ("nabc", "sg13g2_o21ai_1", {"A1": a, "A2": b, "B1": c}),
-                 ("y", "sg13g2_nand2_1", {"A": nab, "B": nabc})]
-        for role, cell, levels in cells:
+        for role, cell, levels in HELD[name](state):
             key = f"{role}_{state}"
             roles[key] = ("fuma" if role == "fuma" else "kit", state)
             supply = f"{key}_vdd"
@@ -594,28 +958,38 @@ def test_leakage_tolerance_edges():
     assert set(leakage_misses({"kit_leakage_pw": 98.99}, hand)) == {"kit_leakage_pw"}
 
 
-def test_ideal_leakage_differs_between_swapped_states():
-    hand = expected_ideal_leakage("leakage_maj3")
-    assert hand["kit_leakage_111_pw"] > 1.2 * hand["kit_leakage_000_pw"]
+# kit states of each leakage bench whose figures are swapped in the planted faults
+SWAPS = {"leakage_maj3": ("000", "111"), "leakage_fa": ("000", "101")}
+
+
+@pytest.mark.parametrize("name", list(energy.LEAKAGE))
+def test_ideal_leakage_differs_between_swapped_states(name):
+    first, second = SWAPS[name]
+    hand = expected_ideal_leakage(name)
+    assert hand[f"kit_leakage_{second}_pw"] > 1.1 * hand[f"kit_leakage_{first}_pw"]
     assert len({round(hand[f"fuma_leakage_{state}_pw"], 3) for state in STATES}) > 2
 
 
-def test_leakage_deck_against_ideal_parts(tmp_path):
-    figures = ideal_leakage(deck_text("leakage_maj3"), tmp_path)
-    assert leakage_misses(figures, expected_ideal_leakage("leakage_maj3")) == {}
+@pytest.mark.parametrize("name", list(energy.LEAKAGE))
+def test_leakage_deck_against_ideal_parts(tmp_path, name):
+    figures = ideal_leakage(deck_text(name), tmp_path)
+    assert leakage_misses(figures, expected_ideal_leakage(name)) == {}
 
 
-def test_leakage_mean_off_by_two_is_caught(tmp_path):
-    text = deck_text("leakage_maj3")
+@pytest.mark.parametrize("name", list(energy.LEAKAGE))
+def test_leakage_mean_off_by_two_is_caught(tmp_path, name):
+    text = deck_text(name)
     halved = re.sub(r"^(let kit_leakage_pw = .*) / 8$", r"\1 / 16", text, flags=re.M)
     assert halved != text
     figures = ideal_leakage(halved, tmp_path)
-    assert set(leakage_misses(figures, expected_ideal_leakage("leakage_maj3"))) == {"kit_leakage_pw", "leakage_ratio"}
+    assert set(leakage_misses(figures, expected_ideal_leakage(name))) == {"kit_leakage_pw", "leakage_ratio"}
 
 
-def test_leakage_swapped_state_is_caught(tmp_path):
-    figures = ideal_leakage(swap_states(deck_text("leakage_maj3"), "kit", "000", "111"), tmp_path)
-    assert set(leakage_misses(figures, expected_ideal_leakage("leakage_maj3"))) == {"kit_leakage_000_pw", "kit_leakage_111_pw"}
+@pytest.mark.parametrize("name", list(energy.LEAKAGE))
+def test_leakage_swapped_state_is_caught(tmp_path, name):
+    first, second = SWAPS[name]
+    figures = ideal_leakage(swap_states(deck_text(name), "kit", first, second), tmp_path)
+    assert set(leakage_misses(figures, expected_ideal_leakage(name))) == {f"kit_leakage_{first}_pw", f"kit_leakage_{second}_pw"}
 
 
 def test_leakage_deck_without_a_figure_fails(tmp_path):
@@ -632,16 +1006,147 @@ def test_garbled_leakage_deck_fails(tmp_path):
         ideal_leakage(text, tmp_path)
 
 
+@pytest.mark.parametrize("name", list(energy.LEAKAGE))
 @pytest.mark.parametrize("corner", CORNERS, ids=[corner.name for corner in CORNERS])
-def test_leakage_bench_against_cells_held_alone(tmp_path, corner):
-    figures = device_leakage(deck_text("leakage_maj3"), corner, tmp_path / "bench")
-    power = transient_leakage(corner, tmp_path / "transient")
+def test_leakage_bench_against_cells_held_alone(tmp_path, corner, name):
+    figures = device_leakage(name, deck_text(name), corner, tmp_path / "bench")
+    power = transient_leakage(name, corner, tmp_path / "transient")
     assert leakage_misses(figures, leakage_table(power["fuma"], power["kit"])) == {}
 
 
-def test_leakage_swapped_state_is_caught_on_the_cells(tmp_path):
+@pytest.mark.parametrize("name", list(energy.LEAKAGE))
+def test_leakage_swapped_state_is_caught_on_the_cells(tmp_path, name):
     corner = CORNERS[0]
-    swapped = swap_states(deck_text("leakage_maj3"), "kit", "000", "111")
-    figures = device_leakage(swapped, corner, tmp_path / "bench")
-    power = transient_leakage(corner, tmp_path / "transient")
-    assert set(leakage_misses(figures, leakage_table(power["fuma"], power["kit"]))) == {"kit_leakage_000_pw", "kit_leakage_111_pw"}
+    first, second = SWAPS[name]
+    swapped = swap_states(deck_text(name), "kit", first, second)
+    figures = device_leakage(name, swapped, corner, tmp_path / "bench")
+    power = transient_leakage(name, corner, tmp_path / "transient")
+    swapped_rows = {f"kit_leakage_{first}_pw", f"kit_leakage_{second}_pw"}
+    assert set(leakage_misses(figures, leakage_table(power["fuma"], power["kit"]))) == swapped_rows
+
+
+@pytest.mark.parametrize("name", list(energy.LEAKAGE))
+def test_held_cells_follow_the_bench_wiring(name):
+    bench = energy.LEAKAGE[name]["bench"]
+    kit = [cell for cell, wiring in energy.BENCHES[bench]["kit"]]
+    for state in STATES:
+        nodes = wired(bench, dict(zip(energy.BENCHES[bench]["inputs"], map(int, state))))
+        levels = [{pin: nodes[node] for pin, node in pins.items() if node != output} for part, pins, output, cin in kit_cells(bench)]
+        fuma, *held = HELD[name](state)
+        assert [(cell, pins) for role, cell, pins in held] == list(zip(kit, levels))
+        assert fuma[1:] == (energy.BENCHES[bench]["fuma"][0], dict(zip(energy.BENCHES[bench]["inputs"], map(int, state))))
+
+
+# kit mapping of the full adder
+ADDER_VERILOG = """module fa(input A, input B, input CI, output S, output CO);
+  assign {CO, S} = A + B + CI;
+endmodule
+"""
+
+
+def liberty():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    return Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+def mapped_adder(folder, library):
+    """[(cell, {pin: net})] of the adder as yosys and ABC map it on the Liberty; nets are the port names,
+    or n and the bit number inside."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "fa.v").write_text(ADDER_VERILOG)
+    script = f"read_verilog fa.v; synth -top fa; abc -liberty {library}; opt_clean; write_json fa.json"
+    result = subprocess.run(["yosys", "-q", "-p", script], cwd=folder, capture_output=True, text=True, timeout=300,
+                            env=os.environ | {"TMPDIR": "/tmp"})
+    if result.returncode or not (folder / "fa.json").is_file():
+        raise RuntimeError(f"yosys failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    module = json.loads((folder / "fa.json").read_text())["modules"]["fa"]
+    names = {bit: port for port, entry in module["ports"].items() for bit in entry["bits"]}
+    cells = []
+    for cell in module["cells"].values():
+        pins = {}
+        for pin, bits in cell["connections"].items():
+            if len(bits) != 1:
+                raise RuntimeError(f"{cell['type']} pin {pin} has {len(bits)} bits")
+            pins[pin] = names.get(bits[0], f"n{bits[0]}")
+        cells.append((cell["type"], pins))
+    return cells
+
+
+def bench_adder(kit):
+    """[(cell, {pin: node})] of the kit side as the bench wires it, with the pin order of each extracted netlist."""
+    cells = []
+    for cell, wiring in kit:
+        pins = [port for port in subckt_ports(EXTRACTED / f"{cell}.spice", cell) if port not in ("VDD", "VSS")]
+        if len(pins) != len(wiring.split()):
+            raise RuntimeError(f"{cell} has {len(pins)} pins and the bench wires {len(wiring.split())}")
+        cells.append((cell, dict(zip(pins, wiring.split()))))
+    return cells
+
+
+def structure_problems(mapped, wired, ports):
+    """Differences between two netlists, with the nets other than the ports matched in the best way."""
+    def inner(cells):
+        return sorted({net for cell, pins in cells for net in pins.values() if net not in ports})
+
+    def shape(cells, rename):
+        return Counter((cell, tuple(sorted((pin, rename.get(net, net)) for pin, net in pins.items()))) for cell, pins in cells)
+
+    ours, theirs = inner(wired), inner(mapped)
+    if len(ours) != len(theirs):
+        return [f"{len(theirs)} inner nets in the mapping and {len(ours)} in the bench"]
+    best = None
+    for order in itertools.permutations(ours):
+        rename = dict(zip(theirs, order))
+        problems = [f"mapped only: {cell} {dict(pins)}" for cell, pins in (shape(mapped, rename) - shape(wired, {})).elements()]
+        problems += [f"bench only: {cell} {dict(pins)}" for cell, pins in (shape(wired, {}) - shape(mapped, rename)).elements()]
+        if best is None or len(problems) < len(best):
+            best = problems
+    return best
+
+
+ADDER_PORTS = {"A", "B", "CI", "S", "CO"}
+
+
+def test_yosys_maps_the_adder_as_the_bench_wires(tmp_path):
+    mapped = mapped_adder(tmp_path, liberty())
+    assert structure_problems(mapped, bench_adder(energy.BENCHES["energy_fa"]["kit"]), ADDER_PORTS) == []
+    assert sorted(cell for cell, pins in mapped) == ["sg13g2_a21o_1", "sg13g2_and2_1", "sg13g2_xor2_1", "sg13g2_xor2_1"]
+
+
+def test_structure_check_ignores_inner_names():
+    kit = [(cell, wiring.replace("G", "P").replace("X", "Q")) for cell, wiring in energy.BENCHES["energy_fa"]["kit"]]
+    assert structure_problems(bench_adder(kit), bench_adder(energy.BENCHES["energy_fa"]["kit"]), ADDER_PORTS) == []
+
+
+@pytest.mark.parametrize("change", [
+    ("CO B X G", "CO X B G"),
+    ("S B X", "S X B"),
+    ("G A CI", "G A B"),
+    ("CO B X G", "CO B X X"),
+])
+def test_structure_check_finds_rewired_pins(change):
+    kit = energy.BENCHES["energy_fa"]["kit"]
+    rewired = [(cell, change[1] if wiring == change[0] else wiring) for cell, wiring in kit]
+    assert rewired != kit
+    assert structure_problems(bench_adder(rewired), bench_adder(kit), ADDER_PORTS) != []
+    assert structure_problems(bench_adder(kit), bench_adder(rewired), ADDER_PORTS) != []
+
+
+def test_structure_check_finds_a_missing_or_extra_cell():
+    kit = energy.BENCHES["energy_fa"]["kit"]
+    missing = structure_problems(bench_adder(kit[:-1]), bench_adder(kit), ADDER_PORTS)
+    assert missing == ["bench only: sg13g2_xor2_1 {'A': 'B', 'B': 'X', 'X': 'S'}"]
+    extra = structure_problems(bench_adder([*kit, ("sg13g2_and2_1", "G A CI")]), bench_adder(kit), ADDER_PORTS)
+    assert extra == ["mapped only: sg13g2_and2_1 {'A': 'A', 'B': 'CI', 'X': 'G'}"]
+
+
+def test_bench_wiring_of_the_wrong_width_fails():
+    with pytest.raises(RuntimeError, match="sg13g2_and2_1 has 3 pins and the bench wires 4"):
+        bench_adder([("sg13g2_and2_1", "CO B X G")])
+
+
+def test_yosys_without_the_liberty_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="yosys failed"):
+        mapped_adder(tmp_path, tmp_path / "nokit.lib")

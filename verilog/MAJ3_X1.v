@@ -12,12 +12,12 @@ module MAJ3_X1 (Y, A, B, C);
 
 	// timing
 	specify
-		(posedge A => (Y : A)) = (0.377869,0.370386);
-		(negedge A => (Y : A)) = (0.377869,0.370386);
-		(posedge B => (Y : B)) = (0.369126,0.357173);
-		(negedge B => (Y : B)) = (0.369126,0.357173);
-		(posedge C => (Y : C)) = (0.364889,0.358414);
-		(negedge C => (Y : C)) = (0.364889,0.358414);
+		(posedge A => (Y : A)) = (0.377492,0.369418);
+		(negedge A => (Y : A)) = (0.377492,0.369418);
+		(posedge B => (Y : B)) = (0.368945,0.356816);
+		(negedge B => (Y : B)) = (0.368945,0.356816);
+		(posedge C => (Y : C)) = (0.36458,0.357879);
+		(negedge C => (Y : C)) = (0.36458,0.357879);
 	endspecify
 
 endmodule

@@ -1,4 +1,4 @@
-from fuma.characterise.timing import LOADS, SLEWS
+from fuma.characterise.timing import LOADS, SLEWS, TableError
 
 COMMAND = "python -m fuma.characterise"
 
@@ -70,8 +70,29 @@ def grid(values, edge):
     return [[values[edge, i, j] for j in range(len(LOADS))] for i in range(len(SLEWS))]
 
 
+def timing_group(related, sense, found, when=None, sdf_cond=None):
+    lines = ["      timing () {", f'        related_pin : "{related}";']
+    lines += [f'        sdf_cond : "{sdf_cond}";'] if sdf_cond else []
+    lines += [f"        timing_sense : {sense};", "        timing_type : combinational;"]
+    lines += [f'        when : "{when}";'] if when else []
+    for kind, values, edge in (("cell_rise", found.delay, 1), ("rise_transition", found.slew, 1),
+                               ("cell_fall", found.delay, 0), ("fall_transition", found.slew, 0)):
+        lines += table(kind, "delay_7x7", grid(values, edge), 8)
+    return lines + ["      }"]
+
+
+def power_group(related, energy, when=None):
+    lines = ["      internal_power () {", f'        related_pin : "{related}";']
+    lines += [f'        when : "{when}";'] if when else []
+    picojoules = {key: value * 1e12 for key, value in energy.items()}
+    lines += table("rise_power", "energy_7x7", grid(picojoules, 1), 8)
+    lines += table("fall_power", "energy_7x7", grid(picojoules, 0), 8)
+    return lines + ["      }"]
+
+
 def cell_group(cell, arcs, leakage):
-    """arcs: {(related, pin): ArcTables}; leakage: {vector: watts}."""
+    """arcs: {(related, pin): ArcTables}; leakage: {vector: watts}. A binate arc has a timing and an internal_power
+    group for each side state, with its when and sdf_cond, and an unconditional one of the slowest state."""
     lines = [f"  cell ({cell.name}) {{", f"    area : {cell.area:.4f};"]
     if cell.filler:
         lines += ["    dont_touch : true;", "    dont_use : true;", "    is_filler_cell : true;"]
@@ -90,16 +111,19 @@ def cell_group(cell, arcs, leakage):
         for (related, output), found in arcs.items():
             if output != pin:
                 continue
-            lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_sense : {found.arc.sense};",
-                      "        timing_type : combinational;"]
-            for kind, values, edge in (("cell_rise", found.delay, 1), ("rise_transition", found.slew, 1),
-                                       ("cell_fall", found.delay, 0), ("fall_transition", found.slew, 0)):
-                lines += table(kind, "delay_7x7", grid(values, edge), 8)
-            lines += ["      }", "      internal_power () {", f'        related_pin : "{related}";']
-            energy = {key: value * 1e12 for key, value in found.energy.items()}
-            lines += table("rise_power", "energy_7x7", grid(energy, 1), 8)
-            lines += table("fall_power", "energy_7x7", grid(energy, 0), 8)
-            lines += ["      }"]
+            arc = found.arc
+            if not arc.binate:
+                lines += timing_group(related, arc.sense, found) + power_group(related, found.energy)
+                continue
+            if len(found.by_state) != len(arc.states):
+                raise TableError(f"{cell.name}: {related} to {pin} has tables of {len(found.by_state)} side states, "
+                                 f"not {len(arc.states)}")
+            for s, own in enumerate(found.by_state):
+                lines += timing_group(related, arc.state_sense(s), own, arc.when(s), arc.sdf_cond(s))
+            lines += timing_group(related, "non_unate", found)
+            for s, own in enumerate(found.by_state):
+                lines += power_group(related, own.energy, arc.when(s))
+            lines += power_group(related, found.energy)
         lines += ["    }"]
     for pin in cell.inputs:
         caps = [found.capacitance for (related, _), found in arcs.items() if related == pin]

@@ -32,13 +32,22 @@ def check_grid(slews, loads):
 
 
 @dataclass
+class StateTables:
+    delay: dict = field(default_factory=dict)
+    slew: dict = field(default_factory=dict)
+    energy: dict = field(default_factory=dict)
+
+
+@dataclass
 class ArcTables:
+    """The slowest side state at each point, the state it came from, and every state's own tables."""
     arc: object
     delay: dict = field(default_factory=dict)
     slew: dict = field(default_factory=dict)
     energy: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)
     states: dict = field(default_factory=dict)
+    by_state: list = field(default_factory=list)
 
 
 def node(pin):
@@ -48,6 +57,11 @@ def node(pin):
 def arc_deck(cell, arc, corner, netlist, slews=SLEWS, loads=LOADS):
     """One deck for every grid point, side state and edge of one arc, and the related pin's capacitance."""
     check_grid(slews, loads)
+    side = sorted(pin for pin in cell.inputs if pin != arc.related)
+    for state in arc.states:
+        if sorted(pin for pin, _ in state) != side:
+            raise TableError(f"{cell.name}: side state {state} of {arc.related} to {arc.pin} "
+                             f"does not set exactly {', '.join(side) or 'no pin'}")
     vdd = corner.vdd
     ports = {"VDD": "vdd", "VSS": "0"} | {pin: node(pin) for pin in cell.inputs + cell.outputs}
     lines = [f"* arc {arc.related} to {arc.pin} of {cell.name} at {corner.name}", *model_lines(corner),
@@ -67,7 +81,9 @@ def arc_deck(cell, arc, corner, netlist, slews=SLEWS, loads=LOADS):
         out = node(arc.pin)
         cross = "rise" if output_edge else "fall"
         lines.extend(f"alter @v_{pin.lower()}[pwl] = [ {pwl([(t * 1e-9, v) for t, v in points])} ]" for pin, points in sources.items())
-        lines.extend(f"alter cload_{pin.lower()} = {load * 1e-12:.6g}" for pin in cell.outputs)
+        # only the arc's own output takes the table's load; another output keeps its light load, so that its
+        # switching does not count as this arc's internal energy
+        lines.append(f"alter cload_{arc.pin.lower()} = {load * 1e-12:.6g}")
         lines.append(f"tran {end / STEPS * 1e-9:.6g} {end * 1e-9:.6g} 0 {end / STEPS * 1e-9:.6g}")
         lines.append(f"meas tran tin when v({node(arc.related)})={MIDDLE * vdd:.6g} {'rise' if input_edge else 'fall'}=1")
         lines.append(f"meas tran tout when v({out})={MIDDLE * vdd:.6g} {cross}=1")
@@ -82,7 +98,7 @@ def arc_deck(cell, arc, corner, netlist, slews=SLEWS, loads=LOADS):
 
     for s, side in enumerate(arc.states):
         for output_edge in (1, 0):
-            input_edge = arc.input_edge(output_edge)
+            input_edge = arc.input_edge(output_edge, s)
             for i, slew in enumerate(slews):
                 for j, load in enumerate(loads):
                     one(f"t.{s}.{output_edge}.{i}.{j}", side, input_edge, slew, load, output_edge)
@@ -92,9 +108,16 @@ def arc_deck(cell, arc, corner, netlist, slews=SLEWS, loads=LOADS):
 
 
 def tables(arc, corner, results, slews=SLEWS, loads=LOADS):
-    """Delay, slew and internal energy tables, each point from the slowest side state, and the related pin's capacitance."""
+    """Delay, slew and internal energy tables of each side state and of the slowest state at each point, and the
+    related pin's capacitance."""
     vdd = corner.vdd
-    found = ArcTables(arc)
+    expected = [f"t.{s}.{edge}.{i}.{j}" for s in range(len(arc.states)) for edge in (1, 0)
+                for i in range(len(slews)) for j in range(len(loads))]
+    expected += [f"c.{s}.{edge}" for s in range(len(arc.states)) for edge in (1, 0)]
+    missing = [key for key in expected if key not in results]
+    if missing:
+        raise TableError(f"{arc.related} to {arc.pin}: no result {missing[0]} for a side state")
+    found = ArcTables(arc, by_state=[StateTables() for _ in arc.states])
     caps = {0: [], 1: []}
     for output_edge in (1, 0):
         for i, slew in enumerate(slews):
@@ -109,6 +132,8 @@ def tables(arc, corner, results, slews=SLEWS, loads=LOADS):
                         raise SimulationError(f"{arc.related} to {arc.pin}: delay {(tout - tin) * 1e3:.3g} ps is not positive "
                                               f"at slew {slew}, load {load}, side state {s}")
                     options.append((tout - tin, abs(thigh - tlow), internal, s))
+                    own = found.by_state[s]
+                    own.delay[output_edge, i, j], own.slew[output_edge, i, j], own.energy[output_edge, i, j] = options[-1][:3]
                 slowest = pick_slowest(options)
                 found.delay[output_edge, i, j] = slowest[0]
                 found.slew[output_edge, i, j] = slowest[1]
@@ -116,7 +141,7 @@ def tables(arc, corner, results, slews=SLEWS, loads=LOADS):
                 found.states[output_edge, i, j] = slowest[3]
         for s in range(len(arc.states)):
             charge = results[f"c.{s}.{output_edge}"][6]
-            caps[arc.input_edge(output_edge)].append(abs(charge) / vdd)
+            caps[arc.input_edge(output_edge, s)].append(abs(charge) / vdd)
     found.capacitance = {edge: sum(values) / len(values) for edge, values in caps.items()}
     return found
 

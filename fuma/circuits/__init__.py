@@ -1,3 +1,4 @@
+from .adder import AdderSizing, FullAdder
 from .buffer import Buffer, BufferSizing
 from .fill import Fill, FillSizing
 from .inverter import Inverter, Sizing
@@ -10,6 +11,7 @@ CELLS = {
     "TIE": (Tie, TieSizing()),
     "MIN3_X1": (Minority, Sizing()),
     "MAJ3_X1": (Majority, MajoritySizing()),
+    "FA_X1": (FullAdder, AdderSizing()),
     "FILL1": (Fill, FillSizing(sites=1)),
     "FILL4": (Fill, FillSizing(sites=4)),
 }

@@ -32,6 +32,11 @@ CELLS = {
         "outputs": ["Y"],
         "functions": {"Y": "(A & B) | (B & C) | (C & A)"},
     },
+    "FA_X1": {
+        "inputs": ["A", "B", "CI"],
+        "outputs": ["S", "CO"],
+        "functions": {"S": "A ^ B ^ CI", "CO": "(A & B) | (B & CI) | (CI & A)"},
+    },
     "FILL1": {"inputs": [], "outputs": [], "functions": {}},
     "FILL4": {"inputs": [], "outputs": [], "functions": {}},
 }
@@ -57,11 +62,19 @@ def check_ports(cell, inputs, outputs, functions, delays):
         if unknown:
             raise ValueError(f"{cell}: {output} = {expression} names {sorted(unknown)}, which are not inputs")
 
-    for (source, target), pair in (delays or {}).items():
+    for (source, target, condition), pair in (delays or {}).items():
         if source not in inputs or target not in outputs:
             raise ValueError(f"{cell}: delay from {source} to {target} is not an input to output arc")
         if len(pair) != 2 or not all(math.isfinite(value) and value > 0 for value in pair):
             raise ValueError(f"{cell}: delay from {source} to {target} must be a positive (rise, fall) pair, not {pair}")
+        if condition is None:
+            continue
+        names = set(IDENTIFIER.findall(re.sub(r"\d+'[bB][01]", "", condition)))
+        if not names or not names <= set(inputs) - {source}:
+            raise ValueError(f"{cell}: delay from {source} to {target} has the condition {condition!r}, "
+                             f"which must name side inputs alone")
+        if (source, target, None) not in delays:
+            raise ValueError(f"{cell}: delay from {source} to {target} under {condition} has no unconditional delay for ifnone")
 
 
 def verilog_model(cell, inputs, outputs, functions, delays=None):
@@ -83,9 +96,14 @@ def verilog_model(cell, inputs, outputs, functions, delays=None):
 
     if delays:
         lines += ["", "\t// timing", "\tspecify"]
-        for (source, target), (rise, fall) in delays.items():
+        conditional = {(source, target) for source, target, condition in delays if condition is not None}
+        for (source, target, condition), (rise, fall) in delays.items():
+            if condition is not None:
+                prefix = f"if ({condition}) "
+            else:
+                prefix = "ifnone " if (source, target) in conditional else ""
             for edge in ["posedge", "negedge"]:
-                lines.append(f"\t\t({edge} {source} => ({target} : {source})) = ({rise:g},{fall:g});")
+                lines.append(f"\t\t{prefix}({edge} {source} => ({target} : {source})) = ({rise:g},{fall:g});")
         lines.append("\tendspecify")
 
     lines += ["", "endmodule", "`endcelldefine", ""]
@@ -104,7 +122,8 @@ MIDDLE = 3
 
 
 def liberty_delays(path):
-    """{cell: {(related, pin): (rise, fall)}} at the middle point of each cell_rise and cell_fall table, in ns."""
+    """{cell: {(related, pin, condition): (rise, fall)}} at the middle point of each cell_rise and cell_fall table,
+    in ns. The condition is the group's sdf_cond, or None for a group without when."""
     text = Path(path).read_text()
     found = {}
     for cell, body in re.findall(r"(?ms)^  cell \((\w+)\) \{(.*?)^  \}", text):
@@ -124,7 +143,14 @@ def liberty_delays(path):
                     if len(rows) <= MIDDLE or any(len(row) <= MIDDLE for row in rows):
                         raise ValueError(f"{path}: {cell}/{pin} {kind} is smaller than 7 by 7")
                     pair.append(rows[MIDDLE][MIDDLE])
-                arcs[related.group(1), pin] = tuple(pair)
+                when = re.search(r'when : "([^"]*)"', timing)
+                sdf_cond = re.search(r'sdf_cond : "([^"]*)"', timing)
+                if bool(when) != bool(sdf_cond):
+                    raise ValueError(f"{path}: {cell}/{pin} has a timing group from {related.group(1)} with when or sdf_cond alone")
+                key = (related.group(1), pin, sdf_cond.group(1) if sdf_cond else None)
+                if key in arcs:
+                    raise ValueError(f"{path}: {cell}/{pin} has two timing groups from {key[0]} under {key[2] or 'no condition'}")
+                arcs[key] = tuple(pair)
         found[cell] = arcs
     if not found:
         raise ValueError(f"{path}: no cell groups")
