@@ -1,4 +1,4 @@
-CELLS := INV_X1 BUF_X2 TIE MIN3_X1 MAJ3_X1 FA_X1 FILL1 FILL4
+CELLS := INV_X1 BUF_X2 TIE MIN3_X1 MAJ3_X1 MAJ3P_X1 FA_X1 FAP_X1 FILL1 FILL4
 SCHEMATICS := $(CELLS)
 PYTHON311 ?= python3.11
 VENV := .venv/fuma
@@ -13,7 +13,7 @@ KIT_ADDER := sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1
 WORKERS ?= $(shell nproc)
 TYPICAL := lib/fuma_typ_1p20V_25C.lib
 
-.PHONY: all venvs spice gds lef extract lib kit block verilog views test unit unit-rules signoff clean
+.PHONY: all venvs spice gds lef extract lib kit block verilog views sizing test unit unit-rules signoff clean
 
 all: spice gds lef lib verilog
 
@@ -63,6 +63,10 @@ views: spice gds lef lib
 	cp build/lib/*.lib lib/
 	$(PYTHON) -m fuma.views.verilog verilog --liberty $(TYPICAL)
 
+# the sizing loop rewrites fuma/circuits/sized.toml and doc/sizing.rst; make views then redraws the sized cells
+sizing: extract $(HDL21)/ready
+	$(PYTHON) -m fuma.sizing --workers $(WORKERS) MAJ3_X1 FA_X1
+
 test: unit kit block signoff
 
 unit: all
@@ -84,6 +88,7 @@ BLOCK_LOGS := $(BLOCK_WORK)/logs/ihp-sg13g2/voted_bus/base
 block: gds lef
 	@[ -n "$(FLOW_HOME)" ] && [ -f "$(FLOW_HOME)/Makefile" ] || { echo "block: FLOW_HOME does not name the OpenROAD flow scripts"; exit 1; }
 	@command -v openroad >/dev/null && command -v yosys >/dev/null || { echo "block: openroad and yosys must be on PATH"; exit 1; }
+	rm -rf $(BLOCK_WORK)
 	mkdir -p build/block
 	start=$$(date +%s); \
 	TMPDIR=/tmp $(MAKE) -C build/block -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) \

@@ -47,6 +47,27 @@ BENCHES = {
             ("sg13g2_xor2_1", "S B X"),
         ],
     },
+    "energy_maj3p": {
+        "title": "MAJ3P_X1 beside MAJ3_X1, the sized and the unsized majority, energy and FO4 delay",
+        "inputs": ["A", "B", "C"],
+        "outputs": {"Y": lambda a, b, c: int(a + b + c >= 2)},
+        "fuma": ("MAJ3P_X1", "A B C Y"),
+        "kit": [("MAJ3_X1", "A B C Y")],
+        "sides": ("sized", "unsized"),
+        "inputs_counted": True,
+    },
+    "energy_fap": {
+        "title": "FAP_X1 beside FA_X1, the sized and the unsized full adder, energy and FO4 delay",
+        "inputs": ["A", "B", "CI"],
+        "outputs": {
+            "S": lambda a, b, ci: a ^ b ^ ci,
+            "CO": lambda a, b, ci: int(a + b + ci >= 2),
+        },
+        "fuma": ("FAP_X1", "A B CI S CO"),
+        "kit": [("FA_X1", "A B CI S CO")],
+        "sides": ("sized", "unsized"),
+        "inputs_counted": True,
+    },
 }
 
 LEAKAGE = {
@@ -127,11 +148,11 @@ def measures(side, inputs, vectors, outputs):
     return names, lines
 
 
-def figures(side, names, transitions):
+def figures(side, names, transitions, counted=False):
     start = ns(STEP_NS)
     stop = ns((transitions + 1) * STEP_NS)
     duration = f"{transitions * STEP_NS:.4g}e-9"
-    return [
+    lines = [
         f"compose {side}_delays values {' '.join(names)}",
         f"let {side}_delay = vecmax({side}_delays)",
         f"let {side}_supply = -v({side}_vdd) * i(v{side})",
@@ -139,6 +160,19 @@ def figures(side, names, transitions):
         f"let {side}_power = {side}_total / {duration}",
         f"let {side}_energy = {side}_total / {transitions}",
         f"let {side}_pdp = {side}_power * {side}_delay",
+    ]
+    if counted:
+        # the drivers' energy for the cell's inputs: their last stage's supply, less that of the bare stages
+        lines += [
+            f"let {side}_in_supply = -v({side}_in_vdd) * i(v{side}_in)",
+            f"meas tran {side}_in_total integ {side}_in_supply from={start} to={stop} >> measures.txt",
+            f"let {side}_input = ({side}_in_total - bare_total) / {transitions}",
+            f"let {side}_cell_pdp = {side}_pdp",
+            f"let {side}_pdp = ({side}_total + {side}_in_total - bare_total) / {duration} * {side}_delay",
+            f"let {side}_input_fj = {side}_input * 1e15",
+            f"let {side}_cell_pdp_fj = {side}_cell_pdp * 1e15",
+        ]
+    return lines + [
         f"let {side}_power_uw = {side}_power * 1e6",
         f"let {side}_delay_ps = {side}_delay * 1e12",
         f"let {side}_pdp_fj = {side}_pdp * 1e15",
@@ -146,18 +180,29 @@ def figures(side, names, transitions):
     ]
 
 
-def deck(name):
+def deck(name, cell=None, reference=True):
+    """The bench's deck; cell names the first side's cell in place of the bench's own, and without the reference
+    side the deck holds the first side alone, as the sizing loop runs it. Where the bench counts the inputs, each
+    side's last driver stage has a supply of its own, and a bare driver chain with no cell gives what those stages
+    spend on themselves."""
     bench = BENCHES[name]
+    counted = bench.get("inputs_counted", False)
     inputs = bench["inputs"]
     width = len(inputs)
     vectors = sequence(width)
     transitions = len(vectors) - 1
     outputs = bench["outputs"]
-    cell, pins = bench["fuma"]
+    own, pins = bench["fuma"]
+    cell = cell or own
+    first, second = bench.get("sides", ("fuma", "kit"))
+    sides = [first, second] if reference else [first]
     lines = [bench["title"], f"* written by python3 benches/energy.py {name}", ""]
 
     lines.append("* supplies")
-    lines += ["vdrive drive 0 {vdd}", "vload load 0 {vdd}", "vfuma fuma_vdd 0 {vdd}", "vkit kit_vdd 0 {vdd}", ""]
+    lines += ["vdrive drive 0 {vdd}", "vload load 0 {vdd}", *(f"v{side} {side}_vdd 0 {{vdd}}" for side in sides)]
+    if counted:
+        lines += [*(f"v{side}_in {side}_in_vdd 0 {{vdd}}" for side in sides), "vbare bare_vdd 0 {vdd}"]
+    lines.append("")
 
     lines.append(f"* input vectors ({joined(inputs)}), one each {STEP_NS:g} ns")
     lines.append("* " + " ".join(format(vector, f"0{width}b") for vector in vectors))
@@ -166,25 +211,27 @@ def deck(name):
     lines.append("")
 
     lines.append("* two INV_X1 stages before each input")
-    for side in "fk":
+    for side in [*sides, "bare"] if counted else sides:
+        last = f"{side}_in_vdd" if counted and side != "bare" else "bare_vdd" if side == "bare" else "drive"
         for pin in inputs:
             node = pin.lower()
-            lines.append(f"x{side}{node}1 {node} {side}{node}1 drive 0 INV_X1")
-            lines.append(f"x{side}{node}2 {side}{node}1 {side}{node} drive 0 INV_X1")
+            lines.append(f"x{side[0]}{node}1 {node} {side[0]}{node}1 drive 0 INV_X1")
+            lines.append(f"x{side[0]}{node}2 {side[0]}{node}1 {side[0]}{node} {last} 0 INV_X1")
     lines.append("")
 
     lines.append("* cells")
-    nodes = " ".join("f" + pin.lower() for pin in pins.split())
-    lines.append(f"xfuma {nodes} fuma_vdd 0 {cell}")
-    for i, (kit, ports) in enumerate(bench["kit"]):
-        nodes = " ".join("k" + port.lower() for port in ports.split())
-        lines.append(f"xkit{i + 1} {nodes} kit_vdd 0 {kit}")
+    nodes = " ".join(first[0] + pin.lower() for pin in pins.split())
+    lines.append(f"x{first} {nodes} {first}_vdd 0 {cell}")
+    if reference:
+        for i, (part, ports) in enumerate(bench["kit"]):
+            nodes = " ".join(second[0] + port.lower() for port in ports.split())
+            lines.append(f"x{second}{i + 1} {nodes} {second}_vdd 0 {part}")
     lines.append("")
 
     lines.append(f"* {LOADS} INV_X1 loads on each output")
-    for side in "fk":
+    for side in sides:
         for output in outputs:
-            node = side + output.lower()
+            node = side[0] + output.lower()
             for j in range(1, LOADS + 1):
                 lines.append(f"x{node}{j} {node} {node}{j} load 0 INV_X1")
     lines.append("")
@@ -192,18 +239,28 @@ def deck(name):
     lines.append(".control")
     lines.append(f"tran {TIME_STEP} {ns((transitions + 1) * STEP_NS)}")
     lines.append("let half = 0.5 * v(drive)[0]")
-    for side in ["fuma", "kit"]:
+    if counted:
+        lines.append("let bare_supply = -v(bare_vdd) * i(vbare)")
+        lines.append(f"meas tran bare_total integ bare_supply from={ns(STEP_NS)} to={ns((transitions + 1) * STEP_NS)} >> measures.txt")
+    for side in sides:
         lines.append("")
         lines.append(f"* {side} delays from each input that changed, and supply energy")
         names, block = measures(side, inputs, vectors, outputs)
         lines += block
-        lines += figures(side, names, transitions)
-    lines.append("let pdp_ratio = fuma_pdp / kit_pdp")
+        lines += figures(side, names, transitions, counted)
+    if reference:
+        lines.append(f"let pdp_ratio = {first}_pdp / {second}_pdp")
+        if counted:
+            lines.append(f"let cell_pdp_ratio = {first}_cell_pdp / {second}_cell_pdp")
     lines.append("")
-    for side in ["fuma", "kit"]:
-        for figure in ["power_uw", "delay_ps", "pdp_fj", "energy_fj"]:
+    shown = ["power_uw", "delay_ps", "pdp_fj", "energy_fj", *(["input_fj", "cell_pdp_fj"] if counted else [])]
+    for side in sides:
+        for figure in shown:
             lines.append(f'echo "{side}_{figure} = $&{side}_{figure}"')
-    lines.append('echo "pdp_ratio = $&pdp_ratio"')
+    if reference:
+        lines.append('echo "pdp_ratio = $&pdp_ratio"')
+        if counted:
+            lines.append('echo "cell_pdp_ratio = $&cell_pdp_ratio"')
     lines += [".endc", ".end", ""]
     return "\n".join(lines).replace(">>", ">", 1)
 

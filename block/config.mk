@@ -9,7 +9,7 @@ export SDC_FILE = $(BLOCK)/voted_bus.sdc
 
 # the library in place of the platform's cells
 export SC_LEF = $(ROOT)/lef/fuma_site.lef
-export ADDITIONAL_LEFS = $(addprefix $(ROOT)/lef/,INV_X1.lef BUF_X2.lef TIE.lef MIN3_X1.lef MAJ3_X1.lef FA_X1.lef FILL1.lef FILL4.lef)
+export ADDITIONAL_LEFS = $(addprefix $(ROOT)/lef/,INV_X1.lef BUF_X2.lef TIE.lef MIN3_X1.lef MAJ3_X1.lef MAJ3P_X1.lef FA_X1.lef FAP_X1.lef FILL1.lef FILL4.lef)
 export TYP_LIB_FILES = $(ROOT)/lib/fuma_typ_1p20V_25C.lib
 export SLOW_LIB_FILES = $(ROOT)/lib/fuma_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(ROOT)/lib/fuma_fast_1p32V_m40C.lib

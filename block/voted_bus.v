@@ -1,8 +1,8 @@
 // eight voted bits: each output is the majority of three buffered copies
-module voted_bus (a, b, c, y, z, s, co, hi, lo);
+module voted_bus (a, b, c, y, z, s, co, yp, sp, cop, hi, lo);
   input [7:0] a, b, c;
   output [7:0] y;
-  output z, s, co, hi, lo;
+  output z, s, co, yp, sp, cop, hi, lo;
 
   wire [7:0] a_buf, b_buf, c_buf;
   wire y0_n;
@@ -23,6 +23,10 @@ module voted_bus (a, b, c, y, z, s, co, hi, lo);
 
   // the three buffered copies of bit 1 added
   FA_X1 add (.A(a_buf[1]), .B(b_buf[1]), .CI(c_buf[1]), .S(s), .CO(co));
+
+  // the sized cells: a second vote of bit 2, and the three buffered copies of bit 2 added
+  MAJ3P_X1 vote_p (.A(a_buf[2]), .B(b_buf[2]), .C(c_buf[2]), .Y(yp));
+  FAP_X1 add_p (.A(a_buf[2]), .B(b_buf[2]), .CI(c_buf[2]), .S(sp), .CO(cop));
 
   TIE tie (.HI(hi), .LO(lo));
 endmodule

@@ -153,6 +153,172 @@ BUF_X2, MAJ3_X1 and FA_X1 have the lower PDP. BUF_X2 and MAJ3_X1 are below their
 
 MAJ3_X1 leaks 0.730 (typical), 0.682 (slow) and 0.747 (fast) times as much as the kit majority as wired, and FA_X1 0.770, 0.647 and 0.910 times as much as the kit's mapped adder, from the stretch rows maj3_leakage_ratio and fa_leakage_ratio of the benches ``leakage_maj3`` and ``leakage_fa`` in the same run.
 
+Sized cells
+-----------
+
+MAJ3P_X1 and FAP_X1 are MAJ3_X1 and FA_X1 with the widths that the sizing loop chose (reference manual, section Sizing). The benches ``energy_maj3p`` and ``energy_fap`` hold each sized cell beside its unsized cell, with the drivers and loads of the kit comparison, and also measure the energy that the drivers spend on each cell's inputs. The PDP column has the definition of the tables above, the cell's own supply alone, and so stands beside the kit's PDP from ``energy_maj3`` and ``energy_fa``; the unsized cells give the same figures on both benches to four digits. The PDP with inputs counts the input energy too. It is the figure that the loop minimised and that the rows maj3p_pdp_ratio and fap_pdp_ratio bound at 1.0. The kit's cells are not on the sizing benches, so their input energy was not measured.
+
+Typical corner, sized
+~~~~~~~~~~~~~~~~~~~~~
+
+typ_1p20V_25C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - FO4 delay (ps)
+     - Energy per transition (fJ)
+     - Input energy per transition (fJ)
+     - PDP (fJ)
+     - PDP with inputs (fJ)
+   * - MAJ3_X1
+     - 157.8
+     - 11.62
+     - 6.95
+     - 1.833
+     - 2.930
+   * - MAJ3P_X1
+     - 166.2
+     - 10.82
+     - 5.84
+     - 1.798
+     - 2.769
+   * - kit majority
+     - 169.2
+     - 12.52
+     - not measured
+     - 2.119
+     - not measured
+   * - FA_X1
+     - 300.0
+     - 28.33
+     - 16.33
+     - 8.500
+     - 13.399
+   * - FAP_X1
+     - 278.7
+     - 27.02
+     - 17.33
+     - 7.529
+     - 12.359
+   * - kit mapped adder
+     - 277.7
+     - 34.30
+     - not measured
+     - 9.527
+     - not measured
+
+PDP with inputs, sized over unsized: 0.945 (MAJ3P_X1) and 0.922 (FAP_X1). PDP, sized over unsized: 0.981 and 0.886. PDP, sized over kit: 0.849 and 0.790.
+
+Slow corner, sized
+~~~~~~~~~~~~~~~~~~
+
+slow_1p08V_125C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - FO4 delay (ps)
+     - Energy per transition (fJ)
+     - Input energy per transition (fJ)
+     - PDP (fJ)
+     - PDP with inputs (fJ)
+   * - MAJ3_X1
+     - 250.9
+     - 9.28
+     - 5.45
+     - 2.329
+     - 3.696
+   * - MAJ3P_X1
+     - 264.7
+     - 8.62
+     - 4.60
+     - 2.283
+     - 3.500
+   * - kit majority
+     - 266.0
+     - 9.96
+     - not measured
+     - 2.648
+     - not measured
+   * - FA_X1
+     - 480.6
+     - 22.55
+     - 12.83
+     - 10.836
+     - 17.004
+   * - FAP_X1
+     - 446.4
+     - 21.51
+     - 13.60
+     - 9.602
+     - 15.673
+   * - kit mapped adder
+     - 438.9
+     - 27.26
+     - not measured
+     - 11.963
+     - not measured
+
+PDP with inputs, sized over unsized: 0.947 (MAJ3P_X1) and 0.922 (FAP_X1). PDP, sized over unsized: 0.980 and 0.886. PDP, sized over kit: 0.862 and 0.803.
+
+Fast corner, sized
+~~~~~~~~~~~~~~~~~~
+
+fast_1p32V_m40C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - FO4 delay (ps)
+     - Energy per transition (fJ)
+     - Input energy per transition (fJ)
+     - PDP (fJ)
+     - PDP with inputs (fJ)
+   * - MAJ3_X1
+     - 101.7
+     - 14.40
+     - 8.67
+     - 1.465
+     - 2.347
+   * - MAJ3P_X1
+     - 107.1
+     - 13.41
+     - 7.27
+     - 1.436
+     - 2.215
+   * - kit majority
+     - 114.0
+     - 15.55
+     - not measured
+     - 1.773
+     - not measured
+   * - FA_X1
+     - 194.6
+     - 35.21
+     - 20.37
+     - 6.850
+     - 10.812
+   * - FAP_X1
+     - 181.7
+     - 33.55
+     - 21.65
+     - 6.094
+     - 10.027
+   * - kit mapped adder
+     - 178.7
+     - 42.68
+     - not measured
+     - 7.627
+     - not measured
+
+PDP with inputs, sized over unsized: 0.944 (MAJ3P_X1) and 0.927 (FAP_X1). PDP, sized over unsized: 0.981 and 0.890. PDP, sized over kit: 0.810 and 0.799.
+
+Both sized cells meet their binding rows at every corner and miss the stretch rows' 0.85. MAJ3P_X1 narrows the MIN3 network (0.555 and 0.84 um against 0.74 and 1.12 um) and the output PMOS (0.895 um). It is 5 % slower than MAJ3_X1 and takes 16 % less input energy, so its own PDP falls by 2 % and its PDP with inputs by 5 %. FAP_X1 widens the carry stage (0.925 and 1.4 um) and narrows the output inverters (0.555 and 0.84 um). It is 7 % faster than FA_X1, takes 6 % more input energy and 5 % less of its own, so its own PDP falls by 11 % and its PDP with inputs by 8 %, and it is still 0.4 to 1.7 % slower than the kit's mapped adder.
+
 Sources of the figures
 ----------------------
 
@@ -165,6 +331,8 @@ Sources of the figures
      - ``SIZE`` of the macro in ``lef/CELL.lef`` and in the kit's ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef``. The kit majority and the kit's mapped adder are the sums of their cells.
    * - FO4 delay, energy, PDP
      - ``signoff run signoff/fuma.toml``, 2026-12-20, benches ``energy_inv``, ``energy_buf``, ``energy_maj3`` and ``energy_fa`` at each corner of the table, as printed in ``build/signoff/fuma/spec/BENCH/CORNER/run.log`` (figures ``fuma_delay_ps``, ``fuma_energy_fj``, ``fuma_pdp_fj``, the ``kit_`` figures and ``pdp_ratio``).
+   * - Sized cells
+     - ``signoff run signoff/fuma.toml -v``, 2026-12-20, benches ``energy_maj3p`` and ``energy_fap`` at each corner, as printed in ``build/signoff/fuma/spec/BENCH/CORNER/run.log`` (figures ``sized_`` and ``unsized_`` with ``delay_ps``, ``energy_fj``, ``input_fj``, ``cell_pdp_fj`` and ``pdp_fj``, and ``pdp_ratio``, ``cell_pdp_ratio``); the kit's PDP from ``energy_maj3`` and ``energy_fa`` in the same run.
    * - Leakage, Fuma
      - ``cell_leakage_power`` (the mean over input states) of ``lib/fuma_CORNER.lib``, the Liberty that the project's characteriser writes (``make lib``), as it stood on 2026-12-20.
    * - Leakage, kit

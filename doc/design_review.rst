@@ -250,7 +250,7 @@ Release 1 was rebuilt from a clean clone and its figures, refusals and documents
 Review of the compact plan
 --------------------------
 
-The compact stick of release 2 (gates at the contacted pitch, poly groups, pads that move off crossings, straps off their pads, Metal2 on tracks 3 to 7, the poly lane, narrow tap columns and DigiBnd on every cell) was given with the requirements alone to a fresh reviewer. The reviewer worked the cases below by hand and through the kit's deck on small test layouts, and ran Magic's extraction with and without DigiBnd.
+The compact stick of release 2 (gates at the contacted pitch, poly groups, pads that move off crossings, straps off their pads, Metal2 on tracks 3 to 7, the poly lane, narrow tap columns and DigiBnd on every cell) was given with the requirements alone to a fresh reviewer. The reviewer worked the cases below from the rule values and through the kit's deck on small test layouts, and ran Magic's extraction with and without DigiBnd.
 
 .. list-table::
    :header-rows: 1
@@ -333,3 +333,55 @@ The compact stick of release 2 (gates at the contacted pitch, poly groups, pads 
      - ``tests/test_draw.py`` (``test_one_digibnd_on_the_outline``).
 
 Checked and found sound by the reviewer: the 3-site inverter geometry in deep and flat runs, pad moves of 0.085 um, the 0.255 um contacted pitch, Cnt.f, Cnt.e, M1.c1, abutment of two rows in all four flips with a tap column, tap-row contacts across the DigiBnd edge, LU.d first firing at 17 sites without taps, and Magic's netlist with and without DigiBnd. Not checked by the reviewer: netgen against the schematics, Magic's DRC, antennas and density, OpenROAD pin access, and whole MAJ3_X1, FA and flop layouts. Of these, ``signoff run`` runs netgen on every whole cell and the routed block runs OpenROAD's pin access on every row cell; Magic's DRC, antennas and density are not run on the cells.
+
+Review of the sizing loop
+-------------------------
+
+The sizing loop of release 2 and the sized cells it adds (``fuma/sizing.py``, the sizing benches, MAJ3P_X1 and FAP_X1) were given with the requirements to a fresh reviewer, who read the changes, drew the sized cells under three hash seeds, compared the candidates' extracted netlists with those of the chosen cells, and ran the committed sizing decks at each corner and the drivers' supply with and without the cell. S7 was found by the first ``signoff run`` on the sized cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 27 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - high
+     - CI does not rerun the loop, which the reviewer estimated at 15 to 20 minutes on 2 cores.
+     - The loop was timed on 2 cores, and with the characterisation of the sized cells the whole CI run would pass 60 minutes; the reference manual says so and how to rerun the loop. CI rebuilds the sized cells from the committed widths.
+     - The reference manual, sections Sizing and Run times; ``[[rebuilt]]`` of ``spice/*.spice`` in ``signoff run``; ``tests/test_sizing.py`` (``test_record_names_its_generator_and_the_chosen_candidates``).
+   * - S2
+     - medium
+     - The sized cells, their rows and the block had no sign-off run, and ``signoff/pending`` still held the loop as not built.
+     - ``signoff run`` on the library with the sized cells in the block; the stretch rows missed stand in ``signoff/pending`` with their figures.
+     - ``signoff run signoff/fuma.toml``.
+   * - S3
+     - medium
+     - The PDP counted the cell's own supply alone, so wider gates passed their cost to the drivers: with the input energy, the first MAJ3P_X1 choice was 0.3 % worse than MAJ3_X1.
+     - The sizing benches count the drivers' energy for the cell's inputs, against a driver chain with no cell, and the loop ranks on that PDP.
+     - ``tests/test_energy_bench.py`` (``test_sized_deck_against_hand_calculation``, ``test_sized_deck_counts_input_charge_once``); ``tests/test_sizing.py`` (``test_bench_pdp_counts_the_inputs``).
+   * - S4
+     - low
+     - Both searches stopped at the count, candidates outside the limits spent it, and every mirror candidate whose devices fold failed to draw.
+     - 40 candidates a cell; a neighbour outside the limits is no candidate; the record says why each search stopped. Folded mirror candidates still fail and stand as ``todo:SIZING_FOLDS``.
+     - ``tests/test_sizing.py`` (``test_search_*``); ``doc/sizing.rst``.
+   * - S5
+     - low
+     - ``fold()`` and the generator's ``--set``, ``--name`` and ``--show`` had no tests, the sizing benches no hand calculation, and the second-simulation test left a netlist behind when it failed.
+     - Tests for each; the netlist is removed in a ``finally``.
+     - ``tests/test_stick.py`` (``test_fold_pairs_share_a_count``), ``tests/test_sizing.py`` (``test_generator_*``, ``test_candidate_against_the_energy_bench``), ``tests/test_energy_bench.py``.
+   * - S6
+     - low
+     - The loop took a stale extracted netlist of a candidate's name as fresh, and the cell report did not list the sized cells.
+     - The loop deletes the candidate's netlist before it extracts; ``doc/cells.rst`` lists MAJ3P_X1 and FAP_X1.
+     - ``fuma/sizing.py`` (``evaluate``); ``doc/cells.rst``.
+   * - S7
+     - high
+     - The first MAJ3P_X1 choice (gate 0.925/1.4 um, output 0.74/0.895 um) failed Gat.d: a diffusion wider than the gate beyond its contact ended 0.04 um from that gate's poly. The loop drew, extracted and simulated it, and ran no DRC.
+     - Such a diffusion steps down Gat.d short of the narrower gate. The loop runs the kit's DRC deck on the best candidate, and on the next while one fails.
+     - ``tests/test_draw.py`` (``test_unequal_widths_across_a_contact_pass_the_deck``); ``tests/test_sizing.py`` (``test_dirty_best_gives_way_to_the_next``).
+
+Checked and found sound by the reviewer: the same GDS for both sized cells under three hash seeds, the chosen cells' extracted netlists equal to those of their candidates, unique candidate names across workers, failed candidates never chosen, the sizing decks equal to the generator's output, and the unchanged Liberty of the other cells. Not checked by the reviewer: the second-simulation test, which writes into ``build/``.

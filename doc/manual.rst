@@ -107,6 +107,19 @@ Verilog specify delays are the middle point (slew 0.3294 ns, load 0.0648 pF) of 
 
 The transient runs take at least 200 time steps each. In a run of MAJ3_X1 and INV_X1 at the slow corner on 2026-12-19 against 400 steps, 50 and 100 steps left the delays and slews within 0.8 % but moved the internal energy of the first slew row by up to 8 %, because the energy is the difference of two larger charges, while 200 steps kept it within 0.8 %.
 
+Sizing
+------
+
+``python -m fuma.sizing MAJ3_X1 FA_X1`` (``make sizing``) searches the device widths of MAJ3_X1 and FA_X1 for the least PDP, as Low Power Dynamic CMOS Full-Adder Cell, section IV, sizes its adders. The widths come in groups, each an NMOS and a PMOS width of the generator: for MAJ3_X1 the MIN3 network (``gate``) and the output inverter (``output``), and for FA_X1 the carry stage (``carry``), the sum stage (``sum``) and the two output inverters (``output``). MAJ3_X1 is sized with its output inverter, so it needs no inverters added for the comparison.
+
+A candidate is written by the generator under its own name (``python -m fuma.circuits DIR CELL --name NAME --set group.wn=UM``), drawn, and extracted by ``signoff extract`` from a configuration in its own run folder under ``build/sizing/``. It is then simulated alone at the typical corner on the sized side of the bench ``energy_maj3p`` or ``energy_fap``, one ngspice thread a run, with the candidates shared among ``WORKERS`` processes. A candidate that fails to draw, extract or simulate is recorded with its reason and never chosen.
+
+The search starts from the unsized widths. Each round takes the best candidate so far and tries, group by group, its NMOS and PMOS widths scaled together by 0.75, 1.25 and 1.5, and its PMOS width alone by 0.8 and 1.25, each rounded to the 5 nm grid. A width under 0.37 um (the narrowest NMOS that draws) or over two fingers of the template's limits (1.94 um NMOS, 2.9 um PMOS) makes no candidate. The search stops when a whole round finds nothing better, or at 40 candidates a cell. The kit's DRC deck then runs on the best candidate, and on the next best while one fails. The loop writes the chosen widths to ``fuma/circuits/sized.toml``, from which the generator builds MAJ3P_X1 and FAP_X1 (P for the least PDP), and the record of every candidate to ``doc/sizing.rst``.
+
+The PDP of the sizing benches counts the energy that the drivers spend on the cell's inputs. Each side's last driver stage has a supply of its own, and a third driver chain with no cell gives what those stages spend on themselves. Without that energy, wider gates pass their cost to the stage before them: in the record's run, MAJ3_X1 candidate 12 (gate 0.925/1.4 um, output PMOS 0.895 um) has 4 % less PDP than the unsized cell on the cell's own supply (energy times delay, 11.89 fJ by 147.9 ps against 11.62 fJ by 157.8 ps), and 0.3 % more with its inputs counted. The comparison benches against the kit leave the input energy out, as Comparison with the kit, section Left out, says.
+
+CI does not rerun the loop, because with it the whole run would pass 60 minutes on 2 cores (see Run times). It rebuilds MAJ3P_X1 and FAP_X1 from the committed widths, and signoff judges them as library cells, with the rows ``maj3p_pdp_ratio`` and ``fap_pdp_ratio``. To rerun the loop, run ``make sizing``, then ``make views``, and commit ``fuma/circuits/sized.toml``, ``doc/sizing.rst`` and the views.
+
 Run times
 ---------
 

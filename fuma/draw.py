@@ -344,17 +344,23 @@ def draw_devices(canvas, stick, routing, placement):
         if column.kind != "gate":
             continue
         x = at(index)
-        edges = []
-        for side, sense in ((index - 1, -1), (index + 1, 1)):
-            if side in contacted:
-                edges.append(at(side) + sense * end)
-            elif 0 <= side + sense < len(columns) and columns[side + sense].kind == "gate":
-                edges.append((x + at(side + sense)) / 2)
-            else:
-                edges.append(x + sense * (gate_half + rule("Act.c")))
         n, p = column.devices
-        canvas.box("Activ", edges[0], t.nmos.bottom, edges[1], t.nmos.bottom + n.width)
-        canvas.box("Activ", edges[0], t.pmos.bottom, edges[1], t.pmos.bottom + p.width)
+        for k, (device, band) in enumerate(((n, t.nmos), (p, t.pmos))):
+            edges = []
+            for side, sense in ((index - 1, -1), (index + 1, 1)):
+                beyond = side + sense
+                neighbour = columns[beyond] if 0 <= beyond < len(columns) and columns[beyond].kind == "gate" else None
+                if side in contacted:
+                    edge = at(side) + sense * end
+                    # a diffusion wider than the gate beyond the contact steps down Gat.d short of that gate
+                    if neighbour is not None and neighbour.devices[k].width < device.width:
+                        edge = at(beyond) - sense * (gate_half + rule("Gat.d"))
+                    edges.append(edge)
+                elif neighbour is not None:
+                    edges.append((x + at(beyond)) / 2)
+                else:
+                    edges.append(x + sense * (gate_half + rule("Act.c")))
+            canvas.box("Activ", edges[0], band.bottom, edges[1], band.bottom + device.width)
         canvas.box("GatPoly", x - gate_half, t.npoly.bottom, x + gate_half, t.npad.bottom)
         canvas.box("GatPoly", x - gate_half, t.ppad.top, x + gate_half, snap(t.pmos.bottom + p.width + rule("Gat.c")))
 

@@ -77,13 +77,28 @@ def read_netlist(path, cell=None):
 
 
 def fold(netlist, limits):
-    """Split each device wider than its finger limit ({"n": um, "p": um}) into equal fingers on the grid."""
+    """Split each device wider than its finger limit ({"n": um, "p": um}) into equal fingers on the grid.
+
+    Where a gate net drives one NMOS and one PMOS, both take the larger finger count, so that the fingers still
+    pair up in columns."""
     grid = 5
+
+    def needed(device):
+        return -(-round(device.width * 1000) // round(limits[device.kind] * 1000))
+
+    by_gate = {}
+    for device in netlist.devices:
+        by_gate.setdefault(device.gate, []).append(device)
+    counts = {}
+    for devices in by_gate.values():
+        kinds = sorted(device.kind for device in devices)
+        shared = max(needed(device) for device in devices) if kinds == ["n", "p"] else None
+        for device in devices:
+            counts[device.name] = shared or needed(device)
     devices = []
     for device in netlist.devices:
         width = round(device.width * 1000)
-        limit = round(limits[device.kind] * 1000)
-        count = -(-width // limit)
+        count = counts[device.name]
         if count <= 1:
             devices.append(device)
             continue

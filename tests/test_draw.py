@@ -335,3 +335,24 @@ def test_tap_column_passes_the_deck(tmp_path):
     draw_frame(canvas, Template(), 20, taps=[], tap_x=[4.8])
     canvas.save(tmp_path / "TAP20.gds")
     assert kitdrc.run(tmp_path / "TAP20.gds", "TAP20", tmp_path / "drc") == {}
+
+
+# a diffusion wider than the gate beyond its contact steps down Gat.d short of that gate; the first MAJ3P_X1
+# choice stepped down 0.04 um from it
+def test_unequal_widths_across_a_contact_pass_the_deck(tmp_path):
+    draw_cell(ROOT / "tests" / "cases" / "maj3_unequal.spice", tmp_path / "MAJ3_UNEQUAL.gds")
+    assert kitdrc.run(tmp_path / "MAJ3_UNEQUAL.gds", "MAJ3_UNEQUAL", tmp_path / "drc") == {}
+
+
+# listed misses of the sizing record: candidates that the synthesiser cannot draw yet (todo:SIZING_FOLDS and
+# todo:SIZING_NARROW in signoff/pending)
+@pytest.mark.xfail(strict=True, raises=DrawError, reason="a folded mirror stage finds no routed order: no track left for a net")
+@pytest.mark.parametrize("case", ["maj3_wide_gate", "fa_wide_carry"])
+def test_folded_mirror_stage_draws(tmp_path, case):
+    spice = ROOT / "tests" / "cases" / f"{case}.spice"
+    draw_cell(spice, tmp_path / f"{case}.gds")
+
+
+@pytest.mark.xfail(strict=True, raises=DrawError, reason="a 0.63 um PMOS in the MIN3 network leaves no room for a VDD contact")
+def test_narrow_min3_network_draws(tmp_path):
+    draw_cell(ROOT / "tests" / "cases" / "maj3_narrow_pmos.spice", tmp_path / "maj3_narrow_pmos.gds")

@@ -72,6 +72,12 @@ A21O = {
     "rup": 9e3, "rdown": 5e3, "cin": {"A1": 1e-15, "A2": 1.5e-15, "B1": 2e-15}, "cout": 2e-15,
 }
 
+# the sized cells: stronger networks and other output loads; their inputs keep the 4 fF a driver sees, so that
+# rising and falling inputs still arrive together
+MAJORITY_SIZED = MAJORITY | {"rup": 7e3, "rdown": 3e3, "cout": 4e-15}
+SUM_SIZED = SUM | {"rup": 6e3, "rdown": 5e3, "cout": 2e-15}
+CARRY_SIZED = CARRY | {"rup": 7e3, "rdown": 4e3, "cout": 3e-15}
+
 PORTS = {
     "INV_X1": ("A Y VDD VSS", {"Y": INVERTER}),
     "sg13g2_inv_1": ("Y A VDD VSS", {"Y": KIT_INVERTER}),
@@ -81,6 +87,8 @@ PORTS = {
     "sg13g2_nand2_1": ("Y A B VDD VSS", {"Y": NAND}),
     "sg13g2_o21ai_1": ("Y A1 A2 B1 VDD VSS", {"Y": O21AI}),
     "FA_X1": ("A B CI S CO VDD VSS", {"S": SUM, "CO": CARRY}),
+    "MAJ3P_X1": ("A B C Y VDD VSS", {"Y": MAJORITY_SIZED}),
+    "FAP_X1": ("A B CI S CO VDD VSS", {"S": SUM_SIZED, "CO": CARRY_SIZED}),
     "sg13g2_and2_1": ("X A B VDD VSS", {"X": AND}),
     "sg13g2_xor2_1": ("X A B VDD VSS", {"X": XOR}),
     "sg13g2_a21o_1": ("X A1 A2 B1 VDD VSS", {"X": A21O}),
@@ -265,11 +273,11 @@ def hand_figures(delays, total, transitions):
     }
 
 
-def expected_cell(name, vectors):
+def expected_cell(name, vectors, cell=None):
     """The Fuma cell, one network for each output: each output that changes crosses half the supply
     RC ln 2 after the inputs, and each rise takes C VDD^2 from the supply."""
     bench = energy.BENCHES[name]
-    ports, parts = PORTS[bench["fuma"][0]]
+    ports, parts = PORTS[cell or bench["fuma"][0]]
     width = len(bench["inputs"])
     delays = []
     total = 0.0
@@ -456,6 +464,42 @@ def test_adder_deck_against_hand_calculation(tmp_path):
     assert compare(figures, "fuma", expected_cell("energy_fa", vectors)) == {}
     assert compare(figures, "kit", expected_waveforms("energy_fa", vectors)) == {}
     assert figures["pdp_ratio"] == pytest.approx(figures["fuma_pdp_fj"] / figures["kit_pdp_fj"], rel=1e-3)
+
+
+def with_inputs(hand, cell, inputs, vectors):
+    """The figures with the charge of the cell's input capacitance counted: C VDD^2 for each rise of a pin."""
+    width = len(inputs)
+    capacitance = input_capacitance(cell)
+    rises = {pin: sum(1 for before, after in zip(vectors, vectors[1:])
+                      if not energy.bits(before, width)[i] and energy.bits(after, width)[i]) for i, pin in enumerate(inputs)}
+    transitions = len(vectors) - 1
+    spent = sum(rises[pin] * capacitance[pin] for pin in inputs) * VDD ** 2
+    delay = hand["delay_ps"] * 1e-12
+    total = hand["energy_fj"] * 1e-15 * transitions + spent
+    return hand | {"input_fj": spent / transitions * 1e15, "cell_pdp_fj": hand["pdp_fj"],
+                   "pdp_fj": total / (transitions * energy.STEP_NS * 1e-9) * delay * 1e15}
+
+
+@pytest.mark.parametrize("name", ["energy_maj3p", "energy_fap"])
+def test_sized_deck_against_hand_calculation(tmp_path, name):
+    bench = energy.BENCHES[name]
+    vectors = energy.sequence(len(bench["inputs"]))
+    figures = simulate(with_ideal_parts(deck_text(name)), tmp_path)
+    for side, cell in (("sized", bench["fuma"][0]), ("unsized", bench["kit"][0][0])):
+        hand = with_inputs(expected_cell(name, vectors, cell), cell, bench["inputs"], vectors)
+        assert compare(figures, side, hand) == {}, side
+    assert figures["pdp_ratio"] == pytest.approx(figures["sized_pdp_fj"] / figures["unsized_pdp_fj"], rel=1e-3)
+    assert figures["cell_pdp_ratio"] == pytest.approx(figures["sized_cell_pdp_fj"] / figures["unsized_cell_pdp_fj"], rel=1e-3)
+
+
+def test_sized_deck_counts_input_charge_once(tmp_path):
+    # the input figure is the cell's input capacitance, not the driver's own load: twice or none is caught
+    bench = energy.BENCHES["energy_maj3p"]
+    vectors = energy.sequence(3)
+    figures = simulate(with_ideal_parts(deck_text("energy_maj3p")), tmp_path)
+    hand = with_inputs(expected_cell("energy_maj3p", vectors, "MAJ3P_X1"), "MAJ3P_X1", bench["inputs"], vectors)
+    assert figures["sized_input_fj"] == pytest.approx(hand["input_fj"], rel=TOLERANCE)
+    assert abs(figures["sized_input_fj"] / (2 * hand["input_fj"]) - 1) > 0.3
 
 
 def test_waveforms_agree_with_the_majority_calculation():

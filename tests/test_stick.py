@@ -254,9 +254,9 @@ def test_limit_zero():
 @pytest.mark.parametrize("width, fingers", [(0.97, [0.97]), (0.975, [0.49, 0.485]), (1.48, [0.74, 0.74]), (2.91, [0.97, 0.97, 0.97])])
 def test_fold_nmos(tmp_path, width, fingers):
     path = tmp_path / "WIDE.spice"
-    path.write_text(".subckt WIDE A Y VDD VSS\n"
+    path.write_text(".subckt WIDE A B Y VDD VSS\n"
                     f"xn Y A VSS VSS sg13_lv_nmos w={width}u l=0.13u\n"
-                    "xp Y A VDD VDD sg13_lv_pmos w=1.45u l=0.13u\n.ends\n")
+                    "xp Y B VDD VDD sg13_lv_pmos w=1.45u l=0.13u\n.ends\n")
     folded = fold(read_netlist(path), {"n": 0.97, "p": 1.45})
     assert [device.width for device in folded.of_kind("n")] == fingers
     assert [device.width for device in folded.of_kind("p")] == [1.45]
@@ -270,6 +270,33 @@ def test_fold_pmos_just_past_limit(tmp_path):
     folded = fold(read_netlist(path), {"n": 0.97, "p": 1.45})
     assert [device.width for device in folded.of_kind("p")] == [0.73, 0.725]
     assert {device.name for device in folded.of_kind("p")} == {"xp_f0", "xp_f1"}
+
+
+# a gate net with one NMOS and one PMOS folds both to the larger count, in either order of need
+@pytest.mark.parametrize("wn, wp, nfingers, pfingers", [
+    (0.975, 1.45, [0.49, 0.485], [0.725, 0.725]),
+    (0.74, 1.455, [0.37, 0.37], [0.73, 0.725]),
+    (0.97, 1.45, [0.97], [1.45]),
+])
+def test_fold_pairs_share_a_count(tmp_path, wn, wp, nfingers, pfingers):
+    path = tmp_path / "WIDE.spice"
+    path.write_text(".subckt WIDE A Y VDD VSS\n"
+                    f"xn Y A VSS VSS sg13_lv_nmos w={wn}u l=0.13u\n"
+                    f"xp Y A VDD VDD sg13_lv_pmos w={wp}u l=0.13u\n.ends\n")
+    folded = fold(read_netlist(path), {"n": 0.97, "p": 1.45})
+    assert [device.width for device in folded.of_kind("n")] == nfingers
+    assert [device.width for device in folded.of_kind("p")] == pfingers
+
+
+def test_fold_leaves_a_shared_gate_of_several_devices_unpaired(tmp_path):
+    path = tmp_path / "WIDE.spice"
+    path.write_text(".subckt WIDE A B Y VDD VSS\n"
+                    "xn1 Y A n1 VSS sg13_lv_nmos w=0.975u l=0.13u\nxn2 n1 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n"
+                    "xn3 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n"
+                    "xp Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ends\n")
+    folded = fold(read_netlist(path), {"n": 0.97, "p": 1.45})
+    assert [device.width for device in folded.of_kind("p")] == [1.12]
+    assert sorted(device.width for device in folded.of_kind("n")) == [0.485, 0.49, 0.74, 0.74]
 
 
 def test_folded_buffer_draws(tmp_path):

@@ -17,6 +17,8 @@ TRUTH = {
     "MAJ3_X1": lambda a, b, c: int(a + b + c >= 2),
     "FA_X1": lambda a, b, ci: f"{a ^ b ^ ci}{int(a + b + ci >= 2)}",
 }
+# the sized cells keep their base's function
+TRUTH |= {"MAJ3P_X1": TRUTH["MAJ3_X1"], "FAP_X1": TRUTH["FA_X1"]}
 
 def committed(cells):
     return sorted(cells)

@@ -1,6 +1,8 @@
 import itertools
 from dataclasses import dataclass, field
 
+from fuma.sized import bases
+
 SENSES = ("positive_unate", "negative_unate")
 
 # liberty function, python function of a dict of input levels
@@ -22,6 +24,9 @@ LIBRARY = {
     "sg13g2_and2_1": (["A", "B"], {"X": ("(A*B)", lambda v: v["A"] and v["B"])}),
     "sg13g2_a21o_1": (["A1", "A2", "B1"], {"X": ("((A1*A2)+B1)", lambda v: (v["A1"] and v["A2"]) or v["B1"])}),
 }
+
+# a sized cell has its base's function
+LIBRARY |= {name: LIBRARY[base] for name, base in bases().items()}
 
 
 class CellError(ValueError):

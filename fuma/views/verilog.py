@@ -3,6 +3,8 @@ import math
 import re
 from pathlib import Path
 
+from fuma.sized import bases
+
 COMMAND = "python -m fuma.views.verilog"
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
 
@@ -40,6 +42,9 @@ CELLS = {
     "FILL1": {"inputs": [], "outputs": [], "functions": {}},
     "FILL4": {"inputs": [], "outputs": [], "functions": {}},
 }
+
+# a sized cell has its base's function
+CELLS |= {name: CELLS[base] for name, base in bases().items()}
 
 
 def check_ports(cell, inputs, outputs, functions, delays):

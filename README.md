@@ -11,6 +11,8 @@ make test
 
 `make` makes the two venvs under `.venv/` (Hdl21 and ihp-hdl21 from `python3.11`, and klayout with pytest) and builds the library under `build/`: schematics, GDS, LEF, the extracted netlists, Liberty at three corners and Verilog. `make test` runs the unit tests, characterises the kit's comparison cells (`make kit`), places and routes the voted bus (`make block`), and then runs `signoff run signoff/fuma.toml` on the whole library. After a change to a generator, `make views` copies the fresh views over the committed ones in `spice/`, `lef/`, `lib/` and `verilog/`.
 
+`make sizing` reruns the sizing loop, which draws, extracts and simulates candidate widths of MAJ3_X1 and FA_X1 and writes the least-PDP choice to `fuma/circuits/sized.toml` and its record to `doc/sizing.rst`. CI does not run it. After it, `make views` rebuilds the sized cells MAJ3P_X1 and FAP_X1.
+
 ## Tools
 
 The project needs the kit under `$PDK_ROOT/ihp-sg13g2`, `python3.11`, KLayout, Magic, Netgen, ngspice, Icarus Verilog, GNU make and patch, and the sign-off command `signoff`. `signoff` judges the library. The last line of its run is the verdict, and only a last line of `SIGNOFF PASS` is signed off. A line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
@@ -22,7 +24,8 @@ The project needs the kit under `$PDK_ROOT/ihp-sg13g2`, `python3.11`, KLayout, M
 | `fuma/rules.py` | rule table, each value with the deck's rule name and the deck file that defines it |
 | `fuma/layers.py` | GDS layers of the kit's layer map |
 | `fuma/template.py` | row template computed from the rule table |
-| `fuma/circuits/` | Hdl21 cell generators |
+| `fuma/circuits/` | Hdl21 cell generators, and `sized.toml`, the widths of the sized cells |
+| `fuma/sizing.py` | the sizing loop |
 | `fuma/stick.py`, `fuma/route.py`, `fuma/place.py`, `fuma/draw.py` | ordering, in-cell routing, placement of the columns, drawing |
 | `fuma/views/` | LEF and Verilog writers |
 | `fuma/characterise/` | ngspice characterisation and the Liberty writer |
