@@ -13,7 +13,7 @@ KIT_ADDER := sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1
 WORKERS ?= $(shell nproc)
 TYPICAL := lib/fuma_typ_1p20V_25C.lib
 
-.PHONY: all venvs spice gds lef extract lib kit block verilog views sizing test unit unit-rules signoff clean
+.PHONY: all venvs spice gds lef extract lib kit block verilog views sizing sizing-check test unit unit-rules signoff clean
 
 all: spice gds lef lib verilog
 
@@ -67,6 +67,13 @@ views: spice gds lef lib
 sizing: extract $(HDL21)/ready
 	$(PYTHON) -m fuma.sizing --workers $(WORKERS) MAJ3_X1 FA_X1
 
+# CI reruns the loop into build/sizing and requires that it choose the committed widths
+sizing-check: extract $(HDL21)/ready
+	rm -rf build/sizing
+	mkdir -p build/sizing
+	$(PYTHON) -m fuma.sizing --workers $(WORKERS) --sizes build/sizing/sized.toml --record build/sizing/sizing.rst \
+		--expect fuma/circuits/sized.toml MAJ3_X1 FA_X1
+
 test: unit kit block signoff
 
 unit: all
@@ -84,7 +91,11 @@ unit-rules: $(VENV)/ready
 
 # routed block
 BLOCK_WORK := $(abspath build/block/work)
-BLOCK_LOGS := $(BLOCK_WORK)/logs/ihp-sg13g2/voted_bus/base
+BLOCK_LOGS := $(BLOCK_WORK)/logs/ihp-sg13g2/tmr_adder/base
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/tmr_adder/base
+# the block's timing and power at two corners, every input toggling 0.2 times a 10 ns clock period
+FUMA_CORNERS := typ:lib/fuma_typ_1p20V_25C.lib slow:lib/fuma_slow_1p08V_125C.lib
+ACTIVITY := 0.2
 block: gds lef
 	@[ -n "$(FLOW_HOME)" ] && [ -f "$(FLOW_HOME)/Makefile" ] || { echo "block: FLOW_HOME does not name the OpenROAD flow scripts"; exit 1; }
 	@command -v openroad >/dev/null && command -v yosys >/dev/null || { echo "block: openroad and yosys must be on PATH"; exit 1; }
@@ -94,9 +105,60 @@ block: gds lef
 	TMPDIR=/tmp $(MAKE) -C build/block -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) \
 		WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(WORKERS) > build/block/flow.log 2>&1 || { tail -30 build/block/flow.log; exit 1; }; \
 	echo "block flow: $$(( $$(date +%s) - start )) s"
-	cp $(BLOCK_WORK)/results/ihp-sg13g2/voted_bus/base/6_final.odb build/block/6_final.odb
-	cp $(BLOCK_WORK)/results/ihp-sg13g2/voted_bus/base/6_final.gds build/block/6_final.gds
+	cp $(BLOCK_RESULTS)/6_final.odb build/block/6_final.odb
+	cp $(BLOCK_RESULTS)/6_final.gds build/block/6_final.gds
+	$(PYTHON) -m fuma.block --rtl block/tmr_adder.v --top tmr_adder --synthesised $(BLOCK_RESULTS)/1_2_yosys.v \
+		--final $(BLOCK_RESULTS)/6_final.v --liberty $(TYPICAL) --log $(BLOCK_LOGS)/1_2_yosys.log --work build/block/check
 	grep -h "Die area:" $(BLOCK_LOGS)/5_2_route.log | tail -1
 	grep -h "^Design area" $(BLOCK_LOGS)/6_report.log | tail -1
 	grep -h "^Total wire length" $(BLOCK_LOGS)/5_2_route.log | tail -8 | grep -v " = 0 um"
 	echo "detailed routing iterations: $$(grep -c 'Start .* optimization iteration' $(BLOCK_LOGS)/5_2_route.log)"
+	for corner in $(FUMA_CORNERS); do \
+		name=$${corner%%:*}; \
+		ODB=$(BLOCK_RESULTS)/6_final.odb SDC=$(BLOCK_RESULTS)/6_final.sdc SPEF=$(BLOCK_RESULTS)/6_final.spef \
+			LIBS=$${corner#*:} ACTIVITY=$(ACTIVITY) OUT=build/block/report_$$name.txt \
+			openroad -exit -no_init block/report.tcl > build/block/report_$$name.log 2>&1 \
+			|| { cat build/block/report_$$name.log; exit 1; }; \
+		grep -E "^(liberty|cell_area|worst_|power_total)" build/block/report_$$name.txt; \
+	done
+
+
+# the same RTL on the kit's own cells, and the Fuma flow on a single adder, for doc/block.rst
+COMPARE := $(abspath build/compare)
+KIT_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell
+KIT_CORNERS := typ:$(KIT_LIB)_typ_1p20V_25C.lib slow:$(KIT_LIB)_slow_1p08V_125C.lib
+
+# $(call compare_flow,run,config,design)
+define compare_flow
+	rm -rf $(COMPARE)/$(1)
+	mkdir -p $(COMPARE)/$(1)
+	start=$$(date +%s); \
+	TMPDIR=/tmp $(MAKE) -C $(COMPARE)/$(1) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath $(2)) DESIGN_NAME=$(3) \
+		WORK_HOME=$(COMPARE)/$(1) NUM_CORES=$(WORKERS) > $(COMPARE)/$(1).log 2>&1 || { tail -30 $(COMPARE)/$(1).log; exit 1; }; \
+	echo "$(1) flow: $$(( $$(date +%s) - start )) s" | tee $(COMPARE)/$(1)_flow.txt
+endef
+
+# $(call compare_report,run,results,corners)
+define compare_report
+	for corner in $(3); do \
+		name=$(1)_$${corner%%:*}; \
+		ODB=$(2)/6_final.odb SDC=$(2)/6_final.sdc SPEF=$(2)/6_final.spef LIBS=$${corner#*:} ACTIVITY=$(ACTIVITY) \
+			OUT=$(COMPARE)/$$name.txt openroad -exit -no_init block/report.tcl > $(COMPARE)/$$name.log 2>&1 \
+			|| { cat $(COMPARE)/$$name.log; exit 1; }; \
+	done
+endef
+
+.PHONY: compare
+compare:
+	@[ -n "$(FLOW_HOME)" ] && [ -f "$(FLOW_HOME)/Makefile" ] || { echo "compare: FLOW_HOME does not name the OpenROAD flow scripts"; exit 1; }
+	@command -v openroad >/dev/null && command -v yosys >/dev/null || { echo "compare: openroad and yosys must be on PATH"; exit 1; }
+	@[ -f $(BLOCK_RESULTS)/6_final.odb ] && [ -f $(BLOCK_RESULTS)/6_final.spef ] || { echo "compare: no routed block in $(BLOCK_WORK); run make block"; exit 1; }
+	mkdir -p $(COMPARE)
+	rm -f $(COMPARE)/*.txt
+	$(call compare_flow,kit_tmr,block/kit/config.mk,tmr_adder)
+	$(call compare_flow,kit_single,block/kit/config.mk,adder4)
+	$(call compare_flow,fuma_single,block/config.mk,adder4)
+	$(call compare_report,fuma_tmr,$(BLOCK_RESULTS),$(FUMA_CORNERS))
+	$(call compare_report,fuma_single,$(COMPARE)/fuma_single/results/ihp-sg13g2/adder4/base,$(FUMA_CORNERS))
+	$(call compare_report,kit_tmr,$(COMPARE)/kit_tmr/results/ihp-sg13g2/tmr_adder/base,$(KIT_CORNERS))
+	$(call compare_report,kit_single,$(COMPARE)/kit_single/results/ihp-sg13g2/adder4/base,$(KIT_CORNERS))

@@ -1,11 +1,19 @@
-export DESIGN_NAME = voted_bus
+export DESIGN_NAME = tmr_adder
 export PLATFORM = ihp-sg13g2
 
 ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 BLOCK := $(ROOT)/block
 
-export VERILOG_FILES = $(BLOCK)/voted_bus.v
-export SDC_FILE = $(BLOCK)/voted_bus.sdc
+export VERILOG_FILES = $(BLOCK)/tmr_adder.v
+export SDC_FILE = $(BLOCK)/tmr_adder.sdc
+
+# abc stops with an assertion on a library without two-input gates, so the adders and votes are mapped before it:
+# extract_fa and block/fuma_map.v turn the adders into FA_X1, the sized copy into FAP_X1 and the votes into MAJ3_X1,
+# MAJ3P_X1, and MIN3_X1 with INV_X1; the vote modules and the sized copy reach synthesis as empty boxes
+export ADDER_MAP_FILE = $(BLOCK)/fuma_map.v
+export SYNTH_BLACKBOXES = vote vote_sized vote_inverted adder4_sized
+# the whole synthesis log, in which the block check reads that abc found nothing to map
+export YOSYS_FLAGS =
 
 # the library in place of the platform's cells
 export SC_LEF = $(ROOT)/lef/fuma_site.lef
@@ -33,8 +41,9 @@ export MAKE_TRACKS = $(BLOCK)/make_tracks.tcl
 export CORE_UTILIZATION = 35
 export CORE_MARGIN = 20.16
 
-# keep the structural netlist as written
+# the flow buffers the ports with BUF_X2 and keeps the mapped netlist otherwise as it is
 export GPL_TIMING_DRIVEN = 0
-export DONT_BUFFER_PORTS = 1
 export SKIP_REPAIR_TIE_FANOUT = 1
+export SKIP_CTS_REPAIR_TIMING = 1
+export SKIP_INCREMENTAL_REPAIR = 1
 export TMPDIR = /tmp

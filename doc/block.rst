@@ -1,9 +1,26 @@
 Routed block
 ============
 
-The voted bus in ``block/`` is a structural netlist of Fuma cells alone, placed and routed by OpenROAD through ORFS on the ihp-sg13g2 platform with the platform's own files left in place. Each of its eight outputs is the MAJ3_X1 vote of three inputs, each input buffered by BUF_X2. Bit 0 is voted a second time through MIN3_X1 and INV_X1 (output ``z``), FA_X1 adds the three buffered copies of bit 1 (outputs ``s`` and ``co``), and TIE drives the outputs ``hi`` and ``lo``. The flow's filler step closes the rows with FILL4 and FILL1, so every row cell of the library is in the block.
+The routed block is a four-bit ripple-carry adder in triple-modular redundancy, written as RTL in ``block/tmr_adder.v`` and taken through synthesis, placement and routing by OpenROAD through ORFS on the ihp-sg13g2 platform. The module ``adder4`` adds A, B and CI with ``+``. The top ``tmr_adder`` instantiates it three times on the same inputs, the third time inside the wrapper ``adder4_sized``, and votes each of the five outputs S[3:0] and CO over the three copies. A two-bit constant output ``version`` gives the block a tie. ``make block`` runs the flow in ``build/block/work``, checks the netlists, reports timing and power, and copies ``6_final.odb`` and ``6_final.gds`` to ``build/block/``, where the ``[routed]`` section of ``signoff/fuma.toml`` names them.
 
-``make block`` runs the flow in ``build/block/work`` and copies ``6_final.odb`` and ``6_final.gds`` to ``build/block/``, where the ``[routed]`` section of ``signoff/fuma.toml`` names them.
+Mapping
+-------
+
+yosys-abc stops with an assertion when it maps an adder onto a library without two-input gates, so the adders and the votes are mapped by yosys before abc, with ORFS's own synthesis script:
+
+* ``adder4`` carries ``keep_hierarchy``, so the three copies stay apart. Flattened, yosys merges identical logic and leaves one adder behind three equal vote inputs.
+* After yosys's generic synthesis, ``extract_fa`` finds four full adders in ``adder4``, and the techmap ``block/fuma_map.v`` (ORFS's ``ADDER_MAP_FILE``) turns each into FA_X1, a plain ripple from CI to CO.
+* The vote modules and ``adder4_sized`` reach synthesis as empty boxes (``SYNTH_BLACKBOXES``), and the same techmap replaces them: ``vote`` by MAJ3_X1, ``vote_sized`` by MAJ3P_X1, ``vote_inverted`` by MIN3_X1 and INV_X1, and ``adder4_sized`` by a ripple of four FAP_X1. S[0] is voted by MAJ3P_X1, S[1] through MIN3_X1 and INV_X1, and S[2], S[3] and CO by MAJ3_X1.
+* abc with the library's Liberty is then given no gate. ORFS's ``hilomap`` maps the constant onto TIE, and ``insbuf`` puts a BUF_X2 between each tie and its output port.
+
+The flow then buffers every port with BUF_X2 and otherwise keeps the netlist as mapped: timing-driven placement, the repair of tie fanout, and the repairs after clock-tree synthesis and global routing are off, and the other repairs found nothing to do. The flow's filler step closes the rows with FILL4 and FILL1, so every row cell of the library is in the block. No tap cells are inserted, because every Fuma cell carries its own taps.
+
+``make block`` checks this with ``python -m fuma.block``, and fails if a check fails:
+
+* the synthesised netlist holds library cells alone, and the synthesis log counts no gate given to abc with the Liberty (the config sets ``YOSYS_FLAGS`` empty, so that yosys writes its whole log);
+* every synthesised instance is in the final netlist with the same cell, and the flow added only BUF_X2 and fillers;
+* each vote takes its three inputs from three distinct nets, which a merge of two copies would break;
+* yosys proves the final netlist, with each cell's function from the typical Liberty, equal to the RTL.
 
 Configuration
 -------------
@@ -20,6 +37,12 @@ Configuration
    * - ``TYP_LIB_FILES``, ``SLOW_LIB_FILES``, ``FAST_LIB_FILES``
      - ``lib/fuma_CORNER.lib``
      - the project's Liberty in place of the kit's
+   * - ``ADDER_MAP_FILE``, ``SYNTH_BLACKBOXES``
+     - ``block/fuma_map.v``; the vote modules and ``adder4_sized``
+     - the adders and votes are mapped before abc
+   * - ``YOSYS_FLAGS``
+     - empty
+     - the whole synthesis log, in which the block check reads abc's gate counts
    * - ``PLACE_SITE``, tie, buffer and driver cells, ``DONT_USE_CELLS``, latch and clock-gate maps
      - ``override export``
      - the platform sets them after the design configuration is read
@@ -32,36 +55,110 @@ Configuration
    * - ``CORE_MARGIN``
      - 20.16 um
      - a multiple of 5.04 and of 0.48 um, so rows and tracks line up
-   * - ``GPL_TIMING_DRIVEN``, ``DONT_BUFFER_PORTS``, ``SKIP_REPAIR_TIE_FANOUT``
-     - 0, 1, 1
-     - the resizer would otherwise rewrite the structural netlist
+   * - ``GPL_TIMING_DRIVEN``, ``SKIP_REPAIR_TIE_FANOUT``, ``SKIP_CTS_REPAIR_TIMING``, ``SKIP_INCREMENTAL_REPAIR``
+     - 0, 1, 1, 1
+     - the netlist stays as mapped
    * - ``FILL_CELLS``
      - FILL4 FILL1
      - fillers alone, no decap
 
-No tap cells are inserted, because every Fuma cell carries its own taps, and no kit cell joins the block, because the kit's row is 3.78 um high.
+Timing and power
+----------------
 
-Figures
--------
+``block/report.tcl`` loads the final database with the flow's SDC and SPEF into OpenROAD's OpenSTA, at the typical corner (``lib/fuma_typ_1p20V_25C.lib``) and the slow corner (``lib/fuma_slow_1p08V_125C.lib``). The SDC times every path from an input to an output against a virtual clock of 10 ns with no input or output delay and 5 fF on each output, so the worst arrival is the worst delay. Power is OpenSTA's vectorless estimate with every input toggling 0.2 times a clock period at a duty of 0.5, which propagates switching probabilities through the cells' functions and counts no glitch. OpenSTA also gives a tie's output the inputs' activity, though it never switches: in the per-instance run below, the ties and the buffers behind them add 0.72 uW to the Fuma figure at the typical corner and 0.20 uW to the kit's. ``tests/test_report.py`` checks the script's choice of the worst path, its refusals of missing and garbled inputs, and its delay and power for two one-buffer chains against a hand calculation from the Liberty tables.
 
-The figures below are those that ``make block`` printed on 2026-12-20 (8 cores) with the compact release 2 cells, taken from the flow's own logs (``5_2_route.log``, ``6_report.log``) and from ``6_report.json``. The release 1 cells gave a die of 87.935 um and 793 um2 of cells on 2026-12-19.
+The figures below are those that ``make block`` printed on 2026-12-20 with 8 workers, and the cell area and die of the same run.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Typical
+     - Slow
+   * - Worst delay
+     - 1.174 ns
+     - 1.880 ns
+   * - Worst path
+     - B[0], its BUF_X2, the carry of bits 0 to 2 and the sum of bit 3 in FA_X1 of the first copy, the MAJ3_X1 vote of S[3], its BUF_X2
+     - the same
+   * - Power (internal, switching, leakage)
+     - 54.96 uW (36.91, 18.04, 0.010)
+     - 44.04 uW (29.72, 14.28, 0.043)
+   * - Cell area
+     - 989.5 um2 (36 cells, 16 of them BUF_X2)
+     -
    * - Die
-     - 81.05 by 81.05 um
-   * - Cell area (``Design area``)
-     - 581 um2, 36 % utilisation, 35 cells
-   * - Cells and fillers (``finish__design__instance__area``)
-     - 1625.7 um2, 173 instances
+     - 87.715 by 87.715 um
+     -
+   * - Wire length
+     - 916 um: Metal2 381 um, Metal3 445 um, Metal4 89 um
+     -
    * - Detailed routing
      - 3 iterations, no violation
-   * - Wire length
-     - 1073 um in all: Metal2 605 um, Metal3 459 um, Metal4 7 um
-   * - Flow time
-     - 63 s
+     -
 
-The router rounds each layer's length on its own, so the three layers add to 1071 um against the total of 1073 um. The routed check of ``signoff run`` finds no DRC violation in the block's GDS and matches its devices in LVS. Timing, antennas and metal density of the block are not judged.
+The worst path ends at S[3] and not at CO, because the sum output of FA_X1 is slower than its carry. The outputs ``version`` are driven by ties and have no timed path. The routed check of ``signoff run`` finds no DRC violation in the block's GDS and matches its devices in LVS. Antennas and metal density of the block are not judged.
+
+Comparison with the kit
+-----------------------
+
+``make compare`` takes the same RTL and SDC through the same ORFS flow onto the kit's own cells, once as the TMR adder and once as the single adder ``adder4``, both with ``block/kit/config.mk``, and the Fuma flow once more with ``adder4`` as the top. The kit runs use the platform's defaults and no Fuma cell or view: its cells, its Liberty, its abc mapping and its port buffering. They set only the core utilisation and margin of the Fuma block, and its power grid ``block/pdn.tcl`` on the kit's Metal1 rails, because the platform's TopMetal straps stop the flow (PDN-0185) on a core narrower than about 54 um. ``block/report.tcl`` then reports each run at both corners with the kit's ``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib`` from the platform. The kit runs are measurements for this table and sign-off does not judge them. In the kit's TMR run, the synthesised netlist keeps ``adder4`` and ``adder4_sized``, and the final netlist holds 21 cells under each of ``add0/``, ``add1/`` and ``add2/add/``, so its three copies stayed apart.
+
+The Fuma TMR figures are those of ``make block`` above; the other three columns are from ``make compare`` on 2026-12-20 with 8 workers. Power is at activity 0.2, as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Fuma TMR
+     - Kit TMR
+     - Fuma single
+     - Kit single
+   * - Cell area (um2)
+     - 989.5
+     - 1048.7
+     - 406.4
+     - 344.7
+   * - Cells
+     - 36
+     - 102
+     - 18
+     - 35
+   * - Die (um)
+     - 87.715
+     - 91.940
+     - 64.415
+     - 66.675
+   * - Worst delay, typical (ns)
+     - 1.174
+     - 1.004
+     - 0.986
+     - 0.571
+   * - Worst delay, slow (ns)
+     - 1.880
+     - 1.575
+     - 1.575
+     - 0.900
+   * - Power, typical (uW)
+     - 54.96
+     - 47.87
+     - 19.45
+     - 13.89
+   * - Power, slow (uW)
+     - 44.04
+     - 37.50
+     - 15.60
+     - 10.95
+
+The Fuma TMR adder takes 5.6 % less cell area than the kit's, on a die 4.6 % narrower, although its row is 1.33 times as high: a mirror FA_X1 is as wide as the kit's mapped one-bit adder, and a vote is one cell where the kit's abc mapping spends three on average.
+
+Fuma is worse in delay and power:
+
+* The TMR adder is 17 % slower at the typical corner and 19 % at the slow corner. Its carry ripples through four FA_X1, about 0.2 ns a bit, where abc maps the kit's ``+`` as a lookahead of a21oi, nor3 and o21ai cells ending in xnor2. The single adder shows the same: 0.986 ns against 0.571 ns.
+* The TMR adder draws 15 % more power at the typical corner and 17 % more at the slow corner. By instance (OpenROAD's ``report_power -instances`` on the same databases at the typical corner, run on 2026-12-20 outside the Makefile), the port buffers draw 15.1 uW against the kit's 9.6 uW, because the library's only buffer is BUF_X2 and the kit flow buffers with sg13g2_buf_1. The adders draw 33.0 uW against 26.4 uW. The votes draw 6.1 uW against 7.0 uW for the kit's vote logic, and the kit flow's eight placement buffers another 4.5 uW. The energy bench, which simulates every ordered pair of input vectors with their glitches, gives FA_X1 11 % less PDP than the kit's mapped one-bit adder (Comparison with the kit, typical corner). This estimate counts no glitch, and the kit's lookahead mapping is not the one-bit mapping of that bench. Which of the two accounts for the adders' gap was not isolated.
+* The single Fuma adder takes 18 % more cell area than the kit's: its four FA_X1 and 14 BUF_X2 against 21 small kit cells and 14 sg13g2_buf_1.
+
+Flow times
+----------
+
+The Fuma block's flow took 104 s in ``make block`` with 8 workers on 2026-12-20, on an otherwise idle machine (the flow step alone, from the ``block flow`` line). In ``make compare`` with 8 workers the same day, the kit's TMR flow took 87 s, the kit's single adder 71 s and the Fuma single adder 104 s.

@@ -29,7 +29,7 @@ Architecture review
      - high
      - Pin C of MAJ3_X1 had no on-grid router access, because gate columns drift against the 0.48 um grid at each contacted gap.
      - Release 1 placed every column on the 0.48 um grid. The compact core places the columns freely and then brings one access point of every pin onto the grid, as a bump up to 0.16 um off its strap (K1, K8).
-     - ``tests/test_draw.py`` and ``tests/test_lef.py`` (an on-grid landing on every pin); the routed check of ``signoff run`` on the voted bus.
+     - ``tests/test_draw.py`` and ``tests/test_lef.py`` (an on-grid landing on every pin); the routed check of ``signoff run`` on the routed block (the voted bus, and the TMR adder that replaced it).
    * - R4
      - high
      - Characterisation on 2 cores would take about 20 CPU-minutes for release 1 with one transient a process.
@@ -155,7 +155,7 @@ The synthesiser as built changes the architecture's stick and routing plan (a 0.
      - medium
      - Horizontal Metal2 lanes of MAJ3_X1 cross 11 of its 14 vertical Metal2 tracks, and its pins leave in one direction only.
      - Check the block's congestion, and keep cell Metal2 short.
-     - The compact core keeps Metal2 to segments that cross another strap and moves the longest into the poly lane; the voted bus routes with no violation (routed check of ``signoff run``). A denser block is not tried.
+     - The compact core keeps Metal2 to segments that cross another strap and moves the longest into the poly lane; the voted bus and then the TMR adder route with no violation (routed check of ``signoff run``). A denser block is not tried.
    * - C10
      - medium
      - Tap columns in a cell with devices are not placed by the ordering, and their rail straps would cross the join rows.
@@ -351,8 +351,8 @@ The sizing loop of release 2 and the sized cells it adds (``fuma/sizing.py``, th
    * - S1
      - high
      - CI does not rerun the loop, which the reviewer estimated at 15 to 20 minutes on 2 cores.
-     - The loop was timed on 2 cores, and with the characterisation of the sized cells the whole CI run would pass 60 minutes; the reference manual says so and how to rerun the loop. CI rebuilds the sized cells from the committed widths.
-     - The reference manual, sections Sizing and Run times; ``[[rebuilt]]`` of ``spice/*.spice`` in ``signoff run``; ``tests/test_sizing.py`` (``test_record_names_its_generator_and_the_chosen_candidates``).
+     - The loop was timed on 2 cores, and with the characterisation of the sized cells the whole CI run would pass 60 minutes; the reference manual says so and how to rerun the loop. CI rebuilds the sized cells from the committed widths. ``make sizing-check`` reruns the loop outside CI and fails unless it makes the committed choice.
+     - The reference manual, sections Sizing and Run times; ``[[rebuilt]]`` of ``spice/*.spice`` in ``signoff run``; ``tests/test_sizing.py`` (``test_record_names_its_generator_and_the_chosen_candidates``, ``test_unequal_width_is_a_difference_in_both_orders``, ``test_missing_or_garbled_committed_choice_fails``).
    * - S2
      - medium
      - The sized cells, their rows and the block had no sign-off run, and ``signoff/pending`` still held the loop as not built.

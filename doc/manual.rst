@@ -118,7 +118,7 @@ The search starts from the unsized widths. Each round takes the best candidate s
 
 The PDP of the sizing benches counts the energy that the drivers spend on the cell's inputs. Each side's last driver stage has a supply of its own, and a third driver chain with no cell gives what those stages spend on themselves. Without that energy, wider gates pass their cost to the stage before them: in the record's run, MAJ3_X1 candidate 12 (gate 0.925/1.4 um, output PMOS 0.895 um) has 4 % less PDP than the unsized cell on the cell's own supply (energy times delay, 11.89 fJ by 147.9 ps against 11.62 fJ by 157.8 ps), and 0.3 % more with its inputs counted. The comparison benches against the kit leave the input energy out, as Comparison with the kit, section Left out, says.
 
-CI does not rerun the loop, because with it the whole run would pass 60 minutes on 2 cores (see Run times). It rebuilds MAJ3P_X1 and FAP_X1 from the committed widths, and signoff judges them as library cells, with the rows ``maj3p_pdp_ratio`` and ``fap_pdp_ratio``. To rerun the loop, run ``make sizing``, then ``make views``, and commit ``fuma/circuits/sized.toml``, ``doc/sizing.rst`` and the views.
+CI does not rerun the loop, because on 2 cores the loop with the characterisation of the library would take the whole run past 60 minutes (see Run times). ``make sizing-check`` reruns it with the machine's cores, writes the choice and record under ``build/sizing/``, and fails unless the chosen widths equal those of ``fuma/circuits/sized.toml`` (``--expect``); the record is not compared, because it holds the loop's time. CI rebuilds MAJ3P_X1 and FAP_X1 from the committed widths, and signoff judges them as library cells, with the rows ``maj3p_pdp_ratio`` and ``fap_pdp_ratio``. To change the sizing, run ``make sizing``, then ``make views``, and commit ``fuma/circuits/sized.toml``, ``doc/sizing.rst`` and the views.
 
 Run times
 ---------

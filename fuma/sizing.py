@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from decimal import Decimal
@@ -289,6 +290,27 @@ def write_record(path, records, chosen, command, seconds, reasons):
     Path(path).write_text("\n".join(lines))
 
 
+def compare_sizes(path, chosen):
+    """The differences between the sized cells in the file at path and the chosen results, as lines; a missing or
+    garbled file raises SizingError."""
+    try:
+        expected = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"no committed choice to compare with: {error}") from None
+    rebuilt = {TARGETS[cell]["name"]: {"base": cell, **dict(result.widths)} for cell, result in chosen.items()}
+    differences = []
+    for name in sorted(set(expected) | set(rebuilt)):
+        if name not in rebuilt:
+            differences.append(f"{name} is in {path} but was not sized in this run")
+        elif name not in expected:
+            differences.append(f"{name} was sized but is not in {path}")
+        else:
+            for key in sorted(set(expected[name]) | set(rebuilt[name])):
+                if expected[name].get(key) != rebuilt[name].get(key):
+                    differences.append(f"{name} {key}: {expected[name].get(key)} in {path}, {rebuilt[name].get(key)} rebuilt")
+    return differences
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="size cells for the least PDP on their energy benches")
     parser.add_argument("cells", nargs="+", choices=sorted(TARGETS), metavar="CELL")
@@ -298,6 +320,7 @@ def main(argv=None):
     parser.add_argument("--work", default=str(ROOT / "build" / "sizing"), help="run folders, inside the project")
     parser.add_argument("--sizes", default=str(ROOT / "fuma" / "circuits" / "sized.toml"))
     parser.add_argument("--record", default=str(ROOT / "doc" / "sizing.rst"))
+    parser.add_argument("--expect", help="fail unless the choice equals the sized cells in this file")
     args = parser.parse_args(argv)
     if args.workers < 1 or args.count < 1:
         parser.error("--workers and --count must be 1 or more")
@@ -316,6 +339,14 @@ def main(argv=None):
     write_sizes(args.sizes, chosen, command)
     write_record(args.record, records, chosen, command, time.monotonic() - began, reasons)
     print(f"sized {len(chosen)} cells with {args.workers} workers in {time.monotonic() - began:.1f} s")
+    if args.expect:
+        try:
+            differences = compare_sizes(args.expect, chosen)
+        except SizingError as error:
+            raise SystemExit(f"sizing: {error}")
+        if differences:
+            raise SystemExit("sizing: the choice differs from " + args.expect + ":\n  " + "\n  ".join(differences))
+        print(f"the choice equals {args.expect}")
 
 
 if __name__ == "__main__":

@@ -251,6 +251,47 @@ def test_committed_sizes_name_their_base_and_lie_within_the_limits():
         sizing.check_widths(tuple(sorted(entry.items())))
 
 
+
+# the comparison of a rebuilt choice with the committed one
+def chosen_results(**groups):
+    return {"MAJ3_X1": sizing.Result(3, widths(**groups), (("pdp_fj", 1.0),))}
+
+
+def test_equal_choice_has_no_difference(tmp_path):
+    path = tmp_path / "sized.toml"
+    chosen = chosen_results(**{"gate.wn": 0.555, "gate.wp": 0.84})
+    sizing.write_sizes(path, chosen, "test")
+    assert sizing.compare_sizes(path, chosen) == []
+
+
+def test_unequal_width_is_a_difference_in_both_orders(tmp_path):
+    first = chosen_results(**{"gate.wn": 0.555, "gate.wp": 0.84})
+    second = chosen_results(**{"gate.wn": 0.56, "gate.wp": 0.84})
+    for written, rebuilt in ((first, second), (second, first)):
+        path = tmp_path / "sized.toml"
+        sizing.write_sizes(path, written, "test")
+        (difference,) = sizing.compare_sizes(path, rebuilt)
+        assert difference.startswith("MAJ3P_X1 gate.wn:")
+
+
+def test_cell_on_one_side_only_is_a_difference(tmp_path):
+    path = tmp_path / "sized.toml"
+    sizing.write_sizes(path, chosen_results(**{"gate.wn": 0.555}), "test")
+    assert sizing.compare_sizes(path, {}) == [f"MAJ3P_X1 is in {path} but was not sized in this run"]
+    empty = tmp_path / "empty.toml"
+    empty.write_text("")
+    assert sizing.compare_sizes(empty, chosen_results(**{"gate.wn": 0.555})) == [f"MAJ3P_X1 was sized but is not in {empty}"]
+
+
+def test_missing_or_garbled_committed_choice_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no committed choice"):
+        sizing.compare_sizes(tmp_path / "none.toml", chosen_results(**{"gate.wn": 0.555}))
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[MAJ3P_X1\nbase = ")
+    with pytest.raises(sizing.SizingError, match="no committed choice"):
+        sizing.compare_sizes(garbled, chosen_results(**{"gate.wn": 0.555}))
+
+
 def record_rows(text, base):
     """{candidate: [cells of its row]} of the base cell's table in the sizing record."""
     lines = text.split(f"\n{base} (chosen as ", 1)[1].split(".. list-table::", 1)[1].splitlines()[1:]

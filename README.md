@@ -9,9 +9,9 @@ make
 make test
 ```
 
-`make` makes the two venvs under `.venv/` (Hdl21 and ihp-hdl21 from `python3.11`, and klayout with pytest) and builds the library under `build/`: schematics, GDS, LEF, the extracted netlists, Liberty at three corners and Verilog. `make test` runs the unit tests, characterises the kit's comparison cells (`make kit`), places and routes the voted bus (`make block`), and then runs `signoff run signoff/fuma.toml` on the whole library. After a change to a generator, `make views` copies the fresh views over the committed ones in `spice/`, `lef/`, `lib/` and `verilog/`.
+`make` makes the two venvs under `.venv/` (Hdl21 and ihp-hdl21 from `python3.11`, and klayout with pytest) and builds the library under `build/`: schematics, GDS, LEF, the extracted netlists, Liberty at three corners and Verilog. `make test` runs the unit tests, characterises the kit's comparison cells (`make kit`), synthesises, places and routes the TMR adder block and checks its netlists (`make block`), and then runs `signoff run signoff/fuma.toml` on the whole library. After a change to a generator, `make views` copies the fresh views over the committed ones in `spice/`, `lef/`, `lib/` and `verilog/`.
 
-`make sizing` reruns the sizing loop, which draws, extracts and simulates candidate widths of MAJ3_X1 and FA_X1 and writes the least-PDP choice to `fuma/circuits/sized.toml` and its record to `doc/sizing.rst`. CI does not run it. After it, `make views` rebuilds the sized cells MAJ3P_X1 and FAP_X1.
+`make sizing` reruns the sizing loop, which draws, extracts and simulates candidate widths of MAJ3_X1 and FA_X1 and writes the least-PDP choice to `fuma/circuits/sized.toml` and its record to `doc/sizing.rst`. CI does not run it; `make sizing-check` reruns it into `build/sizing/` and fails unless it makes the committed choice. After it, `make views` rebuilds the sized cells MAJ3P_X1 and FAP_X1.
 
 ## Tools
 
@@ -31,7 +31,8 @@ The project needs the kit under `$PDK_ROOT/ihp-sg13g2`, `python3.11`, KLayout, M
 | `fuma/characterise/` | ngspice characterisation and the Liberty writer |
 | `spice/`, `lef/`, `lib/`, `verilog/` | committed views, each written by the command named in its first line |
 | `benches/` | the filler leakage bench and the energy benches against the kit's cells |
-| `block/` | ORFS configuration of the voted bus |
+| `block/` | the TMR adder's RTL, its techmap and ORFS configuration, and the kit comparison runs |
+| `fuma/block.py` | checks of the block's netlists: mapping, abc, the flow's changes, votes and equivalence with the RTL |
 | `signoff/` | `fuma.toml`, the locked `fuma.limits.toml`, and `pending` |
 | `tests/` | unit tests, `cases/` (inputs written here), `faults/` (deliberate test bugs as patches) |
 | `doc/` | reference manual, design review table and cell report |
