@@ -22,8 +22,8 @@ venvs: $(VENV)/ready $(HDL21)/ready
 
 $(VENV)/ready:
 	$(PYTHON311) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check klayout==0.30.12 pytest==8.3.4
-	$(PYTHON) -c "import klayout.db, pytest"
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check klayout==0.30.12 pytest==8.3.4 pytest-xdist==3.6.1
+	$(PYTHON) -c "import klayout.db, pytest, xdist"
 	touch $@
 
 $(HDL21)/ready:
@@ -76,8 +76,9 @@ sizing-check: extract $(HDL21)/ready
 
 test: unit kit block signoff
 
+# the tests shared among WORKERS processes
 unit: all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(WORKERS) tests
 
 signoff: all
 	signoff run signoff/fuma.toml

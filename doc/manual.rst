@@ -85,7 +85,7 @@ Characterisation
 
 ``python -m fuma.characterise CELL...`` writes ``PREFIX_CORNER.lib`` for each corner of the locked limits file from the netlists that ``signoff extract`` writes to ``build/extracted/``. ``make lib`` runs it on the library into ``build/lib/``, and ``make views`` copies the result to ``lib/``. ``make kit`` runs the same code on sg13g2_inv_1, sg13g2_buf_2, sg13g2_nand2_1 and sg13g2_o21ai_1 into ``build/kit/``.
 
-Each arc at each corner is one ngspice process (one thread) in its own run folder, and holds every grid point, side state and edge of the arc, together with the related pin's capacitance runs. The leakage of each cell at each corner is a second process. Processes run in a pool whose size defaults to the machine's cores (``WORKERS`` in the Makefile).
+Each arc at each corner is one ngspice process (one thread) in its own run folder, and holds every grid point, side state and edge of the arc, together with the related pin's capacitance runs. The leakage of each cell at each corner is a second process. Processes run in a pool whose size defaults to the machine's cores (``WORKERS`` in the Makefile), the arcs with the most side states first, so that the long arcs of the adders do not run alone at the end.
 
 .. list-table::
    :header-rows: 1

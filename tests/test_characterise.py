@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from fuma.characterise.__main__ import characterise, corners, main
+from fuma.characterise.__main__ import characterise, corners, longest_first, main
 from fuma.characterise.cells import LIBRARY, Arc, Cell, CellError, cell
 from fuma.characterise.leakage import characterise_leakage
 from fuma.characterise.liberty import cell_group
@@ -638,6 +638,24 @@ def extracted(folder, text):
     (folder / "extracted").mkdir()
     (folder / "extracted" / "INV_X1.spice").write_text(text)
     return folder / "extracted"
+
+
+# the order of the pool's tasks: the most side states first, equals in their given order, leakage last
+def test_tasks_run_longest_first():
+    ports = ["A", "B", "CI", "S", "CO", "VDD", "VSS"]
+    adder, inverter = cell("FA_X1", ports, 0.0), cell("INV_X1", ["A", "Y", "VDD", "VSS"], 0.0)
+    tasks = [("leakage", adder, None, "tt", "n", "f")]
+    tasks += [("arc", inverter, arc, "tt", "n", "f") for arc in inverter.arcs()]
+    tasks += [("arc", adder, arc, "tt", "n", "f") for arc in adder.arcs()]
+    ordered = longest_first(tasks)
+    assert sorted(map(id, ordered)) == sorted(map(id, tasks))
+    counts = [0 if task[0] == "leakage" else len(task[2].states) for task in ordered]
+    assert counts == sorted(counts, reverse=True) and counts[0] > 1 and counts[-1] == 0
+    # two arcs of unequal cost come out the same in both given orders
+    short, long = tasks[1], max(tasks[2:], key=lambda task: len(task[2].states))
+    assert longest_first([short, long]) == longest_first([long, short]) == [long, short]
+    equal = [task for task in tasks[2:] if len(task[2].states) == len(long[2].states)]
+    assert [task for task in ordered if task in equal] == equal
 
 
 def test_limits_without_corner_fails(tmp_path):

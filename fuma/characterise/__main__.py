@@ -39,6 +39,18 @@ def job(task):
     return task, characterise_arc(the_cell, arc, corner, netlist, folder)
 
 
+def cost(task):
+    """Transients of a task: every side state of an arc runs the whole table twice; a leakage task runs none."""
+    kind, _, arc, *_ = task
+    return 0 if kind == "leakage" else len(arc.states)
+
+
+def longest_first(tasks):
+    """The tasks with the most transients first, in their given order among equals, so that no worker is left
+    with a long arc at the end while the others wait."""
+    return sorted(tasks, key=cost, reverse=True)
+
+
 def characterise(names, extracted, lefs, work, limits, workers):
     """{corner: [(Cell, arcs, leakage)]}, every arc of a cell at a corner in one ngspice process."""
     chosen = corners(limits)
@@ -60,7 +72,7 @@ def characterise(names, extracted, lefs, work, limits, workers):
             for arc in the_cell.arcs():
                 tasks.append(("arc", the_cell, arc, corner, netlist, base / f"{arc.related}_{arc.pin}"))
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        done = list(pool.map(job, tasks))
+        done = list(pool.map(job, longest_first(tasks)))
     found = {corner.name: [] for corner in chosen}
     for corner in chosen:
         for the_cell, _ in cells:
