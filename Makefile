@@ -105,7 +105,7 @@ block: gds lef
 	start=$$(date +%s); \
 	TMPDIR=/tmp $(MAKE) -C build/block -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) \
 		WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(WORKERS) > build/block/flow.log 2>&1 || { tail -30 build/block/flow.log; exit 1; }; \
-	echo "block flow: $$(( $$(date +%s) - start )) s"
+	echo "block flow: $$(( $$(date +%s) - start )) s" | tee build/block/flow_time.txt
 	cp $(BLOCK_RESULTS)/6_final.odb build/block/6_final.odb
 	cp $(BLOCK_RESULTS)/6_final.gds build/block/6_final.gds
 	$(PYTHON) -m fuma.block --rtl block/tmr_adder.v --top tmr_adder --synthesised $(BLOCK_RESULTS)/1_2_yosys.v \

@@ -27,13 +27,16 @@ proc attempt { what script } {
 set odb [readable [input ODB]]
 set sdc [readable [input SDC]]
 set spef [readable [input SPEF]]
+# one corner of one library a report
 set libs [input LIBS]
-foreach lib $libs {
-  readable $lib
+if { [llength $libs] != 1 } {
+  fail "LIBS must name one Liberty file, not [llength $libs]"
 }
+readable [lindex $libs 0]
+# transitions of each input a clock period: a plain decimal from 0 to 1, as an input launched once a period
 set activity [input ACTIVITY]
-if { ![string is double -strict $activity] || $activity < 0 } {
-  fail "ACTIVITY must be a number of at least 0, not $activity"
+if { ![regexp {^([01](\.[0-9]*)?|\.[0-9]+)$} $activity] || $activity > 1 } {
+  fail "ACTIVITY must be a decimal number from 0 to 1, not $activity"
 }
 set out [input OUT]
 

@@ -17,10 +17,13 @@ The flow then buffers every port with BUF_X2 and otherwise keeps the netlist as 
 
 ``make block`` checks this with ``python -m fuma.block``, and fails if a check fails:
 
-* the synthesised netlist holds library cells alone, and the synthesis log counts no gate given to abc with the Liberty (the config sets ``YOSYS_FLAGS`` empty, so that yosys writes its whole log);
-* every synthesised instance is in the final netlist with the same cell, and the flow added only BUF_X2 and fillers;
-* each vote takes its three inputs from three distinct nets, which a merge of two copies would break;
-* yosys proves the final netlist, with each cell's function from the typical Liberty, equal to the RTL.
+* the synthesised netlist holds library cells alone;
+* every run of abc with the Liberty in the synthesis log was given every module of the synthesised netlist and counted no gate in any, and the log goes on past the last such run (the config sets ``YOSYS_FLAGS`` empty, so that yosys writes its whole log);
+* every synthesised instance is in the final netlist with the same cell, and the flow added only fillers and BUF_X2 with a pin on a port;
+* the cells behind each vote input, followed back through plain assignments and stopping at the input port buffers that the copies share, are at least one, and share no cell with those behind the vote's other two inputs, so no copy feeds two inputs of one vote and no two copies are merged;
+* yosys proves the final netlist, with each cell's function from the typical Liberty, equal to the RTL at every output and at every vote input, each vote input against the copy that the RTL gives it (a vote cell ``vote3.vote`` stands for the RTL vote ``vote3``). At the outputs alone, two good copies outvote a bad one, so a fault confined to one copy would pass.
+
+The last two checks and the port condition of the third came from the review of the block (Design review, section Review of the routed block), whose seven one-copy faults and five merges of copies had passed the earlier checks. The proof does not use yosys's ``-ignore_gold_x`` of ``miter``: with it, test netlists whose vote input, or whose output, was 1 where the RTL gives 0 were proved equal.
 
 Configuration
 -------------
@@ -65,7 +68,7 @@ Configuration
 Timing and power
 ----------------
 
-``block/report.tcl`` loads the final database with the flow's SDC and SPEF into OpenROAD's OpenSTA, at the typical corner (``lib/fuma_typ_1p20V_25C.lib``) and the slow corner (``lib/fuma_slow_1p08V_125C.lib``). The SDC times every path from an input to an output against a virtual clock of 10 ns with no input or output delay and 5 fF on each output, so the worst arrival is the worst delay. Power is OpenSTA's vectorless estimate with every input toggling 0.2 times a clock period at a duty of 0.5, which propagates switching probabilities through the cells' functions and counts no glitch. OpenSTA also gives a tie's output the inputs' activity, though it never switches: in the per-instance run below, the ties and the buffers behind them add 0.72 uW to the Fuma figure at the typical corner and 0.20 uW to the kit's. ``tests/test_report.py`` checks the script's choice of the worst path, its refusals of missing and garbled inputs, and its delay and power for two one-buffer chains against a hand calculation from the Liberty tables.
+``block/report.tcl`` loads the final database with the flow's SDC and SPEF into OpenROAD's OpenSTA, at the typical corner (``lib/fuma_typ_1p20V_25C.lib``) and the slow corner (``lib/fuma_slow_1p08V_125C.lib``), one Liberty file a report. The flow extracts the SPEF once, with the platform's one set of extraction rules, so the slow figures pair slow cells with the same nominal wires; the kit columns below do the same. The SDC times every path from an input to an output against a virtual clock of 10 ns with no input or output delay and 5 fF on each output, so the worst arrival is the worst delay. Power is OpenSTA's vectorless estimate with every input toggling 0.2 times a clock period at a duty of 0.5 (the script takes an activity from 0 to 1), which propagates switching probabilities through the cells' functions and counts no glitch. OpenSTA also gives a tie's output the inputs' activity, though it never switches: in the per-instance run below, the ties and the buffers behind them add 0.72 uW to the Fuma figure at the typical corner and 0.20 uW to the kit's. ``tests/test_report.py`` checks the script's choice of the worst path, its refusals of missing and garbled inputs, and its delay and power for two one-buffer chains against a hand calculation from the Liberty tables.
 
 The figures below are those that ``make block`` printed on 2026-12-20 with 8 workers, and the cell area and die of the same run.
 
@@ -161,4 +164,4 @@ Fuma is worse in delay and power:
 Flow times
 ----------
 
-The Fuma block's flow took 104 s in ``make block`` with 8 workers on 2026-12-20, on an otherwise idle machine (the flow step alone, from the ``block flow`` line). In ``make compare`` with 8 workers the same day, the kit's TMR flow took 87 s, the kit's single adder 71 s and the Fuma single adder 104 s.
+The Fuma block's flow took 104 s in ``make block`` with 8 workers on 2026-12-20, on an otherwise idle machine (the flow step alone, from the ``block flow`` line, which ``make block`` now also writes to ``build/block/flow_time.txt``). In ``make compare`` with 8 workers the same day, the kit's TMR flow took 87 s, the kit's single adder 71 s and the Fuma single adder 104 s.

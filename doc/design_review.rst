@@ -385,3 +385,60 @@ The sizing loop of release 2 and the sized cells it adds (``fuma/sizing.py``, th
      - ``tests/test_draw.py`` (``test_unequal_widths_across_a_contact_pass_the_deck``); ``tests/test_sizing.py`` (``test_dirty_best_gives_way_to_the_next``).
 
 Checked and found sound by the reviewer: the same GDS for both sized cells under three hash seeds, the chosen cells' extracted netlists equal to those of their candidates, unique candidate names across workers, failed candidates never chosen, the sizing decks equal to the generator's output, and the unchanged Liberty of the other cells. Not checked by the reviewer: the second-simulation test, which writes into ``build/``.
+
+Review of the routed block
+--------------------------
+
+The TMR adder block of release 2 (``block/``, ``fuma/block.py``, ``block/report.tcl`` and ``doc/block.rst``) was given with the requirements to a fresh reviewer, who read the changes, ran ``python -m fuma.block`` on changed copies of the routed run's netlists and synthesis log, ran ``block/report.tcl`` on the routed database with garbled inputs, and recomputed the figures of ``doc/block.rst`` from the named runs. B8 was found while the fixes of B1 were tested.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 27 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - high
+     - The proof compared the voted outputs alone, so two good copies outvoted a bad one: seven faults confined to one copy (a vote input tied low, floating, on a primary input or on another bit, S and CO swapped in one FAP_X1, two bits of one copy crossed, two sum bits swapped) passed every check.
+     - The proof also compares each vote input with the RTL vote's input of the same name, from the copy that the RTL gives it.
+     - ``tests/test_block.py`` (``test_fault_in_one_copy_is_caught_at_the_vote_inputs``, ``test_vote_named_after_no_rtl_vote_fails``, ``test_vote_without_an_rtl_name_fails``); ``make block``.
+   * - B2
+     - high
+     - Three distinct net names were taken as three copies: one copy fed through an added BUF_X2, every vote fed from copy 0, a carry shared by two copies, two inputs of one vote from one copy, and one net under two names through ``assign`` all passed.
+     - The cells behind each vote input, followed through plain assignments to the input port buffers, must be at least one and share no cell with the other inputs'.
+     - ``tests/test_block.py`` (``test_vote_input_from_another_output_of_the_same_copy_fails``, ``test_copies_merged_behind_a_buffer_fail``, ``test_copies_merged_under_another_name_fail``, ``test_vote_input_with_no_cell_of_its_own_fails``, ``test_vote_with_two_inputs_on_one_net_fails``, ``test_netlist_that_is_not_flat_fails``).
+   * - B3
+     - medium
+     - A log cut off inside the abc run passed with one module counted, and only the last abc run with the Liberty was read.
+     - Every such run is read, must be given every module of the synthesised netlist, and must be followed by a later step.
+     - ``tests/test_block.py`` (``test_log_that_ends_inside_abc_fails``, ``test_abc_run_with_gates_fails_before_or_after_an_empty_one``, ``test_abc_run_not_given_a_module_fails``).
+   * - B4
+     - low
+     - A BUF_X2 added inside an adder's carry chain passed as a port buffer.
+     - An added BUF_X2 must have A on an input port or X on an output port.
+     - ``tests/test_block.py`` (``test_final_netlist_that_changed_fails``, ``test_output_port_buffer_is_kept``).
+   * - B5
+     - low
+     - ``block/report.tcl`` reported the last of two Liberty files under both names, stopped with a bare Tcl error on ``ACTIVITY=Inf``, and took ``ACTIVITY=50`` and ``0x1``.
+     - One Liberty file a report; the activity is a plain decimal from 0 to 1.
+     - ``tests/test_report.py`` (``test_two_liberty_files_fail``, ``test_bad_activity_fails``, ``test_activity_of_one_passes``).
+   * - B6
+     - low
+     - The slow figures pair slow cells with the one nominal extraction, and the document did not say so.
+     - ``doc/block.rst`` says so, for the kit columns too.
+     - ``doc/block.rst``, section Timing and power.
+   * - B7
+     - low
+     - The block flow's time was printed and kept in no file.
+     - ``make block`` also writes it to ``build/block/flow_time.txt``.
+     - ``make block``.
+   * - B8
+     - high
+     - With ``miter -ignore_gold_x``, the proof passed a test netlist whose vote input was 1 where the RTL gives 0, and one whose output S was the OR of a sum and a carry, 1 where the RTL gives 0. A constant output of the wrong sense was caught with the option too.
+     - The proof runs without ``-ignore_gold_x``; the RTL drives every output.
+     - ``tests/test_block.py`` (``test_output_high_where_the_rtl_is_low_is_not_equivalent``, ``test_fault_in_one_copy_is_caught_at_the_vote_inputs``, ``test_wrong_constant_in_either_sense_is_not_equivalent``).
+
+Checked and found sound by the reviewer: the mapping in the routed run (8 FA_X1, 4 FAP_X1, the five votes, 2 TIE with their buffers), no gate given to abc with the Liberty, exactly 14 port buffers added by the flow, the Liberty functions used in the proof for both outputs of FA_X1 and for the ties, the worst path against an independent ``report_checks``, every figure and percentage of ``doc/block.rst`` against the named runs' reports, the per-instance power split, and the merge of the copies when the RTL is flattened. Not checked by the reviewer: a fresh flow run, the Liberty functions of FA_X1 and FAP_X1 against their transistor netlists, the slow and fast Liberty in the proof, the assertion of abc on this library, antennas and density, and the equivalence of the kit's netlists.

@@ -31,9 +31,9 @@ def name(token):
     return token[1:] if token.startswith("\\") else token
 
 
-def modules(path, pins=False):
+def modules(path, pins=False, raw=False):
     """{module: [(instance, cell type)]} of a structural Verilog netlist, with {pin: net} as a third item where
-    pins is set."""
+    pins is set; raw keeps each net as written, an escaped name with its backslash."""
     path = Path(path)
     if not path.is_file():
         raise BlockError(f"no netlist {path}")
@@ -51,7 +51,8 @@ def modules(path, pins=False):
                 raise BlockError(f"{path}: a statement of {name(match[1])} is no instance: {' '.join(words)[:80]!r}")
             entry = (name(head[2]), name(head[1]))
             if pins:
-                entry += ({pin: name(net.strip()) for pin, net in re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", statement)},)
+                entry += ({pin: net.strip() if raw else name(net.strip())
+                           for pin, net in re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", statement)},)
             instances.append(entry)
         found[name(match[1])] = instances
     if not found:
@@ -79,12 +80,23 @@ def leaves(path, top):
 
 
 def library(liberty):
+    """{cell: {pin: direction}} of a Liberty file."""
     path = Path(liberty)
     if not path.is_file():
         raise BlockError(f"no Liberty {path}")
-    cells = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", path.read_text(), flags=re.M))
-    if not cells:
+    text = path.read_text()
+    heads = list(re.finditer(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", text, flags=re.M))
+    if not heads:
         raise BlockError(f"{path}: no cell")
+    cells = {}
+    for head, following in zip(heads, heads[1:] + [None]):
+        body = text[head.end():following.start() if following else len(text)]
+        cells[head[1]] = {}
+        for pin in re.finditer(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{([^{}]*)", body):
+            direction = re.search(r"\bdirection\s*:\s*\"?(\w+)\"?", pin[2])
+            if not direction:
+                raise BlockError(f"{path}: pin {pin[1]} of {head[1]} has no direction before its first group")
+            cells[head[1]][pin[1]] = direction[1]
     return cells
 
 
@@ -99,9 +111,10 @@ def check_mapped(netlist, top, cells):
     return Counter(flat.values())
 
 
-def check_abc(log):
-    """Refuse a synthesis log in which abc, run with the library's Liberty, was given any gate; the modules it was
-    given otherwise. The log must be yosys's whole log, which counts the gates of each module."""
+def check_abc(log, expected):
+    """Refuse a synthesis log in which any run of abc with the library's Liberty was given a gate, or was not given
+    every module in expected, or which ends inside such a run; the modules it was given otherwise. The log must be
+    yosys's whole log, which counts the gates of each module."""
     path = Path(log)
     if not path.is_file():
         raise BlockError(f"no synthesis log {path}")
@@ -109,35 +122,69 @@ def check_abc(log):
     starts = [k for k, line in enumerate(lines) if line.startswith("abc ") and " -liberty " in line]
     if not starts:
         raise BlockError(f"{path}: no abc run with a Liberty")
-    section = []
-    for line in lines[starts[-1] + 1:]:
-        if re.match(r"\d+\. Executing (?!ABC)", line):
-            break
-        section.append(line)
-    modules, current = [], None
-    for line in section:
-        match = re.match(r"[\d.]+ Extracting gate netlist of module `\\?(\S+?)'", line)
-        if match:
-            current = match[1]
-            modules.append(current)
-            continue
-        match = re.match(r"Extracted (\d+) gates", line)
-        if match:
-            if current is None:
-                raise BlockError(f"{path}: abc counted gates of no module")
-            if int(match[1]):
-                raise BlockError(f"{path}: abc was given {match[1]} gates of {current}")
-            current = None
-    if not modules:
-        raise BlockError(f"{path}: abc was given no module")
-    if current is not None:
-        raise BlockError(f"{path}: no gate count for {current}; the log is not yosys's whole log")
-    return modules
+    given = []
+    for start in starts:
+        section, ended = [], False
+        for line in lines[start + 1:]:
+            if re.match(r"\d+\. Executing (?!ABC)", line):
+                ended = True
+                break
+            section.append(line)
+        if not ended:
+            raise BlockError(f"{path}: the log ends inside the abc run of line {start + 1}")
+        modules, current = [], None
+        for line in section:
+            match = re.match(r"[\d.]+ Extracting gate netlist of module `\\?(\S+?)'", line)
+            if match:
+                if current is not None:
+                    raise BlockError(f"{path}: no gate count for {current}; the log is not yosys's whole log")
+                current = match[1]
+                modules.append(current)
+                continue
+            match = re.match(r"Extracted (\d+) gates", line)
+            if match:
+                if current is None:
+                    raise BlockError(f"{path}: abc counted gates of no module")
+                if int(match[1]):
+                    raise BlockError(f"{path}: abc was given {match[1]} gates of {current}")
+                current = None
+        if current is not None:
+            raise BlockError(f"{path}: no gate count for {current}; the log is not yosys's whole log")
+        missing = sorted(set(expected) - set(modules))
+        if missing:
+            raise BlockError(f"{path}: the abc run of line {start + 1} was not given {', '.join(missing)}")
+        given += [module for module in modules if module not in given]
+    return given
+
+
+def ports(path, top):
+    """{port: direction} of module top, a vector port under its own name."""
+    text = strip(Path(path).read_text())
+    match = re.search(rf"\bmodule\s+{re.escape(top)}\b(.*?)\bendmodule\b", text, flags=re.S)
+    if not match:
+        raise BlockError(f"{path}: no module {top}")
+    found = {}
+    for direction, names in re.findall(r"\b(input|output|inout)\b\s*(?:\[[^\]]*\]\s*)?([^;]*);", match[1]):
+        for token in names.split(","):
+            if token.strip():
+                found[name(token.strip())] = direction
+    if not found:
+        raise BlockError(f"{path}: {top} declares no port")
+    return found
+
+
+def port_of(net, found):
+    """The port that a net as written belongs to, or None: a port or a bit of a vector port; an escaped name is
+    never a bit of a port."""
+    if net.startswith("\\"):
+        return name(net) if name(net) in found else None
+    match = re.fullmatch(r"(\w+)(?:\s*\[\s*\d+\s*\])?", net)
+    return match[1] if match and match[1] in found else None
 
 
 def check_kept(synthesised, final, top):
     """Refuse a final netlist that lost, renamed or swapped a synthesised instance, or added a cell other than a
-    port buffer or a filler; {cell type: count} of what the flow added otherwise."""
+    filler or a BUF_X2 between a port and the logic; {cell type: count} of what the flow added otherwise."""
     before = leaves(synthesised, top)
     after = leaves(final, top)
     problems = []
@@ -148,32 +195,122 @@ def check_kept(synthesised, final, top):
             problems.append(f"{instance} is {after[instance]}, synthesised as {kind}")
     added = {instance: kind for instance, kind in after.items() if instance not in before}
     problems += [f"{instance} ({kind}) was added" for instance, kind in sorted(added.items()) if kind not in ADDED]
+    directions = ports(final, top)
+    for instance, kind, pins in modules(final, pins=True, raw=True).get(top, []):
+        if instance in added and kind == "BUF_X2":
+            source, sink = port_of(pins.get("A", ""), directions), port_of(pins.get("X", ""), directions)
+            if not (source and directions[source] == "input" or sink and directions[sink] == "output"):
+                problems.append(f"{instance} (BUF_X2) was added between two inner nets")
     if problems:
         raise BlockError(f"{final}: the netlist is not as synthesised: {'; '.join(problems[:4])}"
                          + (f" and {len(problems) - 4} more" if len(problems) > 4 else ""))
     return Counter(added.values())
 
 
-def check_votes(final, top):
-    """Refuse a flat netlist where a vote takes two of its inputs from one net, as when synthesis merges two copies;
-    the number of votes otherwise."""
-    found = modules(final, pins=True)
+def aliases(path, top):
+    """{net: net it names} of the plain assignments of one net to another in module top, as written; a net
+    assigned anything else maps to None."""
+    text = strip(Path(path).read_text())
+    match = re.search(rf"\bmodule\s+{re.escape(top)}\b(.*?)\bendmodule\b", text, flags=re.S)
+    found = {}
+    for left, right in re.findall(r"\bassign\s+(\\\S+|[\w\[\]]+)\s*=\s*([^;]*?)\s*;", match[1] if match else ""):
+        plain = re.fullmatch(r"\\\S+|\w+(?:\[\d+\])?", right)
+        found[left] = right if plain else None
+    return found
+
+
+def check_votes(final, top, liberty):
+    """Refuse a flat netlist in which a vote input has no cell of its own behind it, or two inputs of one vote share
+    a cell, as when synthesis merges two copies or one copy feeds two inputs; the cells a vote input stands on are
+    followed back through plain assignments and stop at the port buffers, which the copies share. The votes
+    {instance: (cell type, {pin: net as written})} otherwise."""
+    found = modules(final, pins=True, raw=True)
     if top not in found:
         raise BlockError(f"{final}: no module {top}")
-    votes = [(instance, kind, connections) for instance, kind, connections in found[top] if kind in VOTES]
+    cells = library(liberty)
+    directions = ports(final, top)
+    alias = aliases(final, top)
+
+    def root(net):
+        seen = set()
+        while net in alias and net not in seen:
+            seen.add(net)
+            net = alias[net]
+        return net
+
+    driver = {}
+    for instance, kind, pins in found[top]:
+        if kind in found:
+            raise BlockError(f"{final}: {top} is not flat; it holds {kind} {instance}")
+        for pin, net in pins.items():
+            if cells.get(kind, {}).get(pin) == "output" and net:
+                driver[root(net)] = (instance, kind, pins)
+
+    def cone(net):
+        behind, waiting = set(), [net]
+        while waiting:
+            net = root(waiting.pop())
+            if net is None or net not in driver:
+                continue
+            instance, kind, pins = driver[net]
+            if instance in behind:
+                continue
+            # a buffer on an input port is shared by the copies
+            source = port_of(root(pins.get("A", "")) or "", directions)
+            if kind == "BUF_X2" and source and directions[source] == "input":
+                continue
+            behind.add(instance)
+            waiting += [net for pin, net in pins.items() if cells.get(kind, {}).get(pin) == "input" and net]
+        return behind
+
+    votes = {instance: (kind, pins) for instance, kind, pins in found[top] if kind in VOTES}
     if not votes:
         raise BlockError(f"{final}: {top} holds no vote")
-    for instance, kind, connections in votes:
-        nets = [connections.get(pin) for pin in VOTES[kind]]
-        if None in nets or "" in nets:
+    for instance, (kind, pins) in sorted(votes.items()):
+        nets = [pins.get(pin, "") for pin in VOTES[kind]]
+        if "" in nets:
             raise BlockError(f"{final}: vote {instance} ({kind}) has an input unconnected")
-        if len(set(nets)) < len(nets):
-            raise BlockError(f"{final}: vote {instance} ({kind}) takes {' '.join(nets)}, two copies on one net")
-    return len(votes)
+        cones = [cone(net) for net in nets]
+        for pin, behind in zip(VOTES[kind], cones):
+            if not behind:
+                raise BlockError(f"{final}: input {pin} of vote {instance} ({kind}) has no cell of its own behind it")
+        for first in range(len(cones)):
+            for second in range(first + 1, len(cones)):
+                shared = sorted(cones[first] & cones[second])
+                if shared:
+                    raise BlockError(f"{final}: inputs {VOTES[kind][first]} and {VOTES[kind][second]} of vote {instance} "
+                                     f"({kind}) share {', '.join(shared[:2])}, two copies merged")
+    return votes
 
 
-def check_equivalent(rtl, netlist, top, liberty, folder):
-    """Prove with yosys that the netlist, its cells read from the Liberty functions, computes the RTL."""
+def with_vote_inputs(netlist, top, votes, path):
+    """Write the netlist to path with each vote input also driving an output port of top named after the RTL vote
+    and its input, as the vote cell's name gives them (vote3.vote, pin B: port vote3.b); the names of those ports."""
+    text = strip(Path(netlist).read_text())
+    match = re.search(rf"\bmodule\s+{re.escape(top)}\s*\(", text)
+    if not match:
+        raise BlockError(f"{netlist}: no module {top} with ports")
+    end = text.find("endmodule", match.end())
+    exposed, lines = [], []
+    for instance, (kind, pins) in sorted(votes.items()):
+        if "." not in instance:
+            raise BlockError(f"{netlist}: vote {instance} ({kind}) is not named after an RTL vote")
+        owner = instance.rsplit(".", 1)[0]
+        for pin in VOTES[kind]:
+            port = f"{owner}.{pin.lower()}"
+            net = pins[pin] + (" " if pins[pin].startswith("\\") else "")
+            exposed.append(port)
+            lines += [f" output \\{port} ;", f" assign \\{port} = {net};"]
+    header = "".join(f"\\{port} , " for port in exposed)
+    text = text[:match.end()] + header + text[match.end():end] + "\n".join(lines) + "\n" + text[end:]
+    Path(path).write_text(text)
+    return exposed
+
+
+def check_equivalent(rtl, netlist, top, liberty, folder, votes=None):
+    """Prove with yosys that the netlist, its cells read from the Liberty functions, computes the RTL: every output,
+    and every input of each vote against the copy that the RTL gives it, so that two good copies cannot outvote a
+    bad one."""
     for path in (rtl, netlist, liberty):
         if not Path(path).is_file():
             raise BlockError(f"no file {path}")
@@ -182,12 +319,19 @@ def check_equivalent(rtl, netlist, top, liberty, folder):
         raise BlockError("yosys is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    exposed = []
+    if votes:
+        gate = folder / "with_vote_inputs.v"
+        exposed = with_vote_inputs(netlist, top, votes, gate)
+        netlist = gate
     script = folder / "equivalence.ys"
     script.write_text("\n".join([
         f"read_verilog -sv {Path(rtl).resolve()}",
         f"hierarchy -check -top {top}",
         "setattr -mod -unset keep_hierarchy",
         "proc; flatten; opt_clean",
+        *(f"select -assert-count 1 w:{port}" for port in exposed),
+        *([f"expose {' '.join(f'w:{port}' for port in exposed)}"] if exposed else []),
         f"rename {top} gold",
         "design -stash gold",
         f"read_liberty -ignore_miss_func {Path(liberty).resolve()}",
@@ -199,7 +343,7 @@ def check_equivalent(rtl, netlist, top, liberty, folder):
         "design -stash gate",
         "design -copy-from gold -as gold gold",
         "design -copy-from gate -as gate gate",
-        "miter -equiv -flatten -make_assert -ignore_gold_x gold gate miter",
+        "miter -equiv -flatten -make_assert gold gate miter",
         "hierarchy -top miter",
         "sat -verify -prove-asserts -set-init-zero miter",
         "",
@@ -225,18 +369,19 @@ def main(argv=None):
     try:
         cells = library(args.liberty)
         mapped = check_mapped(args.synthesised, args.top, cells)
-        given = check_abc(args.log)
+        given = check_abc(args.log, modules(args.synthesised))
         added = check_kept(args.synthesised, args.final, args.top)
-        votes = check_votes(args.final, args.top)
+        votes = check_votes(args.final, args.top, args.liberty)
         with tempfile.TemporaryDirectory() as scratch:
-            check_equivalent(args.rtl, args.final, args.top, args.liberty, args.work or scratch)
+            check_equivalent(args.rtl, args.final, args.top, args.liberty, args.work or scratch, votes)
     except BlockError as error:
         raise SystemExit(f"block: {error}")
     print(f"abc with the Liberty was given no gate in {', '.join(given)}")
     print("synthesised: " + ", ".join(f"{count} {kind}" for kind, count in sorted(mapped.items())))
-    print("added by the flow: " + (", ".join(f"{count} {kind}" for kind, count in sorted(added.items())) or "nothing"))
-    print(f"{votes} votes, each on three distinct nets")
-    print(f"the final netlist computes {args.top} of {args.rtl}")
+    print("added by the flow: " + (", ".join(f"{count} {kind}" for kind, count in sorted(added.items())) or "nothing")
+          + ", each BUF_X2 on a port")
+    print(f"{len(votes)} votes, the cells behind each input apart from the other two inputs' but for the port buffers")
+    print(f"the final netlist computes {args.top} of {args.rtl}, every output and every vote input")
     return 0
 
 

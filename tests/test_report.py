@@ -153,9 +153,18 @@ def test_activity_of_zero_passes(tmp_path):
     assert float(figures["power_switching"].split()[0]) == 0
 
 
-@pytest.mark.parametrize("activity", ["-0.01", "fast", "0.2x"])
+def test_activity_of_one_passes(tmp_path):
+    result, _ = report(tmp_path, {**design(tmp_path), "ACTIVITY": "1"})
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("activity", ["-0.01", "fast", "0.2x", "1.001", "50", "Inf", "nan", "0x1", "08", "1e-1"])
 def test_bad_activity_fails(tmp_path, activity):
-    fails(tmp_path, {**design(tmp_path), "ACTIVITY": activity}, "ACTIVITY")
+    fails(tmp_path, {**design(tmp_path), "ACTIVITY": activity}, "ACTIVITY must be a decimal number from 0 to 1")
+
+
+def test_two_liberty_files_fail(tmp_path):
+    fails(tmp_path, {**design(tmp_path), "LIBS": f"{TYPICAL} {TYPICAL}"}, "LIBS must name one Liberty file, not 2")
 
 
 @pytest.mark.parametrize("name", ["ODB", "SDC", "SPEF", "LIBS", "ACTIVITY", "OUT"])
