@@ -164,4 +164,4 @@ Fuma is worse in delay and power:
 Flow times
 ----------
 
-The Fuma block's flow took 104 s in ``make block`` with 8 workers on 2026-12-20, on an otherwise idle machine (the flow step alone, from the ``block flow`` line, which ``make block`` now also writes to ``build/block/flow_time.txt``). In ``make compare`` with 8 workers the same day, the kit's TMR flow took 87 s, the kit's single adder 71 s and the Fuma single adder 104 s.
+The Fuma block's flow took 104 s in ``make block`` with 8 workers on 2026-12-20, on an otherwise idle machine (the flow step alone, from the ``block flow`` line, which ``make block`` now also writes to ``build/block/flow_time.txt``). In ``make compare`` with 8 workers the same day, the kit's TMR flow took 87 s, the kit's single adder 71 s and the Fuma single adder 104 s. In the 2-core run of ``.ci/run`` on a clean clone of d62c8d7 (under ``taskset -c 6,7``), the Fuma block's flow took 148 s. The machine's speed changed during that day, and a later 8-worker run of the same flow took 141 s (reference manual, section Run times).

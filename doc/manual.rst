@@ -147,6 +147,35 @@ Release 1 was timed twice on 2026-12-19. The 8-core run is ``make venvs test`` i
      - 384 s
      - 656 s
 
+Release 2 was timed on 2026-12-20. The 8-core run is ``make venvs test`` in a fresh checkout of 6527fd0 (the unit tests on ``WORKERS`` processes and the arcs with the most side states first), during part of which a reviewer's one-core runs shared the machine. The 2-core run is ``.ci/run`` on a clean clone of d62c8d7, under ``taskset -c 6,7``, with the other cores idle. The sizing loop is ``make sizing-check``: with 8 workers on 6527fd0 on the idle machine, and with 2 under ``taskset -c 4,5`` on 46ec9ed while a 2-core CI run took cores 6 and 7. The machine's speed changed during the day: on 8 workers with nothing else running, characterising the library took 480 s at 09:25, and after 11:00 626 s with the longest-first order and 660 s without it; the block flow took 104 s and later 141 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 8 cores
+     - 2 cores
+   * - Unit tests
+     - 189 s (743 tests)
+     - 338 s (782 tests)
+   * - Characterisation of the library, 99 processes at 3 corners
+     - 598.8 s
+     - 1899.8 s
+   * - Characterisation of the kit cells, 33 processes
+     - 22.7 s
+     - 65.2 s
+   * - Block flow
+     - 124 s
+     - 148 s
+   * - Whole run
+     - 1233 s
+     - 2975 s
+   * - Sizing loop, not in CI
+     - 460.4 s
+     - 912.1 s
+
+With the sizing loop, the 2-core run would take about 3890 s, past the 60 minutes that CI has. The characterisation of the library is 64 % of the 2-core run. Before the unit tests were spread over the workers and the arcs ordered, the 2-core run of 46ec9ed took 3198 s (library characterisation 1926.1 s), while a sizing loop ran on two other cores.
+
 TMR cells
 ---------
 
