@@ -67,7 +67,7 @@ views: spice gds lef lib
 sizing: extract $(HDL21)/ready
 	$(PYTHON) -m fuma.sizing --workers $(WORKERS) MAJ3_X1 FA_X1
 
-# CI reruns the loop into build/sizing and requires that it choose the committed widths
+# reruns the loop into build/sizing and fails unless it chooses the committed widths; CI does not run it
 sizing-check: extract $(HDL21)/ready
 	rm -rf build/sizing
 	mkdir -p build/sizing
@@ -97,6 +97,17 @@ BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/tmr_adder/base
 # the block's timing and power at two corners, every input toggling 0.2 times a 10 ns clock period
 FUMA_CORNERS := typ:lib/fuma_typ_1p20V_25C.lib slow:lib/fuma_slow_1p08V_125C.lib
 ACTIVITY := 0.2
+
+# $(call sta_reports,prefix,results,corners): block/report.tcl on a routed run at each NAME:LIBERTY corner,
+# into PREFIXNAME.txt and PREFIXNAME.log
+define sta_reports
+	for corner in $(3); do \
+		out=$(1)$${corner%%:*}; \
+		ODB=$(2)/6_final.odb SDC=$(2)/6_final.sdc SPEF=$(2)/6_final.spef LIBS=$${corner#*:} ACTIVITY=$(ACTIVITY) \
+			OUT=$$out.txt openroad -exit -no_init block/report.tcl > $$out.log 2>&1 || { cat $$out.log; exit 1; }; \
+	done
+endef
+
 block: gds lef
 	@[ -n "$(FLOW_HOME)" ] && [ -f "$(FLOW_HOME)/Makefile" ] || { echo "block: FLOW_HOME does not name the OpenROAD flow scripts"; exit 1; }
 	@command -v openroad >/dev/null && command -v yosys >/dev/null || { echo "block: openroad and yosys must be on PATH"; exit 1; }
@@ -114,14 +125,8 @@ block: gds lef
 	grep -h "^Design area" $(BLOCK_LOGS)/6_report.log | tail -1
 	grep -h "^Total wire length" $(BLOCK_LOGS)/5_2_route.log | tail -8 | grep -v " = 0 um"
 	echo "detailed routing iterations: $$(grep -c 'Start .* optimization iteration' $(BLOCK_LOGS)/5_2_route.log)"
-	for corner in $(FUMA_CORNERS); do \
-		name=$${corner%%:*}; \
-		ODB=$(BLOCK_RESULTS)/6_final.odb SDC=$(BLOCK_RESULTS)/6_final.sdc SPEF=$(BLOCK_RESULTS)/6_final.spef \
-			LIBS=$${corner#*:} ACTIVITY=$(ACTIVITY) OUT=build/block/report_$$name.txt \
-			openroad -exit -no_init block/report.tcl > build/block/report_$$name.log 2>&1 \
-			|| { cat build/block/report_$$name.log; exit 1; }; \
-		grep -E "^(liberty|cell_area|worst_|power_total)" build/block/report_$$name.txt; \
-	done
+	$(call sta_reports,build/block/report_,$(BLOCK_RESULTS),$(FUMA_CORNERS))
+	grep -hE "^(liberty|cell_area|worst_|power_total)" $(foreach corner,$(FUMA_CORNERS),build/block/report_$(firstword $(subst :, ,$(corner))).txt)
 
 
 # the same RTL on the kit's own cells, and the Fuma flow on a single adder, for doc/block.rst
@@ -139,16 +144,6 @@ define compare_flow
 	echo "$(1) flow: $$(( $$(date +%s) - start )) s" | tee $(COMPARE)/$(1)_flow.txt
 endef
 
-# $(call compare_report,run,results,corners)
-define compare_report
-	for corner in $(3); do \
-		name=$(1)_$${corner%%:*}; \
-		ODB=$(2)/6_final.odb SDC=$(2)/6_final.sdc SPEF=$(2)/6_final.spef LIBS=$${corner#*:} ACTIVITY=$(ACTIVITY) \
-			OUT=$(COMPARE)/$$name.txt openroad -exit -no_init block/report.tcl > $(COMPARE)/$$name.log 2>&1 \
-			|| { cat $(COMPARE)/$$name.log; exit 1; }; \
-	done
-endef
-
 .PHONY: compare
 compare:
 	@[ -n "$(FLOW_HOME)" ] && [ -f "$(FLOW_HOME)/Makefile" ] || { echo "compare: FLOW_HOME does not name the OpenROAD flow scripts"; exit 1; }
@@ -159,7 +154,7 @@ compare:
 	$(call compare_flow,kit_tmr,block/kit/config.mk,tmr_adder)
 	$(call compare_flow,kit_single,block/kit/config.mk,adder4)
 	$(call compare_flow,fuma_single,block/config.mk,adder4)
-	$(call compare_report,fuma_tmr,$(BLOCK_RESULTS),$(FUMA_CORNERS))
-	$(call compare_report,fuma_single,$(COMPARE)/fuma_single/results/ihp-sg13g2/adder4/base,$(FUMA_CORNERS))
-	$(call compare_report,kit_tmr,$(COMPARE)/kit_tmr/results/ihp-sg13g2/tmr_adder/base,$(KIT_CORNERS))
-	$(call compare_report,kit_single,$(COMPARE)/kit_single/results/ihp-sg13g2/adder4/base,$(KIT_CORNERS))
+	$(call sta_reports,$(COMPARE)/fuma_tmr_,$(BLOCK_RESULTS),$(FUMA_CORNERS))
+	$(call sta_reports,$(COMPARE)/fuma_single_,$(COMPARE)/fuma_single/results/ihp-sg13g2/adder4/base,$(FUMA_CORNERS))
+	$(call sta_reports,$(COMPARE)/kit_tmr_,$(COMPARE)/kit_tmr/results/ihp-sg13g2/tmr_adder/base,$(KIT_CORNERS))
+	$(call sta_reports,$(COMPARE)/kit_single_,$(COMPARE)/kit_single/results/ihp-sg13g2/adder4/base,$(KIT_CORNERS))

@@ -32,7 +32,7 @@ set libs [input LIBS]
 if { [llength $libs] != 1 } {
   fail "LIBS must name one Liberty file, not [llength $libs]"
 }
-readable [lindex $libs 0]
+set lib [readable [lindex $libs 0]]
 # transitions of each input a clock period: a plain decimal from 0 to 1, as an input launched once a period
 set activity [input ACTIVITY]
 if { ![regexp {^([01](\.[0-9]*)?|\.[0-9]+)$} $activity] || $activity > 1 } {
@@ -46,9 +46,7 @@ set block [ord::get_db_block]
 if { $block eq "NULL" || $block eq "" } {
   fail "$odb holds no block"
 }
-foreach lib $libs {
-  attempt "read_liberty $lib" { read_liberty $lib }
-}
+attempt "read_liberty $lib" { read_liberty $lib }
 attempt "read_sdc $sdc" { read_sdc $sdc }
 attempt "read_spef $spef" { read_spef $spef }
 
@@ -62,7 +60,7 @@ foreach inst [$block getInsts] {
   }
   set cell [get_cells -quiet [$inst getName]]
   if { $cell eq "" || [get_property $cell liberty_cell] eq "NULL" } {
-    fail "[$inst getName] ([$master getName]) has no cell in $libs"
+    fail "[$inst getName] ([$master getName]) has no cell in $lib"
   }
   set cell_area [expr { $cell_area + [$master getWidth] * [$master getHeight] }]
   incr instances
@@ -188,7 +186,7 @@ set die [$block getDieArea]
 set core [$block getCoreArea]
 set lines {}
 lappend lines "design [$block getName]"
-lappend lines "liberty $libs"
+lappend lines "liberty $lib"
 lappend lines "clock $clock_name [format %.4f [expr { $period * $time_scale }]] ns"
 lappend lines "activity $activity"
 lappend lines "die [format %.3f [expr { double([$die dx]) / $dbu }]] [format %.3f [expr { double([$die dy]) / $dbu }]] um"

@@ -132,14 +132,14 @@ def check_abc(log, expected):
             section.append(line)
         if not ended:
             raise BlockError(f"{path}: the log ends inside the abc run of line {start + 1}")
-        modules, current = [], None
+        extracted, current = [], None
         for line in section:
             match = re.match(r"[\d.]+ Extracting gate netlist of module `\\?(\S+?)'", line)
             if match:
                 if current is not None:
                     raise BlockError(f"{path}: no gate count for {current}; the log is not yosys's whole log")
                 current = match[1]
-                modules.append(current)
+                extracted.append(current)
                 continue
             match = re.match(r"Extracted (\d+) gates", line)
             if match:
@@ -150,21 +150,25 @@ def check_abc(log, expected):
                 current = None
         if current is not None:
             raise BlockError(f"{path}: no gate count for {current}; the log is not yosys's whole log")
-        missing = sorted(set(expected) - set(modules))
+        missing = sorted(set(expected) - set(extracted))
         if missing:
             raise BlockError(f"{path}: the abc run of line {start + 1} was not given {', '.join(missing)}")
-        given += [module for module in modules if module not in given]
+        given += [module for module in extracted if module not in given]
     return given
+
+
+def module_text(path, top):
+    """The text of module top, without comments and attributes."""
+    match = re.search(rf"\bmodule\s+{re.escape(top)}\b(.*?)\bendmodule\b", strip(Path(path).read_text()), flags=re.S)
+    if not match:
+        raise BlockError(f"{path}: no module {top}")
+    return match[1]
 
 
 def ports(path, top):
     """{port: direction} of module top, a vector port under its own name."""
-    text = strip(Path(path).read_text())
-    match = re.search(rf"\bmodule\s+{re.escape(top)}\b(.*?)\bendmodule\b", text, flags=re.S)
-    if not match:
-        raise BlockError(f"{path}: no module {top}")
     found = {}
-    for direction, names in re.findall(r"\b(input|output|inout)\b\s*(?:\[[^\]]*\]\s*)?([^;]*);", match[1]):
+    for direction, names in re.findall(r"\b(input|output|inout)\b\s*(?:\[[^\]]*\]\s*)?([^;]*);", module_text(path, top)):
         for token in names.split(","):
             if token.strip():
                 found[name(token.strip())] = direction
@@ -180,6 +184,12 @@ def port_of(net, found):
         return name(net) if name(net) in found else None
     match = re.fullmatch(r"(\w+)(?:\s*\[\s*\d+\s*\])?", net)
     return match[1] if match and match[1] in found else None
+
+
+def on_port(net, found, direction):
+    """Whether a net as written is a port of the given direction or a bit of one."""
+    port = port_of(net or "", found)
+    return port is not None and found[port] == direction
 
 
 def check_kept(synthesised, final, top):
@@ -198,8 +208,7 @@ def check_kept(synthesised, final, top):
     directions = ports(final, top)
     for instance, kind, pins in modules(final, pins=True, raw=True).get(top, []):
         if instance in added and kind == "BUF_X2":
-            source, sink = port_of(pins.get("A", ""), directions), port_of(pins.get("X", ""), directions)
-            if not (source and directions[source] == "input" or sink and directions[sink] == "output"):
+            if not (on_port(pins.get("A"), directions, "input") or on_port(pins.get("X"), directions, "output")):
                 problems.append(f"{instance} (BUF_X2) was added between two inner nets")
     if problems:
         raise BlockError(f"{final}: the netlist is not as synthesised: {'; '.join(problems[:4])}"
@@ -210,24 +219,21 @@ def check_kept(synthesised, final, top):
 def aliases(path, top):
     """{net: net it names} of the plain assignments of one net to another in module top, as written; a net
     assigned anything else maps to None."""
-    text = strip(Path(path).read_text())
-    match = re.search(rf"\bmodule\s+{re.escape(top)}\b(.*?)\bendmodule\b", text, flags=re.S)
     found = {}
-    for left, right in re.findall(r"\bassign\s+(\\\S+|[\w\[\]]+)\s*=\s*([^;]*?)\s*;", match[1] if match else ""):
+    for left, right in re.findall(r"\bassign\s+(\\\S+|[\w\[\]]+)\s*=\s*([^;]*?)\s*;", module_text(path, top)):
         plain = re.fullmatch(r"\\\S+|\w+(?:\[\d+\])?", right)
         found[left] = right if plain else None
     return found
 
 
-def check_votes(final, top, liberty):
+def check_votes(final, top, cells):
     """Refuse a flat netlist in which a vote input has no cell of its own behind it, or two inputs of one vote share
     a cell, as when synthesis merges two copies or one copy feeds two inputs; the cells a vote input stands on are
     followed back through plain assignments and stop at the port buffers, which the copies share. The votes
-    {instance: (cell type, {pin: net as written})} otherwise."""
+    {instance: (cell type, {pin: net as written})} otherwise; cells is the library's {cell: {pin: direction}}."""
     found = modules(final, pins=True, raw=True)
     if top not in found:
         raise BlockError(f"{final}: no module {top}")
-    cells = library(liberty)
     directions = ports(final, top)
     alias = aliases(final, top)
 
@@ -256,8 +262,7 @@ def check_votes(final, top, liberty):
             if instance in behind:
                 continue
             # a buffer on an input port is shared by the copies
-            source = port_of(root(pins.get("A", "")) or "", directions)
-            if kind == "BUF_X2" and source and directions[source] == "input":
+            if kind == "BUF_X2" and on_port(root(pins.get("A")), directions, "input"):
                 continue
             behind.add(instance)
             waiting += [net for pin, net in pins.items() if cells.get(kind, {}).get(pin) == "input" and net]
@@ -371,7 +376,7 @@ def main(argv=None):
         mapped = check_mapped(args.synthesised, args.top, cells)
         given = check_abc(args.log, modules(args.synthesised))
         added = check_kept(args.synthesised, args.final, args.top)
-        votes = check_votes(args.final, args.top, args.liberty)
+        votes = check_votes(args.final, args.top, cells)
         with tempfile.TemporaryDirectory() as scratch:
             check_equivalent(args.rtl, args.final, args.top, args.liberty, args.work or scratch, votes)
     except BlockError as error:

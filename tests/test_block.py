@@ -275,7 +275,7 @@ def test_final_netlist_that_changed_fails(tmp_path, before, after, message):
 
 # votes
 def test_votes_on_three_copies_pass(tmp_path):
-    votes = block.check_votes(write(tmp_path, "f.v", FINAL), "top", LIBERTY)
+    votes = block.check_votes(write(tmp_path, "f.v", FINAL), "top", CELLS)
     assert sorted(votes) == ["vote0.vote", "vote1.vote"]
     assert votes["vote1.vote"] == ("MAJ3_X1", {"A": "\\co3[0]", "B": "\\co3[1]", "C": "\\co3[2]", "Y": "co"})
 
@@ -285,27 +285,27 @@ def test_vote_with_two_inputs_on_one_net_fails(tmp_path, pin, other):
     index = "ABC".index
     final = changed(FINAL, f".{pin}(\\s3[{index(pin)}] )", f".{pin}(\\s3[{index(other)}] )")
     with pytest.raises(block.BlockError, match="two copies merged"):
-        block.check_votes(write(tmp_path, "f.v", final), "top", LIBERTY)
+        block.check_votes(write(tmp_path, "f.v", final), "top", CELLS)
 
 
 def test_vote_input_from_another_output_of_the_same_copy_fails(tmp_path):
     final = changed(FINAL, ".B(\\s3[1] )", ".B(\\co3[0] )")
     with pytest.raises(block.BlockError, match="inputs A and B of vote vote0.vote .MAJ3_X1. share add0/_3_"):
-        block.check_votes(write(tmp_path, "f.v", final), "top", LIBERTY)
+        block.check_votes(write(tmp_path, "f.v", final), "top", CELLS)
 
 
 def test_copies_merged_behind_a_buffer_fail(tmp_path):
     final = changed(FINAL, ".B(\\s3[1] )", ".B(net4)")
     final = changed(final, "endmodule", " BUF_X2 split1 (.A(\\s3[0] ), .X(net4));\nendmodule")
     with pytest.raises(block.BlockError, match="inputs A and B of vote vote0.vote .MAJ3_X1. share add0/_3_, two copies merged"):
-        block.check_votes(write(tmp_path, "f.v", final), "top", LIBERTY)
+        block.check_votes(write(tmp_path, "f.v", final), "top", CELLS)
 
 
 def test_copies_merged_under_another_name_fail(tmp_path):
     final = changed(FINAL, ".C(\\s3[2] )", ".C(\\alias1 )")
     final = changed(final, "endmodule", " assign \\alias1  = \\s3[1] ;\nendmodule")
     with pytest.raises(block.BlockError, match="inputs B and C of vote vote0.vote .MAJ3_X1. share add1/_3_"):
-        block.check_votes(write(tmp_path, "f.v", final), "top", LIBERTY)
+        block.check_votes(write(tmp_path, "f.v", final), "top", CELLS)
 
 
 @pytest.mark.parametrize("net", ["net1", "a", "float1", "\\alias1 "])
@@ -313,30 +313,30 @@ def test_vote_input_with_no_cell_of_its_own_fails(tmp_path, net):
     final = changed(FINAL, ".C(\\s3[2] )", f".C({net})")
     final = changed(final, "endmodule", " assign \\alias1  = 1'b0;\nendmodule")
     with pytest.raises(block.BlockError, match="input C of vote vote0.vote .MAJ3_X1. has no cell of its own"):
-        block.check_votes(write(tmp_path, "f.v", final), "top", LIBERTY)
+        block.check_votes(write(tmp_path, "f.v", final), "top", CELLS)
 
 
 def test_vote_with_an_input_unconnected_fails(tmp_path):
     final = changed(FINAL, ".B(\\s3[1] ), ", "")
     with pytest.raises(block.BlockError, match="unconnected"):
-        block.check_votes(write(tmp_path, "f.v", final), "top", LIBERTY)
+        block.check_votes(write(tmp_path, "f.v", final), "top", CELLS)
 
 
 def test_netlist_without_votes_fails(tmp_path):
     final = FINAL.replace("MAJ3_X1 \\vote", "FA_X1 \\vote")
     with pytest.raises(block.BlockError, match="no vote"):
-        block.check_votes(write(tmp_path, "f.v", final), "top", LIBERTY)
+        block.check_votes(write(tmp_path, "f.v", final), "top", CELLS)
 
 
 def test_netlist_that_is_not_flat_fails(tmp_path):
     with pytest.raises(block.BlockError, match="top is not flat; it holds bit1 add0"):
-        block.check_votes(write(tmp_path, "s.v", SYNTHESISED), "top", LIBERTY)
+        block.check_votes(write(tmp_path, "s.v", SYNTHESISED), "top", CELLS)
 
 
 # equivalence, proved by yosys with the cells' Liberty functions
 def prove(tmp_path, final, votes=True):
     path = write(tmp_path, "f.v", final)
-    found = block.check_votes(path, "top", LIBERTY) if votes else None
+    found = block.check_votes(path, "top", CELLS) if votes else None
     block.check_equivalent(write(tmp_path, "r.v", RTL), path, "top", LIBERTY, tmp_path / "eq", found)
 
 
@@ -387,7 +387,7 @@ def test_fault_in_one_copy_is_caught_at_the_vote_inputs(tmp_path, before, after)
 
 def test_vote_named_after_no_rtl_vote_fails(tmp_path):
     final = changed(FINAL, "\\vote1.vote ", "\\vote9.vote ")
-    votes = block.check_votes(write(tmp_path, "v.v", final), "top", LIBERTY)
+    votes = block.check_votes(write(tmp_path, "v.v", final), "top", CELLS)
     with pytest.raises(block.BlockError, match="does not compute"):
         block.check_equivalent(write(tmp_path, "r.v", RTL), write(tmp_path, "f.v", final), "top", LIBERTY,
                                tmp_path / "eq", votes)
@@ -395,7 +395,7 @@ def test_vote_named_after_no_rtl_vote_fails(tmp_path):
 
 def test_vote_without_an_rtl_name_fails(tmp_path):
     final = changed(FINAL, "\\vote1.vote ", "vote1 ")
-    votes = block.check_votes(write(tmp_path, "v.v", final), "top", LIBERTY)
+    votes = block.check_votes(write(tmp_path, "v.v", final), "top", CELLS)
     with pytest.raises(block.BlockError, match="vote1 .MAJ3_X1. is not named after an RTL vote"):
         block.check_equivalent(write(tmp_path, "r.v", RTL), write(tmp_path, "f.v", final), "top", LIBERTY,
                                tmp_path / "eq", votes)

@@ -9,9 +9,16 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "block" / "report.tcl"
 TYPICAL = ROOT / "lib" / "fuma_typ_1p20V_25C.lib"
-TECH_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
-KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-LEFS = [TECH_LEF] + [ROOT / "lef" / name for name in ("fuma_site.lef", "BUF_X2.lef", "TIE.lef", "FILL1.lef")]
+CELL_LEFS = [ROOT / "lef" / name for name in ("fuma_site.lef", "BUF_X2.lef", "TIE.lef", "FILL1.lef")]
+
+
+def kit_file(relative):
+    """A file of the kit's standard cells under $PDK_ROOT; a test that needs one fails without it."""
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    path = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / relative
+    assert path.is_file(), f"no {path}"
+    return path
 
 SDC = """\
 create_clock -name vclk -period 10.0
@@ -77,7 +84,7 @@ def design(tmp_path, first=3, second=1, skip=(), sdc=SDC):
     (tmp_path / "pair.v").write_text(verilog)
     (tmp_path / "pair.sdc").write_text(sdc)
     (tmp_path / "pair.spef").write_text(spef(nets, skip))
-    build = "\n".join(f"read_lef {lef}" for lef in LEFS)
+    build = "\n".join(f"read_lef {lef}" for lef in [kit_file("lef/sg13g2_tech.lef"), *CELL_LEFS])
     build += f"""
 read_liberty {TYPICAL}
 read_verilog {tmp_path / 'pair.v'}
@@ -188,7 +195,7 @@ def test_garbled_file_fails(tmp_path, name):
 
 
 def test_liberty_without_the_cells_fails(tmp_path):
-    fails(tmp_path, {**design(tmp_path), "LIBS": str(KIT_LIB)}, "has no cell")
+    fails(tmp_path, {**design(tmp_path), "LIBS": str(kit_file("lib/sg13g2_stdcell_typ_1p20V_25C.lib"))}, "has no cell")
 
 
 def test_spef_without_a_net_fails(tmp_path):
