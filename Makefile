@@ -13,7 +13,7 @@ KIT_ADDER := sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1
 WORKERS ?= $(shell nproc)
 TYPICAL := lib/fuma_typ_1p20V_25C.lib
 
-.PHONY: all venvs spice gds lef extract lib kit block verilog views sizing sizing-check test unit unit-rules signoff clean
+.PHONY: all venvs spice gds lef extract lib kit kit-tables block verilog views sizing sizing-check test unit unit-rules signoff clean
 
 all: spice gds lef lib verilog
 
@@ -51,6 +51,18 @@ lib: extract
 kit: extract
 	$(PYTHON) -m fuma.characterise --workers $(WORKERS) --prefix kit --lef $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef \
 		--out build/kit --work build/characterise-kit $(KIT_CELLS)
+
+# the kit cells' tables from the characteriser beside the kit's published ones, a table a cell and corner
+KIT_REFERENCE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
+CORNER_NAMES := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+
+kit-tables: kit
+	for corner in $(CORNER_NAMES); do \
+		for cell in $(KIT_CELLS); do \
+			$(PYTHON) -m fuma.characterise.compare $(KIT_REFERENCE)_$$corner.lib build/kit/kit_$$corner.lib --common \
+				--cells $$cell --title "$$cell at $$corner" --out build/kit/tables/$${cell}_$$corner.rst || exit 1; \
+		done; \
+	done
 
 # specify delays come from the committed typical Liberty
 verilog: $(VENV)/ready

@@ -93,7 +93,7 @@ Each arc at each corner is one ngspice process (one thread) in its own run folde
    * - Figure
      - Method
    * - Delay and slew tables
-     - 7 by 7 on the kit's grids (slew 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF), 50 % delay thresholds and 20 to 80 % slew thresholds. The input is a straight ramp whose 20 to 80 % time is the table's slew, from an ideal source, and the load a capacitor.
+     - 7 by 7 on the kit's grids: slew 0.0186 to 2.5074 ns, and load from 0.001 pF to 0.3 pF times the cell's drive, as the kit tables its cells of each drive (BUF_X2 and sg13g2_buf_2 to 0.6 pF, with the output's ``max_capacitance`` there). 50 % delay thresholds and 20 to 80 % slew thresholds. The input is a straight ramp whose 20 to 80 % time is the table's slew, from an ideal source, and the load a capacitor.
    * - Side states
      - Every side state that sensitises the arc is simulated once. A unate arc is written as one timing group whose every point holds the slowest state, with the slew and energy of that state. A binate arc (S of FA_X1 in each input) is written as the kit's Liberty writes sg13g2_xor2_1: one timing group and one internal_power group for each state, with its ``when``, ``sdf_cond`` and its own sense, and one unconditional ``non_unate`` group built from the states' results, the slowest state at every point.
    * - Internal energy
@@ -103,7 +103,7 @@ Each arc at each corner is one ngspice process (one thread) in its own run folde
    * - Leakage
      - Supply power at the operating point of every input vector, as ``leakage_power`` with its ``when``, and their mean as ``cell_leakage_power``.
 
-Verilog specify delays are the middle point (slew 0.3294 ns, load 0.0648 pF) of the committed typical tables, so a rebuilt Verilog model follows the committed Liberty and never a fresh run's noise. A binate arc gets one conditional path for each state and ``ifnone`` paths with the unconditional table's delay, as in the kit's models. Icarus Verilog 13 ignores ``ifnone`` on an edge-sensitive path with a warning, for the kit's models too, and the conditional paths cover every state.
+Verilog specify delays are the middle point of the committed typical tables (slew 0.3294 ns, and load 0.0648 pF for an X1 cell), so a rebuilt Verilog model follows the committed Liberty and never a fresh run's noise. A binate arc gets one conditional path for each state and ``ifnone`` paths with the unconditional table's delay, as in the kit's models. Icarus Verilog 13 ignores ``ifnone`` on an edge-sensitive path with a warning, for the kit's models too, and the conditional paths cover every state.
 
 The transient runs take at least 200 time steps each. In a run of MAJ3_X1 and INV_X1 at the slow corner on 2026-12-19 against 400 steps, 50 and 100 steps left the delays and slews within 0.8 % but moved the internal energy of the first slew row by up to 8 %, because the energy is the difference of two larger charges, while 200 steps kept it within 0.8 %.
 

@@ -14,7 +14,7 @@ from fuma.characterise.leakage import characterise_leakage
 from fuma.characterise.liberty import cell_group
 from fuma.characterise.spice import Corner, SimulationError, model_lines, records, run
 from fuma.characterise.timing import (FIELDS, LOADS, SLEWS, START, TAIL_NS, TAIL_NS_PER_PF, ArcTables, StateTables, TableError,
-                                      arc_deck, characterise_arc, check_grid, pick_slowest, ramp, tables)
+                                      arc_deck, characterise_arc, check_grid, drive_loads, pick_slowest, ramp, tables)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -61,6 +61,39 @@ def test_grid_rejects_axis_past_limit(slews, loads):
 def test_grid_rejects_axis_not_rising(slews, loads):
     with pytest.raises(TableError, match="rise strictly"):
         check_grid(slews, loads)
+
+
+# the kit's load axis of each drive
+KIT_X2_LOADS = (0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6)
+
+
+@pytest.mark.parametrize("name, drive", [("INV_X1", 1), ("BUF_X2", 2), ("MAJ3P_X1", 1), ("TIE", 1),
+                                         ("sg13g2_buf_2", 2), ("sg13g2_inv_1", 1), ("sg13g2_buf_16", 16)])
+def test_drive_from_the_name(name, drive):
+    assert Cell(name, [], [], []).drive == drive
+
+
+def test_drive_loads_follow_the_kit_axes():
+    assert drive_loads(1) == LOADS
+    assert drive_loads(2) == KIT_X2_LOADS
+    with pytest.raises(TableError, match="below 1"):
+        drive_loads(0)
+
+
+def test_grid_of_a_drive_ends_at_its_load():
+    check_grid(SLEWS, KIT_X2_LOADS, 2)
+    with pytest.raises(TableError, match="leaves the kit's range"):
+        check_grid(SLEWS, KIT_X2_LOADS[:-1] + (0.6001,), 2)
+    with pytest.raises(TableError, match="leaves the kit's range"):
+        check_grid(SLEWS, KIT_X2_LOADS, 1)
+
+
+def test_arc_deck_takes_the_loads_of_the_drive(tmp_path):
+    buffer = cell("BUF_X2", ["A", "X", "VDD", "VSS"], 14.5152)
+    arc, = buffer.arcs()
+    deck, _ = arc_deck(buffer, arc, TYPICAL, tmp_path / "BUF_X2.spice")
+    assert "alter cload_x = 6e-13" in deck
+    assert "alter cload_x = 3e-13" not in deck
 
 
 # slowest side state
@@ -431,6 +464,21 @@ def test_liberty_binate_groups():
         tables_of = {table["name"]: values(table) for table in entry["groups"]}
         assert tables_of["rise_power"] == expected_grid(base + 20, 1)
         assert tables_of["fall_power"] == expected_grid(base + 20, 0)
+
+
+def test_liberty_tables_of_an_x2_cell_on_its_axis():
+    buffer = cell("BUF_X2", ["A", "X", "VDD", "VSS"], 14.5152)
+    arc, = buffer.arcs()
+    found = hand_tables(arc, [100])
+    found.loads = KIT_X2_LOADS
+    leakage = {tuple(sorted(vector.items())): 1e-10 for vector in buffer.vectors()}
+    library = parse_liberty("\n".join(["library (small) {", *cell_group(buffer, {("A", "X"): found}, leakage), "}", ""]))
+    group, = children(library, "library")[0]["groups"]
+    output = [pin for pin in children(group, "pin") if pin["argument"] == "X"][0]
+    assert output["attributes"]["max_capacitance"] == "0.6"
+    for entry in children(output, "timing") + children(output, "internal_power"):
+        for table in entry["groups"]:
+            assert table["attributes"]["index_2"] == ["0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6"]
 
 
 def test_liberty_binate_missing_state_fails():

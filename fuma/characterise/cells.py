@@ -1,4 +1,5 @@
 import itertools
+import re
 from dataclasses import dataclass, field
 
 from fuma.sized import bases
@@ -88,6 +89,12 @@ class Cell:
     outputs: list
     functions: dict = field(default_factory=dict)
     area: float = 0.0
+
+    @property
+    def drive(self):
+        """The drive strength in the name (INV_X1, BUF_X2, sg13g2_buf_2), 1 where the name gives none."""
+        found = re.search(r"_X?(\d+)$", self.name)
+        return int(found.group(1)) if found else 1
 
     @property
     def filler(self):

@@ -7,10 +7,10 @@ def numbers(values):
     return ", ".join(f"{value:.6g}" for value in values)
 
 
-def table(kind, template, grid, indent):
+def table(kind, template, grid, indent, loads=LOADS):
     pad = " " * indent
     rows = [f'{pad}    "{numbers(row)}"' for row in grid]
-    return [f"{pad}{kind} ({template}) {{", f'{pad}  index_1 ("{numbers(SLEWS)}");', f'{pad}  index_2 ("{numbers(LOADS)}");',
+    return [f"{pad}{kind} ({template}) {{", f'{pad}  index_1 ("{numbers(SLEWS)}");', f'{pad}  index_2 ("{numbers(loads)}");',
             f"{pad}  values ( \\", *(row + (", \\" if at < len(rows) - 1 else " \\") for at, row in enumerate(rows)), f"{pad}  );", f"{pad}}}"]
 
 
@@ -70,23 +70,23 @@ def grid(values, edge):
     return [[values[edge, i, j] for j in range(len(LOADS))] for i in range(len(SLEWS))]
 
 
-def timing_group(related, sense, found, when=None, sdf_cond=None):
+def timing_group(related, sense, found, loads, when=None, sdf_cond=None):
     lines = ["      timing () {", f'        related_pin : "{related}";']
     lines += [f'        sdf_cond : "{sdf_cond}";'] if sdf_cond else []
     lines += [f"        timing_sense : {sense};", "        timing_type : combinational;"]
     lines += [f'        when : "{when}";'] if when else []
     for kind, values, edge in (("cell_rise", found.delay, 1), ("rise_transition", found.slew, 1),
                                ("cell_fall", found.delay, 0), ("fall_transition", found.slew, 0)):
-        lines += table(kind, "delay_7x7", grid(values, edge), 8)
+        lines += table(kind, "delay_7x7", grid(values, edge), 8, loads)
     return lines + ["      }"]
 
 
-def power_group(related, energy, when=None):
+def power_group(related, energy, loads, when=None):
     lines = ["      internal_power () {", f'        related_pin : "{related}";']
     lines += [f'        when : "{when}";'] if when else []
     picojoules = {key: value * 1e12 for key, value in energy.items()}
-    lines += table("rise_power", "energy_7x7", grid(picojoules, 1), 8)
-    lines += table("fall_power", "energy_7x7", grid(picojoules, 0), 8)
+    lines += table("rise_power", "energy_7x7", grid(picojoules, 1), 8, loads)
+    lines += table("fall_power", "energy_7x7", grid(picojoules, 0), 8, loads)
     return lines + ["      }"]
 
 
@@ -107,23 +107,23 @@ def cell_group(cell, arcs, leakage):
         lines += [f"    pin ({pin}) {{", '      direction : "output";', f'      function : "{cell.functions[pin]}";',
                   '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";']
         if cell.inputs:
-            lines += ["      max_capacitance : 0.3;"]
+            lines += [f"      max_capacitance : {max(found.loads[-1] for (_, output), found in arcs.items() if output == pin):g};"]
         for (related, output), found in arcs.items():
             if output != pin:
                 continue
             arc = found.arc
             if not arc.binate:
-                lines += timing_group(related, arc.sense, found) + power_group(related, found.energy)
+                lines += timing_group(related, arc.sense, found, found.loads) + power_group(related, found.energy, found.loads)
                 continue
             if len(found.by_state) != len(arc.states):
                 raise TableError(f"{cell.name}: {related} to {pin} has tables of {len(found.by_state)} side states, "
                                  f"not {len(arc.states)}")
             for s, own in enumerate(found.by_state):
-                lines += timing_group(related, arc.state_sense(s), own, arc.when(s), arc.sdf_cond(s))
-            lines += timing_group(related, "non_unate", found)
+                lines += timing_group(related, arc.state_sense(s), own, found.loads, arc.when(s), arc.sdf_cond(s))
+            lines += timing_group(related, "non_unate", found, found.loads)
             for s, own in enumerate(found.by_state):
-                lines += power_group(related, own.energy, arc.when(s))
-            lines += power_group(related, found.energy)
+                lines += power_group(related, own.energy, found.loads, arc.when(s))
+            lines += power_group(related, found.energy, found.loads)
         lines += ["    }"]
     for pin in cell.inputs:
         caps = [found.capacitance for (related, _), found in arcs.items() if related == pin]

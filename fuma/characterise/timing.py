@@ -23,8 +23,16 @@ def ramp(slew):
     return slew / (SLEW_UPPER - SLEW_LOWER)
 
 
-def check_grid(slews, loads):
-    for name, axis, low, high in (("slew", slews, SLEWS[0], SLEWS[-1]), ("load", loads, LOADS[0], LOADS[-1])):
+def drive_loads(drive):
+    """The kit's load axis of a cell of the given drive: the X1 axis scaled by the drive, from the same least load."""
+    if drive < 1:
+        raise TableError(f"drive {drive} is below 1")
+    return (LOADS[0], *(round(load * drive, 6) for load in LOADS[1:]))
+
+
+def check_grid(slews, loads, drive=1):
+    highest = drive_loads(drive)[-1]
+    for name, axis, low, high in (("slew", slews, SLEWS[0], SLEWS[-1]), ("load", loads, LOADS[0], highest)):
         if not axis or list(axis) != sorted(set(axis)):
             raise TableError(f"the {name} axis must rise strictly: {axis}")
         if axis[0] < low - 1e-12 or axis[-1] > high + 1e-12:
@@ -48,15 +56,18 @@ class ArcTables:
     capacitance: dict = field(default_factory=dict)
     states: dict = field(default_factory=dict)
     by_state: list = field(default_factory=list)
+    loads: tuple = LOADS
 
 
 def node(pin):
     return f"n_{pin.lower()}"
 
 
-def arc_deck(cell, arc, corner, netlist, slews=SLEWS, loads=LOADS):
-    """One deck for every grid point, side state and edge of one arc, and the related pin's capacitance."""
-    check_grid(slews, loads)
+def arc_deck(cell, arc, corner, netlist, slews=SLEWS, loads=None):
+    """One deck for every grid point, side state and edge of one arc, and the related pin's capacitance; the
+    loads default to the axis of the cell's drive."""
+    loads = loads or drive_loads(cell.drive)
+    check_grid(slews, loads, cell.drive)
     side = sorted(pin for pin in cell.inputs if pin != arc.related)
     for state in arc.states:
         if sorted(pin for pin, _ in state) != side:
@@ -117,7 +128,7 @@ def tables(arc, corner, results, slews=SLEWS, loads=LOADS):
     missing = [key for key in expected if key not in results]
     if missing:
         raise TableError(f"{arc.related} to {arc.pin}: no result {missing[0]} for a side state")
-    found = ArcTables(arc, by_state=[StateTables() for _ in arc.states])
+    found = ArcTables(arc, by_state=[StateTables() for _ in arc.states], loads=tuple(loads))
     caps = {0: [], 1: []}
     for output_edge in (1, 0):
         for i, slew in enumerate(slews):
@@ -157,7 +168,8 @@ def pick_slowest(options):
     return best
 
 
-def characterise_arc(cell, arc, corner, netlist, folder, slews=SLEWS, loads=LOADS):
+def characterise_arc(cell, arc, corner, netlist, folder, slews=SLEWS, loads=None):
+    loads = loads or drive_loads(cell.drive)
     deck, keys = arc_deck(cell, arc, corner, netlist, slews, loads)
     name = f"{arc.related}_{arc.pin}".lower()
     text = run(deck, folder, name)
