@@ -54,7 +54,6 @@ BENCHES = {
         "fuma": ("MAJ3P_X1", "A B C Y"),
         "kit": [("MAJ3_X1", "A B C Y")],
         "sides": ("sized", "unsized"),
-        "inputs_counted": True,
     },
     "energy_fap": {
         "title": "FAP_X1 beside FA_X1, the sized and the unsized full adder, energy and FO4 delay",
@@ -66,7 +65,6 @@ BENCHES = {
         "fuma": ("FAP_X1", "A B CI S CO"),
         "kit": [("FA_X1", "A B CI S CO")],
         "sides": ("sized", "unsized"),
-        "inputs_counted": True,
     },
 }
 
@@ -148,45 +146,37 @@ def measures(side, inputs, vectors, outputs):
     return names, lines
 
 
-def figures(side, names, transitions, counted=False):
+def figures(side, names, transitions):
     start = ns(STEP_NS)
     stop = ns((transitions + 1) * STEP_NS)
     duration = f"{transitions * STEP_NS:.4g}e-9"
-    lines = [
+    return [
         f"compose {side}_delays values {' '.join(names)}",
         f"let {side}_delay = vecmax({side}_delays)",
         f"let {side}_supply = -v({side}_vdd) * i(v{side})",
         f"meas tran {side}_total integ {side}_supply from={start} to={stop} >> measures.txt",
         f"let {side}_power = {side}_total / {duration}",
         f"let {side}_energy = {side}_total / {transitions}",
-        f"let {side}_pdp = {side}_power * {side}_delay",
-    ]
-    if counted:
+        f"let {side}_cell_pdp = {side}_power * {side}_delay",
         # the drivers' energy for the cell's inputs: their last stage's supply, less that of the bare stages
-        lines += [
-            f"let {side}_in_supply = -v({side}_in_vdd) * i(v{side}_in)",
-            f"meas tran {side}_in_total integ {side}_in_supply from={start} to={stop} >> measures.txt",
-            f"let {side}_input = ({side}_in_total - bare_total) / {transitions}",
-            f"let {side}_cell_pdp = {side}_pdp",
-            f"let {side}_pdp = ({side}_total + {side}_in_total - bare_total) / {duration} * {side}_delay",
-            f"let {side}_input_fj = {side}_input * 1e15",
-            f"let {side}_cell_pdp_fj = {side}_cell_pdp * 1e15",
-        ]
-    return lines + [
+        f"let {side}_in_supply = -v({side}_in_vdd) * i(v{side}_in)",
+        f"meas tran {side}_in_total integ {side}_in_supply from={start} to={stop} >> measures.txt",
+        f"let {side}_input = ({side}_in_total - bare_total) / {transitions}",
+        f"let {side}_pdp = ({side}_total + {side}_in_total - bare_total) / {duration} * {side}_delay",
         f"let {side}_power_uw = {side}_power * 1e6",
         f"let {side}_delay_ps = {side}_delay * 1e12",
         f"let {side}_pdp_fj = {side}_pdp * 1e15",
+        f"let {side}_cell_pdp_fj = {side}_cell_pdp * 1e15",
         f"let {side}_energy_fj = {side}_energy * 1e15",
+        f"let {side}_input_fj = {side}_input * 1e15",
     ]
 
 
 def deck(name, cell=None, reference=True):
     """The bench's deck; cell names the first side's cell in place of the bench's own, and without the reference
-    side the deck holds the first side alone, as the sizing loop runs it. Where the bench counts the inputs, each
-    side's last driver stage has a supply of its own, and a bare driver chain with no cell gives what those stages
-    spend on themselves."""
+    side the deck holds the first side alone, as the sizing loop runs it. Each side's last driver stage has a
+    supply of its own, and a bare driver chain with no cell gives what those stages spend on themselves."""
     bench = BENCHES[name]
-    counted = bench.get("inputs_counted", False)
     inputs = bench["inputs"]
     width = len(inputs)
     vectors = sequence(width)
@@ -200,8 +190,7 @@ def deck(name, cell=None, reference=True):
 
     lines.append("* supplies")
     lines += ["vdrive drive 0 {vdd}", "vload load 0 {vdd}", *(f"v{side} {side}_vdd 0 {{vdd}}" for side in sides)]
-    if counted:
-        lines += [*(f"v{side}_in {side}_in_vdd 0 {{vdd}}" for side in sides), "vbare bare_vdd 0 {vdd}"]
+    lines += [*(f"v{side}_in {side}_in_vdd 0 {{vdd}}" for side in sides), "vbare bare_vdd 0 {vdd}"]
     lines.append("")
 
     lines.append(f"* input vectors ({joined(inputs)}), one each {STEP_NS:g} ns")
@@ -211,8 +200,8 @@ def deck(name, cell=None, reference=True):
     lines.append("")
 
     lines.append("* two INV_X1 stages before each input")
-    for side in [*sides, "bare"] if counted else sides:
-        last = f"{side}_in_vdd" if counted and side != "bare" else "bare_vdd" if side == "bare" else "drive"
+    for side in [*sides, "bare"]:
+        last = "bare_vdd" if side == "bare" else f"{side}_in_vdd"
         for pin in inputs:
             node = pin.lower()
             lines.append(f"x{side[0]}{node}1 {node} {side[0]}{node}1 drive 0 INV_X1")
@@ -239,28 +228,25 @@ def deck(name, cell=None, reference=True):
     lines.append(".control")
     lines.append(f"tran {TIME_STEP} {ns((transitions + 1) * STEP_NS)}")
     lines.append("let half = 0.5 * v(drive)[0]")
-    if counted:
-        lines.append("let bare_supply = -v(bare_vdd) * i(vbare)")
-        lines.append(f"meas tran bare_total integ bare_supply from={ns(STEP_NS)} to={ns((transitions + 1) * STEP_NS)} >> measures.txt")
+    lines.append("let bare_supply = -v(bare_vdd) * i(vbare)")
+    lines.append(f"meas tran bare_total integ bare_supply from={ns(STEP_NS)} to={ns((transitions + 1) * STEP_NS)} >> measures.txt")
     for side in sides:
         lines.append("")
         lines.append(f"* {side} delays from each input that changed, and supply energy")
         names, block = measures(side, inputs, vectors, outputs)
         lines += block
-        lines += figures(side, names, transitions, counted)
+        lines += figures(side, names, transitions)
     if reference:
         lines.append(f"let pdp_ratio = {first}_pdp / {second}_pdp")
-        if counted:
-            lines.append(f"let cell_pdp_ratio = {first}_cell_pdp / {second}_cell_pdp")
+        lines.append(f"let cell_pdp_ratio = {first}_cell_pdp / {second}_cell_pdp")
     lines.append("")
-    shown = ["power_uw", "delay_ps", "pdp_fj", "energy_fj", *(["input_fj", "cell_pdp_fj"] if counted else [])]
+    shown = ["power_uw", "delay_ps", "pdp_fj", "energy_fj", "input_fj", "cell_pdp_fj"]
     for side in sides:
         for figure in shown:
             lines.append(f'echo "{side}_{figure} = $&{side}_{figure}"')
     if reference:
         lines.append('echo "pdp_ratio = $&pdp_ratio"')
-        if counted:
-            lines.append('echo "cell_pdp_ratio = $&cell_pdp_ratio"')
+        lines.append('echo "cell_pdp_ratio = $&cell_pdp_ratio"')
     lines += [".endc", ".end", ""]
     return "\n".join(lines).replace(">>", ">", 1)
 

@@ -219,18 +219,17 @@ let sized_supply = -v(sized_vdd) * i(vsized)
 meas tran sized_total integ sized_supply from=1n to=57n >> measures.txt
 let sized_power = sized_total / 56e-9
 let sized_energy = sized_total / 56
-let sized_pdp = sized_power * sized_delay
+let sized_cell_pdp = sized_power * sized_delay
 let sized_in_supply = -v(sized_in_vdd) * i(vsized_in)
 meas tran sized_in_total integ sized_in_supply from=1n to=57n >> measures.txt
 let sized_input = (sized_in_total - bare_total) / 56
-let sized_cell_pdp = sized_pdp
 let sized_pdp = (sized_total + sized_in_total - bare_total) / 56e-9 * sized_delay
-let sized_input_fj = sized_input * 1e15
-let sized_cell_pdp_fj = sized_cell_pdp * 1e15
 let sized_power_uw = sized_power * 1e6
 let sized_delay_ps = sized_delay * 1e12
 let sized_pdp_fj = sized_pdp * 1e15
+let sized_cell_pdp_fj = sized_cell_pdp * 1e15
 let sized_energy_fj = sized_energy * 1e15
+let sized_input_fj = sized_input * 1e15
 
 * unsized delays from each input that changed, and supply energy
 meas tran unsized_d1 trig v(ub) val=$&half rise=1 td=5n targ v(uy) val=$&half rise=1 td=5n >> measures.txt
@@ -299,18 +298,17 @@ let unsized_supply = -v(unsized_vdd) * i(vunsized)
 meas tran unsized_total integ unsized_supply from=1n to=57n >> measures.txt
 let unsized_power = unsized_total / 56e-9
 let unsized_energy = unsized_total / 56
-let unsized_pdp = unsized_power * unsized_delay
+let unsized_cell_pdp = unsized_power * unsized_delay
 let unsized_in_supply = -v(unsized_in_vdd) * i(vunsized_in)
 meas tran unsized_in_total integ unsized_in_supply from=1n to=57n >> measures.txt
 let unsized_input = (unsized_in_total - bare_total) / 56
-let unsized_cell_pdp = unsized_pdp
 let unsized_pdp = (unsized_total + unsized_in_total - bare_total) / 56e-9 * unsized_delay
-let unsized_input_fj = unsized_input * 1e15
-let unsized_cell_pdp_fj = unsized_cell_pdp * 1e15
 let unsized_power_uw = unsized_power * 1e6
 let unsized_delay_ps = unsized_delay * 1e12
 let unsized_pdp_fj = unsized_pdp * 1e15
+let unsized_cell_pdp_fj = unsized_cell_pdp * 1e15
 let unsized_energy_fj = unsized_energy * 1e15
+let unsized_input_fj = unsized_input * 1e15
 let pdp_ratio = sized_pdp / unsized_pdp
 let cell_pdp_ratio = sized_cell_pdp / unsized_cell_pdp
 

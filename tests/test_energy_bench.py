@@ -437,39 +437,19 @@ def test_pair_check_finds_held_vector_and_range():
 
 
 # delay and energy method against ideal parts
-@pytest.mark.parametrize("name, fuma, kit", [
-    ("energy_inv", INVERTER, KIT_INVERTER),
-    ("energy_buf", BUFFER, KIT_BUFFER),
-])
-def test_single_input_deck_against_hand_calculation(tmp_path, name, fuma, kit):
-    figures = simulate(with_ideal_parts(deck_text(name)), tmp_path)
-    errors = compare(figures, "fuma", expected(fuma, 1, 2)) | compare(figures, "kit", expected(kit, 1, 2))
-    assert errors == {}
-    assert figures["pdp_ratio"] == pytest.approx(figures["fuma_pdp_fj"] / figures["kit_pdp_fj"], rel=1e-3)
+def kit_input_capacitance(name):
+    """{input: capacitance} of the kit side, summed over the kit cells that the bench wires to each input."""
+    total = dict.fromkeys(energy.BENCHES[name]["inputs"], 0.0)
+    for _, pins, _, cin in kit_cells(name):
+        for pin, node in pins.items():
+            if node in total:
+                total[node] += cin[pin]
+    return total
 
 
-def test_majority_deck_against_hand_calculation(tmp_path):
-    vectors = energy.sequence(3)
-    outputs = [int(bin(v).count("1") >= 2) for v in vectors]
-    rises = sum(1 for a, b in zip(outputs, outputs[1:]) if b > a)
-    figures = simulate(with_ideal_parts(deck_text("energy_maj3")), tmp_path)
-    assert compare(figures, "fuma", expected(MAJORITY, rises, len(vectors) - 1)) == {}
-    assert compare(figures, "kit", expected_kit("energy_maj3", vectors)) == {}
-    assert figures["pdp_ratio"] == pytest.approx(figures["fuma_pdp_fj"] / figures["kit_pdp_fj"], rel=1e-3)
-
-
-def test_adder_deck_against_hand_calculation(tmp_path):
-    vectors = energy.sequence(3)
-    figures = simulate(with_ideal_parts(deck_text("energy_fa")), tmp_path)
-    assert compare(figures, "fuma", expected_cell("energy_fa", vectors)) == {}
-    assert compare(figures, "kit", expected_waveforms("energy_fa", vectors)) == {}
-    assert figures["pdp_ratio"] == pytest.approx(figures["fuma_pdp_fj"] / figures["kit_pdp_fj"], rel=1e-3)
-
-
-def with_inputs(hand, cell, inputs, vectors):
+def with_inputs(hand, capacitance, inputs, vectors):
     """The figures with the charge of the cell's input capacitance counted: C VDD^2 for each rise of a pin."""
     width = len(inputs)
-    capacitance = input_capacitance(cell)
     rises = {pin: sum(1 for before, after in zip(vectors, vectors[1:])
                       if not energy.bits(before, width)[i] and energy.bits(after, width)[i]) for i, pin in enumerate(inputs)}
     transitions = len(vectors) - 1
@@ -480,16 +460,55 @@ def with_inputs(hand, cell, inputs, vectors):
                    "pdp_fj": total / (transitions * energy.STEP_NS * 1e-9) * delay * 1e15}
 
 
+def check_ratios(figures, first, second):
+    assert figures["pdp_ratio"] == pytest.approx(figures[f"{first}_pdp_fj"] / figures[f"{second}_pdp_fj"], rel=1e-3)
+    assert figures["cell_pdp_ratio"] == pytest.approx(figures[f"{first}_cell_pdp_fj"] / figures[f"{second}_cell_pdp_fj"], rel=1e-3)
+
+
+SINGLE = {"energy_inv": (INVERTER, KIT_INVERTER), "energy_buf": (BUFFER, KIT_BUFFER)}
+
+
+def counted_hand(name, side):
+    """Hand figures of one side of a kit comparison bench, its input energy counted."""
+    bench = energy.BENCHES[name]
+    inputs = bench["inputs"]
+    vectors = energy.sequence(len(inputs))
+    if name in SINGLE:
+        own = expected(SINGLE[name][side == "kit"], 1, 2)
+    elif name == "energy_maj3":
+        outputs = [int(bin(v).count("1") >= 2) for v in vectors]
+        rises = sum(1 for a, b in zip(outputs, outputs[1:]) if b > a)
+        own = expected(MAJORITY, rises, len(vectors) - 1) if side == "fuma" else expected_kit(name, vectors)
+    else:
+        own = expected_cell(name, vectors) if side == "fuma" else expected_waveforms(name, vectors)
+    capacitance = input_capacitance(bench["fuma"][0]) if side == "fuma" else kit_input_capacitance(name)
+    return with_inputs(own, capacitance, inputs, vectors)
+
+
+@pytest.mark.parametrize("name", ["energy_inv", "energy_buf", "energy_maj3", "energy_fa"])
+def test_kit_deck_against_hand_calculation(tmp_path, name):
+    figures = simulate(with_ideal_parts(deck_text(name)), tmp_path)
+    assert compare(figures, "fuma", counted_hand(name, "fuma")) == {}
+    assert compare(figures, "kit", counted_hand(name, "kit")) == {}
+    check_ratios(figures, "fuma", "kit")
+
+
+def test_kit_side_input_energy_sums_its_cells():
+    # the kit majority's A drives a nand2 and an o21ai, its C the o21ai alone
+    assert kit_input_capacitance("energy_maj3") == {"A": 2e-15, "B": 2e-15, "C": 2e-15}
+    assert kit_input_capacitance("energy_fa") == {"A": 2e-15, "B": 2e-15, "CI": 2e-15}
+    assert kit_input_capacitance("energy_inv") == {"A": 1e-15}
+
+
 @pytest.mark.parametrize("name", ["energy_maj3p", "energy_fap"])
 def test_sized_deck_against_hand_calculation(tmp_path, name):
     bench = energy.BENCHES[name]
     vectors = energy.sequence(len(bench["inputs"]))
     figures = simulate(with_ideal_parts(deck_text(name)), tmp_path)
     for side, cell in (("sized", bench["fuma"][0]), ("unsized", bench["kit"][0][0])):
-        hand = with_inputs(expected_cell(name, vectors, cell), cell, bench["inputs"], vectors)
+        hand = with_inputs(expected_cell(name, vectors, cell), input_capacitance(cell), bench["inputs"], vectors)
         assert compare(figures, side, hand) == {}, side
-    assert figures["pdp_ratio"] == pytest.approx(figures["sized_pdp_fj"] / figures["unsized_pdp_fj"], rel=1e-3)
-    assert figures["cell_pdp_ratio"] == pytest.approx(figures["sized_cell_pdp_fj"] / figures["unsized_cell_pdp_fj"], rel=1e-3)
+    check_ratios(figures, "sized", "unsized")
 
 
 def test_sized_deck_counts_input_charge_once(tmp_path):
@@ -497,7 +516,7 @@ def test_sized_deck_counts_input_charge_once(tmp_path):
     bench = energy.BENCHES["energy_maj3p"]
     vectors = energy.sequence(3)
     figures = simulate(with_ideal_parts(deck_text("energy_maj3p")), tmp_path)
-    hand = with_inputs(expected_cell("energy_maj3p", vectors, "MAJ3P_X1"), "MAJ3P_X1", bench["inputs"], vectors)
+    hand = with_inputs(expected_cell("energy_maj3p", vectors, "MAJ3P_X1"), input_capacitance("MAJ3P_X1"), bench["inputs"], vectors)
     assert figures["sized_input_fj"] == pytest.approx(hand["input_fj"], rel=TOLERANCE)
     assert abs(figures["sized_input_fj"] / (2 * hand["input_fj"]) - 1) > 0.3
 
@@ -700,7 +719,7 @@ def test_swapped_output_edge_is_caught(tmp_path):
     swapped = text.replace("targ v(fy) val=$&half fall=1 td=1n", "targ v(fy) val=$&half rise=1 td=1n")
     assert swapped != text
     figures = simulate(with_ideal_parts(swapped), tmp_path)
-    assert set(compare(figures, "fuma", expected(INVERTER, 1, 2))) == {"fuma_delay_ps", "fuma_pdp_fj"}
+    assert set(compare(figures, "fuma", counted_hand("energy_inv", "fuma"))) == {"fuma_delay_ps", "fuma_pdp_fj", "fuma_cell_pdp_fj"}
 
 
 def test_swapped_kit_output_edge_is_caught(tmp_path):
@@ -708,8 +727,7 @@ def test_swapped_kit_output_edge_is_caught(tmp_path):
     swapped = text.replace("targ v(ky) val=$&half rise=1 td=5n", "targ v(ky) val=$&half fall=1 td=5n", 1)
     assert swapped != text
     figures = simulate(with_ideal_parts(swapped), tmp_path)
-    vectors = energy.sequence(3)
-    assert set(compare(figures, "kit", expected_kit("energy_maj3", vectors))) == {"kit_delay_ps", "kit_pdp_fj"}
+    assert set(compare(figures, "kit", counted_hand("energy_maj3", "kit"))) == {"kit_delay_ps", "kit_pdp_fj", "kit_cell_pdp_fj"}
 
 
 def test_energy_off_by_two_is_caught(tmp_path):
@@ -717,7 +735,27 @@ def test_energy_off_by_two_is_caught(tmp_path):
     halved = text.replace("let fuma_energy = fuma_total / 2", "let fuma_energy = fuma_total / 4")
     assert halved != text
     figures = simulate(with_ideal_parts(halved), tmp_path)
-    assert set(compare(figures, "fuma", expected(INVERTER, 1, 2))) == {"fuma_energy_fj"}
+    assert set(compare(figures, "fuma", counted_hand("energy_inv", "fuma"))) == {"fuma_energy_fj"}
+
+
+@pytest.mark.parametrize("name, side", [("energy_inv", "fuma"), ("energy_maj3", "kit")])
+def test_input_energy_off_by_two_is_caught(tmp_path, name, side):
+    text = deck_text(name)
+    transitions = len(energy.sequence(len(energy.BENCHES[name]["inputs"]))) - 1
+    line = f"let {side}_input = ({side}_in_total - bare_total) / {transitions}"
+    halved = text.replace(line, line[:-len(str(transitions))] + str(2 * transitions))
+    assert halved != text
+    figures = simulate(with_ideal_parts(halved), tmp_path)
+    assert set(compare(figures, side, counted_hand(name, side))) == {f"{side}_input_fj"}
+
+
+def test_input_energy_without_the_bare_chain_is_caught(tmp_path):
+    # the drivers' own stage energy left in counts the input charge about twice
+    text = deck_text("energy_fa")
+    kept = text.replace("let kit_input = (kit_in_total - bare_total) / 56", "let kit_input = kit_in_total / 56")
+    assert kept != text
+    figures = simulate(with_ideal_parts(kept), tmp_path)
+    assert "kit_input_fj" in compare(figures, "kit", counted_hand("energy_fa", "kit"))
 
 
 def adder_measure(text, side, output):
@@ -734,11 +772,9 @@ def test_swapped_adder_edge_is_caught(tmp_path, side, output):
     swapped = text.replace(line, line[:edge.start(1)] + {"rise": "fall", "fall": "rise"}[edge[1]] + line[edge.end(1):])
     assert swapped != text
     figures = simulate(with_ideal_parts(swapped), tmp_path)
-    vectors = energy.sequence(3)
-    hand = {"fuma": expected_cell("energy_fa", vectors), "kit": expected_waveforms("energy_fa", vectors)}
     other = "kit" if side == "fuma" else "fuma"
-    assert set(compare(figures, side, hand[side])) == {f"{side}_delay_ps", f"{side}_pdp_fj"}
-    assert compare(figures, other, hand[other]) == {}
+    assert set(compare(figures, side, counted_hand("energy_fa", side))) == {f"{side}_delay_ps", f"{side}_pdp_fj", f"{side}_cell_pdp_fj"}
+    assert compare(figures, other, counted_hand("energy_fa", other)) == {}
 
 
 @pytest.mark.parametrize("side", ["fuma", "kit"])
@@ -747,9 +783,7 @@ def test_adder_energy_off_by_two_is_caught(tmp_path, side):
     halved = text.replace(f"let {side}_energy = {side}_total / 56", f"let {side}_energy = {side}_total / 112")
     assert halved != text
     figures = simulate(with_ideal_parts(halved), tmp_path)
-    vectors = energy.sequence(3)
-    hand = expected_cell("energy_fa", vectors) if side == "fuma" else expected_waveforms("energy_fa", vectors)
-    assert set(compare(figures, side, hand)) == {f"{side}_energy_fj"}
+    assert set(compare(figures, side, counted_hand("energy_fa", side))) == {f"{side}_energy_fj"}
 
 
 def adder_measures(text):
