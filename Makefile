@@ -129,10 +129,14 @@ block: gds lef
 	grep -hE "^(liberty|cell_area|worst_|power_total)" $(foreach corner,$(FUMA_CORNERS),build/block/report_$(firstword $(subst :, ,$(corner))).txt)
 
 
-# the same RTL on the kit's own cells, and the Fuma flow on a single adder, for doc/block.rst
+# the same RTL on the kit's own cells, with the platform's flow defaults and with the Fuma block's switches, and the
+# Fuma flow on a single adder, for doc/block.rst
 COMPARE := $(abspath build/compare)
+# the platform's copy of the kit Liberty, with which the kit runs are built, and the kit's own later revision
 KIT_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell
-KIT_CORNERS := typ:$(KIT_LIB)_typ_1p20V_25C.lib slow:$(KIT_LIB)_slow_1p08V_125C.lib
+KIT_REF_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
+KIT_CORNERS := typ:$(KIT_LIB)_typ_1p20V_25C.lib slow:$(KIT_LIB)_slow_1p08V_125C.lib \
+	ref_typ:$(KIT_REF_LIB)_typ_1p20V_25C.lib ref_slow:$(KIT_REF_LIB)_slow_1p08V_125C.lib
 
 # $(call compare_flow,run,config,design)
 define compare_flow
@@ -149,12 +153,19 @@ compare:
 	@[ -n "$(FLOW_HOME)" ] && [ -f "$(FLOW_HOME)/Makefile" ] || { echo "compare: FLOW_HOME does not name the OpenROAD flow scripts"; exit 1; }
 	@command -v openroad >/dev/null && command -v yosys >/dev/null || { echo "compare: openroad and yosys must be on PATH"; exit 1; }
 	@[ -f $(BLOCK_RESULTS)/6_final.odb ] && [ -f $(BLOCK_RESULTS)/6_final.spef ] || { echo "compare: no routed block in $(BLOCK_WORK); run make block"; exit 1; }
+	@for corner in $(KIT_CORNERS); do [ -f $${corner#*:} ] || { echo "compare: no kit Liberty $${corner#*:}"; exit 1; }; done
 	mkdir -p $(COMPARE)
 	rm -f $(COMPARE)/*.txt
 	$(call compare_flow,kit_tmr,block/kit/config.mk,tmr_adder)
 	$(call compare_flow,kit_single,block/kit/config.mk,adder4)
+	$(call compare_flow,kit_switched_tmr,block/kit/switched.mk,tmr_adder)
+	$(call compare_flow,kit_switched_single,block/kit/switched.mk,adder4)
 	$(call compare_flow,fuma_single,block/config.mk,adder4)
 	$(call sta_reports,$(COMPARE)/fuma_tmr_,$(BLOCK_RESULTS),$(FUMA_CORNERS))
 	$(call sta_reports,$(COMPARE)/fuma_single_,$(COMPARE)/fuma_single/results/ihp-sg13g2/adder4/base,$(FUMA_CORNERS))
 	$(call sta_reports,$(COMPARE)/kit_tmr_,$(COMPARE)/kit_tmr/results/ihp-sg13g2/tmr_adder/base,$(KIT_CORNERS))
 	$(call sta_reports,$(COMPARE)/kit_single_,$(COMPARE)/kit_single/results/ihp-sg13g2/adder4/base,$(KIT_CORNERS))
+	$(call sta_reports,$(COMPARE)/kit_switched_tmr_,$(COMPARE)/kit_switched_tmr/results/ihp-sg13g2/tmr_adder/base,$(KIT_CORNERS))
+	$(call sta_reports,$(COMPARE)/kit_switched_single_,$(COMPARE)/kit_switched_single/results/ihp-sg13g2/adder4/base,$(KIT_CORNERS))
+	cat $(COMPARE)/*_flow.txt
+	grep -E "^(cell_area|instances|die|worst_delay|power_total)" $(COMPARE)/*.txt

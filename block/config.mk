@@ -41,9 +41,6 @@ export MAKE_TRACKS = $(BLOCK)/make_tracks.tcl
 export CORE_UTILIZATION = 35
 export CORE_MARGIN = 20.16
 
-# the flow buffers the ports with BUF_X2 and keeps the mapped netlist otherwise as it is
-export GPL_TIMING_DRIVEN = 0
-export SKIP_REPAIR_TIE_FANOUT = 1
-export SKIP_CTS_REPAIR_TIMING = 1
-export SKIP_INCREMENTAL_REPAIR = 1
+# flow switches, shared with block/kit/switched.mk
+include $(BLOCK)/switches.mk
 export TMPDIR = /tmp
