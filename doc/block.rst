@@ -13,7 +13,7 @@ yosys-abc stops with an assertion when it maps an adder onto a library without t
 * The vote modules and ``adder4_sized`` reach synthesis as empty boxes (``SYNTH_BLACKBOXES``), and the same techmap replaces them: ``vote`` by MAJ3_X1, ``vote_sized`` by MAJ3P_X1, ``vote_inverted`` by MIN3_X1 and INV_X1, and ``adder4_sized`` by a ripple of four FAP_X1. S[0] is voted by MAJ3P_X1, S[1] through MIN3_X1 and INV_X1, and S[2], S[3] and CO by MAJ3_X1.
 * abc with the library's Liberty is then given no gate. ORFS's ``hilomap`` maps the constant onto TIE, and ``insbuf`` puts a BUF_X2 between each tie and its output port.
 
-The flow then buffers every port with BUF_X2 and otherwise keeps the netlist as mapped: timing-driven placement, the repair of tie fanout, and the repairs after clock-tree synthesis and global routing are off, and the other repairs found nothing to do. The flow's filler step closes the rows with FILL4 and FILL1, so every row cell of the library is in the block. No tap cells are inserted, because every Fuma cell carries its own taps.
+The flow's port buffering then puts a BUF_X2 on each of the 14 ports A, B, CI, S and CO. It leaves the two ``version`` outputs alone, which the BUF_X2 of ``insbuf`` drive, so the block holds 16 BUF_X2 (``make block`` reports 2 from synthesis and 14 added by the flow, each on a port). The flow otherwise keeps the netlist as mapped: timing-driven placement, the repair of tie fanout, and the repairs after clock-tree synthesis and global routing are off (``block/switches.mk``), and the other repairs found nothing to do. The flow's filler step closes the rows with FILL4 and FILL1, so every row cell of the library is in the block. No tap cells are inserted, because every Fuma cell carries its own taps.
 
 ``make block`` checks this with ``python -m fuma.block``, and fails if a check fails:
 
@@ -59,8 +59,8 @@ Configuration
      - 20.16 um
      - a multiple of 5.04 and of 0.48 um, so rows and tracks line up
    * - ``GPL_TIMING_DRIVEN``, ``SKIP_REPAIR_TIE_FANOUT``, ``SKIP_CTS_REPAIR_TIMING``, ``SKIP_INCREMENTAL_REPAIR``
-     - 0, 1, 1, 1
-     - the netlist stays as mapped
+     - 0, 1, 1, 1, in ``block/switches.mk``
+     - the netlist stays as mapped; ``make compare`` runs the kit with the same file
    * - ``FILL_CELLS``
      - FILL4 FILL1
      - fillers alone, no decap
@@ -68,9 +68,9 @@ Configuration
 Timing and power
 ----------------
 
-``block/report.tcl`` loads the final database with the flow's SDC and SPEF into OpenROAD's OpenSTA, at the typical corner (``lib/fuma_typ_1p20V_25C.lib``) and the slow corner (``lib/fuma_slow_1p08V_125C.lib``), one Liberty file a report. The flow extracts the SPEF once, with the platform's one set of extraction rules, so the slow figures pair slow cells with the same nominal wires; the kit columns below do the same. The SDC times every path from an input to an output against a virtual clock of 10 ns with no input or output delay and 5 fF on each output, so the worst arrival is the worst delay. Power is OpenSTA's vectorless estimate with every input toggling 0.2 times a clock period at a duty of 0.5 (the script takes an activity from 0 to 1), which propagates switching probabilities through the cells' functions and counts no glitch. OpenSTA also gives a tie's output the inputs' activity, though it never switches: in the per-instance run below, the ties and the buffers behind them add 0.72 uW to the Fuma figure at the typical corner and 0.20 uW to the kit's. ``tests/test_report.py`` checks the script's choice of the worst path, its refusals of missing and garbled inputs, and its delay and power for two one-buffer chains against a hand calculation from the Liberty tables.
+``block/report.tcl`` loads the final database with the flow's SDC and SPEF into OpenROAD's OpenSTA, at the typical corner (``lib/fuma_typ_1p20V_25C.lib``) and the slow corner (``lib/fuma_slow_1p08V_125C.lib``), one Liberty file a report. The flow extracts the SPEF once, with the platform's one set of extraction rules, so the slow figures pair slow cells with the same nominal wires; the kit figures below do the same. The SDC times every path from an input to an output against a virtual clock of 10 ns with no input or output delay and 5 fF on each output, so the worst arrival is the worst delay. Power is OpenSTA's vectorless estimate with every input toggling 0.2 times a clock period at a duty of 0.5 (the script takes an activity from 0 to 1), which propagates switching probabilities through the cells' functions and counts no glitch. OpenSTA also gives a tie's output the inputs' activity, though it never switches: by instance (Comparison with the kit), the ties and the buffers behind them add 0.72 uW to the Fuma figure at the typical corner, 0.50 uW to the kit's with the Fuma switches and 0.21 uW to the kit's with the platform's defaults. ``tests/test_report.py`` checks the script's choice of the worst path, its refusals of missing and garbled inputs, and its delay and power for two one-buffer chains against a hand calculation from the Liberty tables.
 
-The figures below are those that ``make block`` printed on 2026-12-20 with 8 workers, and the cell area and die of the same run.
+The figures below are those that ``make block`` printed on 2026-12-20 with 3 workers on commit 2b43b64, and the cell area and die of the same run. A run of the same day with 3 workers on 6454b58, before the switches moved to ``block/switches.mk``, gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -105,63 +105,292 @@ The worst path ends at S[3] and not at CO, because the sum output of FA_X1 is sl
 Comparison with the kit
 -----------------------
 
-``make compare`` takes the same RTL and SDC through the same ORFS flow onto the kit's own cells, once as the TMR adder and once as the single adder ``adder4``, both with ``block/kit/config.mk``, and the Fuma flow once more with ``adder4`` as the top. The kit runs use the platform's defaults and no Fuma cell or view: its cells, its Liberty, its abc mapping and its port buffering. They set only the core utilisation and margin of the Fuma block, and its power grid ``block/pdn.tcl`` on the kit's Metal1 rails, because the platform's TopMetal straps stop the flow (PDN-0185) on a core narrower than about 54 um. ``block/report.tcl`` then reports each run at both corners with the kit's ``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib`` from the platform. The kit runs are measurements for this table and sign-off does not judge them. In the kit's TMR run, the synthesised netlist keeps ``adder4`` and ``adder4_sized``, and the final netlist holds 21 cells under each of ``add0/``, ``add1/`` and ``add2/add/``, so its three copies stayed apart.
+``make compare`` takes the same RTL and SDC through the same ORFS flow onto the kit's own cells, as the TMR adder and as the single adder ``adder4``, and runs the Fuma flow once more with ``adder4`` as the top. Each kit design is run twice. ``block/kit/config.mk`` keeps the platform's flow defaults and gives what a user of the kit gets. ``block/kit/switched.mk`` reads it and adds the Fuma block's flow switches from ``block/switches.mk``, so that both libraries pass through the same flow steps. The kit runs use no Fuma cell or view, but the kit's cells, its Liberty, its abc mapping and its port buffering. They set only the core utilisation and margin of the Fuma block, and its power grid ``block/pdn.tcl`` on the kit's Metal1 rails, because the platform's TopMetal straps stop the flow (PDN-0185) on a core narrower than about 54 um. The kit runs are measurements for this section and sign-off does not judge them.
 
-The Fuma TMR figures are those of ``make block`` above; the other three columns are from ``make compare`` on 2026-12-20 with 8 workers. Power is at activity 0.2, as above.
+The two kit configurations differ in four flow settings:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Fuma TMR
-     - Kit TMR
-     - Fuma single
-     - Kit single
-   * - Cell area (um2)
-     - 989.5
-     - 1048.7
-     - 406.4
-     - 344.7
-   * - Cells
+   * - Setting
+     - Platform
+     - Fuma
+     - Step when enabled
+   * - ``GPL_TIMING_DRIVEN``
+     - 1
+     - 0
+     - the synthesis buffers are removed before global placement (``remove_buffers``), which is then timing-driven and repairs slew, capacitance and fanout as it places
+   * - ``SKIP_REPAIR_TIE_FANOUT``
+     - 0
+     - 1
+     - each load of a tie gets its own tie cell in floorplanning
+   * - ``SKIP_CTS_REPAIR_TIMING``
+     - 0
+     - 1
+     - timing repair after clock-tree synthesis
+   * - ``SKIP_INCREMENTAL_REPAIR``
+     - 0
+     - 1
+     - design and timing repair with the parasitics of global routing
+
+Every other flow step runs in both at the platform's settings: port buffering (``DONT_BUFFER_PORTS`` 0), the setup repair of floorplanning in place of the removal of abc's buffers (``REMOVE_ABC_BUFFERS`` 0), the resizer's ``repair_design`` after global placement, abc's speed script (``ABC_AREA`` 0) with a load of 6 fF (``ABC_LOAD_IN_FF``), and ``MATCH_CELL_FOOTPRINT`` 1. No setup repair found a violation in any run, because every path takes about 1 ns of the 10 ns clock. The Fuma configuration further names its own tie, buffer and abc driver cells (BUF_X2 where the platform names sg13g2_buf_1 and sg13g2_buf_4), fills with FILL4 and FILL1 where the platform adds decap cells, and maps the adders and votes before abc (see Mapping). These settings follow from the library and not from the flow.
+
+Both kit TMR runs start from the same synthesised netlist. It keeps ``adder4`` and ``adder4_sized``, and each final netlist holds 21 cells under each of ``add0/``, ``add1/`` and ``add2/add/``, so the three copies stayed apart. Eight of its input nets drive 9 or 12 pins, more than the ``default_max_fanout : 8`` of the kit's Liberty, and the flow buffers them:
+
+* With the platform's defaults, global placement removes the six buffers of synthesis and puts eight sg13g2_buf_1 (``place30`` to ``place37``) on those nets. Each ``version`` output gets its own tie, which then drives the port directly.
+* With the Fuma switches, the six synthesis buffers stay, two behind the ties and four between the votes of S and their output port buffers, and ``repair_design`` puts ten sg13g2_buf_1 (``fanout15`` to ``fanout24``) on the eight nets.
+
+The kit TMR adder thus holds 110 cells with the Fuma switches against 102 with the defaults, eight more sg13g2_buf_1 or 58.1 um2. The Fuma Liberty sets no maximum fanout, and no net of the Fuma block drives more than three pins. The single kit adder has no net of more than four pins, no tie and no buffer from synthesis, and both of its runs gave the same final netlist.
+
+``block/report.tcl`` reports each run at both corners. The kit runs are built with the platform's copy of the kit's Liberty in ORFS, revision 0.1.3, and reported with it (``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib``). ``make compare`` also reports the same databases with revision 0.1.4 from the kit's ``libs.ref`` under ``$PDK_ROOT``, into the files ``*_ref_typ.txt`` and ``*_ref_slow.txt``. Both revisions set the maximum fanout of 8.
+
+The figures below are from ``make block`` (Fuma TMR) and ``make compare`` (the other runs), both with 3 workers on commit 2b43b64 on 2026-12-20. Power is at activity 0.2, as above. The kit's power includes the leakage of its fill and decap cells, 0.07 uW at the typical corner, which its cell area and cell count leave out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cells
+     - Cell area (um2)
+     - Die (um)
+     - Delay, typical (ns)
+     - Delay, slow (ns)
+     - Power, typical (uW)
+     - Power, slow (uW)
+   * - Fuma TMR
      - 36
-     - 102
-     - 18
-     - 35
-   * - Die (um)
+     - 989.5
      - 87.715
-     - 91.940
-     - 64.415
-     - 66.675
-   * - Worst delay, typical (ns)
      - 1.174
-     - 1.004
-     - 0.986
-     - 0.571
-   * - Worst delay, slow (ns)
      - 1.880
-     - 1.575
-     - 1.575
-     - 0.900
-   * - Power, typical (uW)
      - 54.96
-     - 47.87
-     - 19.45
-     - 13.89
-   * - Power, slow (uW)
      - 44.04
+   * - Kit TMR, Fuma switches
+     - 110
+     - 1106.8
+     - 91.940
+     - 1.026
+     - 1.615
+     - 51.59
+     - 40.48
+   * - Kit TMR, defaults
+     - 102
+     - 1048.7
+     - 91.940
+     - 1.004
+     - 1.575
+     - 47.87
      - 37.50
+   * - Fuma single
+     - 18
+     - 406.4
+     - 64.415
+     - 0.986
+     - 1.575
+     - 19.45
      - 15.60
+   * - Kit single, defaults or Fuma switches
+     - 35
+     - 344.7
+     - 66.675
+     - 0.571
+     - 0.900
+     - 13.89
      - 10.95
+   * - Kit TMR, Fuma switches, Liberty 0.1.4
+     -
+     -
+     -
+     - 1.082
+     - 1.700
+     - 54.44
+     - 42.51
+   * - Kit TMR, defaults, Liberty 0.1.4
+     -
+     -
+     -
+     - 1.058
+     - 1.658
+     - 50.67
+     - 39.51
+   * - Kit single, Liberty 0.1.4
+     -
+     -
+     -
+     - 0.602
+     - 0.941
+     - 14.48
+     - 11.38
 
-The Fuma TMR adder takes 5.6 % less cell area than the kit's, on a die 4.6 % narrower, although its row is 1.33 times as high: a mirror FA_X1 is as wide as the kit's mapped one-bit adder, and a vote is one cell where the kit's abc mapping spends three on average.
+The gaps of Fuma are its figure over the kit's less one, with the kit's Liberty 0.1.3 unless the row names 0.1.4:
 
-Fuma is worse in delay and power:
+.. list-table::
+   :header-rows: 1
 
-* The TMR adder is 17 % slower at the typical corner and 19 % at the slow corner. Its carry ripples through four FA_X1, about 0.2 ns a bit, where abc maps the kit's ``+`` as a lookahead of a21oi, nor3 and o21ai cells ending in xnor2. The single adder shows the same: 0.986 ns against 0.571 ns.
-* The TMR adder draws 15 % more power at the typical corner and 17 % more at the slow corner. By instance (OpenROAD's ``report_power -instances`` on the same databases at the typical corner, run on 2026-12-20 outside the Makefile), the port buffers draw 15.1 uW against the kit's 9.6 uW, because the library's only buffer is BUF_X2 and the kit flow buffers with sg13g2_buf_1. The adders draw 33.0 uW against 26.4 uW. The votes draw 6.1 uW against 7.0 uW for the kit's vote logic, and the kit flow's eight placement buffers another 4.5 uW. The energy bench, which simulates every ordered pair of input vectors with their glitches, gives FA_X1 11 % less PDP than the kit's mapped one-bit adder (Comparison with the kit, typical corner). This estimate counts no glitch, and the kit's lookahead mapping is not the one-bit mapping of that bench. Which of the two accounts for the adders' gap was not isolated.
-* The single Fuma adder takes 18 % more cell area than the kit's: its four FA_X1 and 14 BUF_X2 against 21 small kit cells and 14 sg13g2_buf_1.
+   * - Gap of Fuma
+     - TMR, kit with Fuma switches
+     - TMR, kit with defaults
+     - Single
+   * - Cell area
+     - -10.6 %
+     - -5.7 %
+     - +17.9 %
+   * - Delay, typical
+     - +14.4 %
+     - +17.0 %
+     - +72.6 %
+   * - Delay, slow
+     - +16.4 %
+     - +19.4 %
+     - +75.1 %
+   * - Power, typical
+     - +6.5 %
+     - +14.8 %
+     - +40.0 %
+   * - Power, slow
+     - +8.8 %
+     - +17.4 %
+     - +42.5 %
+   * - Delay, typical, 0.1.4
+     - +8.4 %
+     - +10.9 %
+     - +63.8 %
+   * - Delay, slow, 0.1.4
+     - +10.6 %
+     - +13.4 %
+     - +67.4 %
+   * - Power, typical, 0.1.4
+     - +1.0 %
+     - +8.5 %
+     - +34.3 %
+   * - Power, slow, 0.1.4
+     - +3.6 %
+     - +11.5 %
+     - +37.1 %
+
+With the same flow switches, the Fuma TMR adder takes 10.6 % less cell area than the kit's, on a die 4.6 % narrower, although its row is 1.33 times as high: a mirror FA_X1 is as wide as the kit's mapped one-bit adder, and a vote is one cell where the kit's abc mapping spends three on average. The single Fuma adder takes 17.9 % more cell area than the kit's, because its four FA_X1 and 14 BUF_X2 stand against 21 small kit cells and 14 sg13g2_buf_1. On the same databases, the kit's later Liberty gives 4 % to 6 % more delay and 4 % to 6 % more power, so each gap of delay and power depends on the kit's Liberty by about that much.
+
+Worst path
+~~~~~~~~~~
+
+In every TMR run the worst path runs from bit 0 of an input through one adder copy and the vote of S[3] to S[3]. The segments below are differences of the arrivals that ``block/report.tcl`` lists for the worst path at the typical corner: each is the arrival at the segment's last output pin less the arrival at the output pin before it, so it holds the wire into the segment, and the output port buffer also the wire to the port.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment (ns)
+     - Fuma TMR
+     - Kit TMR, Fuma switches
+     - Kit TMR, defaults
+   * - Start
+     - B[0]
+     - A[0]
+     - A[0]
+   * - Input port buffer
+     - 0.103
+     - 0.067
+     - 0.105
+   * - Fanout buffer
+     -
+     - 0.206 (``fanout24``)
+     - 0.190 (``place35``)
+   * - Adder copy
+     - 0.886 (``add0``, four FA_X1)
+     - 0.479 (``add1``, nor2, nor3, o21ai, xnor2)
+     - 0.488 (``add1``, a21oi, nor3, o21ai, xnor2)
+   * - Vote
+     - 0.116 (MAJ3_X1)
+     - 0.134 (a21oi, nor2)
+     - 0.139 (a21oi, nor2)
+   * - Synthesis buffer
+     -
+     - 0.066
+     -
+   * - Output port buffer
+     - 0.068
+     - 0.073
+     - 0.081
+   * - Worst delay
+     - 1.174
+     - 1.026
+     - 1.004
+
+The kit's worst path carries in both runs one of the buffers that the maximum fanout of its Liberty caused, and with the Fuma switches also a synthesis buffer. The adder copies alone take 0.886 ns in Fuma against 0.479 ns and 0.488 ns in the kit, and 1.416 ns against 0.758 ns and 0.769 ns at the slow corner. The carry of the Fuma copy ripples through four FA_X1, about 0.2 ns a bit, where abc maps the kit's ``+`` as a lookahead ending in xnor2. The single adders show the same, at 0.986 ns against 0.571 ns.
+
+Power by instance
+~~~~~~~~~~~~~~~~~
+
+The table splits the typical power of the TMR runs by instance. It was taken on 2026-12-20 from the databases of the runs above with OpenSTA's ``sta::instance_power``, at the activity and with the Liberty of the report, in a script run outside the Makefile; the groups add up to the report's total.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group (uW, cells)
+     - Fuma TMR
+     - Kit TMR, Fuma switches
+     - Kit TMR, defaults
+   * - Adder copies
+     - 33.00 (12)
+     - 25.73 (63)
+     - 26.39 (63)
+   * - Votes
+     - 6.13 (6)
+     - 7.06 (15)
+     - 7.02 (15)
+   * - Port buffers
+     - 15.12 (14)
+     - 8.21 (14)
+     - 9.65 (14)
+   * - Fanout buffers
+     -
+     - 6.62 (10)
+     - 4.54 (8)
+   * - Synthesis buffers ahead of S
+     -
+     - 3.40 (4)
+     -
+   * - Ties and the buffers behind them
+     - 0.72 (4)
+     - 0.50 (4)
+     - 0.21 (2)
+   * - Fill and decap cells
+     - 0
+     - 0.07
+     - 0.07
+
+The port buffers draw more in Fuma because the library's only buffer is BUF_X2, where the kit flow buffers with sg13g2_buf_1. The adder copies draw 28 % more than the kit's with the Fuma switches. The energy bench, which simulates every ordered pair of input vectors with their glitches, gives FA_X1 11 % less PDP than the kit's mapped one-bit adder (document Comparison with the kit, section Typical corner). This estimate counts no glitch, and the kit's lookahead mapping is not the one-bit mapping of that bench. Which of the two accounts for the adders' gap was not isolated. The kit's fanout and synthesis buffers draw 10.0 uW with the Fuma switches and 4.5 uW with the defaults, the main difference between the two kit runs.
 
 Flow times
 ----------
 
-The Fuma block's flow took 104 s in ``make block`` with 8 workers on 2026-12-20, on an otherwise idle machine (the flow step alone, from the ``block flow`` line, which ``make block`` now also writes to ``build/block/flow_time.txt``). In ``make compare`` with 8 workers the same day, the kit's TMR flow took 87 s, the kit's single adder 71 s and the Fuma single adder 104 s. In the 2-core run of ``.ci/run`` on a clean clone of d62c8d7 (under ``taskset -c 6,7``), the Fuma block's flow took 148 s. The machine's speed changed during that day, and a later 8-worker run of the same flow took 141 s (reference manual, section Run times).
+``make block`` and ``make compare`` ran with 3 workers (``NUM_CORES`` 3) on 2026-12-20, while other jobs shared the 8-core machine (a load average of about 10 at the start). Each time is the flow step alone, from the line ``RUN flow: N s`` that the target prints and writes to ``build/block/flow_time.txt`` or ``build/compare/RUN_flow.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Flow
+     - Commit
+     - Time (s)
+   * - Fuma TMR (``make block``)
+     - 6454b58
+     - 139
+   * - Fuma TMR (``make block``)
+     - 2b43b64
+     - 107
+   * - Kit TMR, defaults
+     - 2b43b64
+     - 85
+   * - Kit single, defaults
+     - 2b43b64
+     - 65
+   * - Kit TMR, Fuma switches
+     - 2b43b64
+     - 84
+   * - Kit single, Fuma switches
+     - 2b43b64
+     - 68
+   * - Fuma single
+     - 2b43b64
+     - 86
+
+The whole of ``make compare``, with its 20 reports, took 393 s, and the whole of ``make block`` on 2b43b64 128 s. In the 2-core run of ``.ci/run`` on a clean clone of d62c8d7 (under ``taskset -c 6,7``), the Fuma block's flow took 148 s (reference manual, section Run times).
