@@ -13,7 +13,7 @@ KIT_ADDER := sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1
 WORKERS ?= $(shell nproc)
 TYPICAL := lib/fuma_typ_1p20V_25C.lib
 
-.PHONY: all venvs spice gds lef extract lib kit kit-tables block verilog views sizing sizing-check test unit unit-rules signoff clean
+.PHONY: all venvs spice gds lef extract lib kit kit-tables block verilog views sizing sizing-check load-range test unit unit-rules signoff clean
 
 all: spice gds lef lib verilog
 
@@ -78,6 +78,13 @@ views: spice gds lef lib
 # the sizing loop rewrites fuma/circuits/sized.toml and doc/sizing.rst; make views then redraws the sized cells
 sizing: extract $(HDL21)/ready
 	$(PYTHON) -m fuma.sizing --workers $(WORKERS) MAJ3_X1 FA_X1
+
+# the sized cells beside the unsized ones over added output loads, for doc/comparison.rst; CI does not run it
+RANGE_LOADS := 0 5 10 15 20 30 50 100
+load-range: extract
+	for bench in energy_maj3p energy_fap; do \
+		$(PYTHON) -m fuma.loadrange $$bench --workers $(WORKERS) --loads $(RANGE_LOADS) --out build/loadrange/$$bench.rst || exit 1; \
+	done
 
 # reruns the loop into build/sizing and fails unless it chooses the committed widths; CI does not run it
 sizing-check: extract $(HDL21)/ready

@@ -110,24 +110,24 @@ def level(bit):
     return "{vdd}" if bit else "0"
 
 
-def source(name, levels):
+def source(name, levels, step=STEP_NS):
     lines = [f"v{name} {name} 0 pwl(0 {level(levels[0])}"]
     for k in range(1, len(levels)):
         if levels[k] != levels[k - 1]:
-            start = k * STEP_NS
+            start = k * step
             lines.append(f"+ {ns(start)} {level(levels[k - 1])} {ns(start + EDGE_NS)} {level(levels[k])}")
     lines[-1] += ")"
     return lines
 
 
-def measures(side, inputs, vectors, outputs):
+def measures(side, inputs, vectors, outputs, step=STEP_NS):
     width = len(inputs)
     names = []
     lines = []
     for k in range(1, len(vectors)):
         before = bits(vectors[k - 1], width)
         after = bits(vectors[k], width)
-        start = ns(k * STEP_NS)
+        start = ns(k * step)
         for output, function in outputs.items():
             new = function(*after)
             if function(*before) == new:
@@ -146,10 +146,10 @@ def measures(side, inputs, vectors, outputs):
     return names, lines
 
 
-def figures(side, names, transitions):
-    start = ns(STEP_NS)
-    stop = ns((transitions + 1) * STEP_NS)
-    duration = f"{transitions * STEP_NS:.4g}e-9"
+def figures(side, names, transitions, step=STEP_NS):
+    start = ns(step)
+    stop = ns((transitions + 1) * step)
+    duration = f"{transitions * step:.4g}e-9"
     return [
         f"compose {side}_delays values {' '.join(names)}",
         f"let {side}_delay = vecmax({side}_delays)",
@@ -172,10 +172,12 @@ def figures(side, names, transitions):
     ]
 
 
-def deck(name, cell=None, reference=True):
+def deck(name, cell=None, reference=True, load_ff=0, step=STEP_NS):
     """The bench's deck; cell names the first side's cell in place of the bench's own, and without the reference
     side the deck holds the first side alone, as the sizing loop runs it. Each side's last driver stage has a
-    supply of its own, and a bare driver chain with no cell gives what those stages spend on themselves."""
+    supply of its own, and a bare driver chain with no cell gives what those stages spend on themselves. A load
+    in fF adds a capacitor of that value on every output beside the INV_X1 loads, and step is the time of one
+    vector in ns."""
     bench = BENCHES[name]
     inputs = bench["inputs"]
     width = len(inputs)
@@ -193,10 +195,10 @@ def deck(name, cell=None, reference=True):
     lines += [*(f"v{side}_in {side}_in_vdd 0 {{vdd}}" for side in sides), "vbare bare_vdd 0 {vdd}"]
     lines.append("")
 
-    lines.append(f"* input vectors ({joined(inputs)}), one each {STEP_NS:g} ns")
+    lines.append(f"* input vectors ({joined(inputs)}), one each {step:g} ns")
     lines.append("* " + " ".join(format(vector, f"0{width}b") for vector in vectors))
     for i, pin in enumerate(inputs):
-        lines += source(pin.lower(), [bits(vector, width)[i] for vector in vectors])
+        lines += source(pin.lower(), [bits(vector, width)[i] for vector in vectors], step)
     lines.append("")
 
     lines.append("* two INV_X1 stages before each input")
@@ -223,19 +225,21 @@ def deck(name, cell=None, reference=True):
             node = side[0] + output.lower()
             for j in range(1, LOADS + 1):
                 lines.append(f"x{node}{j} {node} {node}{j} load 0 INV_X1")
+            if load_ff:
+                lines.append(f"c{node}extra {node} 0 {load_ff:g}f")
     lines.append("")
 
     lines.append(".control")
-    lines.append(f"tran {TIME_STEP} {ns((transitions + 1) * STEP_NS)}")
+    lines.append(f"tran {TIME_STEP} {ns((transitions + 1) * step)}")
     lines.append("let half = 0.5 * v(drive)[0]")
     lines.append("let bare_supply = -v(bare_vdd) * i(vbare)")
-    lines.append(f"meas tran bare_total integ bare_supply from={ns(STEP_NS)} to={ns((transitions + 1) * STEP_NS)} >> measures.txt")
+    lines.append(f"meas tran bare_total integ bare_supply from={ns(step)} to={ns((transitions + 1) * step)} >> measures.txt")
     for side in sides:
         lines.append("")
         lines.append(f"* {side} delays from each input that changed, and supply energy")
-        names, block = measures(side, inputs, vectors, outputs)
+        names, block = measures(side, inputs, vectors, outputs, step)
         lines += block
-        lines += figures(side, names, transitions)
+        lines += figures(side, names, transitions, step)
     if reference:
         lines.append(f"let pdp_ratio = {first}_pdp / {second}_pdp")
         lines.append(f"let cell_pdp_ratio = {first}_cell_pdp / {second}_cell_pdp")

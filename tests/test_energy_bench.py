@@ -493,6 +493,17 @@ def test_kit_deck_against_hand_calculation(tmp_path, name):
     check_ratios(figures, "fuma", "kit")
 
 
+def test_added_load_and_longer_step_against_hand_calculation(tmp_path):
+    # 20 fF on each output and 3 ns a vector: the load adds to C in RC ln 2 and C VDD^2, and power is per 3 ns
+    text = energy.deck("energy_inv", load_ff=20, step=3.0)
+    figures = simulate(with_ideal_parts(text), tmp_path)
+    for side, part in (("fuma", INVERTER), ("kit", KIT_INVERTER)):
+        loaded = part | {"cout": part["cout"] + 20e-15}
+        hand = expected(loaded, 1, 2)
+        hand["power_uw"] /= 3
+        assert compare(figures, side, {key: hand[key] for key in ("delay_ps", "energy_fj", "power_uw")}) == {}, side
+
+
 def test_kit_side_input_energy_sums_its_cells():
     # the kit majority's A drives a nand2 and an o21ai, its C the o21ai alone
     assert kit_input_capacitance("energy_maj3") == {"A": 2e-15, "B": 2e-15, "C": 2e-15}
