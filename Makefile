@@ -13,7 +13,7 @@ KIT_ADDER := sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1
 WORKERS ?= $(shell nproc)
 TYPICAL := lib/fuma_typ_1p20V_25C.lib
 
-.PHONY: all venvs spice gds lef extract lib kit block verilog views sizing sizing-check test unit unit-rules signoff clean
+.PHONY: all venvs spice gds lef extract lib kit block dense verilog views sizing sizing-check test unit unit-rules signoff clean
 
 all: spice gds lef lib verilog
 
@@ -124,7 +124,7 @@ block: gds lef
 	grep -h "Die area:" $(BLOCK_LOGS)/5_2_route.log | tail -1
 	grep -h "^Design area" $(BLOCK_LOGS)/6_report.log | tail -1
 	grep -h "^Total wire length" $(BLOCK_LOGS)/5_2_route.log | tail -8 | grep -v " = 0 um"
-	echo "detailed routing iterations: $$(grep -c 'Start .* optimization iteration' $(BLOCK_LOGS)/5_2_route.log)"
+	echo "detailed routing iterations: $$(grep -cE 'DRT-0195\] Start [0-9]+(st|nd|rd|th) .*iteration' $(BLOCK_LOGS)/5_2_route.log)"
 	$(call sta_reports,build/block/report_,$(BLOCK_RESULTS),$(FUMA_CORNERS))
 	grep -hE "^(liberty|cell_area|worst_|power_total)" $(foreach corner,$(FUMA_CORNERS),build/block/report_$(firstword $(subst :, ,$(corner))).txt)
 
@@ -158,3 +158,29 @@ compare:
 	$(call sta_reports,$(COMPARE)/fuma_single_,$(COMPARE)/fuma_single/results/ihp-sg13g2/adder4/base,$(FUMA_CORNERS))
 	$(call sta_reports,$(COMPARE)/kit_tmr_,$(COMPARE)/kit_tmr/results/ihp-sg13g2/tmr_adder/base,$(KIT_CORNERS))
 	$(call sta_reports,$(COMPARE)/kit_single_,$(COMPARE)/kit_single/results/ihp-sg13g2/adder4/base,$(KIT_CORNERS))
+
+
+# the dense block, a measurement of pin access outside make test: the seeded netlist of block/dense/dense.v routed
+# at 90 % utilisation, then once more from the same global route with the router stopped after its first pass
+DENSE_WORK := $(abspath build/dense/work)
+DENSE_FIRST := $(abspath build/dense/first)
+DENSE_BASE := ihp-sg13g2/dense/base
+DENSE_FLOW = TMPDIR=/tmp $(MAKE) -C build/dense -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/dense/config.mk) \
+	NUM_CORES=$(WORKERS)
+
+dense:
+	@[ -n "$(FLOW_HOME)" ] && [ -f "$(FLOW_HOME)/Makefile" ] || { echo "dense: FLOW_HOME does not name the OpenROAD flow scripts"; exit 1; }
+	@command -v openroad >/dev/null || { echo "dense: openroad must be on PATH"; exit 1; }
+	rm -rf build/dense
+	mkdir -p build/dense $(DENSE_FIRST)/results/$(DENSE_BASE)
+	start=$$(date +%s); \
+	$(DENSE_FLOW) WORK_HOME=$(DENSE_WORK) route > build/dense/flow.log 2>&1 || { tail -30 build/dense/flow.log; exit 1; }; \
+	echo "dense flow: $$(( $$(date +%s) - start )) s" | tee build/dense/flow_time.txt
+	cp $(DENSE_WORK)/results/$(DENSE_BASE)/5_1_grt.odb $(DENSE_WORK)/results/$(DENSE_BASE)/5_1_grt.sdc $(DENSE_FIRST)/results/$(DENSE_BASE)/
+	$(DENSE_FLOW) WORK_HOME=$(DENSE_FIRST) DENSE_FIRST_PASS=1 do-5_2_route > build/dense/first.log 2>&1 || { tail -30 build/dense/first.log; exit 1; }
+	ODB=$(DENSE_WORK)/results/$(DENSE_BASE)/5_1_grt.odb OUT=build/dense/pins.txt openroad -exit -no_init block/dense/pins.tcl \
+		> build/dense/pins.log 2>&1 || { cat build/dense/pins.log; exit 1; }
+	grep -h "^Design area" $(DENSE_WORK)/logs/$(DENSE_BASE)/5_1_grt.log | tail -1
+	$(PYTHON) -m fuma.droute --log $(DENSE_WORK)/logs/$(DENSE_BASE)/5_2_route.log \
+		--first $(DENSE_FIRST)/reports/$(DENSE_BASE)/5_route_drc.rpt --pins build/dense/pins.txt \
+		--grt $(DENSE_WORK)/logs/$(DENSE_BASE)/5_1_grt.log --out build/dense/report.txt
