@@ -6,11 +6,12 @@ import klayout.db as db
 
 from fuma.layers import LAYERS
 from fuma.place import NM, PlacementError, TapsNeeded, least_sites, nm, pieces, place, strips
-from fuma.route import METAL2_ORDERS, RoutingError, reach_of, route, variants
+from fuma.route import METAL2_ORDERS, RoutingError, reach_of, route, trunk_y, variants
 from fuma.rules import rule
 from fuma.stick import RAILS, fold, read_netlist, sticks, tap_places, with_taps
 from fuma.template import (CHANNEL_TRACK, LANDING_REACH, ROW_HEIGHT, SITE_WIDTH, TRACK_PITCH, Template, max_widths, snap,
                            tap_columns)
+from fuma.views.lef import access_set, grid_access
 
 DBU = 0.001
 GATE_STRAP = 0.26
@@ -295,6 +296,7 @@ def draw_cell(spice, out=None):
             draw_layout(canvas, stick, routing, placement)
             check_areas(canvas)
             check_spacing(canvas)
+            check_access(canvas, [port for port in netlist.ports if port not in RAILS.values()])
         except DrawError as error:
             problems.append(str(error))
             continue
@@ -396,7 +398,7 @@ def draw_devices(canvas, stick, routing, placement):
                for strap in routing.straps}
     via = rule("V1.a") / 2
     for trunk in routing.trunks:
-        y = trunk.track * TRACK_PITCH
+        y = trunk_y(trunk.layer, trunk.track)
         xs = [strap_x[(column, trunk.net)] for column in trunk.stops]
         if trunk.layer == "Metal1":
             half = rule("M1.a") / 2
@@ -429,7 +431,7 @@ def draw_devices(canvas, stick, routing, placement):
         if strap.reach != "g":
             continue
         x = strap_x[(strap.column, strap.net)]
-        ys = [t.track_y(track) for track in routing.via_tracks(strap.net, strap.column)]
+        ys = list(routing.via_heights(strap.net, strap.column))
         ys += [t.track_y(track) for net, (column, track, _) in placement.access.items() if net == strap.net and column == strap.column]
         if ys:
             canvas.box("Metal1", x - size / 2, min(min(ys) - reach, npad_contact[0]), x + size / 2,
@@ -483,17 +485,17 @@ def draw_devices(canvas, stick, routing, placement):
         canvas.box("Metal1", at(join.first) - size / 2 - endcap, row.bottom, at(join.last) + size / 2 + endcap, row.top, join.net)
 
     # diffusion straps into the channel
-    trunk_y = {}
+    trunk_reach = {}
     for trunk in routing.trunks:
         extent = reach_of(trunk.layer)
-        y = trunk.track * TRACK_PITCH
-        low, high = trunk_y.get(trunk.net, (y - extent, y + extent))
-        trunk_y[trunk.net] = (min(low, y - extent), max(high, y + extent))
+        y = trunk_y(trunk.layer, trunk.track)
+        low, high = trunk_reach.get(trunk.net, (y - extent, y + extent))
+        trunk_reach[trunk.net] = (min(low, y - extent), max(high, y + extent))
     for strap in routing.straps:
         if strap.reach == "g":
             continue
         x = at(strap.column)
-        low, high = trunk_y.get(strap.net, (None, None))
+        low, high = trunk_reach.get(strap.net, (None, None))
         bottom = spans[(strap.column, "n")][0] - endcap if "n" in strap.reach else low
         top = spans[(strap.column, "p")][1] + endcap if "p" in strap.reach else high
         if bottom is None:
@@ -583,6 +585,19 @@ def check_spacing(canvas):
         for net, region in regions.items():
             if not region.notch_check(space).is_empty():
                 raise DrawError(f"{canvas.cell.name}: {layer} of {net} has a notch under {name}")
+
+
+def check_access(canvas, pins):
+    """Refuse a drawing whose pins offer no set of access points, one a pin, where router vias keep M2.b from each
+    other and from the cell's Metal2."""
+    width = canvas.region("prBoundary").bbox().width()
+    regions = {pin: db.Region([shape.to_itype(DBU) for shape in canvas.nets.get(pin, [])]) for pin in pins}
+    points = grid_access(width, round(ROW_HEIGHT / DBU), regions, canvas.region("Metal2"))
+    bare = [pin for pin, found in points.items() if not found]
+    if bare:
+        raise DrawError(f"{canvas.cell.name}: no access point on {', '.join(bare)}")
+    if access_set(points) is None:
+        raise DrawError(f"{canvas.cell.name}: the access points of {', '.join(pins)} cannot all take a router via")
 
 
 def main(argv=None):

@@ -2,9 +2,9 @@ import itertools
 import math
 from dataclasses import dataclass, field
 
-from fuma.route import reach_of
+from fuma.route import reach_of, trunk_y
 from fuma.rules import rule
-from fuma.template import CHANNEL_TRACK, SITE_WIDTH, TRACK_PITCH
+from fuma.template import CHANNEL_TRACK, SITE_WIDTH, TRACK_PITCH, pads_apart
 
 # placement works in whole nanometres, so every bound below is exact on the 5 nm grid
 NM = 1000
@@ -126,8 +126,9 @@ def sites_for(width):
 TAP_COLUMN_SITES = 17
 # tie points (cell edges and tap columns) stand at most this far apart
 TAP_REACH = 14 * SITE
-# extra sites tried when no pin can be brought onto the grid
+# extra sites tried when no pin can be brought onto the grid, and trial placements of one alignment
 ALIGN_SITES = 2
+ALIGN_TRIALS = 400
 
 
 def strap_key(strap):
@@ -313,7 +314,7 @@ def pieces(stick, routing, landings):
     trunk_reach = {}
     for trunk in routing.trunks:
         extent = reach_of(trunk.layer)
-        y = trunk.track * TRACK_PITCH
+        y = trunk_y(trunk.layer, trunk.track)
         low, high = trunk_reach.get(trunk.net, (y - extent, y + extent))
         trunk_reach[trunk.net] = (min(low, y - extent), max(high, y + extent))
     straps = {(strap.column, half) for strap in routing.straps for half in strap.reach if half in "np"}
@@ -324,12 +325,10 @@ def pieces(stick, routing, landings):
         bottom = low_n - endcap if "n" in strap.reach else low
         top = high_p + endcap if "p" in strap.reach else high
         found.append(centred(strap.column, strap.net, "strap", ("x", strap.column), bottom, top, STRAP // 2))
-        for track in routing.via_tracks(strap.net, strap.column):
-            y = track * TRACK_PITCH
+        for y in routing.via_heights(strap.net, strap.column):
             found.append(centred(strap.column, strap.net, "via", ("x", strap.column), y - reach, y + reach, LANDING // 2))
     for group in routing.groups:
-        for track in routing.via_tracks(group.net, group.contact):
-            y = track * TRACK_PITCH
+        for y in routing.via_heights(group.net, group.contact):
             found.append(centred(group.contact, group.net, "via", ("s", group.contact), y - reach, y + reach, LANDING // 2))
 
     # contact stacks that stay in their half, rails down to the rail
@@ -393,29 +392,45 @@ def place(stick, routing, pins=()):
 
 
 def align(stick, routing, pins, sites):
-    """Bring one access point of each pin onto a grid line, pins with the fewest choices first."""
+    """Bring one access point of each pin onto a grid line, pins with the fewest choices first, and no two of them so
+    close that router vias on them break M2.b. A pin that finds no choice sends the search back to the pin before it,
+    within a count of trial placements."""
     width = sites * SITE
-    landings, access = [], {}
-    for pin in sorted(pins, key=lambda net: (len(routing.candidates[net]), net)):
-        chosen = None
+    order = sorted(pins, key=lambda net: (len(routing.candidates[net]), net))
+    budget = [ALIGN_TRIALS]
+
+    def choices(pin, landings):
         system = build(stick, routing, landings, {}, width)
         low, high = system.lower(), system.upper(width)
         if low is None or high is None:
-            return None
+            return
         for column, track in routing.candidates[pin]:
             strap = next(strap for strap in routing.straps if strap.column == column and strap.net == pin)
             key = strap_key(strap)
             lines = [k * SITE for k in range(1, sites) if low[key] - BUMP_REACH <= k * SITE <= high[key] + BUMP_REACH]
             for x in sorted(lines, key=lambda x: (abs(x - low[key]), x)):
+                if not all(pads_apart((x - other) / NM, (track - level) * TRACK_PITCH) for _, _, level, other in landings):
+                    continue
+                if budget[0] <= 0:
+                    return
+                budget[0] -= 1
                 trial = landings + [(column, pin, track, x)]
                 if build(stick, routing, trial, {}, width).lower() is not None:
-                    chosen = trial, (column, track, x)
-                    break
-            if chosen:
-                break
-        if not chosen:
-            return None
-        landings, access[pin] = chosen
+                    yield trial, (column, track, x)
+
+    def search(index, landings, access):
+        if index == len(order):
+            return landings, access
+        for trial, point in choices(order[index], landings):
+            found = search(index + 1, trial, {**access, order[index]: point})
+            if found:
+                return found
+        return None
+
+    found = search(0, [], {})
+    if found is None:
+        return None
+    landings, access = found
     positions = centre_straps(build(stick, routing, landings, {}, width), width)
     if positions is None:
         return None

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 from fuma.rules import rule
 from fuma.stick import RAILS
-from fuma.template import CHANNEL_TRACK, LANDING_REACH, TRACK_PITCH, Template
+from fuma.template import CHANNEL_TRACK, LANDING_REACH, TRACK_PITCH, TRUNK_OFFSET, VIA_PAD, Template
 
 # Metal1 trunks by the side their net takes at a column it shares, Metal2 trunks in order of preference;
 # tracks 3 and 7 lie over the pad rows, where a strap that carries a via reaches past its pad
@@ -80,6 +80,10 @@ class Routing:
         """Tracks of the net's Metal2 trunks, or of those that stop at one column."""
         return sorted({trunk.track for trunk in self.trunks if trunk.net == net and trunk.layer == "Metal2" and
                        (column is None or column in trunk.stops)})
+
+    def via_heights(self, net, column=None):
+        """Heights in um of the Via1 of the net's Metal2 trunks, or of those that stop at one column."""
+        return [trunk_y("Metal2", track) for track in self.via_tracks(net, column)]
 
 
 def template_of(stick):
@@ -316,10 +320,15 @@ def ordered_apart(pairs, placed, trunk):
             if partner.net != other or column not in partner.stops:
                 continue
             low, high = (trunk, partner) if trunk.net == low_net else (partner, trunk)
-            gap = (high.track - low.track) * TRACK_PITCH - reach_of(high.layer) - reach_of(low.layer)
+            gap = trunk_y(high.layer, high.track) - trunk_y(low.layer, low.track) - reach_of(high.layer) - reach_of(low.layer)
             if gap < rule("M1.b") - 1e-6:
                 return False
     return True
+
+
+def trunk_y(layer, track):
+    """Height in um of a trunk on a track, a Metal2 trunk off its track by TRUNK_OFFSET."""
+    return round(track * TRACK_PITCH + (TRUNK_OFFSET if layer == "Metal2" else 0.0), 4)
 
 
 def lane_track(template):
@@ -367,10 +376,22 @@ def access_candidates(stick, routing, pins):
     return found
 
 
+def pad_clear(trunk, track):
+    """Whether a router via on track, its Metal2 pad laid along the Metal2 direction (the long side vertical), keeps
+    M2.b from a Metal2 trunk."""
+    distance = abs(track * TRACK_PITCH - trunk_y("Metal2", trunk.track))
+    return distance - VIA_PAD[0] / 2 - VIA_PAD[1] / 2 >= rule("M2.b") - 1e-9
+
+
+def near(metal2, column):
+    return [trunk for trunk in metal2 if trunk.first - TRUNK_GAP_COLUMNS <= column <= trunk.last + TRUNK_GAP_COLUMNS]
+
+
 def blocks_exit(metal2, column, track):
-    """A router via at (column, track) sits too close to a Metal2 trunk on its track, or has trunks above and below."""
-    near = [trunk for trunk in metal2 if trunk.first - TRUNK_GAP_COLUMNS <= column <= trunk.last + TRUNK_GAP_COLUMNS]
-    crowded = any(trunk.track == track for trunk in near)
-    above = any(trunk.track > track for trunk in near)
-    below = any(trunk.track < track for trunk in near)
+    """A router via at (column, track) whose pad, laid along the Metal2 direction, comes within M2.b of a Metal2 trunk,
+    or that has trunks above and below."""
+    found = near(metal2, column)
+    crowded = any(not pad_clear(trunk, track) for trunk in found)
+    above = any(trunk.track > track for trunk in found)
+    below = any(trunk.track < track for trunk in found)
     return crowded or (above and below)

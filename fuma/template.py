@@ -28,6 +28,26 @@ def snap_up(value):
 
 # half the long side of a via landing
 LANDING_REACH = snap(rule("V1.a") / 2 + rule("V1.c1"))
+# the Metal2 pad of a router's Via1, long and short side, as the kit's via definitions draw it
+VIA_PAD = (snap(rule("V1.a") + 2 * rule("M2.c1")), snap(rule("V1.a") + 2 * rule("M2.c")))
+# in-cell Metal2 trunks and their vias stand this far off their track (below it), so that a router via on the
+# track above may lay its pad along the Metal2 direction and keep M2.b from the trunk
+TRUNK_OFFSET = snap(TRACK_PITCH - VIA_PAD[0] / 2 - rule("M2.b") - VIA_PAD[1] / 2)
+
+
+def pads_apart(dx, dy):
+    """Whether the Metal2 pads of two router vias, dx and dy um apart, keep M2.b in every orientation of each.
+
+    Pads whose projections overlap in neither x nor y must be M2.b apart in x or in y, which is stricter than the
+    corner-to-corner distance that the deck measures."""
+    space = rule("M2.b") - 1e-9
+    for first in (VIA_PAD, VIA_PAD[::-1]):
+        for second in (VIA_PAD, VIA_PAD[::-1]):
+            gap_x = abs(dx) - (first[0] + second[0]) / 2
+            gap_y = abs(dy) - (first[1] + second[1]) / 2
+            if max(gap_x, gap_y) < space:
+                return False
+    return True
 
 
 @dataclass(frozen=True)

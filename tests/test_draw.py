@@ -6,11 +6,11 @@ import klayout.db as db
 import pytest
 
 from fuma import kitdrc
-from fuma.draw import (Canvas, DrawError, check_areas, check_contact_space, check_spacing, close_notches, draw_cell,
-                        draw_frame)
+from fuma.draw import (Canvas, DrawError, check_access, check_areas, check_contact_space, check_spacing, close_notches,
+                        draw_cell, draw_frame)
 from fuma.layers import LAYERS
 from fuma.rules import rule
-from fuma.template import Template, snap
+from fuma.template import Template, pads_apart, snap
 from fuma.stick import RAILS, read_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -356,3 +356,37 @@ def test_folded_mirror_stage_draws(tmp_path, case):
 @pytest.mark.xfail(strict=True, raises=DrawError, reason="a 0.63 um PMOS in the MIN3 network leaves no room for a VDD contact")
 def test_narrow_min3_network_draws(tmp_path):
     draw_cell(ROOT / "tests" / "cases" / "maj3_narrow_pmos.spice", tmp_path / "maj3_narrow_pmos.gds")
+
+
+def landing_canvas(points):
+    canvas = Canvas("ACCESS")
+    canvas.box("prBoundary", 0, 0, 1.92, 5.04)
+    for net, (x, y) in points.items():
+        canvas.box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145, net)
+    return canvas
+
+
+@pytest.mark.parametrize("second", [(1.44, 2.52), (0.48, 2.52)])
+def test_access_refuses_neighbour_landings(second):
+    canvas = landing_canvas({"A": (0.96, 2.52), "B": second})
+    with pytest.raises(DrawError, match="cannot all take a router via"):
+        check_access(canvas, ["A", "B"])
+
+
+def test_access_takes_landings_a_track_apart():
+    check_access(landing_canvas({"A": (0.96, 2.52), "B": (1.44, 2.94)}), ["A", "B"])
+
+
+def test_access_refuses_a_pin_without_landing():
+    canvas = landing_canvas({"A": (0.96, 2.52)})
+    canvas.box("Metal1", 1.4, 2.4, 1.56, 2.7, "B")
+    with pytest.raises(DrawError, match="no access point on B"):
+        check_access(canvas, ["A", "B"])
+
+
+def test_labels_apart_for_router_vias(drawn):
+    _, _, _, gds = drawn
+    points = [(text, point) for text, point in gds.labels() if text not in RAILS.values()]
+    assert len(points) >= 2
+    for (first, a), (second, b) in combinations(points, 2):
+        assert pads_apart((a.x - b.x) * DBU, (a.y - b.y) * DBU), (first, second)

@@ -4,7 +4,8 @@ import klayout.db as db
 import pytest
 
 from fuma.layers import LAYERS
-from fuma.views.lef import LefError, access_points, main, read_lef, site_lef, write_lef
+from fuma.template import pads_apart
+from fuma.views.lef import LefError, access_points, access_set, main, read_lef, site_lef, write_lef
 
 ROOT = Path(__file__).resolve().parent.parent
 HEIGHT = 5.04
@@ -204,10 +205,53 @@ def test_every_signal_pin_has_access_point(tmp_path):
                 assert round(x / 0.48, 6).is_integer() and round(y / 0.42, 6).is_integer()
 
 
+# at 2.1 um the pad fits only across the Metal2 direction, 0.22 um under the join, and laid along it 0.175 um
 def test_access_points_of_metal2_join(tmp_path):
     _, macro = abstract(tmp_path, joined(tmp_path), "JOIN4", ["A", "Y", "VDD", "VSS"])
     points = access_points(macro)
-    assert points["A"] == [(0.48, 1.26), (0.48, 1.68), (0.48, 2.1), (1.44, 1.26), (1.44, 1.68), (1.44, 2.1)]
+    assert points["A"] == [(0.48, 1.26), (0.48, 1.68), (1.44, 1.26), (1.44, 1.68)]
+
+
+@pytest.mark.parametrize("top, fits", [(2.165, True), (2.17, False)])
+def test_access_pad_along_metal2_just_past_space(tmp_path, top, fits):
+    # Metal2 bar below the only landing, at 2.52 um, whose pad reaches down to 2.375 um
+    gds = draw(
+        tmp_path / "BAR4.gds", "BAR4", 4,
+        pins={"A": [(0.35, 2.375, 0.61, 2.665)]},
+        metal2=[(0.0, round(top - 0.2, 3), 1.92, top)],
+    )
+    _, macro = abstract(tmp_path, gds, "BAR4", ["A", "VDD", "VSS"])
+    assert bool(access_points(macro)["A"]) == fits
+
+
+# router vias on two pins: pads 0.29 by 0.20 um, so 0.50 um apart on one track or one column keep M2.b
+@pytest.mark.parametrize("dx, dy, apart", [
+    (0.5, 0.0, True), (0.495, 0.0, False), (-0.5, 0.0, True), (-0.495, 0.0, False),
+    (0.0, 0.5, True), (0.0, 0.495, False), (0.0, -0.5, True), (0.0, -0.495, False),
+    (0.48, 0.42, True), (0.48, 0.0, False), (0.0, 0.42, False), (0.96, 0.0, True), (0.0, 0.84, True),
+])
+def test_pads_apart(dx, dy, apart):
+    assert pads_apart(dx, dy) is apart
+
+
+def test_access_set_refuses_neighbours_on_one_track():
+    assert access_set({"B": [(1.44, 2.52)], "C": [(1.92, 2.52)]}) is None
+    assert access_set({"C": [(1.92, 2.52)], "B": [(1.44, 2.52)]}) is None
+    assert access_set({"B": [(1.44, 2.52)], "C": [(1.92, 2.94)]}) == {"B": (1.44, 2.52), "C": (1.92, 2.94)}
+
+
+@pytest.mark.parametrize("order", [("B", "C"), ("C", "B")])
+def test_access_set_takes_the_pin_with_fewer_points_first(order):
+    # C has one point, and B's first point stands next to it on its track
+    points = {"B": [(1.44, 2.52), (0.48, 2.52)], "C": [(1.92, 2.52)]}
+    found = access_set({pin: points[pin] for pin in order})
+    assert found == {"B": (0.48, 2.52), "C": (1.92, 2.52)}
+
+
+def test_access_set_goes_back_to_an_earlier_pin():
+    # A goes first with two points, and every point of B stands next to A's first
+    points = {"A": [(0.96, 2.52), (2.88, 2.52)], "B": [(0.48, 2.52), (1.44, 2.52), (0.96, 2.94)]}
+    assert access_set(points) == {"A": (2.88, 2.52), "B": (0.48, 2.52)}
 
 
 @pytest.mark.parametrize("offset, fits", [(0.0, True), (0.145, True), (0.146, False), (-0.145, True), (-0.146, False)])
@@ -249,6 +293,7 @@ def test_committed_cells_have_access():
         for cell, macro in read_lef(path).items():
             points = access_points(macro)
             assert all(points.values()), f"{cell}: pins without an access point: {[pin for pin, found in points.items() if not found]}"
+            assert access_set(points) is not None, f"{cell}: no set of access points where router vias keep M2.b"
 
 
 # command line and site

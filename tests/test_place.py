@@ -1,3 +1,4 @@
+from itertools import combinations
 from pathlib import Path
 
 import pytest
@@ -6,6 +7,7 @@ from fuma.draw import choose
 from fuma.place import Constraints, Piece, interact, place
 from fuma.route import route
 from fuma.stick import RAILS, Column, Device, Stick, read_netlist, sticks
+from fuma.template import TRACK_PITCH, pads_apart
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -137,6 +139,16 @@ def test_every_nand2_order_places():
         gates = [placement.x[index] for index in stick.gate_columns()]
         assert gates[1] - gates[0] >= 510
         assert sorted(placement.access) == ["A", "B", "Y"]
+        for (_, first, x1), (_, second, x2) in combinations(placement.access.values(), 2):
+            assert pads_apart((x1 - x2) / 1000, (first - second) * TRACK_PITCH)
+
+
+@pytest.mark.parametrize("cell", ["MAJ3_X1", "MIN3_X1"])
+def test_access_points_apart_for_router_vias(cell):
+    _, routing, placement = choose(read_netlist(ROOT / "spice" / f"{cell}.spice"))[0]
+    points = placement.access.values()
+    for (_, first, x1), (_, second, x2) in combinations(points, 2):
+        assert pads_apart((x1 - x2) / 1000, (first - second) * TRACK_PITCH)
 
 
 # pieces of Metal1 in y

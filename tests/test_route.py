@@ -5,10 +5,11 @@ import pytest
 
 from fuma.draw import DBU, choose, draw_cell
 from fuma.route import (DIFFUSION_ACCESS, METAL1_TRACKS, METAL2_TRACKS, TRUNK_GAP_COLUMNS, Routing, RoutingError, Strap,
-                        Trunk, blocks_exit, lane_track, ordered_apart, poly_groups, route, segments, shared, variants)
+                        Trunk, blocks_exit, lane_track, ordered_apart, pad_clear, poly_groups, route, segments, shared, trunk_y,
+                        variants)
 from fuma.rules import rule
 from fuma.stick import RAILS, Column, Device, Stick, fold, read_netlist, sticks
-from fuma.template import CHANNEL_TRACK, SITE_WIDTH, TRACK_PITCH, Template, max_widths
+from fuma.template import CHANNEL_TRACK, SITE_WIDTH, TRACK_PITCH, VIA_PAD, Template, max_widths
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["spice/INV_X1", "spice/BUF_X2", "spice/TIE", "spice/MIN3_X1", "spice/MAJ3_X1", "tests/cases/nand2",
@@ -496,8 +497,10 @@ def metal2(track, first=2, last=6):
     return Trunk(f"T{track}", "Metal2", track, first, last, (first, last))
 
 
+# a trunk stands TRUNK_OFFSET below its track, so a via on the track below it comes within M2.b in both orientations
 @pytest.mark.parametrize("trunks, column, track, blocked", [
-    ([metal2(6)], 4, 5, False),
+    ([metal2(6)], 4, 5, True),
+    ([metal2(6)], 4, 4, False),
     ([metal2(4)], 4, 5, False),
     ([metal2(4), metal2(6)], 4, 5, True),
     ([metal2(5)], 4, 5, True),
@@ -508,3 +511,15 @@ def metal2(track, first=2, last=6):
 ])
 def test_blocks_exit(trunks, column, track, blocked):
     assert blocks_exit(trunks, column, track) is blocked
+
+
+@pytest.mark.parametrize("trunk, track, clear", [(4, 5, True), (6, 5, False), (5, 5, False), (5, 7, True), (5, 3, True)])
+def test_pad_clear_of_a_trunk(trunk, track, clear):
+    assert pad_clear(metal2(trunk), track) is clear
+
+
+def test_trunk_offset_keeps_the_pad_above_at_metal2_space():
+    pad_bottom = 5 * TRACK_PITCH - VIA_PAD[0] / 2
+    trunk_top = trunk_y("Metal2", 4) + VIA_PAD[1] / 2
+    assert round(pad_bottom - trunk_top, 4) == rule("M2.b")
+    assert trunk_y("Metal1", 4) == round(4 * TRACK_PITCH, 4)

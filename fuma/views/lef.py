@@ -8,7 +8,7 @@ import klayout.db as db
 from fuma.layers import LAYERS
 from fuma.rules import RULES
 from fuma.template import COLUMN_PITCH as TRACK_X
-from fuma.template import RAIL_WIDTH, SITE_WIDTH
+from fuma.template import RAIL_WIDTH, SITE_WIDTH, VIA_PAD, pads_apart
 from fuma.template import ROW_HEIGHT as SITE_HEIGHT
 from fuma.template import TRACK_PITCH as TRACK_Y
 
@@ -322,49 +322,75 @@ def read_lef(path):
 
 
 def access_points(lef_macro):
-    """On-grid points where a router Via1 lands on a signal pin and its Metal2 can leave the cell.
-
-    The Metal1 landing (V1.c on two sides, V1.c1 on the others) lies inside the pin, the via's Metal2 pad
-    (M2.c and M2.c1) keeps M2.b from every Metal2 obstruction in one orientation, and a vertical Metal2 wire
-    of M2.a from the point reaches the top or the bottom of the cell keeping M2.b from them as well."""
-    via = RULES["V1.a"].value
-    long = nm(via + 2 * RULES["V1.c1"].value)
-    short = nm(via + 2 * RULES["V1.c"].value)
-    pad_long = nm(via + 2 * RULES["M2.c1"].value)
-    pad_short = nm(via + 2 * RULES["M2.c"].value)
-    wire = nm(RULES["M2.a"].value)
-    space = nm(RULES["M2.b"].value)
-    width, height = nm(lef_macro.width), nm(lef_macro.height)
-    pitch_x, pitch_y = nm(TRACK_X), nm(TRACK_Y)
+    """On-grid points where a router Via1 lands on a signal pin and its Metal2 can leave the cell, by pin."""
     blocks = db.Region()
     for rect in lef_macro.obs.get("Metal2", []):
         blocks.insert(db.Box(*(nm(value) for value in rect)))
-    blocks.merge()
-
-    def clear(box):
-        return (blocks & db.Region(box).sized(space - 1)).is_empty()
-
-    points = {}
+    pins = {}
     for name, pin in lef_macro.pins.items():
         if pin.use in ("POWER", "GROUND"):
             continue
         metal = db.Region()
         for rect in pin.rects.get("Metal1", []):
             metal.insert(db.Box(*(nm(value) for value in rect)))
-        metal.merge()
+        pins[name] = metal
+    return grid_access(nm(lef_macro.width), nm(lef_macro.height), pins, blocks)
+
+
+def grid_access(width, height, pins, blocks):
+    """Access points of each pin's Metal1 region, in um, for a cell of width by height nm with Metal2 blocks.
+
+    The Metal1 landing (V1.c on two sides, V1.c1 on the others) lies inside the pin, the via's Metal2 pad
+    (M2.c and M2.c1) laid along the Metal2 direction keeps M2.b from every Metal2 obstruction, and a vertical
+    Metal2 wire of M2.a from the point reaches the top or the bottom of the cell keeping M2.b from them as well.
+    A pad that must lie across the Metal2 direction leaves a notch under the router's next via one track away."""
+    via = RULES["V1.a"].value
+    long = nm(via + 2 * RULES["V1.c1"].value)
+    short = nm(via + 2 * RULES["V1.c"].value)
+    pad_long, pad_short = (nm(side) for side in VIA_PAD)
+    wire = nm(RULES["M2.a"].value)
+    space = nm(RULES["M2.b"].value)
+    pitch_x, pitch_y = nm(TRACK_X), nm(TRACK_Y)
+    blocks = blocks.merged()
+
+    def clear(box):
+        return (blocks & db.Region(box).sized(space - 1)).is_empty()
+
+    points = {}
+    for name, metal in pins.items():
+        metal = metal.merged()
         found = []
         for k in range(1, -(-width // pitch_x)):
             for j in range(height // pitch_y + 1):
                 x, y = k * pitch_x, j * pitch_y
                 lands = any((db.Region(db.Box(x - across // 2, y - up // 2, x + across // 2, y + up // 2)) - metal).is_empty()
                             for across, up in ((long, short), (short, long)))
-                pads = any(clear(db.Box(x - across // 2, y - up // 2, x + across // 2, y + up // 2))
-                           for across, up in ((pad_long, pad_short), (pad_short, pad_long)))
+                pads = clear(db.Box(x - pad_short // 2, y - pad_long // 2, x + pad_short // 2, y + pad_long // 2))
                 leaves = clear(db.Box(x - wire // 2, y, x + wire // 2, height)) or clear(db.Box(x - wire // 2, 0, x + wire // 2, y))
                 if lands and pads and leaves:
                     found.append((round(x * DBU, 3), round(y * DBU, 3)))
         points[name] = found
     return points
+
+
+def access_set(points):
+    """One access point a pin, no two of them so close that router vias on them break M2.b in any orientation of
+    their pads, or None where the pins offer no such set. Pins with the fewest points are chosen first."""
+    order = sorted(points, key=lambda name: (len(points[name]), name))
+
+    def search(index, chosen):
+        if index == len(order):
+            return dict(chosen)
+        for point in points[order[index]]:
+            if all(pads_apart(point[0] - other[0], point[1] - other[1]) for other in chosen.values()):
+                chosen[order[index]] = point
+                found = search(index + 1, chosen)
+                if found:
+                    return found
+                del chosen[order[index]]
+        return None
+
+    return search(0, {})
 
 
 # command line
