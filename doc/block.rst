@@ -161,6 +161,86 @@ Fuma is worse in delay and power:
 * The TMR adder draws 15 % more power at the typical corner and 17 % more at the slow corner. By instance (OpenROAD's ``report_power -instances`` on the same databases at the typical corner, run on 2026-12-20 outside the Makefile), the port buffers draw 15.1 uW against the kit's 9.6 uW, because the library's only buffer is BUF_X2 and the kit flow buffers with sg13g2_buf_1. The adders draw 33.0 uW against 26.4 uW. The votes draw 6.1 uW against 7.0 uW for the kit's vote logic, and the kit flow's eight placement buffers another 4.5 uW. The energy bench, which simulates every ordered pair of input vectors with their glitches, gives FA_X1 11 % less PDP than the kit's mapped one-bit adder (Comparison with the kit, typical corner). This estimate counts no glitch, and the kit's lookahead mapping is not the one-bit mapping of that bench. Which of the two accounts for the adders' gap was not isolated.
 * The single Fuma adder takes 18 % more cell area than the kit's: its four FA_X1 and 14 BUF_X2 against 21 small kit cells and 14 sg13g2_buf_1.
 
+Dense block
+-----------
+
+The dense block measures pin access in a block denser than the TMR adder. ``python -m fuma.dense`` writes ``block/dense/dense.v`` from the seed 2026: 400 row cells (64 FA_X1, 40 FAP_X1, 64 MAJ3_X1, 40 MAJ3P_X1, 56 MIN3_X1, 72 INV_X1, 52 BUF_X2 and 12 TIE), 48 inputs and 32 outputs. Each cell takes its inputs from the primary inputs and from the outputs of cells made before it, mostly from the 48 nets made last, so the netlist has no combinational loop and its wiring stays local. A cell output drives at most four inputs and a tie output two. Every net that drives nothing is an output, and cell outputs drawn at random bring the outputs to 32. The test of the generator holds the committed netlist equal to a fresh one.
+
+``make dense`` routes it through ORFS with ``block/dense/config.mk``, which includes the block configuration and sets ``SYNTH_NETLIST_FILES`` to the netlist, so synthesis copies it unchanged. Ports are not buffered (``DONT_BUFFER_PORTS=1``), the SDC's 100 ns clock leaves the repairs nothing to do, the core utilisation is 90 % with a placement density of 0.93, and detailed routing runs with ``-or_seed 7`` and a DRC report after every pass. The flow writes no report after the first pass, so ``make dense`` runs detailed routing once more from the same global route, stopped after that pass (``-droute_end_iter 0``). ``block/dense/pins.tcl`` writes every placed pin shape, and ``python -m fuma.droute`` reads the route log, the first-pass report, the pin shapes and the global-route log into ``build/dense/report.txt``. A first-pass marker is counted at every cell pin of its nets whose Metal1 comes within M2.b (0.21 um) of it, because the router's via pads stand over the pins. The report refuses a log without passes, a pass without its count, a first-pass report whose count differs from the route log's, and any line it cannot read. The block is a measurement and ``make test`` does not run it.
+
+Both runs below are ``make dense WORKERS=3`` on 2026-12-20. The first has the cells of 6454b58, from the files of 1339512, and the second the cells of 3b8f605, in which the in-cell Metal2 stands below its track and no two pins' access points are neighbours (reference manual, sections Placement and Routing). With FA_X1 and FAP_X1 one site wider, the placed utilisation rose from 91 to 92 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 6454b58 cells
+     - 3b8f605 cells
+   * - Violations after each pass
+     - 417, 141, 135, 6, 1, 1, 0
+     - 147, 5, 4, 0
+   * - Passes
+     - 7
+     - 4
+   * - First-pass Metal2 spacing markers
+     - 345
+     - 70
+   * - Vertical resource, Metal2 against Metal4 (global route)
+     - 2985 / 5075 = 0.588
+     - 2964 / 5132 = 0.578
+   * - ORFS flow up to the routed database
+     - 248 s
+     - 139 s
+
+First-pass violations by cell and pin, the largest groups of either run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and pin
+     - 6454b58 cells
+     - 3b8f605 cells
+   * - MAJ3_X1 C
+     - 95
+     - 4
+   * - MAJ3_X1 B
+     - 80
+     - 3
+   * - MAJ3P_X1 B
+     - 55
+     - 1
+   * - MAJ3P_X1 C
+     - 54
+     - 2
+   * - FA_X1 A
+     - 44
+     - 1
+   * - MIN3_X1 A
+     - 25
+     - 2
+   * - FAP_X1 A
+     - 20
+     - 0
+   * - MAJ3_X1 A
+     - 12
+     - 2
+   * - FA_X1 CI
+     - 1
+     - 16
+   * - MAJ3_X1 Y
+     - 1
+     - 7
+   * - No pin within 0.21 um
+     - 90
+     - 81
+   * - All markers
+     - 417
+     - 147
+
+On the 6454b58 cells, the groups of MAJ3_X1 and MAJ3P_X1 are B and C, whose only access points stood 0.48 um apart on track 6, so that via pads laid across Metal2 came 0.19 um apart, and pads laid along Metal2 came 0.175 um from the in-cell Metal2 on track 5. FA_X1 and FAP_X1 pin A, at track 7 over the Metal2 on track 6, could take only a pad across Metal2. That pad stands 0.175 um from the 0.21 um pad of the router's Via2 one track above, a same-net spacing marker that took the router the most passes to clear.
+
+The aim of at most three passes is not reached. On the 3b8f605 cells, the markers left after the first pass are same-net Metal2 spacing of the router's own vias. At MAJ3_X1 C, MAJ3P_X1 C, MIN3_X1 Y and FA_X1 CI the router still lays a Via1 pad across Metal2 one track from its Via2, at points where a pad along Metal2 fits, or takes an off-grid point on FA_X1 CI's third strap between two trunks and jogs 0.24 um to the grid on Metal2. In flipped rows, MAJ3_X1 and MAJ3P_X1 C also meet the 0.01 um by which the router lengthens a Via1 and a Via2 one track apart to reach M2.d, which brings their Metal2 to 0.20 um from the trunk below. A trunk 0.045 um below its track would clear that, but in a build from an uncommitted tree it took FAP_X1 to 24 sites, so it was not taken.
+
 Flow times
 ----------
 

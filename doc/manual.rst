@@ -56,7 +56,7 @@ Placement
 
 Adjacent gate columns of one net form a poly group. A poly bar in each pad row joins their pads, and the group has one contact in each pad row, at the same x. A diffusion strap that passes a pad row is a crossing there, and the pads beside it move away from it by up to 0.085 um. A gate strap may stand up to 0.3 um off its pads, joined to them by a jog in each pad row, and each gate strap is then set in the middle of the room that its neighbours leave it, which keeps it off the straps beside it. The cell width is the placed width rounded up to whole sites.
 
-The placement then brings one access point of every pin onto the router's grid: a point x = k 0.48 um, y = j 0.42 um where a 0.21 by 0.29 um Via1 landing fits in the pin's Metal1. The landing is drawn as a bump on one of the pin's straps, at most 0.16 um from the strap's centre. Pins with the fewest choices are placed first, and a cell with no aligned choice for a pin is widened by a site, up to two sites.
+The placement then brings one access point of every pin onto the router's grid: a point x = k 0.48 um, y = j 0.42 um where a 0.21 by 0.29 um Via1 landing fits in the pin's Metal1. The landing is drawn as a bump on one of the pin's straps, at most 0.16 um from the strap's centre. No two pins' access points may stand where router vias on them come within M2.b in any orientation of their 0.29 by 0.20 um Metal2 pads, which rules out neighbours on one track (0.48 um apart) and on one column (0.42 um apart) and leaves diagonal neighbours. Pins with the fewest choices are placed first, a pin that finds no choice sends the search back to the pin before it, within 400 trial placements, and a cell with no aligned choice for a pin is widened by a site, up to two sites. FA_X1 and FAP_X1 take 22 sites for this, one more than their least placed width, because in 21 sites their pins A and B can reach only neighbouring points on track 7.
 
 Routing
 -------
@@ -67,11 +67,11 @@ Routing
 * A net that lies in one half only and has no pin is joined on the contact row next to the pad row (the join row), if no other net leaves that half between its ends, no tap column stands there and no other join of that half overlaps it. Rail columns under the join keep their contacts on the rail side, at least M1.b from the join.
 * Every other net is strapped into the channel: each poly group by one gate strap from its NMOS pad to its PMOS pad, and each diffusion column of the net by a half strap, or by a through strap where the net is in both halves of the column. A column may carry the NMOS strap of one net and the PMOS strap of another, and that column's trunks then run with the NMOS one below.
 * The straps of a net are joined by a trunk, split at the straps into segments: Metal1 between neighbouring straps with no other net's strap between them, and Metal2 over each run of gaps that has one. The longest Metal2 segments that keep apart run instead in the poly lane, a pad-high GatPoly row between the two inner rings that passes under every strap and joins each of its straps through a contact.
-* Metal1 segments run on tracks 5, 4 and 6, and only on track 5 across a tap column. Metal2 segments run on tracks 5, 4, 6, 3 and 7, with a Via1 and its landing on every strap they join, and where a Metal1 segment finds no track it crosses in Metal2 too.
+* Metal1 segments run on tracks 5, 4 and 6, and only on track 5 across a tap column. Metal2 segments run on tracks 5, 4, 6, 3 and 7, with a Via1 and its landing on every strap they join, and where a Metal1 segment finds no track it crosses in Metal2 too. A Metal2 segment and its vias stand 0.035 um below their track (0.42 um less half a router pad of 0.29 um, M2.b and half the 0.20 um segment), so that a router via on the track above keeps M2.b with its pad laid along Metal2.
 
-Orderings are ranked by breaks, then by the number of Metal2 segments and their span, and the best 48 are placed, with every choice of contact member in their poly groups (up to 16) and, where a cell needs one, a tap column at each place that can hold one. The best placement by breaks, sites and Metal2 is drawn, and the drawing's own checks (Metal1 and Metal2 spacing between nets, notches, metal areas, contact space to gates) either pass it or pass on to the next, up to eight.
+Orderings are ranked by breaks, then by the number of Metal2 segments and their span, and the best 48 are placed, with every choice of contact member in their poly groups (up to 16) and, where a cell needs one, a tap column at each place that can hold one. The best placement by breaks, sites and Metal2 is drawn, and the drawing's own checks (Metal1 and Metal2 spacing between nets, notches, metal areas, contact space to gates, pin access) either pass it or pass on to the next, up to eight.
 
-An access point is a grid point on the pin where the Metal1 landing of a Via1 fits, the via's Metal2 pad keeps M2.b from the cell's Metal2, and a vertical Metal2 wire from it reaches the top or the bottom of the cell without meeting the cell's Metal2. Straps that reach a diffusion offer tracks 2, 3, 8 and 9 over it, and gate straps tracks 3 to 7. The LEF test finds the same points in the written abstracts.
+An access point is a grid point on the pin where the Metal1 landing of a Via1 fits, the via's Metal2 pad laid along Metal2 (0.20 um wide, 0.29 um high) keeps M2.b from the cell's Metal2, and a vertical Metal2 wire from it reaches the top or the bottom of the cell without meeting the cell's Metal2. A pad that fits only across Metal2 is not enough, because it stands 0.175 um from the 0.21 um pad of the router's Via2 one track away, and the router then needs pass after pass to clear that same-net spacing. A point on the track just below a Metal2 segment is therefore no access point, and one on the track just above it is. Straps that reach a diffusion offer tracks 2, 3, 8 and 9 over it, and gate straps tracks 3 to 7. The drawing's own checks find the access points in the drawn cell and require one of every pin with no two within M2.b of each other as above, and the LEF test finds the same in the written abstracts. Routed block, section Dense block, gives the result in a dense block.
 
 The topmost NMOS contact and the lowest PMOS contact keep 0.09 um from the diffusion edge on the pad side, so that a join row keeps M1.b from a pad's Metal1 endcap, and a contact stack that ends below another net's pad, via landing or access landing drops by what M1.b asks. A pad's Metal1 has its endcaps to the sides where that keeps M1.b from every crossing, and above and below otherwise.
 

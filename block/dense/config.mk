@@ -13,7 +13,7 @@ export SYNTH_NETLIST_FILES = $(DENSE)/dense.v
 export CORE_UTILIZATION = 90
 export PLACE_DENSITY = 0.93
 
-# the structural netlist kept: no port buffers besides the repairs the block leaves off
+# the netlist kept as written: no port buffers, and the repairs off as in the block
 export DONT_BUFFER_PORTS = 1
 
 # fixed seed, and a DRC report after every detailed-routing pass; these arguments replace the flow's own.
