@@ -68,9 +68,11 @@ kit-tables: kit
 verilog: $(VENV)/ready
 	$(PYTHON) -m fuma.views.verilog build/verilog --liberty $(TYPICAL)
 
-# copy fresh views over the committed ones; the Verilog follows the copied typical Liberty
-views: spice gds lef lib
+# copy fresh views over the committed ones; the drawing reads the committed schematics, so they are copied first,
+# and the Verilog follows the copied typical Liberty
+views: spice
 	cp build/spice/*.spice spice/
+	$(MAKE) gds lef lib
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	$(PYTHON) -m fuma.views.verilog verilog --liberty $(TYPICAL)

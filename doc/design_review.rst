@@ -442,3 +442,37 @@ The TMR adder block of release 2 (``block/``, ``fuma/block.py``, ``block/report.
      - ``tests/test_block.py`` (``test_output_high_where_the_rtl_is_low_is_not_equivalent``, ``test_fault_in_one_copy_is_caught_at_the_vote_inputs``, ``test_wrong_constant_in_either_sense_is_not_equivalent``).
 
 Checked and found sound by the reviewer: the mapping in the routed run (8 FA_X1, 4 FAP_X1, the five votes, 2 TIE with their buffers), no gate given to abc with the Liberty, exactly 14 port buffers added by the flow, the Liberty functions used in the proof for both outputs of FA_X1 and for the ties, the worst path against an independent ``report_checks``, every figure and percentage of ``doc/block.rst`` against the named runs' reports, the per-instance power split, and the merge of the copies when the RTL is flattened. Not checked by the reviewer: a fresh flow run, the Liberty functions of FA_X1 and FAP_X1 against their transistor netlists, the slow and fast Liberty in the proof, the assertion of abc on this library, antennas and density, and the equivalence of the kit's netlists.
+
+Review of the release 2 evidence
+--------------------------------
+
+Release 2 was rebuilt from a clean clone of 6454b58 and its figures were checked against runs made outside the project. The findings below were repaired before release 3 work began.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - ID
+     - Failing case
+     - Repair
+     - Covered by
+   * - F1
+     - The kit comparison left out what a cell costs its drivers. FA_X1's inputs take 1.75 times the input energy of the kit's mapped adder, and with it FA_X1's PDP is 1.105 times the kit's at the typical corner, where the comparison gave 0.892 from the supply alone.
+     - Every comparison bench measures the drivers' energy for the cell's inputs on both sides, the stretch rows bound the PDP with inputs (``pdp_ratio``), and the supply-only PDP stays as ``cell_pdp_ratio``.
+     - ``tests/test_energy_bench.py`` (``test_kit_deck_against_hand_calculation`` on all four benches, ``test_input_energy_off_by_two_is_caught``, ``test_input_energy_without_the_bare_chain_is_caught``); the spec rows of ``signoff run``; Comparison with the kit.
+   * - F2
+     - The block table compared flow settings as well as cells: the kit runs kept the platform's timing-driven placement, tie fan-out repair and timing repairs, which the Fuma run turns off.
+     - ``make compare`` runs the kit designs with the Fuma switches (``block/switches.mk``) beside the defaults, and reports both with the kit's Liberty 0.1.3 and 0.1.4.
+     - ``make compare``; Routed block, section Comparison with the kit.
+   * - F3
+     - The sizing record did not say why the FA_X1 search stopped: at its count of 40 with six moves of its third round untried.
+     - The count is 150 and both searches end by convergence; the record names the reason, and ``make load-range`` gives the added load up to which each sized cell is the better choice.
+     - ``doc/sizing.rst``; ``tests/test_loadrange.py``; Comparison with the kit, section Sized cells.
+   * - F4
+     - BUF_X2 was tabled on the X1 load grid, to 0.3 pF, where the kit tables its X2 cells to 0.6 pF.
+     - Each cell is tabled on the kit's load axis of its drive, with the output's ``max_capacitance`` there, and the kit cells' tables are compared with the kit's published ones.
+     - ``tests/test_characterise.py`` (``test_drive_from_the_name``, ``test_grid_of_a_drive_ends_at_its_load``, ``test_liberty_tables_of_an_x2_cell_on_its_axis``); ``make kit-tables``; ``tests/test_compare.py``.
+   * - F5
+     - Pin access got worse with the compact cells: router vias on MAJ3_X1 pins B and C stood 0.19 um apart, and FA_X1 pin A could take only a pad across Metal2, so a dense block needed 6 to 8 detailed-routing passes.
+     - No two pins' access points stand within M2.b of each other's router vias in any orientation, and in-cell Metal2 stands 0.035 um below its track. FA_X1 and FAP_X1 grow to 22 sites. The dense block needs 4 passes, against an aim of 3 (``todo:PIN_ACCESS_PASSES``).
+     - ``tests/test_lef.py``, ``tests/test_draw.py``, ``tests/test_place.py`` (pairs just under M2.b, both orders, every committed abstract); ``make dense``; Routed block, section Dense block.

@@ -1,7 +1,7 @@
 Sizing record
 =============
 
-This file is written by ``python -m fuma.sizing --count 40 MAJ3_X1 FA_X1``. Each candidate was drawn, extracted by ``signoff extract`` and simulated alone on the sized side of its energy bench at the typical corner (FO4 loads, every ordered pair of input vectors). Its PDP counts the energy that the drivers spend on the cell's inputs, and the chosen one has the least PDP of those that pass the kit's DRC deck, which is run on the best candidates in turn until one is clean. A candidate that failed to draw, extract, simulate or pass that deck is listed with its reason and never chosen.
+This file is written by ``python -m fuma.sizing --count 150 MAJ3_X1 FA_X1``. Each candidate was drawn, extracted by ``signoff extract`` and simulated alone on the sized side of its energy bench at the typical corner (FO4 loads, every ordered pair of input vectors). Its PDP counts the energy that the drivers spend on the cell's inputs, and the chosen one has the least PDP of those that pass the kit's DRC deck, which is run on the best candidates in turn until one is clean. A candidate that failed to draw, extract, simulate or pass that deck is listed with its reason and never chosen.
 
 MAJ3_X1 (chosen as MAJ3P_X1: candidate 11)
 ------------------------------------------
@@ -23,28 +23,28 @@ MAJ3_X1 (chosen as MAJ3P_X1: candidate 11)
      - 1.12
      - 0.74
      - 1.12
-     - 157.8
-     - 11.62
-     - 6.95
-     - 2.930
+     - 155.9
+     - 11.61
+     - 6.86
+     - 2.879
    * - 1
      - 0.555
      - 0.84
      - 0.74
      - 1.12
-     - 170.1
-     - 11.04
-     - 5.84
-     - 2.872
+     - 167.7
+     - 11.02
+     - 5.75
+     - 2.813
    * - 2
      - 0.925
      - 1.4
      - 0.74
      - 1.12
-     - 150.7
+     - 149.7
      - 12.11
-     - 7.97
-     - 3.026
+     - 7.91
+     - 2.996
    * - 3
      - 1.11
      - 1.68
@@ -59,82 +59,82 @@ MAJ3_X1 (chosen as MAJ3P_X1: candidate 11)
      - 0.895
      - 0.74
      - 1.12
-     - 175.5
-     - 11.37
-     - 6.46
-     - 3.128
+     - 173.2
+     - 11.35
+     - 6.37
+     - 3.069
    * - 5
      - 0.74
      - 1.4
      - 0.74
      - 1.12
-     - 149.8
-     - 11.93
-     - 7.55
-     - 2.917
+     - 148.3
+     - 11.91
+     - 7.46
+     - 2.873
    * - 6
      - 0.74
      - 1.12
      - 0.555
      - 0.84
-     - 163.4
-     - 11.11
-     - 6.94
-     - 2.950
+     - 161.6
+     - 11.08
+     - 6.85
+     - 2.897
    * - 7
      - 0.74
      - 1.12
      - 0.925
      - 1.4
-     - 154.4
-     - 12.05
-     - 6.88
-     - 2.922
+     - 153.3
+     - 12.06
+     - 6.82
+     - 2.894
    * - 8
      - 0.74
      - 1.12
      - 1.11
      - 1.68
-     - 154.5
-     - 12.34
-     - 6.78
-     - 2.953
+     - 153.2
+     - 12.31
+     - 6.77
+     - 2.923
    * - 9
      - 0.74
      - 1.12
      - 0.74
      - 0.895
-     - 154.5
-     - 11.40
-     - 6.95
-     - 2.833
+     - 152.6
+     - 11.38
+     - 6.86
+     - 2.783
    * - 10
      - 0.74
      - 1.12
      - 0.74
      - 1.4
-     - 161.6
+     - 159.9
      - 11.89
-     - 6.94
-     - 3.045
+     - 6.86
+     - 2.997
    * - 11
      - 0.555
      - 0.84
      - 0.74
      - 0.895
-     - 166.2
-     - 10.82
-     - 5.84
-     - 2.769
+     - 163.6
+     - 10.80
+     - 5.75
+     - 2.708
    * - 12
      - 0.925
      - 1.4
      - 0.74
      - 0.895
-     - 147.9
-     - 11.89
-     - 7.97
-     - 2.938
+     - 147.0
+     - 11.88
+     - 7.91
+     - 2.907
    * - 13
      - 1.11
      - 1.68
@@ -149,55 +149,55 @@ MAJ3_X1 (chosen as MAJ3P_X1: candidate 11)
      - 0.895
      - 0.74
      - 0.895
-     - 171.6
-     - 11.15
-     - 6.46
-     - 3.023
+     - 169.3
+     - 11.13
+     - 6.37
+     - 2.963
    * - 15
      - 0.74
      - 1.4
      - 0.74
      - 0.895
-     - 157.5
-     - 11.71
-     - 7.55
-     - 3.032
+     - 156.1
+     - 11.68
+     - 7.46
+     - 2.987
    * - 16
      - 0.74
      - 1.12
      - 0.555
      - 0.67
-     - 160.8
-     - 10.94
-     - 6.94
-     - 2.876
+     - 158.8
+     - 10.91
+     - 6.84
+     - 2.820
    * - 17
      - 0.74
      - 1.12
      - 0.925
      - 1.12
-     - 150.7
+     - 149.5
      - 11.78
-     - 6.89
-     - 2.813
+     - 6.82
+     - 2.782
    * - 18
      - 0.74
      - 1.12
      - 1.11
      - 1.34
-     - 150.2
-     - 12.03
-     - 6.78
-     - 2.826
+     - 148.8
+     - 12.00
+     - 6.76
+     - 2.793
    * - 19
      - 0.74
      - 1.12
      - 0.74
      - 0.715
-     - 159.0
-     - 11.22
-     - 6.95
-     - 2.890
+     - 157.6
+     - 11.20
+     - 6.86
+     - 2.845
    * - 20
      - 0.415
      - 0.63
@@ -212,19 +212,19 @@ MAJ3_X1 (chosen as MAJ3P_X1: candidate 11)
      - 1.05
      - 0.74
      - 0.895
-     - 156.6
-     - 11.26
-     - 6.68
-     - 2.810
+     - 154.6
+     - 11.24
+     - 6.59
+     - 2.757
    * - 22
      - 0.83
      - 1.26
      - 0.74
      - 0.895
-     - 150.5
-     - 11.64
-     - 7.45
-     - 2.873
+     - 149.0
+     - 11.62
+     - 7.37
+     - 2.829
    * - 23
      - 0.555
      - 0.67
@@ -239,10 +239,10 @@ MAJ3_X1 (chosen as MAJ3P_X1: candidate 11)
      - 1.05
      - 0.74
      - 0.895
-     - 167.9
-     - 11.05
-     - 6.30
-     - 2.913
+     - 165.9
+     - 11.03
+     - 6.20
+     - 2.859
    * - 25
      - 0.555
      - 0.84
@@ -275,14 +275,14 @@ MAJ3_X1 (chosen as MAJ3P_X1: candidate 11)
      - 0.84
      - 0.74
      - 0.715
-     - 169.1
-     - 10.64
-     - 5.84
-     - 2.788
+     - 167.1
+     - 10.62
+     - 5.75
+     - 2.735
 
 The search stopped after 29 candidates because a whole round found nothing better.
 
-FA_X1 (chosen as FAP_X1: candidate 26)
+FA_X1 (chosen as FAP_X1: candidate 36)
 --------------------------------------
 
 .. list-table::
@@ -306,10 +306,10 @@ FA_X1 (chosen as FAP_X1: candidate 26)
      - 1.12
      - 0.74
      - 1.12
-     - 300.0
-     - 28.33
-     - 16.33
-     - 13.399
+     - 300.4
+     - 28.40
+     - 16.41
+     - 13.461
    * - 1
      - 0.555
      - 0.84
@@ -317,10 +317,10 @@ FA_X1 (chosen as FAP_X1: candidate 26)
      - 1.12
      - 0.74
      - 1.12
-     - 334.7
-     - 28.58
-     - 15.25
-     - 14.670
+     - 335.4
+     - 28.64
+     - 15.33
+     - 14.743
    * - 2
      - 0.925
      - 1.4
@@ -328,10 +328,10 @@ FA_X1 (chosen as FAP_X1: candidate 26)
      - 1.12
      - 0.74
      - 1.12
-     - 277.1
-     - 28.20
-     - 17.33
-     - 12.617
+     - 284.2
+     - 28.44
+     - 17.48
+     - 13.048
    * - 3
      - 1.11
      - 1.68
@@ -350,10 +350,10 @@ FA_X1 (chosen as FAP_X1: candidate 26)
      - 1.12
      - 0.74
      - 1.12
-     - 332.5
-     - 28.39
-     - 15.85
-     - 14.712
+     - 333.1
+     - 28.46
+     - 15.94
+     - 14.786
    * - 5
      - 0.74
      - 1.4
@@ -361,10 +361,10 @@ FA_X1 (chosen as FAP_X1: candidate 26)
      - 1.12
      - 0.74
      - 1.12
-     - 295.7
-     - 28.42
-     - 16.91
-     - 13.403
+     - 295.9
+     - 28.47
+     - 17.00
+     - 13.453
    * - 6
      - 0.74
      - 1.12
@@ -373,9 +373,9 @@ FA_X1 (chosen as FAP_X1: candidate 26)
      - 0.555
      - 0.84
      - 307.7
-     - 26.84
-     - 15.14
-     - 12.917
+     - 26.91
+     - 15.23
+     - 12.966
    * - 7
      - 0.74
      - 1.12
@@ -383,10 +383,10 @@ FA_X1 (chosen as FAP_X1: candidate 26)
      - 1.12
      - 0.925
      - 1.4
-     - 295.1
-     - 29.54
-     - 17.44
-     - 13.863
+     - 302.1
+     - 29.79
+     - 17.59
+     - 14.311
    * - 8
      - 0.74
      - 1.12
@@ -406,9 +406,9 @@ FA_X1 (chosen as FAP_X1: candidate 26)
      - 0.74
      - 0.895
      - 304.7
-     - 27.77
-     - 15.80
-     - 13.274
+     - 27.82
+     - 15.89
+     - 13.317
    * - 10
      - 0.74
      - 1.12
@@ -416,10 +416,10 @@ FA_X1 (chosen as FAP_X1: candidate 26)
      - 1.12
      - 0.74
      - 1.4
-     - 311.1
-     - 29.01
-     - 16.97
-     - 14.303
+     - 311.5
+     - 29.07
+     - 17.06
+     - 14.366
    * - 11
      - 0.74
      - 1.12
@@ -427,10 +427,10 @@ FA_X1 (chosen as FAP_X1: candidate 26)
      - 0.84
      - 0.74
      - 1.12
-     - 300.3
-     - 27.05
-     - 16.33
-     - 13.024
+     - 300.4
+     - 27.08
+     - 16.41
+     - 13.066
    * - 12
      - 0.74
      - 1.12
@@ -438,10 +438,10 @@ FA_X1 (chosen as FAP_X1: candidate 26)
      - 1.4
      - 0.74
      - 1.12
-     - 301.9
-     - 29.42
-     - 16.26
-     - 13.791
+     - 309.4
+     - 29.62
+     - 16.41
+     - 14.239
    * - 13
      - 0.74
      - 1.12
@@ -449,10 +449,10 @@ FA_X1 (chosen as FAP_X1: candidate 26)
      - 1.68
      - 0.74
      - 1.12
-     - failed
-     - failed
-     - failed
-     - FA_X1_C013: none of the best 8 placements draws cleanly; first reason: FA_X1_C013: no room for a contact on VSS at colum
+     - 280.9
+     - 28.11
+     - 15.81
+     - 12.338
    * - 14
      - 0.74
      - 1.12
@@ -460,10 +460,10 @@ FA_X1 (chosen as FAP_X1: candidate 26)
      - 0.895
      - 0.74
      - 1.12
-     - 304.9
-     - 27.79
-     - 16.33
-     - 13.453
+     - 305.2
+     - 27.85
+     - 16.41
+     - 13.507
    * - 15
      - 0.74
      - 1.12
@@ -471,224 +471,224 @@ FA_X1 (chosen as FAP_X1: candidate 26)
      - 1.4
      - 0.74
      - 1.12
-     - 297.7
-     - 28.98
-     - 16.32
-     - 13.486
+     - 298.1
+     - 29.06
+     - 16.41
+     - 13.555
    * - 16
-     - 0.695
-     - 1.05
+     - 0.555
+     - 0.84
+     - 1.11
+     - 1.68
      - 0.74
      - 1.12
-     - 0.74
-     - 1.12
-     - 307.2
-     - 28.38
-     - 16.06
-     - 13.654
+     - 309.3
+     - 27.97
+     - 14.74
+     - 13.210
    * - 17
-     - 1.155
-     - 1.75
+     - 0.925
+     - 1.4
+     - 1.11
+     - 1.68
      - 0.74
      - 1.12
-     - 0.74
-     - 1.12
-     - failed
-     - failed
-     - failed
-     - FA_X1_C017: none of 3778 orderings routes; first reason: FA_X1_C017: no track left for pscob0 from column 12 to 20
+     - 262.3
+     - 28.35
+     - 16.78
+     - 11.841
    * - 18
+     - 1.11
+     - 1.68
+     - 1.11
+     - 1.68
+     - 0.74
+     - 1.12
+     - failed
+     - failed
+     - failed
+     - FA_X1_C018: none of 3789 orderings routes; first reason: FA_X1_C018: no track left for ppsb from column 10 to 26
+   * - 19
+     - 0.74
+     - 0.895
+     - 1.11
+     - 1.68
+     - 0.74
+     - 1.12
+     - 310.5
+     - 28.00
+     - 15.34
+     - 13.455
+   * - 20
+     - 0.74
+     - 1.4
+     - 1.11
+     - 1.68
+     - 0.74
+     - 1.12
+     - 285.2
+     - 28.41
+     - 16.39
+     - 12.775
+   * - 21
+     - 0.74
+     - 1.12
+     - 1.11
+     - 1.68
+     - 0.555
+     - 0.84
+     - 290.8
+     - 26.79
+     - 14.61
+     - 12.040
+   * - 22
+     - 0.74
+     - 1.12
+     - 1.11
+     - 1.68
+     - 0.925
+     - 1.4
+     - 275.0
+     - 29.35
+     - 16.91
+     - 12.720
+   * - 23
+     - 0.74
+     - 1.12
+     - 1.11
+     - 1.68
+     - 1.11
+     - 1.68
+     - failed
+     - failed
+     - failed
+     - FA_X1_C023: none of 4002 orderings routes; first reason: FA_X1_C023: no track left for nssb0 from column 18 to 22
+   * - 24
+     - 0.74
+     - 1.12
+     - 1.11
+     - 1.68
+     - 0.74
+     - 0.895
+     - 294.1
+     - 27.62
+     - 15.29
+     - 12.617
+   * - 25
+     - 0.74
+     - 1.12
+     - 1.11
+     - 1.68
+     - 0.74
+     - 1.4
+     - 292.3
+     - 28.77
+     - 16.45
+     - 13.221
+   * - 26
+     - 0.74
+     - 1.12
+     - 0.83
+     - 1.26
+     - 0.74
+     - 1.12
+     - 301.0
+     - 28.95
+     - 16.37
+     - 13.643
+   * - 27
+     - 0.74
+     - 1.12
      - 1.39
      - 2.1
      - 0.74
      - 1.12
-     - 0.74
-     - 1.12
-     - failed
-     - failed
-     - failed
-     - FA_X1_C018: none of 3646 orderings routes; first reason: FA_X1_C018: no track left for pscob0 from column 16 to 24
-   * - 19
-     - 0.925
-     - 1.12
-     - 0.74
-     - 1.12
-     - 0.74
-     - 1.12
-     - 303.9
-     - 28.16
-     - 16.74
-     - 13.647
-   * - 20
-     - 0.925
-     - 1.75
-     - 0.74
-     - 1.12
-     - 0.74
-     - 1.12
-     - failed
-     - failed
-     - failed
-     - FA_X1_C020: gate net A drives 4 NMOS and 6 PMOS devices; the ordering stacks one NMOS over one PMOS of the same gate in 
-   * - 21
-     - 0.925
-     - 1.4
-     - 0.74
-     - 1.12
-     - 0.555
-     - 0.84
-     - failed
-     - failed
-     - failed
-     - FA_X1_C021: none of the best 8 placements draws cleanly; first reason: FA_X1_C021: a Metal1 island of 0.0336 um2 at (5.8
-   * - 22
-     - 0.925
-     - 1.4
-     - 0.74
-     - 1.12
-     - 0.925
-     - 1.4
-     - 273.6
-     - 29.51
-     - 18.50
-     - 13.136
-   * - 23
-     - 0.925
-     - 1.4
-     - 0.74
-     - 1.12
-     - 1.11
-     - 1.68
-     - failed
-     - failed
-     - failed
-     - FA_X1_C023: none of 4035 orderings routes; first reason: FA_X1_C023: no track left for ppcob from column 6 to 36
-   * - 24
-     - 0.925
-     - 1.4
-     - 0.74
-     - 1.12
-     - 0.74
-     - 0.895
-     - 285.9
-     - 27.68
-     - 16.81
-     - 12.721
-   * - 25
-     - 0.925
-     - 1.4
-     - 0.74
-     - 1.12
-     - 0.74
-     - 1.4
-     - 287.4
-     - 28.86
-     - 17.98
-     - 13.461
-   * - 26
-     - 0.925
-     - 1.4
-     - 0.555
-     - 0.84
-     - 0.74
-     - 1.12
-     - 278.7
-     - 27.02
-     - 17.33
-     - 12.359
-   * - 27
-     - 0.925
-     - 1.4
-     - 0.925
-     - 1.4
-     - 0.74
-     - 1.12
-     - 279.6
-     - 29.32
-     - 17.32
-     - 13.043
+     - 292.2
+     - 29.64
+     - 15.82
+     - 13.287
    * - 28
-     - 0.925
-     - 1.4
-     - 1.11
-     - 1.68
      - 0.74
      - 1.12
-     - failed
-     - failed
-     - failed
-     - FA_X1_C028: none of the best 8 placements draws cleanly; first reason: FA_X1_C028: no room for a contact on VSS at colum
+     - 1.665
+     - 2.52
+     - 0.74
+     - 1.12
+     - 303.4
+     - 31.03
+     - 15.77
+     - 14.199
    * - 29
-     - 0.925
-     - 1.4
-     - 0.74
-     - 0.895
      - 0.74
      - 1.12
-     - 282.5
-     - 27.71
-     - 17.33
-     - 12.722
+     - 1.11
+     - 1.345
+     - 0.74
+     - 1.12
+     - failed
+     - failed
+     - failed
+     - FA_X1_C029: gate net cob drives 3 NMOS and 2 PMOS devices; the ordering stacks one NMOS over one PMOS of the same gate i
    * - 30
-     - 0.925
-     - 1.4
-     - 0.74
-     - 1.4
      - 0.74
      - 1.12
-     - 276.5
-     - 28.82
-     - 17.33
-     - 12.759
+     - 1.11
+     - 2.1
+     - 0.74
+     - 1.12
+     - 285.3
+     - 28.90
+     - 15.81
+     - 12.753
    * - 31
      - 0.695
      - 1.05
-     - 0.555
-     - 0.84
+     - 1.11
+     - 1.68
      - 0.74
      - 1.12
-     - 307.1
-     - 27.07
-     - 16.06
-     - 13.243
+     - 286.8
+     - 28.06
+     - 15.54
+     - 12.504
    * - 32
      - 1.155
      - 1.75
-     - 0.555
-     - 0.84
+     - 1.11
+     - 1.68
      - 0.74
      - 1.12
      - failed
      - failed
      - failed
-     - FA_X1_C032: none of 3778 orderings routes; first reason: FA_X1_C032: no track left for pscob0 from column 12 to 20
+     - FA_X1_C032: none of 4001 orderings routes; first reason: FA_X1_C032: no track left for pscob0 from column 14 to 22
    * - 33
      - 1.39
      - 2.1
-     - 0.555
-     - 0.84
+     - 1.11
+     - 1.68
      - 0.74
      - 1.12
      - failed
      - failed
      - failed
-     - FA_X1_C033: none of 3646 orderings routes; first reason: FA_X1_C033: no track left for pscob0 from column 16 to 24
+     - FA_X1_C033: none of 3789 orderings routes; first reason: FA_X1_C033: no track left for ppsb from column 10 to 26
    * - 34
      - 0.925
      - 1.12
-     - 0.555
-     - 0.84
+     - 1.11
+     - 1.68
      - 0.74
      - 1.12
-     - 304.1
-     - 26.92
-     - 16.74
-     - 13.279
+     - 287.2
+     - 28.12
+     - 16.20
+     - 12.728
    * - 35
      - 0.925
      - 1.75
-     - 0.555
-     - 0.84
+     - 1.11
+     - 1.68
      - 0.74
      - 1.12
      - failed
@@ -698,48 +698,279 @@ FA_X1 (chosen as FAP_X1: candidate 26)
    * - 36
      - 0.925
      - 1.4
+     - 1.11
+     - 1.68
      - 0.555
      - 0.84
-     - 0.555
-     - 0.84
-     - failed
-     - failed
-     - failed
-     - FA_X1_C036: none of the best 8 placements draws cleanly; first reason: FA_X1_C036: a Metal1 island of 0.0336 um2 at (5.8
+     - 272.5
+     - 27.11
+     - 15.60
+     - 11.637
    * - 37
      - 0.925
      - 1.4
-     - 0.555
-     - 0.84
+     - 1.11
+     - 1.68
      - 0.925
      - 1.4
-     - 276.0
-     - 28.23
-     - 18.50
-     - 12.899
+     - 257.5
+     - 29.61
+     - 17.97
+     - 12.251
    * - 38
      - 0.925
      - 1.4
-     - 0.555
-     - 0.84
+     - 1.11
+     - 1.68
      - 1.11
      - 1.68
      - failed
      - failed
      - failed
-     - FA_X1_C038: none of 4035 orderings routes; first reason: FA_X1_C038: no track left for ppcob from column 6 to 36
+     - FA_X1_C038: none of 4002 orderings routes; first reason: FA_X1_C038: no track left for nssb0 from column 18 to 22
    * - 39
      - 0.925
      - 1.4
-     - 0.555
-     - 0.84
+     - 1.11
+     - 1.68
      - 0.74
      - 0.895
-     - 287.4
-     - 26.52
-     - 16.81
-     - 12.451
+     - 279.6
+     - 27.88
+     - 16.27
+     - 12.344
+   * - 40
+     - 0.925
+     - 1.4
+     - 1.11
+     - 1.68
+     - 0.74
+     - 1.4
+     - 272.9
+     - 28.98
+     - 17.43
+     - 12.664
+   * - 41
+     - 0.925
+     - 1.4
+     - 0.83
+     - 1.26
+     - 0.74
+     - 1.12
+     - 284.9
+     - 28.98
+     - 17.48
+     - 13.237
+   * - 42
+     - 0.925
+     - 1.4
+     - 1.39
+     - 2.1
+     - 0.74
+     - 1.12
+     - 271.3
+     - 29.82
+     - 16.79
+     - 12.649
+   * - 43
+     - 0.925
+     - 1.4
+     - 1.665
+     - 2.52
+     - 0.74
+     - 1.12
+     - 281.5
+     - 31.23
+     - 16.80
+     - 13.521
+   * - 44
+     - 0.925
+     - 1.4
+     - 1.11
+     - 1.345
+     - 0.74
+     - 1.12
+     - failed
+     - failed
+     - failed
+     - FA_X1_C044: gate net cob drives 3 NMOS and 2 PMOS devices; the ordering stacks one NMOS over one PMOS of the same gate i
+   * - 45
+     - 0.925
+     - 1.4
+     - 1.11
+     - 2.1
+     - 0.74
+     - 1.12
+     - 270.4
+     - 29.11
+     - 16.78
+     - 12.410
+   * - 46
+     - 0.695
+     - 1.05
+     - 1.11
+     - 1.68
+     - 0.555
+     - 0.84
+     - failed
+     - failed
+     - failed
+     - FA_X1_C046: none of the best 8 placements draws cleanly; first reason: FA_X1_C046: no room for a contact on VSS at colum
+   * - 47
+     - 1.155
+     - 1.75
+     - 1.11
+     - 1.68
+     - 0.555
+     - 0.84
+     - failed
+     - failed
+     - failed
+     - FA_X1_C047: none of 4001 orderings routes; first reason: FA_X1_C047: no track left for pscob0 from column 14 to 22
+   * - 48
+     - 1.39
+     - 2.1
+     - 1.11
+     - 1.68
+     - 0.555
+     - 0.84
+     - failed
+     - failed
+     - failed
+     - FA_X1_C048: none of 3789 orderings routes; first reason: FA_X1_C048: no track left for ppsb from column 10 to 26
+   * - 49
+     - 0.925
+     - 1.12
+     - 1.11
+     - 1.68
+     - 0.555
+     - 0.84
+     - 297.0
+     - 26.85
+     - 15.01
+     - 12.433
+   * - 50
+     - 0.925
+     - 1.75
+     - 1.11
+     - 1.68
+     - 0.555
+     - 0.84
+     - failed
+     - failed
+     - failed
+     - FA_X1_C050: gate net A drives 4 NMOS and 6 PMOS devices; the ordering stacks one NMOS over one PMOS of the same gate in 
+   * - 51
+     - 0.925
+     - 1.4
+     - 1.11
+     - 1.68
+     - 0.415
+     - 0.63
+     - 288.5
+     - 26.22
+     - 14.68
+     - 11.801
+   * - 52
+     - 0.925
+     - 1.4
+     - 1.11
+     - 1.68
+     - 0.695
+     - 1.05
+     - 264.1
+     - 28.05
+     - 16.49
+     - 11.764
+   * - 53
+     - 0.925
+     - 1.4
+     - 1.11
+     - 1.68
+     - 0.83
+     - 1.26
+     - 259.6
+     - 28.97
+     - 17.37
+     - 12.031
+   * - 54
+     - 0.925
+     - 1.4
+     - 1.11
+     - 1.68
+     - 0.555
+     - 0.67
+     - 293.9
+     - 26.75
+     - 15.18
+     - 12.321
+   * - 55
+     - 0.925
+     - 1.4
+     - 1.11
+     - 1.68
+     - 0.555
+     - 1.05
+     - 281.9
+     - 27.57
+     - 16.08
+     - 12.307
+   * - 56
+     - 0.925
+     - 1.4
+     - 0.83
+     - 1.26
+     - 0.555
+     - 0.84
+     - failed
+     - failed
+     - failed
+     - FA_X1_C056: none of the best 8 placements draws cleanly; first reason: FA_X1_C056: a Metal1 island of 0.0336 um2 at (6.0
+   * - 57
+     - 0.925
+     - 1.4
+     - 1.39
+     - 2.1
+     - 0.555
+     - 0.84
+     - 282.6
+     - 28.53
+     - 15.60
+     - 12.470
+   * - 58
+     - 0.925
+     - 1.4
+     - 1.665
+     - 2.52
+     - 0.555
+     - 0.84
+     - 294.0
+     - 29.91
+     - 15.60
+     - 13.382
+   * - 59
+     - 0.925
+     - 1.4
+     - 1.11
+     - 1.345
+     - 0.555
+     - 0.84
+     - failed
+     - failed
+     - failed
+     - FA_X1_C059: gate net cob drives 3 NMOS and 2 PMOS devices; the ordering stacks one NMOS over one PMOS of the same gate i
+   * - 60
+     - 0.925
+     - 1.4
+     - 1.11
+     - 2.1
+     - 0.555
+     - 0.84
+     - 282.0
+     - 27.84
+     - 15.59
+     - 12.250
 
-The search stopped after 40 candidates because it reached the count of 40 candidates.
+The search stopped after 61 candidates because a whole round found nothing better.
 
-The search took 482 s.
+The search took 469 s.

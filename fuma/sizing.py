@@ -33,7 +33,7 @@ SIDE = "sized"
 # a round scales each group's NMOS and PMOS together, then its PMOS alone
 SCALES = (0.75, 1.25, 1.5)
 RATIOS = (0.8, 1.25)
-CANDIDATES = 60
+CANDIDATES = 150
 # widths stay on the 5 nm grid, at least the narrowest NMOS that draws, and within two fingers of the template
 FINGERS = 2
 NARROWEST = 0.37

@@ -12,12 +12,12 @@ module MAJ3P_X1 (Y, A, B, C);
 
 	// timing
 	specify
-		(posedge A => (Y : A)) = (0.438335,0.383478);
-		(negedge A => (Y : A)) = (0.438335,0.383478);
-		(posedge B => (Y : B)) = (0.429701,0.369848);
-		(negedge B => (Y : B)) = (0.429701,0.369848);
-		(posedge C => (Y : C)) = (0.425262,0.371346);
-		(negedge C => (Y : C)) = (0.425262,0.371346);
+		(posedge A => (Y : A)) = (0.436527,0.380994);
+		(negedge A => (Y : A)) = (0.436527,0.380994);
+		(posedge B => (Y : B)) = (0.428102,0.36741);
+		(negedge B => (Y : B)) = (0.428102,0.36741);
+		(posedge C => (Y : C)) = (0.423832,0.369232);
+		(negedge C => (Y : C)) = (0.423832,0.369232);
 	endspecify
 
 endmodule

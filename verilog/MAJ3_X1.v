@@ -12,12 +12,12 @@ module MAJ3_X1 (Y, A, B, C);
 
 	// timing
 	specify
-		(posedge A => (Y : A)) = (0.377492,0.369418);
-		(negedge A => (Y : A)) = (0.377492,0.369418);
-		(posedge B => (Y : B)) = (0.368945,0.356816);
-		(negedge B => (Y : B)) = (0.368945,0.356816);
-		(posedge C => (Y : C)) = (0.36458,0.357879);
-		(negedge C => (Y : C)) = (0.36458,0.357879);
+		(posedge A => (Y : A)) = (0.376051,0.367534);
+		(negedge A => (Y : A)) = (0.376051,0.367534);
+		(posedge B => (Y : B)) = (0.367711,0.35498);
+		(negedge B => (Y : B)) = (0.367711,0.35498);
+		(posedge C => (Y : C)) = (0.363418,0.356276);
+		(negedge C => (Y : C)) = (0.363418,0.356276);
 	endspecify
 
 endmodule

@@ -12,12 +12,12 @@ module MIN3_X1 (Y, A, B, C);
 
 	// timing
 	specify
-		(posedge A => (Y : A)) = (0.544418,0.434098);
-		(negedge A => (Y : A)) = (0.544418,0.434098);
-		(posedge B => (Y : B)) = (0.527159,0.421404);
-		(negedge B => (Y : B)) = (0.527159,0.421404);
-		(posedge C => (Y : C)) = (0.531638,0.423927);
-		(negedge C => (Y : C)) = (0.531638,0.423927);
+		(posedge A => (Y : A)) = (0.544779,0.434408);
+		(negedge A => (Y : A)) = (0.544779,0.434408);
+		(posedge B => (Y : B)) = (0.527599,0.421679);
+		(negedge B => (Y : B)) = (0.527599,0.421679);
+		(posedge C => (Y : C)) = (0.532706,0.42473);
+		(negedge C => (Y : C)) = (0.532706,0.42473);
 	endspecify
 
 endmodule
