@@ -13,6 +13,8 @@ make test
 
 `make sizing` reruns the sizing loop, which draws, extracts and simulates candidate widths of MAJ3_X1 and FA_X1 and writes the least-PDP choice to `fuma/circuits/sized.toml` and its record to `doc/sizing.rst`. CI does not run it; `make sizing-check` reruns it into `build/sizing/` and fails unless it makes the committed choice. After it, `make views` rebuilds the sized cells MAJ3P_X1 and FAP_X1. `make dense` routes the dense block of 400 row cells at 90 % utilisation and reports its detailed-routing passes and first-pass violations by cell and pin into `build/dense/report.txt`; CI does not run it either.
 
+These measurements run outside CI as well. `make compare` takes the TMR adder and a single adder onto the kit's cells through ORFS, with the platform's defaults and with the Fuma block's flow switches. `make kit-tables` compares the kit cells' tables from the project's characteriser with the kit's published Liberty. `make load-range` runs the sized cells' benches with added output loads.
+
 ## Tools
 
 The project needs the kit under `$PDK_ROOT/ihp-sg13g2`, `python3.11`, KLayout, Magic, Netgen, ngspice, Icarus Verilog, GNU make and patch, and the sign-off command `signoff`. `signoff` judges the library. The last line of its run is the verdict, and only a last line of `SIGNOFF PASS` is signed off. A line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
@@ -25,14 +27,15 @@ The project needs the kit under `$PDK_ROOT/ihp-sg13g2`, `python3.11`, KLayout, M
 | `fuma/layers.py` | GDS layers of the kit's layer map |
 | `fuma/template.py` | row template computed from the rule table |
 | `fuma/circuits/` | Hdl21 cell generators, and `sized.toml`, the widths of the sized cells |
-| `fuma/sizing.py` | the sizing loop |
+| `fuma/sizing.py`, `fuma/loadrange.py` | the sizing loop, and the sized cells' benches over added loads |
 | `fuma/stick.py`, `fuma/route.py`, `fuma/place.py`, `fuma/draw.py` | ordering, in-cell routing, placement of the columns, drawing |
 | `fuma/views/` | LEF and Verilog writers |
-| `fuma/characterise/` | ngspice characterisation and the Liberty writer |
+| `fuma/characterise/` | ngspice characterisation, the Liberty writer, and the comparison of two Liberty files table by table |
 | `spice/`, `lef/`, `lib/`, `verilog/` | committed views, each written by the command named in its first line |
 | `benches/` | the filler leakage bench and the energy benches against the kit's cells |
-| `block/` | the TMR adder's RTL, its techmap and ORFS configuration, and the kit comparison runs |
+| `block/` | the TMR adder's RTL, its techmap and ORFS configuration, the kit comparison runs and the dense block |
 | `fuma/block.py` | checks of the block's netlists: mapping, abc, the flow's changes, votes and equivalence with the RTL |
+| `fuma/dense.py`, `fuma/droute.py` | the seeded netlist of the dense block, and the report of its detailed routing |
 | `signoff/` | `fuma.toml`, the locked `fuma.limits.toml`, and `pending` |
 | `tests/` | unit tests, `cases/` (inputs written here), `faults/` (deliberate test bugs as patches) |
 | `doc/` | reference manual, design review table and cell report |
