@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from fuma.layers import LAYERS
-from fuma.place import NM, PlacementError, TapsNeeded, least_sites, nm, pieces, place, strips
+from fuma.place import NM, PlacementError, TapsNeeded, TrialsUsedUp, least_sites, nm, pieces, place, strips
 from fuma.route import METAL2_ORDERS, RoutingError, reach_of, route, trunk_y, variants
 from fuma.rules import rule
 from fuma.stick import RAILS, fold, read_netlist, sticks, tap_places, with_taps
@@ -231,6 +231,8 @@ def choose(netlist, limit=None):
             break
         try:
             placement = place(stick, routing, pins)
+        except TrialsUsedUp:
+            raise
         except PlacementError as error:
             failures.append(str(error))
             continue

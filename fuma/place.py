@@ -53,6 +53,10 @@ class TapsNeeded(PlacementError):
     pass
 
 
+class TrialsUsedUp(PlacementError):
+    pass
+
+
 class Constraints:
     """Difference constraints x[b] - x[a] >= gap, solved as longest paths from the left edge."""
 
@@ -346,6 +350,13 @@ def pieces(stick, routing, landings):
             if role == "rail_low":
                 bottom = join_rows["p"].top + rule("M1.b")
         found.append(centred(index, net, "stack", ("x", index), bottom, top, STRAP // 2))
+        # a rail stack drops below a landing of another net only as far as its last contact
+        if role == "rail":
+            if half == "n":
+                top = low_n + rule("Cnt.a") + endcap
+            else:
+                bottom = high_p - rule("Cnt.a") - endcap
+            found.append(centred(index, net, "contact", ("x", index), bottom, top, STRAP // 2))
     for join in routing.joins:
         row = join_rows[join.half]
         half = nm(rule("Cnt.a") / 2 + endcap)
@@ -394,13 +405,17 @@ def place(stick, routing, pins=()):
 def align(stick, routing, pins, sites):
     """Bring one access point of each pin onto a grid line, pins with the fewest choices first, and no two of them so
     close that router vias on them break M2.b. A pin that finds no choice sends the search back to the pin before it,
-    within a count of trial placements."""
+    within ALIGN_TRIALS trial placements."""
     width = sites * SITE
-    order = sorted(pins, key=lambda net: (len(routing.candidates[net]), net))
-    budget = [ALIGN_TRIALS]
+    order = pin_order({pin: routing.candidates[pin] for pin in pins})
+    trials = Trials(ALIGN_TRIALS)
 
-    def choices(pin, landings):
-        system = build(stick, routing, landings, {}, width)
+    def bumps(chosen):
+        return [(column, pin, track, x) for pin, (column, track, x) in chosen.items()]
+
+    def options(pin, chosen):
+        placed = bumps(chosen)
+        system = build(stick, routing, placed, {}, width)
         low, high = system.lower(), system.upper(width)
         if low is None or high is None:
             return
@@ -409,34 +424,66 @@ def align(stick, routing, pins, sites):
             key = strap_key(strap)
             lines = [k * SITE for k in range(1, sites) if low[key] - BUMP_REACH <= k * SITE <= high[key] + BUMP_REACH]
             for x in sorted(lines, key=lambda x: (abs(x - low[key]), x)):
-                if not all(pads_apart((x - other) / NM, (track - level) * TRACK_PITCH) for _, _, level, other in landings):
-                    continue
-                if budget[0] <= 0:
-                    return
-                budget[0] -= 1
-                trial = landings + [(column, pin, track, x)]
-                if build(stick, routing, trial, {}, width).lower() is not None:
-                    yield trial, (column, track, x)
+                if all(pads_apart((x - other) / NM, (track - level) * TRACK_PITCH) for _, _, level, other in placed):
+                    yield column, track, x
 
-    def search(index, landings, access):
-        if index == len(order):
-            return landings, access
-        for trial, point in choices(order[index], landings):
-            found = search(index + 1, trial, {**access, order[index]: point})
-            if found:
-                return found
-        return None
+    def fits(chosen, pin, point):
+        column, track, x = point
+        return build(stick, routing, bumps(chosen) + [(column, pin, track, x)], {}, width).lower() is not None
 
-    found = search(0, [], {})
-    if found is None:
+    try:
+        access = backtrack(order, options, fits, trials)
+    except TrialsUsedUp as error:
+        raise TrialsUsedUp(f"{stick.cell}: {error} at {sites} sites before a choice was found or ruled out") from None
+    if access is None:
         return None
-    landings, access = found
+    landings = bumps(access)
     positions = centre_straps(build(stick, routing, landings, {}, width), width)
     if positions is None:
         return None
     found = {kind: {key[1]: value for key, value in positions.items() if isinstance(key, tuple) and key[0] == kind}
              for kind in "xcst"}
     return Placement(sites, found["x"], found["c"], found["t"], landings, access, found["s"])
+
+
+def pin_order(candidates):
+    """Pins by their count of access choices, fewest first, equal counts by name."""
+    return sorted(candidates, key=lambda pin: (len(candidates[pin]), pin))
+
+
+class Trials:
+    """A count of trial placements that one search may take."""
+
+    def __init__(self, count):
+        self.count, self.left = count, count
+
+    def take(self):
+        if self.left <= 0:
+            raise TrialsUsedUp(f"the {self.count} trial placements of ALIGN_TRIALS ran out")
+        self.left -= 1
+
+
+def backtrack(order, options, fits, trials):
+    """One option a pin, pins in order and each pin's options in the order options(pin, chosen) gives them, where
+    fits(chosen, pin, option) holds. A pin none of whose options fits sends the search back to the pin before it.
+    None where no such choice exists; each call of fits takes one of the Trials, and TrialsUsedUp is raised where
+    they run out first."""
+
+    def search(index, chosen):
+        if index == len(order):
+            return dict(chosen)
+        pin = order[index]
+        for option in options(pin, chosen):
+            trials.take()
+            if fits(chosen, pin, option):
+                chosen[pin] = option
+                found = search(index + 1, chosen)
+                if found is not None:
+                    return found
+                del chosen[pin]
+        return None
+
+    return search(0, {})
 
 
 def centre_straps(system, width):

@@ -155,24 +155,18 @@ def test_rebuild_identical_shapes(tmp_path, cell):
     assert first.labels() == second.labels()
 
 
-# a diffusion contact needs Cnt.c + Cnt.a + the pad side margin (0.09 um) of width, and a rail stack beside a
-# moved pad also its drop under the pad's endcap
-@pytest.mark.parametrize("width, draws", [
-    pytest.param(0.32, True, marks=pytest.mark.xfail(
-        strict=True, raises=DrawError,
-        reason="the pad moved 0.085 um off the output strap has its lower Metal1 endcap within M1.b of the VSS rail "
-               "stack, which then has no room for a contact in three sites, and the drawing does not widen the cell")),
-    (0.37, True),
-    (0.365, False),
-    (0.315, False),
-])
-def test_narrowest_contacted_device(tmp_path, width, draws):
+# a diffusion contact needs Cnt.c + Cnt.a + the pad side margin (0.09 um) of width; under 0.37 um the pad moved off
+# the output strap comes within M1.b of the VSS rail stack's last contact, and the placement takes a fourth site
+@pytest.mark.parametrize("width, sites", [(0.37, 3), (0.365, 4), (0.32, 4), (0.315, None)])
+def test_narrowest_contacted_device(tmp_path, width, sites):
     spice = tmp_path / "NARROW.spice"
     spice.write_text(".subckt NARROW A Y VDD VSS\n"
                      f"xn Y A VSS VSS sg13_lv_nmos w={width}u l=0.13u\n"
                      "xp Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ends\n")
-    if draws:
-        draw_cell(spice, tmp_path / "NARROW.gds")
+    if sites:
+        canvas, _, _ = draw_cell(spice, tmp_path / "NARROW.gds")
+        assert canvas.region("prBoundary").bbox().width() == units(sites * SITE)
+        assert kitdrc.run(tmp_path / "NARROW.gds", "NARROW", tmp_path / "drc") == {}
     else:
         with pytest.raises(DrawError, match=f"no room for a contact on .* where the NMOS diffusion is {width} um wide"):
             draw_cell(spice, tmp_path / "NARROW.gds")

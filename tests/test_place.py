@@ -4,9 +4,11 @@ from pathlib import Path
 import pytest
 
 from fuma.draw import choose
-from fuma.place import Constraints, Piece, interact, place
+import fuma.place
+from fuma.place import Constraints, Piece, Trials, TrialsUsedUp, backtrack, interact, pieces, pin_order, place
 from fuma.route import route
 from fuma.stick import RAILS, Column, Device, Stick, read_netlist, sticks
+from fuma.rules import rule
 from fuma.template import TRACK_PITCH, pads_apart
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -151,6 +153,49 @@ def test_access_points_apart_for_router_vias(cell):
         assert pads_apart((x1 - x2) / 1000, (first - second) * TRACK_PITCH)
 
 
+# access search
+
+def listed(table):
+    return lambda pin, chosen: iter(table[pin])
+
+
+def test_backtrack_goes_back_to_an_earlier_pin():
+    # A's first option leaves B nothing that fits
+    table = {"A": ["a1", "a2"], "B": ["b1", "b2"]}
+    found = backtrack(["A", "B"], listed(table), lambda chosen, pin, option: chosen.get("A") != "a1", Trials(10))
+    assert found == {"A": "a2", "B": "b1"}
+
+
+def test_backtrack_without_a_choice():
+    table = {"A": ["a1", "a2"], "B": ["b1", "b2"]}
+    assert backtrack(["A", "B"], listed(table), lambda chosen, pin, option: pin == "A", Trials(10)) is None
+
+
+# learning that no choice exists takes six trials: a1, b1, b2, a2, b1, b2
+@pytest.mark.parametrize("count, runs_out", [(6, False), (5, True)])
+def test_trial_cap_just_past(count, runs_out):
+    table = {"A": ["a1", "a2"], "B": ["b1", "b2"]}
+    search = lambda: backtrack(["A", "B"], listed(table), lambda chosen, pin, option: pin == "A", Trials(count))
+    if runs_out:
+        with pytest.raises(TrialsUsedUp, match="the 5 trial placements of ALIGN_TRIALS ran out"):
+            search()
+    else:
+        assert search() is None
+
+
+@pytest.mark.parametrize("few, many", [("A", "B"), ("B", "A")])
+def test_pins_with_the_fewest_choices_first(few, many):
+    assert pin_order({many: [1, 2, 3], few: [1, 2]}) == [few, many]
+    assert pin_order({few: [1, 2], many: [1, 2, 3]}) == [few, many]
+    assert pin_order({"B": [1], "A": [2]}) == ["A", "B"]
+
+
+def test_used_up_trials_are_an_error_and_no_wider_cell(monkeypatch):
+    monkeypatch.setattr(fuma.place, "ALIGN_TRIALS", 1)
+    with pytest.raises(TrialsUsedUp, match="MAJ3_X1: the 1 trial placements of ALIGN_TRIALS ran out at 9 sites"):
+        choose(read_netlist(ROOT / "spice" / "MAJ3_X1.spice"))
+
+
 # pieces of Metal1 in y
 
 def piece(net, bottom, top, first=2, last=2, kind="strap"):
@@ -176,6 +221,29 @@ def test_interact_far_columns(first):
 @pytest.mark.parametrize("first", [5, -1])
 def test_interact_columns_at_reach(first):
     assert interact(piece("A", 1.0, 2.0), piece("B", 1.0, 2.0, first=first, last=first))
+
+
+# a rail stack drops below another net's landing, but keeps its last contact: Cnt.c, Cnt.a and M1.c1 above the
+# NMOS diffusion edge, and M1.b beyond that
+@pytest.mark.parametrize("bottom, near", [(0.94, False), (0.935, True)])
+def test_rail_contact_keeps_a_landing_off(bottom, near):
+    contact = piece("VSS", 0.0, 0.76, kind="contact")
+    bump = piece("Y", bottom, round(bottom + 0.29, 3), first=3, last=3, kind="bump")
+    assert interact(contact, bump) is near
+    assert interact(bump, contact) is near
+    assert not interact(piece("VSS", 0.0, 1.4, kind="stack"), bump)
+
+
+def test_rail_stacks_have_their_last_contact():
+    stick = inverter()
+    routing = route(stick, ["A", "Y"])
+    found = [(item.net, item.bottom, item.top) for item in pieces(stick, routing, []) if item.kind == "contact"]
+    t = routing.template
+    n_top = round(t.contact_range("n")[0] + rule("Cnt.a") + rule("M1.c1"), 3)
+    p_bottom = round(t.contact_range("p")[1] - rule("Cnt.a") - rule("M1.c1"), 3)
+    assert [(net, round(bottom, 3), round(top, 3)) for net, bottom, top in found] == [
+        ("VSS", 0.0, n_top), ("VDD", p_bottom, round(t.vdd_rail.bottom, 3))]
+    assert n_top == 0.76
 
 
 def test_stack_leaves_pads_to_the_drawing():
