@@ -9,9 +9,9 @@ from fuma.place import NM, PlacementError, TapsNeeded, TrialsUsedUp, least_sites
 from fuma.route import METAL2_ORDERS, RoutingError, reach_of, route, trunk_y, variants
 from fuma.rules import rule
 from fuma.stick import RAILS, fold, read_netlist, sticks, tap_places, with_taps
-from fuma.template import (CHANNEL_TRACK, LANDING_REACH, ROW_HEIGHT, SITE_WIDTH, TRACK_PITCH, Template, max_widths, snap,
-                           tap_columns)
-from fuma.views.lef import access_set, grid_access
+from fuma.template import (CHANNEL_TRACK, LANDING_REACH, ROW_HEIGHT, SITE_WIDTH, TRACK_PITCH, Template, max_widths,
+                           pads_apart, snap, tap_columns)
+from fuma.views.lef import grid_access
 
 DBU = 0.001
 GATE_STRAP = 0.26
@@ -590,16 +590,29 @@ def check_spacing(canvas):
 
 
 def check_access(canvas, pins):
-    """Refuse a drawing whose pins offer no set of access points, one a pin, where router vias keep M2.b from each
-    other and from the cell's Metal2."""
+    """Refuse a drawing whose pin labels do not each stand on an access point of their pin, or stand so close that
+    router vias on them break M2.b."""
     width = canvas.region("prBoundary").bbox().width()
     regions = {pin: db.Region([shape.to_itype(DBU) for shape in canvas.nets.get(pin, [])]) for pin in pins}
     points = grid_access(width, round(ROW_HEIGHT / DBU), regions, canvas.region("Metal2"))
     bare = [pin for pin, found in points.items() if not found]
     if bare:
         raise DrawError(f"{canvas.cell.name}: no access point on {', '.join(bare)}")
-    if access_set(points) is None:
-        raise DrawError(f"{canvas.cell.name}: the access points of {', '.join(pins)} cannot all take a router via")
+    labels = {}
+    for shape in canvas.cell.shapes(canvas.layer("Metal1.text")).each():
+        if shape.is_text() and shape.text_string in points:
+            labels.setdefault(shape.text_string, []).append((round(shape.text_dpos.x, 3), round(shape.text_dpos.y, 3)))
+    for pin in pins:
+        found = labels.get(pin, [])
+        if len(found) != 1:
+            raise DrawError(f"{canvas.cell.name}: pin {pin} has {len(found)} labels, where it needs one")
+        if found[0] not in points[pin]:
+            raise DrawError(f"{canvas.cell.name}: the label of {pin} at ({found[0][0]:.3f}, {found[0][1]:.3f}) is no "
+                            f"access point")
+    for first, second in itertools.combinations(pins, 2):
+        (x1, y1), (x2, y2) = labels[first][0], labels[second][0]
+        if not pads_apart(x1 - x2, y1 - y2):
+            raise DrawError(f"{canvas.cell.name}: the labels of {first} and {second} stand too close for two router vias")
 
 
 def main(argv=None):

@@ -404,22 +404,28 @@ def place(stick, routing, pins=()):
 
 def align(stick, routing, pins, sites):
     """Bring one access point of each pin onto a grid line, pins with the fewest choices first, and no two of them so
-    close that router vias on them break M2.b. A pin that finds no choice sends the search back to the pin before it,
-    within ALIGN_TRIALS trial placements."""
+    close that router vias on them break M2.b. A pin that finds no choice sends the search back to the pin before it.
+    The search first allows tight points (Routing.tight) only on pins that have no other, then on one pin more at a
+    time, and all its rounds share ALIGN_TRIALS trial placements."""
     width = sites * SITE
+    tight = {pin: {option for option in routing.candidates[pin] if routing.tight(*option)} for pin in pins}
+    forced = sum(1 for pin in pins if tight[pin] == set(routing.candidates[pin]))
     order = pin_order({pin: routing.candidates[pin] for pin in pins})
     trials = Trials(ALIGN_TRIALS)
 
     def bumps(chosen):
         return [(column, pin, track, x) for pin, (column, track, x) in chosen.items()]
 
-    def options(pin, chosen):
+    def options(pin, chosen, allowed):
         placed = bumps(chosen)
+        used = sum(1 for other, (column, track, _) in chosen.items() if (column, track) in tight[other])
         system = build(stick, routing, placed, {}, width)
         low, high = system.lower(), system.upper(width)
         if low is None or high is None:
             return
         for column, track in routing.candidates[pin]:
+            if (column, track) in tight[pin] and used >= allowed:
+                continue
             strap = next(strap for strap in routing.straps if strap.column == column and strap.net == pin)
             key = strap_key(strap)
             lines = [k * SITE for k in range(1, sites) if low[key] - BUMP_REACH <= k * SITE <= high[key] + BUMP_REACH]
@@ -431,8 +437,12 @@ def align(stick, routing, pins, sites):
         column, track, x = point
         return build(stick, routing, bumps(chosen) + [(column, pin, track, x)], {}, width).lower() is not None
 
+    access = None
     try:
-        access = backtrack(order, options, fits, trials)
+        for allowed in range(forced, sum(1 for pin in pins if tight[pin]) + 1):
+            access = backtrack(order, lambda pin, chosen: options(pin, chosen, allowed), fits, trials)
+            if access is not None:
+                break
     except TrialsUsedUp as error:
         raise TrialsUsedUp(f"{stick.cell}: {error} at {sites} sites before a choice was found or ruled out") from None
     if access is None:

@@ -1,4 +1,5 @@
 import itertools
+import math
 from dataclasses import dataclass, field
 
 from fuma.rules import rule
@@ -84,6 +85,10 @@ class Routing:
     def via_heights(self, net, column=None):
         """Heights in um of the Via1 of the net's Metal2 trunks, or of those that stop at one column."""
         return [trunk_y("Metal2", track) for track in self.via_tracks(net, column)]
+
+    def tight(self, column, track):
+        """Whether a router via at (column, track) keeps no more than M2.b from a Metal2 trunk."""
+        return pad_room([trunk for trunk in self.trunks if trunk.layer == "Metal2"], column, track) < 1e-9
 
 
 def template_of(stick):
@@ -346,7 +351,8 @@ def reach_of(layer):
 
 
 def access_candidates(stick, routing, pins):
-    """For each pin, the (strap column, track) pairs where a router via can land and leave the cell in Metal2."""
+    """For each pin, the (strap column, track) pairs where a router via can land and leave the cell in Metal2, those
+    whose pad keeps more than M2.b from every trunk first."""
     found = {}
     metal2 = [trunk for trunk in routing.trunks if trunk.layer == "Metal2"]
     for net in pins:
@@ -372,7 +378,7 @@ def access_candidates(stick, routing, pins):
                 options.append((strap.column, track))
         if not options:
             raise RoutingError(f"{stick.cell}: pin {net} has no on-grid access point")
-        found[net] = options
+        found[net] = sorted(options, key=lambda option: routing.tight(*option))
     return found
 
 
@@ -381,6 +387,15 @@ def pad_clear(trunk, track):
     M2.b from a Metal2 trunk."""
     distance = abs(track * TRACK_PITCH - trunk_y("Metal2", trunk.track))
     return distance - VIA_PAD[0] / 2 - VIA_PAD[1] / 2 >= rule("M2.b") - 1e-9
+
+
+def pad_room(metal2, column, track):
+    """Room in um beyond M2.b between a router via's pad at (column, track), laid along the Metal2 direction, and the
+    Metal2 trunks near it. A via on the track just above a trunk has none, so the router's lengthening of its pad to
+    reach M2.d breaks M2.b."""
+    gaps = [abs(track * TRACK_PITCH - trunk_y("Metal2", trunk.track)) - VIA_PAD[0] / 2 - VIA_PAD[1] / 2 - rule("M2.b")
+            for trunk in near(metal2, column)]
+    return round(min(gaps, default=math.inf), 4)
 
 
 def near(metal2, column):

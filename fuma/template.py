@@ -33,21 +33,24 @@ VIA_PAD = (snap(rule("V1.a") + 2 * rule("M2.c1")), snap(rule("V1.a") + 2 * rule(
 # in-cell Metal2 trunks and their vias stand this far off their track (below it), so that a router via on the
 # track above may lay its pad along the Metal2 direction and keep M2.b from the trunk
 TRUNK_OFFSET = snap(TRACK_PITCH - VIA_PAD[0] / 2 - rule("M2.b") - VIA_PAD[1] / 2)
+# the Metal2 pad of a router via at an access point, across and along the Metal2 direction: the wider of the kit's
+# Via1_YY pad and its Via2_YX pad, which the kit's via definitions draw 0.21 um wide where Vn.c asks 0.20
+ROUTER_PAD = (0.21, VIA_PAD[0])
 
 
 def pads_apart(dx, dy):
-    """Whether the Metal2 pads of two router vias, dx and dy um apart, keep M2.b in every orientation of each.
+    """Whether the Metal2 pads of two router vias dx and dy um apart, both laid along the Metal2 direction, keep M2.b.
 
-    Pads whose projections overlap in neither x nor y must be M2.b apart in x or in y, which is stricter than the
-    corner-to-corner distance that the deck measures."""
-    space = rule("M2.b") - 1e-9
-    for first in (VIA_PAD, VIA_PAD[::-1]):
-        for second in (VIA_PAD, VIA_PAD[::-1]):
-            gap_x = abs(dx) - (first[0] + second[0]) / 2
-            gap_y = abs(dy) - (first[1] + second[1]) / 2
-            if max(gap_x, gap_y) < space:
-                return False
-    return True
+    The router lays no pad across Metal2 at an access point, because in-cell Metal2 stands TRUNK_OFFSET below its
+    track. Each pad is taken as ROUTER_PAD, which covers a Via2 stacked on the Via1. Pads whose projections overlap
+    in neither x nor y must be M2.b apart in x or in y, which is stricter than the corner-to-corner distance that
+    the deck measures."""
+    for value in (dx, dy):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"a distance between router vias must be a number of um, not {value!r}")
+    gap_x = abs(dx) - ROUTER_PAD[0]
+    gap_y = abs(dy) - ROUTER_PAD[1]
+    return max(gap_x, gap_y) >= rule("M2.b") - 1e-9
 
 
 @dataclass(frozen=True)

@@ -11,6 +11,7 @@ from fuma.draw import (Canvas, DrawError, check_access, check_areas, check_conta
 from fuma.layers import LAYERS
 from fuma.rules import rule
 from fuma.template import Template, pads_apart, snap
+from fuma.views.lef import grid_access
 from fuma.stick import RAILS, read_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,6 +19,7 @@ CELLS = ["INV_X1", "MAJ3_X1"]
 SITE = 0.48
 TRACK = 0.42
 LANDING = (0.21, 0.29)
+ROUTER_PAD = (0.21, 0.29)
 PAD_SIDE = 0.09
 DBU = 0.001
 
@@ -87,8 +89,6 @@ def test_pin_landing(drawn):
     metal2 = gds.region("Metal2")
     width = gds.region("prBoundary").bbox().right
     space = units(rule("M2.b")) - 1
-    via = rule("V1.a")
-    pad = (via + 2 * rule("M2.c"), via + 2 * rule("M2.c1"))
     for text, point in gds.labels():
         if text in RAILS.values():
             continue
@@ -99,8 +99,7 @@ def test_pin_landing(drawn):
             for j in range(13):
                 centre = db.Point(k * units(SITE), j * units(TRACK))
                 metal1 = any(inside(centred(centre, size), shape) for size in (LANDING, LANDING[::-1]))
-                clear = any(metal2.interacting(db.Region(centred(centre, size).enlarged(space, space))).is_empty()
-                            for size in (pad, pad[::-1]))
+                clear = metal2.interacting(db.Region(centred(centre, ROUTER_PAD).enlarged(space, space))).is_empty()
                 if metal1 and clear:
                     landings.append((k, j))
         assert landings, f"pin {text} has no on-grid landing"
@@ -352,23 +351,26 @@ def test_narrow_min3_network_draws(tmp_path):
     draw_cell(ROOT / "tests" / "cases" / "maj3_narrow_pmos.spice", tmp_path / "maj3_narrow_pmos.gds")
 
 
-def landing_canvas(points):
+def landing_canvas(points, labels=None):
     canvas = Canvas("ACCESS")
     canvas.box("prBoundary", 0, 0, 1.92, 5.04)
     for net, (x, y) in points.items():
         canvas.box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145, net)
+    for net, (x, y) in (points if labels is None else labels).items():
+        canvas.label(net, x, y)
     return canvas
 
 
-@pytest.mark.parametrize("second", [(1.44, 2.52), (0.48, 2.52)])
-def test_access_refuses_neighbour_landings(second):
+@pytest.mark.parametrize("second", [(0.96, 2.94), (0.96, 2.1)])
+def test_access_refuses_neighbour_labels(second):
     canvas = landing_canvas({"A": (0.96, 2.52), "B": second})
-    with pytest.raises(DrawError, match="cannot all take a router via"):
+    with pytest.raises(DrawError, match="labels of A and B stand too close"):
         check_access(canvas, ["A", "B"])
 
 
-def test_access_takes_landings_a_track_apart():
-    check_access(landing_canvas({"A": (0.96, 2.52), "B": (1.44, 2.94)}), ["A", "B"])
+@pytest.mark.parametrize("second", [(1.44, 2.52), (1.44, 2.94), (0.96, 3.36)])
+def test_access_takes_labels_apart(second):
+    check_access(landing_canvas({"A": (0.96, 2.52), "B": second}), ["A", "B"])
 
 
 def test_access_refuses_a_pin_without_landing():
@@ -378,9 +380,62 @@ def test_access_refuses_a_pin_without_landing():
         check_access(canvas, ["A", "B"])
 
 
-def test_labels_apart_for_router_vias(drawn):
-    _, _, _, gds = drawn
+def test_access_refuses_a_pin_without_label():
+    canvas = landing_canvas({"A": (0.96, 2.52), "B": (1.44, 2.52)}, labels={"A": (0.96, 2.52)})
+    with pytest.raises(DrawError, match="pin B has 0 labels"):
+        check_access(canvas, ["A", "B"])
+
+
+def test_access_refuses_a_label_off_its_access_point():
+    # B's strap is 0.16 um wide above its landing, too narrow for a router via's landing at 2.94 um
+    canvas = landing_canvas({"A": (0.96, 2.52), "B": (1.44, 2.52)}, labels={"A": (0.96, 2.52), "B": (1.44, 2.94)})
+    canvas.box("Metal1", 1.36, 2.52, 1.52, 3.2, "B")
+    with pytest.raises(DrawError, match=r"label of B at \(1.440, 2.940\) is no access point"):
+        check_access(canvas, ["A", "B"])
+
+
+def test_access_checks_the_labelled_points_and_not_another_set():
+    # A's second landing would stand apart from B, but A is labelled next to B on their column
+    canvas = landing_canvas({"A": (0.96, 2.52), "B": (0.96, 2.94)})
+    canvas.box("Metal1", 0.855, 0.695, 1.065, 0.985, "A")
+    with pytest.raises(DrawError, match="labels of A and B stand too close"):
+        check_access(canvas, ["A", "B"])
+
+
+# a Metal2 bar beside the landing: the router's 0.21 um pad (the kit's Via2 pad) needs it 0.21 um off
+@pytest.mark.parametrize("left, takes", [(1.275, True), (1.27, False)])
+def test_access_pad_as_wide_as_the_kits_via2_pad(left, takes):
+    canvas = landing_canvas({"A": (0.96, 2.52)})
+    canvas.box("Metal2", left, 2.42, 1.8, 2.62)
+    if takes:
+        check_access(canvas, ["A"])
+    else:
+        with pytest.raises(DrawError, match="no access point on A"):
+            check_access(canvas, ["A"])
+
+
+@pytest.fixture(scope="module", params=CELLS + ["FA_X1", "FAP_X1"])
+def labelled(request, tmp_path_factory):
+    cell = request.param
+    path = tmp_path_factory.mktemp(cell) / f"{cell}.gds"
+    draw_cell(ROOT / "spice" / f"{cell}.spice", path)
+    return cell, Drawn(path)
+
+
+def test_labels_apart_for_router_vias(labelled):
+    cell, gds = labelled
     points = [(text, point) for text, point in gds.labels() if text not in RAILS.values()]
     assert len(points) >= 2
     for (first, a), (second, b) in combinations(points, 2):
-        assert pads_apart((a.x - b.x) * DBU, (a.y - b.y) * DBU), (first, second)
+        assert pads_apart((a.x - b.x) * DBU, (a.y - b.y) * DBU), (cell, first, second)
+
+
+def test_labels_on_access_points(labelled):
+    cell, gds = labelled
+    width = gds.region("prBoundary").bbox().right
+    pins = {text: gds.region("Metal1.pin").interacting(spot(point)) for text, point in gds.labels()
+            if text not in RAILS.values()}
+    points = grid_access(width, units(5.04), pins, gds.region("Metal2"))
+    for text, point in gds.labels():
+        if text not in RAILS.values():
+            assert (round(point.x * DBU, 3), round(point.y * DBU, 3)) in points[text], (cell, text)

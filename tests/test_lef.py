@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import klayout.db as db
@@ -224,34 +225,44 @@ def test_access_pad_along_metal2_just_past_space(tmp_path, top, fits):
     assert bool(access_points(macro)["A"]) == fits
 
 
-# router vias on two pins: pads 0.29 by 0.20 um, so 0.50 um apart on one track or one column keep M2.b
+# router vias on two pins: pads 0.21 by 0.29 um laid along Metal2, so 0.42 um apart in x or 0.50 um in y keep M2.b
 @pytest.mark.parametrize("dx, dy, apart", [
-    (0.5, 0.0, True), (0.495, 0.0, False), (-0.5, 0.0, True), (-0.495, 0.0, False),
+    (0.42, 0.0, True), (0.415, 0.0, False), (-0.42, 0.0, True), (-0.415, 0.0, False),
     (0.0, 0.5, True), (0.0, 0.495, False), (0.0, -0.5, True), (0.0, -0.495, False),
-    (0.48, 0.42, True), (0.48, 0.0, False), (0.0, 0.42, False), (0.96, 0.0, True), (0.0, 0.84, True),
+    (0.42, 0.495, True), (0.415, 0.5, True), (0.415, 0.495, False), (-0.415, -0.495, False), (-0.42, -0.495, True),
+    (0.48, 0.0, True), (0.0, 0.42, False), (0.48, 0.42, True), (0.0, 0.84, True),
 ])
 def test_pads_apart(dx, dy, apart):
     assert pads_apart(dx, dy) is apart
 
 
-def test_access_set_refuses_neighbours_on_one_track():
-    assert access_set({"B": [(1.44, 2.52)], "C": [(1.92, 2.52)]}) is None
-    assert access_set({"C": [(1.92, 2.52)], "B": [(1.44, 2.52)]}) is None
-    assert access_set({"B": [(1.44, 2.52)], "C": [(1.92, 2.94)]}) == {"B": (1.44, 2.52), "C": (1.92, 2.94)}
+@pytest.mark.parametrize("value", [math.nan, math.inf, "0.48", None, True])
+def test_pads_apart_refuses_a_garbled_distance(value):
+    with pytest.raises(ValueError, match="must be a number of um"):
+        pads_apart(value, 0.0)
+    with pytest.raises(ValueError, match="must be a number of um"):
+        pads_apart(0.0, value)
+
+
+def test_access_set_refuses_neighbours_on_one_column():
+    assert access_set({"B": [(1.44, 2.52)], "C": [(1.44, 2.94)]}) is None
+    assert access_set({"C": [(1.44, 2.94)], "B": [(1.44, 2.52)]}) is None
+    assert access_set({"B": [(1.44, 2.52)], "C": [(1.92, 2.52)]}) == {"B": (1.44, 2.52), "C": (1.92, 2.52)}
+    assert access_set({"B": [(1.44, 2.52)], "C": [(1.44, 3.36)]}) == {"B": (1.44, 2.52), "C": (1.44, 3.36)}
 
 
 @pytest.mark.parametrize("order", [("B", "C"), ("C", "B")])
 def test_access_set_takes_the_pin_with_fewer_points_first(order):
-    # C has one point, and B's first point stands next to it on its track
-    points = {"B": [(1.44, 2.52), (0.48, 2.52)], "C": [(1.92, 2.52)]}
+    # C has one point, and B's first point stands next to it on its column
+    points = {"B": [(1.44, 2.52), (1.44, 3.78)], "C": [(1.44, 2.94)]}
     found = access_set({pin: points[pin] for pin in order})
-    assert found == {"B": (0.48, 2.52), "C": (1.92, 2.52)}
+    assert found == {"B": (1.44, 3.78), "C": (1.44, 2.94)}
 
 
 def test_access_set_goes_back_to_an_earlier_pin():
     # A goes first with two points, and every point of B stands next to A's first
-    points = {"A": [(0.96, 2.52), (2.88, 2.52)], "B": [(0.48, 2.52), (1.44, 2.52), (0.96, 2.94)]}
-    assert access_set(points) == {"A": (2.88, 2.52), "B": (0.48, 2.52)}
+    points = {"A": [(0.96, 2.52), (0.96, 0.84)], "B": [(0.96, 2.1), (0.96, 2.94), (0.96, 2.52)]}
+    assert access_set(points) == {"A": (0.96, 0.84), "B": (0.96, 2.1)}
 
 
 @pytest.mark.parametrize("offset, fits", [(0.0, True), (0.145, True), (0.146, False), (-0.145, True), (-0.146, False)])
@@ -262,8 +273,8 @@ def test_access_point_off_grid(tmp_path, offset, fits):
     assert bool(access_points(macro)["A"]) == fits
 
 
-# the via's Metal2 pad is 0.20 um across in its short orientation, so it fits from 0.79 um
-@pytest.mark.parametrize("left, fits", [(0.79, True), (0.785, False)])
+# the router's Metal2 pad is 0.21 um across (the kit's Via2 pad over its 0.20 um Via1 pad), so it fits from 0.795 um
+@pytest.mark.parametrize("left, fits", [(0.795, True), (0.79, False)])
 def test_access_point_metal2_space(tmp_path, left, fits):
     gds = draw(
         tmp_path / "NEAR4.gds", "NEAR4", 4,

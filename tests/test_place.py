@@ -196,6 +196,12 @@ def test_used_up_trials_are_an_error_and_no_wider_cell(monkeypatch):
         choose(read_netlist(ROOT / "spice" / "MAJ3_X1.spice"))
 
 
+# MAJ3_X1 pins A, B and C have access points clear of the track just above a trunk, and take them
+def test_access_points_off_the_track_above_a_trunk():
+    _, routing, placement = choose(read_netlist(ROOT / "spice" / "MAJ3_X1.spice"))[0]
+    assert not [pin for pin, (column, track, _) in placement.access.items() if routing.tight(column, track)]
+
+
 # pieces of Metal1 in y
 
 def piece(net, bottom, top, first=2, last=2, kind="strap"):

@@ -5,8 +5,8 @@ import pytest
 
 from fuma.draw import DBU, choose, draw_cell
 from fuma.route import (DIFFUSION_ACCESS, METAL1_TRACKS, METAL2_TRACKS, TRUNK_GAP_COLUMNS, Routing, RoutingError, Strap,
-                        Trunk, blocks_exit, lane_track, ordered_apart, pad_clear, poly_groups, route, segments, shared, trunk_y,
-                        variants)
+                        Trunk, blocks_exit, lane_track, ordered_apart, pad_clear, pad_room, poly_groups, route, segments, shared,
+                        trunk_y, variants)
 from fuma.rules import rule
 from fuma.stick import RAILS, Column, Device, Stick, fold, read_netlist, sticks
 from fuma.template import CHANNEL_TRACK, SITE_WIDTH, TRACK_PITCH, VIA_PAD, Template, max_widths
@@ -516,6 +516,35 @@ def test_blocks_exit(trunks, column, track, blocked):
 @pytest.mark.parametrize("trunk, track, clear", [(4, 5, True), (6, 5, False), (5, 5, False), (5, 7, True), (5, 3, True)])
 def test_pad_clear_of_a_trunk(trunk, track, clear):
     assert pad_clear(metal2(trunk), track) is clear
+
+
+# a via on the track just above a trunk keeps exactly M2.b, with no room for the router to lengthen its pad
+@pytest.mark.parametrize("trunks, column, track, room", [
+    ([metal2(4)], 4, 5, 0.0),
+    ([metal2(4)], 4, 6, 0.42),
+    ([metal2(4)], 4, 3, -0.07),
+    ([metal2(4)], 4, 2, 0.35),
+    ([metal2(4), metal2(6)], 4, 7, 0.0),
+    ([metal2(4)], 6 + TRUNK_GAP_COLUMNS, 5, 0.0),
+    ([metal2(4)], 6 + TRUNK_GAP_COLUMNS + 1, 5, float("inf")),
+])
+def test_pad_room(trunks, column, track, room):
+    assert pad_room(trunks, column, track) == room
+
+
+def test_tight_access_points_come_last():
+    netlist, pins = load("spice/MAJ3_X1")
+    routed = 0
+    for stick in sticks(netlist)[:8]:
+        try:
+            routing = route(stick, pins)
+        except RoutingError:
+            continue
+        routed += 1
+        for pin, options in routing.candidates.items():
+            tight = [routing.tight(*option) for option in options]
+            assert tight == sorted(tight), pin
+    assert routed
 
 
 def test_trunk_offset_keeps_the_pad_above_at_metal2_space():

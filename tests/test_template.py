@@ -1,11 +1,14 @@
+import os
+import re
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from fuma import kitdrc
 from fuma.draw import DBU, Canvas, draw_frame, fill_psd
-from fuma.template import ROW_HEIGHT, SITE_WIDTH, Template, TemplateError, max_widths, tap_columns
+from fuma.template import ROUTER_PAD, ROW_HEIGHT, SITE_WIDTH, Template, TemplateError, max_widths, tap_columns
 
 WN, WP = 0.74, 1.12
 NWELL = 2.28
@@ -108,6 +111,29 @@ def test_inverter_tracks():
 ])
 def test_narrow_nmos_tracks(wn, tracks):
     assert Template(wn=wn, wp=WP).usable_tracks() == tracks
+
+
+# router pad
+
+def kit_via_pad(text, via, layer):
+    """Width and height of one layer's rectangle in a via definition of the kit's technology LEF."""
+    body = re.search(rf"\bVia\s+{via}\s+DEFAULT(.*?)END\s+{via}\b", text, re.S)
+    assert body, f"the kit's technology LEF has no {via}"
+    rect = re.search(rf"LAYER\s+{layer}\s*;\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", body[1])
+    assert rect, f"{via} has no {layer} rectangle"
+    left, bottom, right, top = (float(value) for value in rect.groups())
+    return round(right - left, 3), round(top - bottom, 3)
+
+
+def test_router_pad_is_the_wider_of_the_kits_pads():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    path = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+    assert path.is_file(), f"no {path}"
+    text = path.read_text()
+    pads = [kit_via_pad(text, "Via1_YY", "Metal2"), kit_via_pad(text, "Via2_YX", "Metal2")]
+    assert pads == [(0.2, 0.29), (0.21, 0.29)]
+    assert ROUTER_PAD == (max(pad[0] for pad in pads), max(pad[1] for pad in pads))
 
 
 # tap columns

@@ -8,7 +8,7 @@ import klayout.db as db
 from fuma.layers import LAYERS
 from fuma.rules import RULES
 from fuma.template import COLUMN_PITCH as TRACK_X
-from fuma.template import RAIL_WIDTH, SITE_WIDTH, VIA_PAD, pads_apart
+from fuma.template import RAIL_WIDTH, ROUTER_PAD, SITE_WIDTH, pads_apart
 from fuma.template import ROW_HEIGHT as SITE_HEIGHT
 from fuma.template import TRACK_PITCH as TRACK_Y
 
@@ -340,14 +340,15 @@ def access_points(lef_macro):
 def grid_access(width, height, pins, blocks):
     """Access points of each pin's Metal1 region, in um, for a cell of width by height nm with Metal2 blocks.
 
-    The Metal1 landing (V1.c on two sides, V1.c1 on the others) lies inside the pin, the via's Metal2 pad
-    (M2.c and M2.c1) laid along the Metal2 direction keeps M2.b from every Metal2 obstruction, and a vertical
-    Metal2 wire of M2.a from the point reaches the top or the bottom of the cell keeping M2.b from them as well.
-    A pad that must lie across the Metal2 direction leaves a notch under the router's next via one track away."""
+    The Metal1 landing (V1.c on two sides, V1.c1 on the others) lies inside the pin, the router's Metal2 pad
+    (ROUTER_PAD, a Via1 pad or a Via2 pad stacked on it) laid along the Metal2 direction keeps M2.b from every
+    Metal2 obstruction, and a vertical Metal2 wire of M2.a from the point reaches the top or the bottom of the cell
+    keeping M2.b from them as well. A pad that must lie across the Metal2 direction leaves a notch under the
+    router's next via one track away."""
     via = RULES["V1.a"].value
     long = nm(via + 2 * RULES["V1.c1"].value)
     short = nm(via + 2 * RULES["V1.c"].value)
-    pad_long, pad_short = (nm(side) for side in VIA_PAD)
+    pad_across, pad_along = (nm(side) for side in ROUTER_PAD)
     wire = nm(RULES["M2.a"].value)
     space = nm(RULES["M2.b"].value)
     pitch_x, pitch_y = nm(TRACK_X), nm(TRACK_Y)
@@ -365,7 +366,7 @@ def grid_access(width, height, pins, blocks):
                 x, y = k * pitch_x, j * pitch_y
                 lands = any((db.Region(db.Box(x - across // 2, y - up // 2, x + across // 2, y + up // 2)) - metal).is_empty()
                             for across, up in ((long, short), (short, long)))
-                pads = clear(db.Box(x - pad_short // 2, y - pad_long // 2, x + pad_short // 2, y + pad_long // 2))
+                pads = clear(db.Box(x - pad_across // 2, y - pad_along // 2, x + pad_across // 2, y + pad_along // 2))
                 leaves = clear(db.Box(x - wire // 2, y, x + wire // 2, height)) or clear(db.Box(x - wire // 2, 0, x + wire // 2, y))
                 if lands and pads and leaves:
                     found.append((round(x * DBU, 3), round(y * DBU, 3)))
@@ -374,8 +375,8 @@ def grid_access(width, height, pins, blocks):
 
 
 def access_set(points):
-    """One access point a pin, no two of them so close that router vias on them break M2.b in any orientation of
-    their pads, or None where the pins offer no such set. Pins with the fewest points are chosen first."""
+    """One access point a pin, no two of them so close that the router's pads on them, laid along Metal2, break
+    M2.b, or None where the pins offer no such set. Pins with the fewest points are chosen first."""
     order = sorted(points, key=lambda name: (len(points[name]), name))
 
     def search(index, chosen):
