@@ -214,5 +214,5 @@ dense:
 		> build/dense/pins.log 2>&1 || { cat build/dense/pins.log; exit 1; }
 	grep -h "^Design area" $(DENSE_WORK)/logs/$(DENSE_BASE)/5_1_grt.log | tail -1
 	$(PYTHON) -m fuma.droute --log $(DENSE_WORK)/logs/$(DENSE_BASE)/5_2_route.log \
-		--first $(DENSE_FIRST)/reports/$(DENSE_BASE)/5_route_drc.rpt --pins build/dense/pins.txt \
-		--grt $(DENSE_WORK)/logs/$(DENSE_BASE)/5_1_grt.log --out build/dense/report.txt
+		--first $(DENSE_FIRST)/reports/$(DENSE_BASE)/5_route_drc.rpt --later $(DENSE_WORK)/reports/$(DENSE_BASE)/5_route_drc.rpt \
+		--pins build/dense/pins.txt --grt $(DENSE_WORK)/logs/$(DENSE_BASE)/5_1_grt.log --out build/dense/report.txt

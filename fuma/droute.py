@@ -10,6 +10,10 @@ COMMAND = "python -m fuma.droute"
 # over the pins and the marker fills the gap beside such a pad
 HALO = 0.21
 ORIENTATIONS = {"R0", "MX", "MY", "R180"}
+# a Recheck marker is an area the router left to check again, not a violation
+RECHECK = "Recheck"
+# cell-and-pin groups of at least this many markers are listed one by one
+LISTED = 3
 
 
 class ReportError(ValueError):
@@ -169,6 +173,42 @@ def by_kind(found):
     return sorted(counts.items(), key=lambda item: (-item[1], item[0]))
 
 
+def split(found):
+    """Violations and Recheck markers apart."""
+    return [marker for marker in found if marker.kind != RECHECK], [marker for marker in found if marker.kind == RECHECK]
+
+
+def by_source(marker):
+    """What a marker stands against: a cell's own shapes where it names an instance, else two nets, one net or none."""
+    if marker.instances:
+        return "against a cell's own shapes"
+    if len(marker.nets) > 1:
+        return "between two nets"
+    return "of one net alone" if marker.nets else "with no source"
+
+
+SOURCES = ("against a cell's own shapes", "between two nets", "of one net alone", "with no source")
+
+
+def listed(groups, least=LISTED):
+    """Groups of at least least markers, and the count of markers and of groups left over."""
+    shown = [(key, count) for key, count in groups if count >= least]
+    rest = [count for _, count in groups if count < least]
+    return shown, sum(rest), len(rest)
+
+
+def later_passes(prefix, counts):
+    """Markers of every pass after the first, from the reports PREFIX-1.rpt onwards, each held to the log's count."""
+    found = []
+    for number, count in enumerate(counts[1:], 1):
+        path = Path(f"{prefix}-{number}.rpt")
+        markers_of_pass = markers(path)
+        if len(markers_of_pass) != count:
+            raise ReportError(f"{path}: {len(markers_of_pass)} markers, where pass {number + 1} of the log counted {count}")
+        found.append(markers_of_pass)
+    return found
+
+
 def resources(grt_log):
     """(Metal2, Metal4) resources of the final congestion table of a global-route log."""
     text = read_text(grt_log, "global-route log")
@@ -188,18 +228,30 @@ def resources(grt_log):
     return found["Metal2"], found["Metal4"]
 
 
-def report(log_path, first_path, dump_path, grt_log, halo=HALO):
+def report(log_path, first_path, later_prefix, dump_path, grt_log, halo=HALO):
     counts = passes(log_path)
     first = markers(first_path)
     if len(first) != counts[0]:
         raise ReportError(f"{first_path}: {len(first)} markers, where the first pass of {log_path} counted {counts[0]}")
+    every = [first] + later_passes(later_prefix, counts)
     shapes = pin_shapes(dump_path)
     metal2, metal4 = resources(grt_log)
-    lines = [f"passes: {len(counts)}", "violations after each pass: " + " ".join(str(count) for count in counts),
+    violations, rechecks = split(first)
+    lines = [f"passes: {len(counts)}",
+             "markers after each pass: " + " ".join(str(count) for count in counts),
+             "violations after each pass: " + " ".join(str(len(split(found)[0])) for found in every),
+             "Recheck markers after each pass: " + " ".join(str(len(split(found)[1])) for found in every),
              "first pass by type and layer:"]
     lines += [f"  {kind}, {layer}: {count}" for (kind, layer), count in by_kind(first)]
-    lines.append("first pass by cell and pin:")
-    lines += [f"  {master} {pin}: {count}" for (master, pin), count in by_pin(first, shapes, halo)]
+    lines.append("first pass by source, violations and Recheck markers:")
+    for source in SOURCES:
+        lines.append(f"  {source}: {sum(by_source(marker) == source for marker in violations)} and "
+                     f"{sum(by_source(marker) == source for marker in rechecks)}")
+    for name, found in (("violations", violations), ("Recheck markers", rechecks)):
+        shown, rest, groups = listed(by_pin(found, shapes, halo))
+        lines.append(f"first-pass {name} by cell and pin, groups of {LISTED} or more:")
+        lines += [f"  {master} {pin}: {count}" for (master, pin), count in shown]
+        lines.append(f"  {groups} smaller groups: {rest}")
     lines.append(f"vertical resource, Metal2 against Metal4: {metal2} / {metal4} = {metal2 / metal4:.3f}")
     return "\n".join(lines) + "\n"
 
@@ -209,12 +261,14 @@ def main(argv=None):
                                                                "detailed route")
     parser.add_argument("--log", required=True, help="detailed-route log of the whole route")
     parser.add_argument("--first", required=True, help="DRC report of a route stopped after its first pass")
+    parser.add_argument("--later", required=True, help="DRC report of the whole route, whose PATH-N.rpt files hold "
+                                                       "the markers after pass N + 1")
     parser.add_argument("--pins", required=True, help="pin dump of block/dense/pins.tcl")
     parser.add_argument("--grt", required=True, help="global-route log")
     parser.add_argument("--out", help="file for the report, besides the standard output")
     args = parser.parse_args(argv)
     try:
-        text = report(args.log, args.first, args.pins, args.grt)
+        text = report(args.log, args.first, args.later, args.pins, args.grt)
     except ReportError as error:
         print(f"droute: {error}", file=sys.stderr)
         return 1

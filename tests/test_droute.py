@@ -1,7 +1,7 @@
 import pytest
 
-from fuma.droute import (HALO, Marker, PinShape, ReportError, by_kind, by_pin, main, markers, passes, pin_shapes, place,
-                         report, resources, touched)
+from fuma.droute import (HALO, LISTED, Marker, PinShape, ReportError, by_kind, by_pin, by_source, later_passes, listed,
+                         main, markers, passes, pin_shapes, place, report, resources, split, touched)
 
 LOG = """\
 [INFO DRT-0194] Start detail routing.
@@ -25,6 +25,15 @@ violation type: Short
 violation type: Recheck
 	srcs: inst:u5
 	bbox = (30.0000, 4.0000) - (30.2000, 4.2000) on Layer Metal2
+"""
+
+LATER = """\
+violation type: Metal Spacing
+	srcs: net:n1
+	bbox = (10.2900, 2.4150) - (10.4800, 2.6150) on Layer Metal2
+violation type: Metal Spacing
+	srcs: net:n2 inst:u2
+	bbox = (10.5600, 2.4150) - (10.6000, 2.6150) on Layer Metal2
 """
 
 PINS = """\
@@ -190,37 +199,119 @@ def test_resources_refuse_a_garbled_log(tmp_path, text, message):
         resources(write(tmp_path, "grt.log", text))
 
 
+# violations and Recheck markers
+
+def test_split_and_sources():
+    found = markers_of_report()
+    violations, rechecks = split(found)
+    assert [marker.kind for marker in violations] == ["Metal Spacing", "Short"]
+    assert [marker.kind for marker in rechecks] == ["Recheck"]
+    assert [by_source(marker) for marker in found] == ["between two nets", "against a cell's own shapes",
+                                                       "against a cell's own shapes"]
+    assert by_source(marker((0, 0, 1, 1))) == "of one net alone"
+    assert by_source(marker((0, 0, 1, 1), nets=())) == "with no source"
+
+
+def markers_of_report():
+    return [
+        Marker("Metal Spacing", "Metal2", (10.29, 2.415, 10.48, 2.615), ("n1", "n2"), ()),
+        Marker("Short", "Metal3", (20.0, 1.0, 20.1, 1.2), ("n3",), ("u4",)),
+        Marker("Recheck", "Metal2", (30.0, 4.0, 30.2, 4.2), (), ("u5",)),
+    ]
+
+
+@pytest.mark.parametrize("count, shown", [(LISTED, True), (LISTED - 1, False)])
+def test_groups_listed_from_three_markers(count, shown):
+    groups = [(("MAJ3_X1", "C"), 7), (("MAJ3_X1", "B"), count), (("FA_X1", "A"), 1)]
+    found = listed(groups)
+    if shown:
+        assert found == ([(("MAJ3_X1", "C"), 7), (("MAJ3_X1", "B"), count)], 1, 1)
+    else:
+        assert found == ([(("MAJ3_X1", "C"), 7)], count + 1, 2)
+
+
+@pytest.mark.parametrize("first, second", [("B", "C"), ("C", "B")])
+def test_listed_groups_of_unequal_count_in_both_orders(first, second):
+    pins = [shape((1.0, 2.0, 1.29, 2.29), pin=first, net="n1"), shape((5.0, 2.0, 5.29, 2.29), pin=second, net="n2")]
+    found = [marker((1.3, 2.0, 1.4, 2.2), nets=("n1",))] * 4 + [marker((5.3, 2.0, 5.4, 2.2), nets=("n2",))] * 3
+    expected = ([(("MAJ3_X1", first), 4), (("MAJ3_X1", second), 3)], 0, 0)
+    assert listed(by_pin(found, pins)) == expected
+    assert listed(by_pin(found[::-1], pins)) == expected
+
+
+def later(tmp_path, texts):
+    for number, text in enumerate(texts, 1):
+        write(tmp_path, f"drc.rpt-{number}.rpt", text)
+    return tmp_path / "drc.rpt"
+
+
+def test_later_passes(tmp_path):
+    found = later_passes(later(tmp_path, [LATER, ""]), [3, 2, 0])
+    assert [len(markers_of_pass) for markers_of_pass in found] == [2, 0]
+
+
+def test_later_passes_refuse_a_missing_report(tmp_path):
+    with pytest.raises(ReportError, match="no DRC report .*drc.rpt-2.rpt"):
+        later_passes(later(tmp_path, [LATER]), [3, 2, 0])
+
+
+def test_later_passes_refuse_a_count_of_another_run(tmp_path):
+    with pytest.raises(ReportError, match="1 markers, where pass 2 of the log counted 2"):
+        later_passes(later(tmp_path, [LATER.rsplit("violation type:", 1)[0], ""]), [3, 2, 0])
+
+
+def test_later_passes_refuse_a_garbled_marker_line(tmp_path):
+    with pytest.raises(ReportError, match="unreadable line"):
+        later_passes(later(tmp_path, [LATER.replace("\tsrcs: net:n1\n", "\tsources net:n1\n"), ""]), [3, 2, 0])
+
+
 # whole report
 
 def test_report(tmp_path):
-    text = report(write(tmp_path, "route.log", LOG), write(tmp_path, "drc.rpt", DRC), write(tmp_path, "pins.txt", PINS),
-                  write(tmp_path, "grt.log", GRT))
+    text = report(write(tmp_path, "route.log", LOG), write(tmp_path, "drc.rpt", DRC), later(tmp_path, [LATER, ""]),
+                  write(tmp_path, "pins.txt", PINS), write(tmp_path, "grt.log", GRT))
     assert text.splitlines() == [
         "passes: 3",
-        "violations after each pass: 3 2 0",
+        "markers after each pass: 3 2 0",
+        "violations after each pass: 2 2 0",
+        "Recheck markers after each pass: 1 0 0",
         "first pass by type and layer:",
         "  Metal Spacing, Metal2: 1",
         "  Recheck, Metal2: 1",
         "  Short, Metal3: 1",
-        "first pass by cell and pin:",
-        "  - -: 1",
-        "  INV_X1 A: 1",
-        "  MAJ3_X1 B: 1",
-        "  MAJ3_X1 C: 1",
+        "first pass by source, violations and Recheck markers:",
+        "  against a cell's own shapes: 1 and 1",
+        "  between two nets: 1 and 0",
+        "  of one net alone: 0 and 0",
+        "  with no source: 0 and 0",
+        "first-pass violations by cell and pin, groups of 3 or more:",
+        "  3 smaller groups: 3",
+        "first-pass Recheck markers by cell and pin, groups of 3 or more:",
+        "  1 smaller groups: 1",
         "vertical resource, Metal2 against Metal4: 2927 / 5075 = 0.577",
     ]
+
+
+def test_report_lists_a_group_of_three(tmp_path):
+    first = DRC + "".join("violation type: Metal Spacing\n\tsrcs: net:n9\n"
+                          "\tbbox = (30.0000, 4.0000) - (30.2000, 4.2000) on Layer Metal2\n" for _ in range(3))
+    log = LOG.replace("Number of violations = 3.", "Number of violations = 6.")
+    text = report(write(tmp_path, "route.log", log), write(tmp_path, "drc.rpt", first), later(tmp_path, [LATER, ""]),
+                  write(tmp_path, "pins.txt", PINS), write(tmp_path, "grt.log", GRT))
+    assert "first-pass violations by cell and pin, groups of 3 or more:\n  INV_X1 A: 3\n  3 smaller groups: 3\n" in text
 
 
 def test_report_refuses_a_first_pass_of_another_run(tmp_path):
     with pytest.raises(ReportError, match="2 markers, where the first pass of .* counted 3"):
         report(write(tmp_path, "route.log", LOG), write(tmp_path, "drc.rpt", DRC.split("violation type: Recheck")[0]),
-               write(tmp_path, "pins.txt", PINS), write(tmp_path, "grt.log", GRT))
+               later(tmp_path, [LATER, ""]), write(tmp_path, "pins.txt", PINS), write(tmp_path, "grt.log", GRT))
 
 
 def test_command_line(tmp_path, capsys):
     paths = [write(tmp_path, name, text) for name, text in
              (("route.log", LOG), ("drc.rpt", DRC), ("pins.txt", PINS), ("grt.log", GRT))]
-    argv = ["--log", str(paths[0]), "--first", str(paths[1]), "--pins", str(paths[2]), "--grt", str(paths[3])]
+    argv = ["--log", str(paths[0]), "--first", str(paths[1]), "--later", str(later(tmp_path, [LATER, ""])),
+            "--pins", str(paths[2]), "--grt", str(paths[3])]
     assert main(argv + ["--out", str(tmp_path / "report.txt")]) == 0
     assert (tmp_path / "report.txt").read_text() == capsys.readouterr().out
     assert main(argv[:-1] + [str(tmp_path / "none.log")]) == 1
