@@ -365,9 +365,9 @@ Dense block
 
 The dense block measures pin access in a block denser than the TMR adder. ``python -m fuma.dense`` writes ``block/dense/dense.v`` from the seed 2026: 400 row cells (64 FA_X1, 40 FAP_X1, 64 MAJ3_X1, 40 MAJ3P_X1, 56 MIN3_X1, 72 INV_X1, 52 BUF_X2 and 12 TIE), 48 inputs and 32 outputs. Each cell takes its inputs from the primary inputs and from the outputs of cells made before it, mostly from the 48 nets made last, so the netlist has no combinational loop and its wiring stays local. A cell output drives at most four inputs and a tie output two. Every net that drives nothing is an output, and cell outputs drawn at random bring the outputs to 32. The test of the generator holds the committed netlist equal to a fresh one.
 
-``make dense`` routes it through ORFS with ``block/dense/config.mk``, which includes the block configuration and sets ``SYNTH_NETLIST_FILES`` to the netlist, so synthesis copies it unchanged. Ports are not buffered (``DONT_BUFFER_PORTS=1``), the SDC's 100 ns clock leaves the repairs nothing to do, the core utilisation is 90 % with a placement density of 0.93, and detailed routing runs with ``-or_seed 7`` and a DRC report after every pass. The flow writes no report after the first pass, so ``make dense`` runs detailed routing once more from the same global route, stopped after that pass (``-droute_end_iter 0``). ``block/dense/pins.tcl`` writes every placed pin shape, and ``python -m fuma.droute`` reads the route log, the first-pass report, the pin shapes and the global-route log into ``build/dense/report.txt``. A first-pass marker is counted at every cell pin of its nets whose Metal1 comes within M2.b (0.21 um) of it, because the router's via pads stand over the pins. The report refuses a log without passes, a pass without its count, a first-pass report whose count differs from the route log's, and any line it cannot read. The block is a measurement and ``make test`` does not run it.
+``make dense`` routes it through ORFS with ``block/dense/config.mk``, which includes the block configuration and sets ``SYNTH_NETLIST_FILES`` to the netlist, so synthesis copies it unchanged. Ports are not buffered (``DONT_BUFFER_PORTS=1``), the SDC's 100 ns clock leaves the repairs nothing to do, the core utilisation is 90 % with a placement density of 0.93, and detailed routing runs with ``-or_seed 7`` and a DRC report after every pass. The flow writes no report after the first pass, so ``make dense`` runs detailed routing once more from the same global route, stopped after that pass (``-droute_end_iter 0``). ``block/dense/pins.tcl`` writes every placed pin shape, and ``python -m fuma.droute`` reads the route log, the report of every pass, the pin shapes and the global-route log into ``build/dense/report.txt``. The router's count after each pass holds its Recheck markers, areas that it leaves to check again, with the violations, so the report counts the two apart from the report of each pass. A first-pass marker is counted at every cell pin of its nets whose Metal1 comes within M2.b (0.21 um) of it, because the router's via pads stand over the pins, so a marker near pins of two cells counts for each. The report lists every cell-and-pin group of 3 markers or more and counts the smaller groups. It refuses a log without passes, a pass without its count, a report whose count differs from the route log's, a missing report, and any line it cannot read. The block is a measurement and ``make test`` does not run it.
 
-Both runs below are ``make dense WORKERS=3`` on 2026-12-20. The first has the cells of 6454b58, from the files of 1339512, and the second the cells of 3b8f605, in which the in-cell Metal2 stands below its track and no two pins' access points are neighbours (reference manual, sections Placement and Routing). With FA_X1 and FAP_X1 one site wider, the placed utilisation rose from 91 to 92 %.
+Every run below is ``make dense WORKERS=3`` on 2026-12-20, one after another on the same machine. The cells are those of 6454b58 (from the files of 1339512), of 3b8f605, in which the in-cell Metal2 stands below its track and no two pins' access points stand within M2.b in any pad orientation, of 6411dac, which adds the sized FAP_X1 with its folded output inverter, and of b077c20 on branch access2, in which access points are held apart with both pads laid along Metal2 (reference manual, sections Placement and Routing). The first three runs were made in exports of 1339512, 3b8f605 and 6411dac, and their reports were written from the same files by ``python -m fuma.droute`` of b077c20. The counts of the 6454b58 and 3b8f605 runs equal those of the runs made earlier the same day, whose report counted Recheck markers with the violations. Each column is one sample: ``-or_seed 7`` does not change the placement, and the block places its cells in R0 and MX only (215 and 185 in the b077c20 run), so the flips MY and R180 are not routed.
 
 .. list-table::
    :header-rows: 1
@@ -375,23 +375,65 @@ Both runs below are ``make dense WORKERS=3`` on 2026-12-20. The first has the ce
    * - Figure
      - 6454b58 cells
      - 3b8f605 cells
-   * - Violations after each pass
+     - 6411dac cells
+     - b077c20 cells
+   * - FA_X1 and FAP_X1 sites
+     - 21, 21
+     - 22, 22
+     - 22, 23
+     - 21, 23
+   * - Placed utilisation
+     - 91 %
+     - 92 %
+     - 93 %
+     - 92 %
+   * - Markers after each pass
      - 417, 141, 135, 6, 1, 1, 0
      - 147, 5, 4, 0
+     - 114, 3, 1, 0
+     - 135, 11, 5, 0
+   * - Violations after each pass
+     - 355, 141, 135, 6, 1, 1, 0
+     - 89, 5, 4, 0
+     - 59, 3, 1, 0
+     - 76, 11, 5, 0
+   * - Recheck markers after each pass
+     - 62, then none
+     - 58, then none
+     - 55, then none
+     - 59, then none
    * - Passes
      - 7
      - 4
-   * - First-pass Metal2 spacing markers
-     - 345
-     - 70
+     - 4
+     - 4
+   * - First-pass violations against a cell's own shapes
+     - 63
+     - 20
+     - 23
+     - 18
+   * - First-pass violations between two nets
+     - 96
+     - 20
+     - 3
+     - 9
+   * - First-pass violations of one net alone
+     - 196
+     - 49
+     - 33
+     - 49
    * - Vertical resource, Metal2 against Metal4 (global route)
      - 2985 / 5075 = 0.588
      - 2964 / 5132 = 0.578
+     - 2930 / 5151 = 0.569
+     - 2952 / 5113 = 0.577
    * - ORFS flow up to the routed database
-     - 248 s
-     - 139 s
+     - 198 s
+     - 108 s
+     - 119 s
+     - 117 s
 
-First-pass violations by cell and pin, the largest groups of either run:
+First-pass violations by cell and pin, every group of 3 or more in any run:
 
 .. list-table::
    :header-rows: 1
@@ -399,46 +441,113 @@ First-pass violations by cell and pin, the largest groups of either run:
    * - Cell and pin
      - 6454b58 cells
      - 3b8f605 cells
+     - 6411dac cells
+     - b077c20 cells
    * - MAJ3_X1 C
-     - 95
+     - 92
      - 4
+     - 2
+     - 2
    * - MAJ3_X1 B
      - 80
-     - 3
-   * - MAJ3P_X1 B
-     - 55
+     - 2
      - 1
+     - 0
    * - MAJ3P_X1 C
      - 54
      - 2
+     - 1
+     - 0
+   * - MAJ3P_X1 B
+     - 53
+     - 1
+     - 3
+     - 0
    * - FA_X1 A
      - 44
      - 1
+     - 0
+     - 0
    * - MIN3_X1 A
      - 25
-     - 2
+     - 1
+     - 1
+     - 4
+   * - FAP_X1 CO
+     - 1
+     - 1
+     - 1
+     - 24
    * - FAP_X1 A
      - 20
      - 0
-   * - MAJ3_X1 A
-     - 12
-     - 2
+     - 1
+     - 0
    * - FA_X1 CI
      - 1
      - 16
+     - 3
+     - 0
+   * - MAJ3_X1 A
+     - 11
+     - 2
+     - 2
+     - 2
+   * - MAJ3P_X1 A
+     - 9
+     - 1
+     - 2
+     - 2
    * - MAJ3_X1 Y
      - 1
      - 7
+     - 6
+     - 3
+   * - MIN3_X1 Y
+     - 7
+     - 5
+     - 3
+     - 3
+   * - FAP_X1 B
+     - 1
+     - 0
+     - 2
+     - 5
+   * - FA_X1 S
+     - 0
+     - 5
+     - 3
+     - 0
+   * - FAP_X1 CI
+     - 4
+     - 0
+     - 0
+     - 2
+   * - FA_X1 B
+     - 3
+     - 2
+     - 1
+     - 4
    * - No pin within 0.21 um
-     - 90
-     - 81
-   * - All markers
-     - 417
-     - 147
+     - 35
+     - 32
+     - 22
+     - 21
+   * - Smaller groups, markers (groups)
+     - 8 (7)
+     - 20 (15)
+     - 19 (14)
+     - 12 (8)
+
+The Recheck markers of the first pass lie near no pin, but for MAJ3_X1 C (3 of 62) in the 6454b58 run and BUF_X2 A (4) and FAP_X1 CO (3 of 58) in the 3b8f605 run, and no other group reaches 3.
 
 On the 6454b58 cells, the groups of MAJ3_X1 and MAJ3P_X1 are B and C, whose only access points stood 0.48 um apart on track 6, so that via pads laid across Metal2 came 0.19 um apart, and pads laid along Metal2 came 0.175 um from the in-cell Metal2 on track 5. FA_X1 and FAP_X1 pin A, at track 7 over the Metal2 on track 6, could take only a pad across Metal2. That pad stands 0.175 um from the 0.21 um pad of the router's Via2 one track above, a same-net spacing marker that took the router the most passes to clear.
 
-The aim of at most three passes is not reached. On the 3b8f605 cells, the markers left after the first pass are same-net Metal2 spacing of the router's own vias. At MAJ3_X1 C, MAJ3P_X1 C, MIN3_X1 Y and FA_X1 CI the router still lays a Via1 pad across Metal2 one track from its Via2, at points where a pad along Metal2 fits, or takes an off-grid point on FA_X1 CI's third strap between two trunks and jogs 0.24 um to the grid on Metal2. In flipped rows, MAJ3_X1 and MAJ3P_X1 C also meet the 0.01 um by which the router lengthens a Via1 and a Via2 one track apart to reach M2.d, which brings their Metal2 to 0.20 um from the trunk below. A trunk 0.045 um below its track would clear that, but in a build from an uncommitted tree it took FAP_X1 to 24 sites, so it was not taken.
+The b077c20 cells route in 4 passes, as those of 3b8f605 and 6411dac, and the aim of at most three passes is not reached. Against the 6411dac cells, which differ in the access rule and in rail contacts kept from landings, the first pass has 17 more violations and 5 fewer against the cells' own shapes. The FAP_X1 CO group of the b077c20 run is same-net spacing: the router puts a Via1 on CO's strap at x = 6.96 um, half-way between two grid lines, whose pad stands 0.035 to 0.04 um from the router's own Metal2 on the column of the chosen point, x = 7.20 um. In the 6411dac cell that strap stood at x = 6.755 um, under its chosen point at x = 6.72 um.
+
+The router does not keep to the chosen points. Of the Via1s on cell pins in the final route, 1197 of 1453 stand on the chosen point in the 3b8f605 run, 1190 of 1458 in the 6411dac run and 1063 of 1463 in the b077c20 run. The others stand on grid points where the landing overhangs the pin (194, 203 and 341) or off the grid (62, 65 and 59), on other tracks of the pin's straps or on its other straps. The b077c20 cells keep the chosen points off the track just above a Metal2 trunk wherever a pin has such a point, and the router Via1 pads that stand exactly M2.b from the cells' Metal2 fell from 532 (3b8f605) and 547 (6411dac) to 393, of which 265 stand on chosen points of pins with no other choice (FA_X1 A and B, FAP_X1 A, B and CI) or none in a full set (MIN3_X1 A), and 128 on other points. In flipped rows the router lengthens such a pad by 0.01 um towards the trunk to reach M2.d. A trunk 0.045 um below its track would clear that. In a build of b077c20 with only that offset changed, which was not committed, FA_X1 kept 21 sites and the other cells their widths, but FAP_X1 found no routed ordering (no track left for CI), so the offset was not taken. These Via1 counts were made from the DEF of each run's routed database against the committed abstracts by a script that is not part of the project, and they are not in the report.
+
+The trunk offset costs the router one Metal2 track beside each in-cell Metal2 trunk, because a router wire along Metal2 on the track below stands 0.185 um from it. The vertical Metal2 resource of the global route fell from 2985 to 2964 from the 6454b58 to the 3b8f605 cells, which added the offset and widened FA_X1 and FAP_X1, while the Metal4 resource rose from 5075 to 5132. Both moved again with the later cell widths, so the share of the offset alone was not measured.
 
 Flow times
 ----------

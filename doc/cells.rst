@@ -70,21 +70,21 @@ Each cell's width and area beside the kit's counterpart, with the release 1 widt
      - 
      - 
    * - FA_X1
-     - 22
-     - 10.56
-     - 53.222
+     - 21
+     - 10.08
+     - 50.803
      - the kit's mapped full adder (sg13g2_a21o_1, sg13g2_and2_1 and two sg13g2_xor2_1)
      - 50.80
-     - 1.05
+     - 1.00
      - 
      - 
    * - FAP_X1
-     - 22
-     - 10.56
-     - 53.222
+     - 23
+     - 11.04
+     - 55.642
      - the kit's mapped full adder
      - 50.80
-     - 1.05
+     - 1.10
      - 
      - 
    * - FILL1
@@ -106,7 +106,7 @@ Each cell's width and area beside the kit's counterpart, with the release 1 widt
      - 4
      - 
 
-The row is 5.04 um high against the kit's 3.78 um, because both device halves carry a guard ring, so a Fuma cell matches the kit's area only at three quarters of its width. Gates stand 0.51 um apart across a contacted node and 0.48 um across an uncontacted one, as in the kit, and the first gate stands 0.72 um from the cell edge against the kit's 0.715 um: the ring's side segments keep the strip 0.335 um from the edge where the kit's strips start 0.31 um in, and the relaxed contact enclosure inside DigiBnd gives back 0.02 um. INV_X1 reaches three sites with the relaxed contact enclosure inside DigiBnd and meets its area goal. BUF_X2 needs three gates and four contacted columns, 2.46 um, so it takes six sites and misses its goal. MAJ3_X1 needs at least 3.84 um for its six gates and takes ten sites, one more than its least placed width of 4.10 um rounds to, because its pin C has no access point on the grid in nine. MIN3_X1 and TIE reach the expected widths. FA_X1 is the 28-device mirror adder of Low Power Dynamic CMOS Full-Adder Cell, section II: a carry stage that is the MIN3_X1 network on A, B and CI, a sum stage of the same form on A, B, CI and the inner carry node, and two output inverters. It takes 22 sites and misses its goal of 0.90: at 17 sites or more it needs a tap column, which puts 0.93 um between the two strip ends against 0.47 um for a plain break, and A, B, CI and the inner carry node run across the cell on four Metal2 trunks, whose vias keep the straps beside them 0.365 um off. Its least placed width rounds to 21 sites, where A and B reach only neighbouring access points on track 7, too close for two router vias (reference manual, section Placement). The kit's mapped adder is what yosys and ABC make of a one-bit adder on the kit's typical Liberty, and its area is the sum of its four cells with no wiring. MAJ3P_X1 and FAP_X1 are MAJ3_X1 and FA_X1 with the widths that the sizing loop chose for the least PDP (see the reference manual, section Sizing, and the Sizing record). They take the same sites as their unsized cells. The FA_X1 and FAP_X1 rows are the lvs figures of ``signoff run signoff/fuma.toml --only drc,lvs,lef,abutment,original`` on 2026-12-20 at 3b8f605, after the pin-access repair. TIE is now the four-device tie of two diode-connected keepers and a cross-coupled pair. The kit cells carry their own contacted tap rows under the rails, as the Fuma cells do, so neither side needs tap cells. The kit majority is the sum of three cell areas and leaves out the wiring between them. TIE gives both HI and LO, so it is set beside the kit's two tie cells together.
+The row is 5.04 um high against the kit's 3.78 um, because both device halves carry a guard ring, so a Fuma cell matches the kit's area only at three quarters of its width. Gates stand 0.51 um apart across a contacted node and 0.48 um across an uncontacted one, as in the kit, and the first gate stands 0.72 um from the cell edge against the kit's 0.715 um: the ring's side segments keep the strip 0.335 um from the edge where the kit's strips start 0.31 um in, and the relaxed contact enclosure inside DigiBnd gives back 0.02 um. INV_X1 reaches three sites with the relaxed contact enclosure inside DigiBnd and meets its area goal. BUF_X2 needs three gates and four contacted columns, 2.46 um, so it takes six sites and misses its goal. MAJ3_X1 needs at least 3.84 um for its six gates and takes ten sites, one more than its least placed width of 4.10 um rounds to, because its pin C has no access point on the grid in nine. MIN3_X1 and TIE reach the expected widths. FA_X1 is the 28-device mirror adder of Low Power Dynamic CMOS Full-Adder Cell, section II: a carry stage that is the MIN3_X1 network on A, B and CI, a sum stage of the same form on A, B, CI and the inner carry node, and two output inverters. It takes 21 sites, its least placed width, and misses its goal of 0.90: at 17 sites or more it needs a tap column, which puts 0.93 um between the two strip ends against 0.47 um for a plain break, and A, B, CI and the inner carry node run across the cell on four Metal2 trunks, whose vias keep the straps beside them 0.365 um off. The kit's mapped adder is what yosys and ABC make of a one-bit adder on the kit's typical Liberty, and its area is the sum of its four cells with no wiring. MAJ3P_X1 and FAP_X1 are MAJ3_X1 and FA_X1 with the widths that the sizing loop chose for the least PDP (see the reference manual, section Sizing, and the Sizing record). MAJ3P_X1 takes the sites of MAJ3_X1. FAP_X1, whose output inverter is folded, has a least placed width of 22 sites and takes 23, because in 22 its pin CI reaches no grid line (reference manual, section Placement). The FA_X1 and FAP_X1 rows are the lvs figures of ``signoff run signoff/fuma.toml --only drc,lvs,lef,abutment,original`` on 2026-12-20 at b077c20, with 3 workers, after access points were held apart with pads laid along Metal2 only. TIE is now the four-device tie of two diode-connected keepers and a cross-coupled pair. The kit cells carry their own contacted tap rows under the rails, as the Fuma cells do, so neither side needs tap cells. The kit majority is the sum of three cell areas and leaves out the wiring between them. TIE gives both HI and LO, so it is set beside the kit's two tie cells together.
 
 BUF_X2 folds its output stage (Wn 1.48 um, Wp 2.24 um in the schematic) into two fingers of 0.74 um and 1.12 um. TIE holds two diode-connected keepers that pull LO down and HI up from any start, and a cross-coupled pair that then drives HI through a PMOS channel and LO through an NMOS channel, so no gate sits on a rail and each gate net drives one NMOS and one PMOS. FILL1 and FILL4 hold the rails, rings and wells alone, and the one-site filler covers its NMOS half with one pSD rectangle. They have no logic and no arcs, so sign-off judges them by the bench ``benches/fill_leakage.sp``, which reads each filler's supply current at every corner against the rows fill1_leakage and fill4_leakage. The extracted fillers hold only a wiring capacitor between VDD and VSS, so the bench reads exactly 0 nA, and these rows can fail only on a short between the rails. They say nothing about the leakage of the wells or the rings.
 

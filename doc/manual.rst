@@ -56,7 +56,9 @@ Placement
 
 Adjacent gate columns of one net form a poly group. A poly bar in each pad row joins their pads, and the group has one contact in each pad row, at the same x. A diffusion strap that passes a pad row is a crossing there, and the pads beside it move away from it by up to 0.085 um. A gate strap may stand up to 0.3 um off its pads, joined to them by a jog in each pad row, and each gate strap is then set in the middle of the room that its neighbours leave it, which keeps it off the straps beside it. The cell width is the placed width rounded up to whole sites.
 
-The placement then brings one access point of every pin onto the router's grid: a point x = k 0.48 um, y = j 0.42 um where a 0.21 by 0.29 um Via1 landing fits in the pin's Metal1. The landing is drawn as a bump on one of the pin's straps, at most 0.16 um from the strap's centre. No two pins' access points may stand where router vias on them come within M2.b in any orientation of their 0.29 by 0.20 um Metal2 pads, which rules out neighbours on one track (0.48 um apart) and on one column (0.42 um apart) and leaves diagonal neighbours. Pins with the fewest choices are placed first, a pin that finds no choice sends the search back to the pin before it, within 400 trial placements, and a cell with no aligned choice for a pin is widened by a site, up to two sites. FA_X1 and FAP_X1 take 22 sites for this, one more than their least placed width, because in 21 sites their pins A and B can reach only neighbouring points on track 7.
+The placement then brings one access point of every pin onto the router's grid: a point x = k 0.48 um, y = j 0.42 um where a 0.21 by 0.29 um Via1 landing fits in the pin's Metal1. The landing is drawn as a bump on one of the pin's straps, at most 0.16 um from the strap's centre. No two pins' access points may stand where router vias on them come within M2.b, with both Metal2 pads laid along Metal2 and each taken as 0.21 by 0.29 um, the kit's Via2 pad, which covers its 0.20 um Via1 pad and a Via2 stacked on it. The router lays no pad across Metal2 at these points, because in-cell Metal2 stands below its track (section Routing). This excludes neighbours on one column (0.42 um apart) and allows neighbours on one track (0.27 um between their pads) and diagonal neighbours. Via2s stacked on two neighbours on one track would stand 0.19 um apart on Metal3, which the rule leaves to the router. A point on the track just above a Metal2 segment keeps exactly M2.b from it, and in a flipped row the router's lengthening of its Metal2 to M2.d brings it 0.20 um from the segment, so the search first allows such points only on the pins that have no other, then on one pin more at a time. Pins with the fewest choices are placed first, and a pin that finds no choice sends the search back to the pin before it. The search of one width takes at most 400 trial placements and stops with an error that names the count when they run out, so that a cell is never widened for that. A cell with no aligned choice for a pin is widened by a site, up to two sites. FA_X1 takes 21 sites, its least placed width. FAP_X1 takes 23, one more than its least placed width, because in 22 sites its pin CI, whose only access candidate is on track 7 of one strap, reaches no grid line.
+
+A rail contact stack drops below another net's pad or landing, but the placement keeps its last contact, with Cnt.c below and M1.c1 above it, M1.b from the Metal1 of every other net, so the drop always leaves one contact. An NMOS of 0.32 to 0.365 um beside a pad moved off an output strap therefore takes four sites, where the drawing used to find no room for the rail contact.
 
 Routing
 -------
@@ -71,7 +73,7 @@ Routing
 
 Orderings are ranked by breaks, then by the number of Metal2 segments and their span, and the best 48 are placed, with every choice of contact member in their poly groups (up to 16) and, where a cell needs one, a tap column at each place that can hold one. The best placement by breaks, sites and Metal2 is drawn, and the drawing's own checks (Metal1 and Metal2 spacing between nets, notches, metal areas, contact space to gates, pin access) either pass it or pass on to the next, up to eight.
 
-An access point is a grid point on the pin where the Metal1 landing of a Via1 fits, the via's Metal2 pad laid along Metal2 (0.20 um wide, 0.29 um high) keeps M2.b from the cell's Metal2, and a vertical Metal2 wire from it reaches the top or the bottom of the cell without meeting the cell's Metal2. A pad that fits only across Metal2 is not enough, because it stands 0.175 um from the 0.21 um pad of the router's Via2 one track away, and the router then needs pass after pass to clear that same-net spacing. A point on the track just below a Metal2 segment is therefore no access point, and one on the track just above it is. Straps that reach a diffusion offer tracks 2, 3, 8 and 9 over it, and gate straps tracks 3 to 7. The drawing's own checks find the access points in the drawn cell and require one of every pin with no two within M2.b of each other as above, and the LEF test finds the same in the written abstracts. Routed block, section Dense block, gives the result in a dense block.
+An access point is a grid point on the pin where the Metal1 landing of a Via1 fits, the router's Metal2 pad laid along Metal2 (0.21 um wide, 0.29 um high, as in section Placement) keeps M2.b from the cell's Metal2, and a vertical Metal2 wire from it reaches the top or the bottom of the cell without meeting the cell's Metal2. A pad that fits only across Metal2 is not enough, because it stands 0.175 um from the 0.21 um pad of the router's Via2 one track away, and the router then needs pass after pass to clear that same-net spacing. A point on the track just below a Metal2 segment is therefore no access point, and one on the track just above it is, with no margin. The offset also keeps a router wire along Metal2 on the track below a segment 0.185 um from it, so that track is lost to the router beside the segment. Straps that reach a diffusion offer tracks 2, 3, 8 and 9 over it, and gate straps tracks 3 to 7. The drawing's own checks find the access points in the drawn cell and require every pin's label to stand on one of its own access points, with no two labels within M2.b as above. The LEF test finds a set of such points in the written abstracts. Routed block, section Dense block, gives the result in a dense block.
 
 The topmost NMOS contact and the lowest PMOS contact keep 0.09 um from the diffusion edge on the pad side, so that a join row keeps M1.b from a pad's Metal1 endcap, and a contact stack that ends below another net's pad, via landing or access landing drops by what M1.b asks. A pad's Metal1 has its endcaps to the sides where that keeps M1.b from every crossing, and above and below otherwise.
 

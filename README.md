@@ -11,7 +11,7 @@ make test
 
 `make` makes the two venvs under `.venv/` (Hdl21 and ihp-hdl21 from `python3.11`, and klayout with pytest and pytest-xdist) and builds the library under `build/`: schematics, GDS, LEF, the extracted netlists, Liberty at three corners and Verilog. `make test` runs the unit tests on `WORKERS` processes, characterises the kit's comparison cells (`make kit`), synthesises, places and routes the TMR adder block and checks its netlists (`make block`), and then runs `signoff run signoff/fuma.toml` on the whole library. After a change to a generator, `make views` copies the fresh views over the committed ones in `spice/`, `lef/`, `lib/` and `verilog/`.
 
-`make sizing` reruns the sizing loop, which draws, extracts and simulates candidate widths of MAJ3_X1 and FA_X1 and writes the least-PDP choice to `fuma/circuits/sized.toml` and its record to `doc/sizing.rst`. CI does not run it; `make sizing-check` reruns it into `build/sizing/` and fails unless it makes the committed choice. After it, `make views` rebuilds the sized cells MAJ3P_X1 and FAP_X1. `make dense` routes the dense block of 400 row cells at 90 % utilisation and reports its detailed-routing passes and first-pass violations by cell and pin into `build/dense/report.txt`; CI does not run it either.
+`make sizing` reruns the sizing loop, which draws, extracts and simulates candidate widths of MAJ3_X1 and FA_X1 and writes the least-PDP choice to `fuma/circuits/sized.toml` and its record to `doc/sizing.rst`. CI does not run it; `make sizing-check` reruns it into `build/sizing/` and fails unless it makes the committed choice. After it, `make views` rebuilds the sized cells MAJ3P_X1 and FAP_X1. `make dense` routes the dense block of 400 row cells at 90 % utilisation and reports its detailed-routing passes, with violations and Recheck markers apart, and the first-pass markers by source and by cell and pin into `build/dense/report.txt`; CI does not run it either.
 
 ## Tools
 
