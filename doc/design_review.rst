@@ -474,5 +474,67 @@ Release 2 was rebuilt from a clean clone of 6454b58 and its figures were checked
      - ``tests/test_characterise.py`` (``test_drive_from_the_name``, ``test_grid_of_a_drive_ends_at_its_load``, ``test_liberty_tables_of_an_x2_cell_on_its_axis``); ``make kit-tables``; ``tests/test_compare.py``.
    * - F5
      - Pin access got worse with the compact cells: router vias on MAJ3_X1 pins B and C stood 0.19 um apart, and FA_X1 pin A could take only a pad across Metal2, so a dense block needed 6 to 8 detailed-routing passes.
-     - No two pins' access points stand within M2.b of each other's router vias in any orientation, and in-cell Metal2 stands 0.035 um below its track. FA_X1 and FAP_X1 grow to 22 sites. The dense block needs 4 passes, against an aim of 3 (``todo:PIN_ACCESS_PASSES``).
-     - ``tests/test_lef.py``, ``tests/test_draw.py``, ``tests/test_place.py`` (pairs just under M2.b, both orders, every committed abstract); ``make dense``; Routed block, section Dense block.
+     - In-cell Metal2 stands 0.035 um below its track, an access point needs a router pad laid along Metal2 clear of the cell's Metal2, and no two pins' access points stand within M2.b with such pads. The dense block needs 4 passes, against an aim of 3 (``todo:PIN_ACCESS_PASSES``).
+     - ``tests/test_lef.py``, ``tests/test_draw.py``, ``tests/test_place.py``, ``tests/test_template.py`` (pairs just under M2.b, both orders, every committed abstract); ``make dense``; Routed block, section Dense block.
+
+Review of the pin-access change
+-------------------------------
+
+The first repair of F5 (in-cell Metal2 off its track, and access points apart in any pad orientation, with FA_X1 and FAP_X1 one site wider) was given with the requirement alone to a fresh reviewer, who read the change, routed the dense block, drew a variant of the rule, and analysed the routed vias from the block's DEF with scripts of their own. The findings were repaired as the table says before the change was merged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 27 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Repair
+     - Covered by
+   * - P1
+     - high
+     - An access point 0.035 um below a trunk's track leaves its router pad exactly M2.b from the trunk, and the router lengthens a Via1 and a Via2 one track apart by 0.01 um to reach M2.d, which gave 12 first-pass gaps of 0.20 um in flipped rows, and a stacked Via2 patch a short at FA_X1 CI.
+     - Points on the track just above a trunk are taken last, first only on pins that have no other. MAJ3_X1 and MAJ3P_X1 have none left; MIN3_X1 A, FA_X1 A and B and FAP_X1 A, B and CI still need them. A trunk 0.045 um below its track leaves FAP_X1 with no routed order.
+     - ``tests/test_place.py`` (the preference and its order); open as ``todo:ACCESS_MARGIN``.
+   * - P2
+     - medium
+     - Access points held apart in any pad orientation cost FA_X1 and FAP_X1 a site, while with offset trunks the router laid no pad across Metal2 in the dense block.
+     - Two pins' points need M2.b only with both pads laid along Metal2, each taken as the kit's 0.21 by 0.29 um Via2 pad. FA_X1 is back at 21 sites. FAP_X1, whose output inverter the sizing loop folds, takes 23 sites, one more than its least placed width, because in 22 its pin CI reaches no grid line (``todo:FAP_CI_GRID``).
+     - ``tests/test_template.py`` (the pad against the kit's Via1_YY and Via2_YX); ``signoff run`` drc, lvs, lef and abutment; ``make dense``.
+   * - P3
+     - medium
+     - The Liberty still gave FA_X1 and FAP_X1 their 21-site area.
+     - ``make views`` regenerates the Liberty of every redrawn cell, and the liberty check holds its area to the LEF.
+     - ``signoff run`` (liberty and rebuilt).
+   * - P4
+     - medium
+     - The dense report counted Recheck markers, which are no DRC violations, with the violations, and its table left out groups.
+     - Violations and Recheck markers are counted apart after every pass, every cell-and-pin group of 3 or more is listed, and markers against a cell's own shapes are counted.
+     - ``tests/test_droute.py``; Routed block, section Dense block.
+   * - P5
+     - medium
+     - A sixth of the router's pin Via1s stood off the chosen access points, on grid points where the landing overhangs the pin or off the grid, and FA_X1 CI's group came from an off-grid point.
+     - Measured and stated. The rule covers the chosen points only.
+     - Routed block, section Dense block; open as ``todo:ROUTER_OFF_POINTS``.
+   * - P6
+     - low
+     - The access check used the 0.20 um Via1 pad, where the kit's Via2 pad stacked on it is 0.21 um wide.
+     - The check uses the 0.21 um pad.
+     - ``tests/test_lef.py``.
+   * - P7
+     - low
+     - A trunk below its track leaves 0.185 um to a router wire on the track below, so it blocks that non-preferred track too.
+     - Stated in the reference manual, section Routing, and in the dense block's figures.
+     - Routed block, section Dense block.
+   * - P8
+     - low
+     - The pad rule had no test at its diagonal limit and took a garbled distance in one order; the placement's backtracking, its trial cap and its order had no test, and a used-up cap widened the cell silently.
+     - Tests at the limit and in both orders, a garbled distance refused either way, and a used-up cap an error that names it.
+     - ``tests/test_template.py``, ``tests/test_place.py``, ``tests/test_draw.py``.
+   * - P9
+     - low
+     - The dense block places cells in R0 and MX alone, and its seed does not resample the route, so each figure is one sample.
+     - Stated.
+     - Routed block, section Dense block; open as ``todo:DENSE_SAMPLES``.
+
+Checked and found sound by the reviewer: the LEF's Metal2 obstructions equal to the drawn Metal2 in all ten cells, the trunks' geometry and the 5 nm grid, drc, lvs, lef and abutment of the change, the committed LEFs equal to a fresh build, pins of abutting cells at least 0.96 um apart across any edge, and every figure of the first Dense block section reproduced from the runs. Not checked by the reviewer: the TMR block, the other checks of ``signoff run``, MY and R180 placements in a routed block, and Via2s stacked on neighbouring points on one track, which would stand 0.19 um apart on Metal3 (``todo:METAL3_STACKED``).

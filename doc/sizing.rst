@@ -23,28 +23,28 @@ MAJ3_X1 (chosen as MAJ3P_X1: candidate 11)
      - 1.12
      - 0.74
      - 1.12
-     - 155.9
-     - 11.61
-     - 6.86
-     - 2.879
+     - 155.2
+     - 11.65
+     - 6.94
+     - 2.885
    * - 1
      - 0.555
      - 0.84
      - 0.74
      - 1.12
-     - 167.7
-     - 11.02
-     - 5.75
-     - 2.813
+     - 168.0
+     - 11.06
+     - 5.83
+     - 2.839
    * - 2
      - 0.925
      - 1.4
      - 0.74
      - 1.12
-     - 149.7
-     - 12.11
-     - 7.91
-     - 2.996
+     - 149.0
+     - 12.15
+     - 7.99
+     - 2.999
    * - 3
      - 1.11
      - 1.68
@@ -59,82 +59,82 @@ MAJ3_X1 (chosen as MAJ3P_X1: candidate 11)
      - 0.895
      - 0.74
      - 1.12
-     - 173.2
-     - 11.35
-     - 6.37
-     - 3.069
+     - 173.4
+     - 11.39
+     - 6.45
+     - 3.095
    * - 5
      - 0.74
      - 1.4
      - 0.74
      - 1.12
-     - 148.3
-     - 11.91
-     - 7.46
-     - 2.873
+     - 148.4
+     - 11.96
+     - 7.54
+     - 2.893
    * - 6
      - 0.74
      - 1.12
      - 0.555
      - 0.84
-     - 161.6
-     - 11.08
-     - 6.85
-     - 2.897
+     - 160.9
+     - 11.13
+     - 6.93
+     - 2.906
    * - 7
      - 0.74
      - 1.12
      - 0.925
      - 1.4
-     - 153.3
-     - 12.06
-     - 6.82
-     - 2.894
+     - 152.4
+     - 12.10
+     - 6.90
+     - 2.895
    * - 8
      - 0.74
      - 1.12
      - 1.11
      - 1.68
-     - 153.2
-     - 12.31
-     - 6.77
-     - 2.923
+     - 153.4
+     - 12.35
+     - 6.83
+     - 2.942
    * - 9
      - 0.74
      - 1.12
      - 0.74
      - 0.895
-     - 152.6
-     - 11.38
-     - 6.86
-     - 2.783
+     - 151.9
+     - 11.42
+     - 6.94
+     - 2.789
    * - 10
      - 0.74
      - 1.12
      - 0.74
      - 1.4
-     - 159.9
-     - 11.89
-     - 6.86
-     - 2.997
+     - 159.1
+     - 11.93
+     - 6.94
+     - 3.002
    * - 11
      - 0.555
      - 0.84
      - 0.74
      - 0.895
-     - 163.6
-     - 10.80
-     - 5.75
-     - 2.708
+     - 164.0
+     - 10.84
+     - 5.83
+     - 2.734
    * - 12
      - 0.925
      - 1.4
      - 0.74
      - 0.895
-     - 147.0
-     - 11.88
-     - 7.91
-     - 2.907
+     - 146.2
+     - 11.92
+     - 7.99
+     - 2.911
    * - 13
      - 1.11
      - 1.68
@@ -149,55 +149,55 @@ MAJ3_X1 (chosen as MAJ3P_X1: candidate 11)
      - 0.895
      - 0.74
      - 0.895
-     - 169.3
-     - 11.13
-     - 6.37
-     - 2.963
+     - 169.6
+     - 11.17
+     - 6.45
+     - 2.990
    * - 15
      - 0.74
      - 1.4
      - 0.74
      - 0.895
      - 156.1
-     - 11.68
-     - 7.46
-     - 2.987
+     - 11.73
+     - 7.54
+     - 3.008
    * - 16
      - 0.74
      - 1.12
      - 0.555
      - 0.67
-     - 158.8
-     - 10.91
-     - 6.84
-     - 2.820
+     - 158.2
+     - 10.96
+     - 6.92
+     - 2.829
    * - 17
      - 0.74
      - 1.12
      - 0.925
      - 1.12
-     - 149.5
-     - 11.78
-     - 6.82
-     - 2.782
+     - 148.7
+     - 11.82
+     - 6.90
+     - 2.784
    * - 18
      - 0.74
      - 1.12
      - 1.11
      - 1.34
-     - 148.8
-     - 12.00
-     - 6.76
-     - 2.793
+     - 148.9
+     - 12.05
+     - 6.82
+     - 2.810
    * - 19
      - 0.74
      - 1.12
      - 0.74
      - 0.715
      - 157.6
-     - 11.20
-     - 6.86
-     - 2.845
+     - 11.24
+     - 6.93
+     - 2.864
    * - 20
      - 0.415
      - 0.63
@@ -212,19 +212,19 @@ MAJ3_X1 (chosen as MAJ3P_X1: candidate 11)
      - 1.05
      - 0.74
      - 0.895
-     - 154.6
-     - 11.24
-     - 6.59
-     - 2.757
+     - 154.2
+     - 11.29
+     - 6.67
+     - 2.768
    * - 22
      - 0.83
      - 1.26
      - 0.74
      - 0.895
-     - 149.0
-     - 11.62
-     - 7.37
-     - 2.829
+     - 148.3
+     - 11.66
+     - 7.45
+     - 2.836
    * - 23
      - 0.555
      - 0.67
@@ -239,10 +239,10 @@ MAJ3_X1 (chosen as MAJ3P_X1: candidate 11)
      - 1.05
      - 0.74
      - 0.895
-     - 165.9
-     - 11.03
-     - 6.20
-     - 2.859
+     - 166.1
+     - 11.08
+     - 6.29
+     - 2.884
    * - 25
      - 0.555
      - 0.84
@@ -275,10 +275,10 @@ MAJ3_X1 (chosen as MAJ3P_X1: candidate 11)
      - 0.84
      - 0.74
      - 0.715
-     - 167.1
-     - 10.62
-     - 5.75
-     - 2.735
+     - 167.3
+     - 10.66
+     - 5.82
+     - 2.757
 
 The search stopped after 29 candidates because a whole round found nothing better.
 
@@ -306,10 +306,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.12
      - 0.74
      - 1.12
-     - 300.4
-     - 28.40
-     - 16.41
-     - 13.461
+     - 300.0
+     - 28.34
+     - 16.34
+     - 13.404
    * - 1
      - 0.555
      - 0.84
@@ -317,10 +317,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.12
      - 0.74
      - 1.12
-     - 335.4
-     - 28.64
-     - 15.33
-     - 14.743
+     - 334.7
+     - 28.59
+     - 15.26
+     - 14.676
    * - 2
      - 0.925
      - 1.4
@@ -328,10 +328,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.12
      - 0.74
      - 1.12
-     - 284.2
-     - 28.44
-     - 17.48
-     - 13.048
+     - 277.9
+     - 28.25
+     - 17.33
+     - 12.669
    * - 3
      - 1.11
      - 1.68
@@ -350,10 +350,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.12
      - 0.74
      - 1.12
-     - 333.1
-     - 28.46
-     - 15.94
-     - 14.786
+     - 332.5
+     - 28.40
+     - 15.86
+     - 14.718
    * - 5
      - 0.74
      - 1.4
@@ -361,10 +361,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.12
      - 0.74
      - 1.12
-     - 295.9
-     - 28.47
-     - 17.00
-     - 13.453
+     - 295.7
+     - 28.42
+     - 16.92
+     - 13.407
    * - 6
      - 0.74
      - 1.12
@@ -373,9 +373,9 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 0.555
      - 0.84
      - 307.7
-     - 26.91
-     - 15.23
-     - 12.966
+     - 26.85
+     - 15.15
+     - 12.922
    * - 7
      - 0.74
      - 1.12
@@ -383,10 +383,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.12
      - 0.925
      - 1.4
-     - 302.1
-     - 29.79
-     - 17.59
-     - 14.311
+     - 295.9
+     - 29.59
+     - 17.44
+     - 13.915
    * - 8
      - 0.74
      - 1.12
@@ -406,9 +406,9 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 0.74
      - 0.895
      - 304.7
-     - 27.82
-     - 15.89
-     - 13.317
+     - 27.77
+     - 15.82
+     - 13.278
    * - 10
      - 0.74
      - 1.12
@@ -416,10 +416,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.12
      - 0.74
      - 1.4
-     - 311.5
-     - 29.07
-     - 17.06
-     - 14.366
+     - 311.1
+     - 29.01
+     - 16.98
+     - 14.308
    * - 11
      - 0.74
      - 1.12
@@ -427,10 +427,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 0.84
      - 0.74
      - 1.12
-     - 300.4
-     - 27.08
-     - 16.41
-     - 13.066
+     - 300.3
+     - 27.05
+     - 16.34
+     - 13.029
    * - 12
      - 0.74
      - 1.12
@@ -438,10 +438,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.4
      - 0.74
      - 1.12
-     - 309.4
-     - 29.62
-     - 16.41
-     - 14.239
+     - 302.8
+     - 29.46
+     - 16.26
+     - 13.844
    * - 13
      - 0.74
      - 1.12
@@ -449,10 +449,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.68
      - 0.74
      - 1.12
-     - 280.9
-     - 28.11
+     - 276.8
+     - 27.92
      - 15.81
-     - 12.338
+     - 12.106
    * - 14
      - 0.74
      - 1.12
@@ -460,10 +460,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 0.895
      - 0.74
      - 1.12
-     - 305.2
-     - 27.85
-     - 16.41
-     - 13.507
+     - 304.9
+     - 27.80
+     - 16.34
+     - 13.458
    * - 15
      - 0.74
      - 1.12
@@ -471,10 +471,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.4
      - 0.74
      - 1.12
-     - 298.1
-     - 29.06
-     - 16.41
-     - 13.555
+     - 297.7
+     - 28.99
+     - 16.33
+     - 13.492
    * - 16
      - 0.555
      - 0.84
@@ -482,10 +482,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.68
      - 0.74
      - 1.12
-     - 309.3
-     - 27.97
-     - 14.74
-     - 13.210
+     - 305.3
+     - 27.79
+     - 14.75
+     - 12.985
    * - 17
      - 0.925
      - 1.4
@@ -493,10 +493,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.68
      - 0.74
      - 1.12
-     - 262.3
-     - 28.35
-     - 16.78
-     - 11.841
+     - 259.4
+     - 28.13
+     - 16.77
+     - 11.647
    * - 18
      - 1.11
      - 1.68
@@ -515,10 +515,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.68
      - 0.74
      - 1.12
-     - 310.5
-     - 28.00
+     - 306.2
+     - 27.81
      - 15.34
-     - 13.455
+     - 13.211
    * - 20
      - 0.74
      - 1.4
@@ -526,10 +526,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.68
      - 0.74
      - 1.12
-     - 285.2
-     - 28.41
+     - 282.1
+     - 28.18
      - 16.39
-     - 12.775
+     - 12.575
    * - 21
      - 0.74
      - 1.12
@@ -537,10 +537,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.68
      - 0.555
      - 0.84
-     - 290.8
-     - 26.79
+     - 286.6
+     - 26.63
      - 14.61
-     - 12.040
+     - 11.821
    * - 22
      - 0.74
      - 1.12
@@ -548,10 +548,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.68
      - 0.925
      - 1.4
-     - 275.0
-     - 29.35
-     - 16.91
-     - 12.720
+     - 271.2
+     - 29.13
+     - 16.90
+     - 12.482
    * - 23
      - 0.74
      - 1.12
@@ -570,10 +570,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.68
      - 0.74
      - 0.895
-     - 294.1
-     - 27.62
+     - 291.7
+     - 27.43
      - 15.29
-     - 12.617
+     - 12.463
    * - 25
      - 0.74
      - 1.12
@@ -581,10 +581,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.68
      - 0.74
      - 1.4
-     - 292.3
-     - 28.77
+     - 288.2
+     - 28.57
      - 16.45
-     - 13.221
+     - 12.976
    * - 26
      - 0.74
      - 1.12
@@ -592,10 +592,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.26
      - 0.74
      - 1.12
-     - 301.0
-     - 28.95
-     - 16.37
-     - 13.643
+     - 300.4
+     - 28.87
+     - 16.30
+     - 13.572
    * - 27
      - 0.74
      - 1.12
@@ -603,10 +603,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 2.1
      - 0.74
      - 1.12
-     - 292.2
-     - 29.64
+     - 287.7
+     - 29.45
      - 15.82
-     - 13.287
+     - 13.023
    * - 28
      - 0.74
      - 1.12
@@ -614,10 +614,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 2.52
      - 0.74
      - 1.12
-     - 303.4
-     - 31.03
-     - 15.77
-     - 14.199
+     - 298.6
+     - 30.84
+     - 15.76
+     - 13.913
    * - 29
      - 0.74
      - 1.12
@@ -636,10 +636,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 2.1
      - 0.74
      - 1.12
-     - 285.3
-     - 28.90
+     - 282.6
+     - 28.71
      - 15.81
-     - 12.753
+     - 12.582
    * - 31
      - 0.695
      - 1.05
@@ -647,10 +647,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.68
      - 0.74
      - 1.12
-     - 286.8
-     - 28.06
-     - 15.54
-     - 12.504
+     - 282.7
+     - 27.87
+     - 15.55
+     - 12.275
    * - 32
      - 1.155
      - 1.75
@@ -680,10 +680,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.68
      - 0.74
      - 1.12
-     - 287.2
-     - 28.12
-     - 16.20
-     - 12.728
+     - 282.9
+     - 27.92
+     - 16.18
+     - 12.474
    * - 35
      - 0.925
      - 1.75
@@ -702,10 +702,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.68
      - 0.555
      - 0.84
-     - 272.5
-     - 27.11
-     - 15.60
-     - 11.637
+     - 269.8
+     - 26.92
+     - 15.58
+     - 11.466
    * - 37
      - 0.925
      - 1.4
@@ -713,10 +713,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.68
      - 0.925
      - 1.4
-     - 257.5
-     - 29.61
-     - 17.97
-     - 12.251
+     - 254.4
+     - 29.36
+     - 17.95
+     - 12.037
    * - 38
      - 0.925
      - 1.4
@@ -735,10 +735,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.68
      - 0.74
      - 0.895
-     - 279.6
-     - 27.88
-     - 16.27
-     - 12.344
+     - 277.1
+     - 27.66
+     - 16.25
+     - 12.168
    * - 40
      - 0.925
      - 1.4
@@ -746,10 +746,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.68
      - 0.74
      - 1.4
-     - 272.9
-     - 28.98
-     - 17.43
-     - 12.664
+     - 268.9
+     - 28.75
+     - 17.41
+     - 12.414
    * - 41
      - 0.925
      - 1.4
@@ -757,10 +757,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.26
      - 0.74
      - 1.12
-     - 284.9
-     - 28.98
-     - 17.48
-     - 13.237
+     - 278.7
+     - 28.80
+     - 17.33
+     - 12.858
    * - 42
      - 0.925
      - 1.4
@@ -768,10 +768,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 2.1
      - 0.74
      - 1.12
-     - 271.3
-     - 29.82
-     - 16.79
-     - 12.649
+     - 267.1
+     - 29.61
+     - 16.77
+     - 12.389
    * - 43
      - 0.925
      - 1.4
@@ -779,10 +779,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 2.52
      - 0.74
      - 1.12
-     - 281.5
-     - 31.23
-     - 16.80
-     - 13.521
+     - 277.1
+     - 31.02
+     - 16.78
+     - 13.243
    * - 44
      - 0.925
      - 1.4
@@ -801,10 +801,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 2.1
      - 0.74
      - 1.12
-     - 270.4
-     - 29.11
-     - 16.78
-     - 12.410
+     - 267.7
+     - 28.89
+     - 16.77
+     - 12.222
    * - 46
      - 0.695
      - 1.05
@@ -845,10 +845,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.68
      - 0.555
      - 0.84
-     - 297.0
-     - 26.85
-     - 15.01
-     - 12.433
+     - 292.6
+     - 26.68
+     - 14.99
+     - 12.194
    * - 50
      - 0.925
      - 1.75
@@ -867,10 +867,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.68
      - 0.415
      - 0.63
-     - 288.5
-     - 26.22
-     - 14.68
-     - 11.801
+     - 298.2
+     - 26.05
+     - 14.67
+     - 12.145
    * - 52
      - 0.925
      - 1.4
@@ -878,10 +878,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.68
      - 0.695
      - 1.05
-     - 264.1
-     - 28.05
-     - 16.49
-     - 11.764
+     - 261.5
+     - 27.83
+     - 16.47
+     - 11.585
    * - 53
      - 0.925
      - 1.4
@@ -889,10 +889,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.68
      - 0.83
      - 1.26
-     - 259.6
-     - 28.97
-     - 17.37
-     - 12.031
+     - 256.3
+     - 28.73
+     - 17.35
+     - 11.809
    * - 54
      - 0.925
      - 1.4
@@ -900,10 +900,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.68
      - 0.555
      - 0.67
-     - 293.9
-     - 26.75
-     - 15.18
-     - 12.321
+     - 298.4
+     - 26.56
+     - 15.17
+     - 12.453
    * - 55
      - 0.925
      - 1.4
@@ -911,10 +911,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.68
      - 0.555
      - 1.05
-     - 281.9
-     - 27.57
-     - 16.08
-     - 12.307
+     - 277.9
+     - 27.37
+     - 16.06
+     - 12.071
    * - 56
      - 0.925
      - 1.4
@@ -925,7 +925,7 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - failed
      - failed
      - failed
-     - FA_X1_C056: none of the best 8 placements draws cleanly; first reason: FA_X1_C056: a Metal1 island of 0.0336 um2 at (6.0
+     - FA_X1_C056: none of the best 8 placements draws cleanly; first reason: FA_X1_C056: a Metal1 island of 0.0336 um2 at (5.8
    * - 57
      - 0.925
      - 1.4
@@ -933,10 +933,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 2.1
      - 0.555
      - 0.84
-     - 282.6
-     - 28.53
-     - 15.60
-     - 12.470
+     - 278.3
+     - 28.35
+     - 15.58
+     - 12.226
    * - 58
      - 0.925
      - 1.4
@@ -944,10 +944,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 2.52
      - 0.555
      - 0.84
-     - 294.0
-     - 29.91
-     - 15.60
-     - 13.382
+     - 289.4
+     - 29.74
+     - 15.58
+     - 13.117
    * - 59
      - 0.925
      - 1.4
@@ -966,11 +966,11 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 2.1
      - 0.555
      - 0.84
-     - 282.0
-     - 27.84
-     - 15.59
-     - 12.250
+     - 279.3
+     - 27.66
+     - 15.58
+     - 12.075
 
 The search stopped after 61 candidates because a whole round found nothing better.
 
-The search took 469 s.
+The search took 505 s.

@@ -34,7 +34,8 @@ SIDE = "sized"
 SCALES = (0.75, 1.25, 1.5)
 RATIOS = (0.8, 1.25)
 CANDIDATES = 150
-# widths stay on the 5 nm grid, at least the narrowest NMOS that draws, and within two fingers of the template
+# widths stay on the 5 nm grid, at least the floor below which an NMOS beside a rail contact widens the cell, and
+# within two fingers of the template
 FINGERS = 2
 NARROWEST = 0.37
 FIGURES = ("power_uw", "delay_ps", "pdp_fj", "energy_fj", "input_fj", "cell_pdp_fj")
