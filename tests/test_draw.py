@@ -439,3 +439,26 @@ def test_labels_on_access_points(labelled):
     for text, point in gds.labels():
         if text not in RAILS.values():
             assert (round(point.x * DBU, 3), round(point.y * DBU, 3)) in points[text], (cell, text)
+
+
+# ranking of equal placements
+class Ranked:
+    def __init__(self, name, x):
+        self.name, self.breaks, self.x, self.sites = name, 0, x, 4
+
+    def cost(self):
+        return (0, 0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_equal_placements_ranked_by_least_span(monkeypatch, order):
+    import fuma.draw as draw
+    wide, narrow = Ranked("wide", {"a": 0, "b": 2000}), Ranked("narrow", {"a": 0, "b": 1800})
+    candidates = [wide, narrow][::order]
+    monkeypatch.setattr(draw, "sticks", lambda netlist, *args: candidates)
+    monkeypatch.setattr(draw, "route", lambda stick, pins: stick)
+    monkeypatch.setattr(draw, "routings", lambda stick, pins, failures: [(stick, stick, stick.sites)])
+    monkeypatch.setattr(draw, "place", lambda stick, routing, pins: stick)
+    netlist = type("Netlist", (), {"ports": ["A", "Y", "VDD", "VSS"], "cell": "TWO"})()
+    assert [stick.name for stick, _, _ in draw.choose(netlist)] == ["narrow", "wide"]
+    assert draw.span(narrow) == 1800
