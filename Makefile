@@ -82,7 +82,7 @@ sizing: extract $(HDL21)/ready
 	$(PYTHON) -m fuma.sizing --workers $(WORKERS) MAJ3_X1 FA_X1
 
 # the sized cells beside the unsized ones over added output loads, for doc/comparison.rst; CI does not run it
-RANGE_LOADS := 0 5 10 15 20 30 50 100
+RANGE_LOADS := 0 5 10 15 20 30 50 100 200 300
 load-range: extract
 	for bench in energy_maj3p energy_fap; do \
 		$(PYTHON) -m fuma.loadrange $$bench --workers $(WORKERS) --loads $(RANGE_LOADS) --out build/loadrange/$$bench.rst || exit 1; \

@@ -118,7 +118,7 @@ A candidate is written by the generator under its own name (``python -m fuma.cir
 
 The search starts from the unsized widths. Each round takes the best candidate so far and tries, group by group, its NMOS and PMOS widths scaled together by 0.75, 1.25 and 1.5, and its PMOS width alone by 0.8 and 1.25, each rounded to the 5 nm grid. A width under 0.37 um (the search's floor, since a narrower NMOS beside a rail contact draws only in a wider cell) or over two fingers of the template's limits (1.94 um NMOS, 2.9 um PMOS) makes no candidate. The search stops when a whole round finds nothing better, or at 150 candidates a cell. A round of FA_X1 holds 15 candidates (three groups of five). In the record's run the FA_X1 search ended by convergence after 61 candidates and the MAJ3_X1 search after 29, where the earlier count of 40 had stopped FA_X1 with six moves of its third round untried. The kit's DRC deck then runs on the best candidate, and on the next best while one fails. The loop writes the chosen widths to ``fuma/circuits/sized.toml``, from which the generator builds MAJ3P_X1 and FAP_X1 (P for the least PDP), and the record of every candidate to ``doc/sizing.rst``.
 
-The PDP of the sizing benches counts the energy that the drivers spend on the cell's inputs. Each side's last driver stage has a supply of its own, and a third driver chain with no cell gives what those stages spend on themselves. Without that energy, wider gates pass their cost to the stage before them: in the record's run, MAJ3_X1 candidate 12 (gate 0.925/1.4 um, output PMOS 0.895 um) has 4 % less PDP than the unsized cell on the cell's own supply (energy times delay, 11.89 fJ by 147.9 ps against 11.62 fJ by 157.8 ps), and 0.3 % more with its inputs counted. The comparison benches against the kit count it in the same way on both sides.
+The PDP of the sizing benches counts the energy that the drivers spend on the cell's inputs. Each side's last driver stage has a supply of its own, and a third driver chain with no cell gives what those stages spend on themselves. Without that energy, wider gates pass their cost to the stage before them: in the record's run, MAJ3_X1 candidate 12 (gate 0.925/1.4 um, output PMOS 0.895 um) has 3.6 % less PDP than the unsized cell on the cell's own supply (energy times delay, 11.92 fJ by 146.2 ps against 11.65 fJ by 155.2 ps), and 0.9 % more with its inputs counted. The comparison benches against the kit count it in the same way on both sides.
 
 CI does not rerun the loop, because on 2 cores the loop with the characterisation of the library would take the whole run past 60 minutes (see Run times). ``make sizing-check`` reruns it with the machine's cores, writes the choice and record under ``build/sizing/``, and fails unless the chosen widths equal those of ``fuma/circuits/sized.toml`` (``--expect``); the record is not compared, because it holds the loop's time. CI rebuilds MAJ3P_X1 and FAP_X1 from the committed widths, and signoff judges them as library cells, with the rows ``maj3p_pdp_ratio`` and ``fap_pdp_ratio``. To change the sizing, run ``make sizing``, then ``make views``, and commit ``fuma/circuits/sized.toml``, ``doc/sizing.rst`` and the views.
 

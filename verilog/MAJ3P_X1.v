@@ -12,12 +12,12 @@ module MAJ3P_X1 (Y, A, B, C);
 
 	// timing
 	specify
-		(posedge A => (Y : A)) = (0.436527,0.380994);
-		(negedge A => (Y : A)) = (0.436527,0.380994);
-		(posedge B => (Y : B)) = (0.428102,0.36741);
-		(negedge B => (Y : B)) = (0.428102,0.36741);
-		(posedge C => (Y : C)) = (0.423832,0.369232);
-		(negedge C => (Y : C)) = (0.423832,0.369232);
+		(posedge A => (Y : A)) = (0.437211,0.381838);
+		(negedge A => (Y : A)) = (0.437211,0.381838);
+		(posedge B => (Y : B)) = (0.429916,0.36967);
+		(negedge B => (Y : B)) = (0.429916,0.36967);
+		(posedge C => (Y : C)) = (0.42626,0.372592);
+		(negedge C => (Y : C)) = (0.42626,0.372592);
 	endspecify
 
 endmodule

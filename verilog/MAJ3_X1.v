@@ -12,12 +12,12 @@ module MAJ3_X1 (Y, A, B, C);
 
 	// timing
 	specify
-		(posedge A => (Y : A)) = (0.376051,0.367534);
-		(negedge A => (Y : A)) = (0.376051,0.367534);
-		(posedge B => (Y : B)) = (0.367711,0.35498);
-		(negedge B => (Y : B)) = (0.367711,0.35498);
-		(posedge C => (Y : C)) = (0.363418,0.356276);
-		(negedge C => (Y : C)) = (0.363418,0.356276);
+		(posedge A => (Y : A)) = (0.376581,0.368196);
+		(negedge A => (Y : A)) = (0.376581,0.368196);
+		(posedge B => (Y : B)) = (0.369272,0.356905);
+		(negedge B => (Y : B)) = (0.369272,0.356905);
+		(posedge C => (Y : C)) = (0.365578,0.359228);
+		(negedge C => (Y : C)) = (0.365578,0.359228);
 	endspecify
 
 endmodule

@@ -12,12 +12,12 @@ module MIN3_X1 (Y, A, B, C);
 
 	// timing
 	specify
-		(posedge A => (Y : A)) = (0.544779,0.434408);
-		(negedge A => (Y : A)) = (0.544779,0.434408);
-		(posedge B => (Y : B)) = (0.527599,0.421679);
-		(negedge B => (Y : B)) = (0.527599,0.421679);
-		(posedge C => (Y : C)) = (0.532706,0.42473);
-		(negedge C => (Y : C)) = (0.532706,0.42473);
+		(posedge A => (Y : A)) = (0.542809,0.432835);
+		(negedge A => (Y : A)) = (0.542809,0.432835);
+		(posedge B => (Y : B)) = (0.525465,0.420102);
+		(negedge B => (Y : B)) = (0.525465,0.420102);
+		(posedge C => (Y : C)) = (0.5303,0.422854);
+		(negedge C => (Y : C)) = (0.5303,0.422854);
 	endspecify
 
 endmodule
