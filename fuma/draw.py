@@ -204,14 +204,14 @@ def check_contact_space(cell, contact, gates):
 
 
 def span(placement):
-    """Distance from the first column to the last in nm; among placements equal on all else, the least span has the
-    least diffusion beside its contacts and the shortest wires."""
+    """Distance from the first column to the last in nm; among placements of one ordering equal on all else, the
+    least span has the least diffusion beside its contacts."""
     return max(placement.x.values()) - min(placement.x.values())
 
 
 def choose(netlist, limit=None):
     """Routed and placed orderings, best first: fewest breaks, then sites, then Metal2 trunks and their span, then
-    the span of the placed columns."""
+    the ordering's rank, and among the placements of one ordering the least span of the placed columns."""
     pins = [port for port in netlist.ports if port not in RAILS.values()]
     candidates = sticks(netlist) if limit is None else sticks(netlist, limit)
     failures, routed = [], []
@@ -243,7 +243,7 @@ def choose(netlist, limit=None):
         except PlacementError as error:
             failures.append(str(error))
             continue
-        found.append(((stick.breaks, placement.sites, *routing.cost(), span(placement), key[-1]), stick, routing, placement))
+        found.append(((stick.breaks, placement.sites, *routing.cost(), key[-1], span(placement)), stick, routing, placement))
     if not found:
         raise DrawError(f"{netlist.cell}: none of {len(candidates)} orderings routes; first reason: {failures[0]}")
     found.sort(key=lambda entry: entry[0])

@@ -443,22 +443,32 @@ def test_labels_on_access_points(labelled):
 
 # ranking of equal placements
 class Ranked:
-    def __init__(self, name, x):
-        self.name, self.breaks, self.x, self.sites = name, 0, x, 4
+    def __init__(self, name, x, stick=None):
+        self.name, self.breaks, self.x, self.sites, self.stick = name, 0, x, 4, stick
 
     def cost(self):
         return (0, 0)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_equal_placements_ranked_by_least_span(monkeypatch, order):
+def ranked_names(monkeypatch, sticks, variants):
     import fuma.draw as draw
-    wide, narrow = Ranked("wide", {"a": 0, "b": 2000}), Ranked("narrow", {"a": 0, "b": 1800})
-    candidates = [wide, narrow][::order]
-    monkeypatch.setattr(draw, "sticks", lambda netlist, *args: candidates)
+    monkeypatch.setattr(draw, "sticks", lambda netlist, *args: sticks)
     monkeypatch.setattr(draw, "route", lambda stick, pins: stick)
-    monkeypatch.setattr(draw, "routings", lambda stick, pins, failures: [(stick, stick, stick.sites)])
-    monkeypatch.setattr(draw, "place", lambda stick, routing, pins: stick)
+    monkeypatch.setattr(draw, "routings", lambda stick, pins, failures: [(stick, variant, 4) for variant in variants[stick.name]])
+    monkeypatch.setattr(draw, "place", lambda stick, routing, pins: routing)
     netlist = type("Netlist", (), {"ports": ["A", "Y", "VDD", "VSS"], "cell": "TWO"})()
-    assert [stick.name for stick, _, _ in draw.choose(netlist)] == ["narrow", "wide"]
-    assert draw.span(narrow) == 1800
+    return [placement.name for _, _, placement in draw.choose(netlist)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_placements_of_one_ordering_ranked_by_least_span(monkeypatch, order):
+    variants = {"first": [Ranked("wide", {"a": 0, "b": 2000}), Ranked("narrow", {"a": 0, "b": 1800})][::order]}
+    assert ranked_names(monkeypatch, [Ranked("first", {})], variants) == ["narrow", "wide"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_orderings_keep_their_rank_before_span(monkeypatch, order):
+    first, second = Ranked("first", {}), Ranked("second", {})
+    variants = {"first": [Ranked("wide", {"a": 0, "b": 2000})], "second": [Ranked("narrow", {"a": 0, "b": 1800})]}
+    expected = ["wide", "narrow"] if order == 1 else ["narrow", "wide"]
+    assert ranked_names(monkeypatch, [first, second][::order], variants) == expected
