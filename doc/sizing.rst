@@ -306,10 +306,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.12
      - 0.74
      - 1.12
-     - 309.8
-     - 28.67
-     - 16.33
-     - 13.942
+     - 300.0
+     - 28.34
+     - 16.34
+     - 13.404
    * - 1
      - 0.555
      - 0.84
@@ -317,10 +317,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.12
      - 0.74
      - 1.12
-     - 345.9
-     - 28.94
-     - 15.25
-     - 15.286
+     - 334.7
+     - 28.59
+     - 15.26
+     - 14.676
    * - 2
      - 0.925
      - 1.4
@@ -350,10 +350,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.12
      - 0.74
      - 1.12
-     - 343.3
-     - 28.73
-     - 15.85
-     - 15.307
+     - 332.5
+     - 28.40
+     - 15.86
+     - 14.718
    * - 5
      - 0.74
      - 1.4
@@ -361,10 +361,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.12
      - 0.74
      - 1.12
-     - 305.9
-     - 28.76
-     - 16.91
-     - 13.972
+     - 295.7
+     - 28.42
+     - 16.92
+     - 13.407
    * - 6
      - 0.74
      - 1.12
@@ -372,10 +372,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.12
      - 0.555
      - 0.84
-     - 318.6
-     - 27.17
+     - 307.7
+     - 26.85
      - 15.15
-     - 13.485
+     - 12.922
    * - 7
      - 0.74
      - 1.12
@@ -405,10 +405,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.12
      - 0.74
      - 0.895
-     - 315.9
-     - 28.11
-     - 15.81
-     - 13.872
+     - 304.7
+     - 27.77
+     - 15.82
+     - 13.278
    * - 10
      - 0.74
      - 1.12
@@ -416,10 +416,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.12
      - 0.74
      - 1.4
-     - 320.9
-     - 29.36
-     - 16.97
-     - 14.869
+     - 311.1
+     - 29.01
+     - 16.98
+     - 14.308
    * - 11
      - 0.74
      - 1.12
@@ -427,10 +427,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 0.84
      - 0.74
      - 1.12
-     - 310.4
-     - 27.41
-     - 16.33
-     - 13.577
+     - 300.3
+     - 27.05
+     - 16.34
+     - 13.029
    * - 12
      - 0.74
      - 1.12
@@ -460,10 +460,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 0.895
      - 0.74
      - 1.12
-     - 314.9
-     - 28.14
-     - 16.33
-     - 14.006
+     - 304.9
+     - 27.80
+     - 16.34
+     - 13.458
    * - 15
      - 0.74
      - 1.12
@@ -471,10 +471,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.4
      - 0.74
      - 1.12
-     - 307.3
-     - 29.31
-     - 16.32
-     - 14.025
+     - 297.7
+     - 28.99
+     - 16.33
+     - 13.492
    * - 16
      - 0.555
      - 0.84
@@ -592,10 +592,10 @@ FA_X1 (chosen as FAP_X1: candidate 36)
      - 1.26
      - 0.74
      - 1.12
-     - 309.8
-     - 29.18
+     - 300.4
+     - 28.87
      - 16.30
-     - 14.091
+     - 13.572
    * - 27
      - 0.74
      - 1.12
@@ -973,4 +973,4 @@ FA_X1 (chosen as FAP_X1: candidate 36)
 
 The search stopped after 61 candidates because a whole round found nothing better.
 
-The search took 492 s.
+The search took 476 s.

@@ -12,12 +12,12 @@ module MIN3_X1 (Y, A, B, C);
 
 	// timing
 	specify
-		(posedge A => (Y : A)) = (0.542809,0.432835);
-		(negedge A => (Y : A)) = (0.542809,0.432835);
-		(posedge B => (Y : B)) = (0.525465,0.420102);
-		(negedge B => (Y : B)) = (0.525465,0.420102);
-		(posedge C => (Y : C)) = (0.5303,0.422854);
-		(negedge C => (Y : C)) = (0.5303,0.422854);
+		(posedge A => (Y : A)) = (0.543786,0.433708);
+		(negedge A => (Y : A)) = (0.543786,0.433708);
+		(posedge B => (Y : B)) = (0.527107,0.421376);
+		(negedge B => (Y : B)) = (0.527107,0.421376);
+		(posedge C => (Y : C)) = (0.532332,0.424475);
+		(negedge C => (Y : C)) = (0.532332,0.424475);
 	endspecify
 
 endmodule
