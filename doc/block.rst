@@ -70,7 +70,7 @@ Timing and power
 
 ``block/report.tcl`` loads the final database with the flow's SDC and SPEF into OpenROAD's OpenSTA, at the typical corner (``lib/fuma_typ_1p20V_25C.lib``) and the slow corner (``lib/fuma_slow_1p08V_125C.lib``), one Liberty file a report. The flow extracts the SPEF once, with the platform's one set of extraction rules, so the slow figures pair slow cells with the same nominal wires; the kit figures below do the same. The SDC times every path from an input to an output against a virtual clock of 10 ns with no input or output delay and 5 fF on each output, so the worst arrival is the worst delay. Power is OpenSTA's vectorless estimate with every input toggling 0.2 times a clock period at a duty of 0.5 (the script takes an activity from 0 to 1), which propagates switching probabilities through the cells' functions and counts no glitch. OpenSTA also gives a tie's output the inputs' activity, though it never switches: by instance (Comparison with the kit), the ties and the buffers behind them add 0.72 uW to the Fuma figure at the typical corner, 0.50 uW to the kit's with the Fuma switches and 0.21 uW to the kit's with the platform's defaults. ``tests/test_report.py`` checks the script's choice of the worst path, its refusals of missing and garbled inputs, and its delay and power for two one-buffer chains against a hand calculation from the Liberty tables.
 
-The figures below are those that ``make block`` printed on 2026-12-20 with 3 workers on commit 2b43b64, and the cell area and die of the same run. A run of the same day with 3 workers on 6454b58, before the switches moved to ``block/switches.mk``, gave the same figures.
+The figures below are those that ``make block`` printed on 2026-12-20 with 4 workers on the cells of b0f85f1, and the cell area and die of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -79,25 +79,25 @@ The figures below are those that ``make block`` printed on 2026-12-20 with 3 wor
      - Typical
      - Slow
    * - Worst delay
-     - 1.174 ns
-     - 1.880 ns
+     - 1.160 ns
+     - 1.859 ns
    * - Worst path
      - B[0], its BUF_X2, the carry of bits 0 to 2 and the sum of bit 3 in FA_X1 of the first copy, the MAJ3_X1 vote of S[3], its BUF_X2
      - the same
    * - Power (internal, switching, leakage)
-     - 54.96 uW (36.91, 18.04, 0.010)
-     - 44.04 uW (29.72, 14.28, 0.043)
+     - 55.68 uW (37.68, 17.99, 0.010)
+     - 44.58 uW (30.29, 14.25, 0.044)
    * - Cell area
-     - 989.5 um2 (36 cells, 16 of them BUF_X2)
+     - 1008.8 um2 (36 cells, 16 of them BUF_X2)
      -
    * - Die
-     - 87.715 by 87.715 um
+     - 88.295 by 88.295 um
      -
    * - Wire length
-     - 916 um: Metal2 381 um, Metal3 445 um, Metal4 89 um
+     - 995 um: Metal2 346 um, Metal3 578 um, Metal4 70 um
      -
    * - Detailed routing
-     - 3 iterations, no violation
+     - 2 iterations, no violation
      -
 
 The worst path ends at S[3] and not at CO, because the sum output of FA_X1 is slower than its carry. The outputs ``version`` are driven by ties and have no timed path. The routed check of ``signoff run`` finds no DRC violation in the block's GDS and matches its devices in LVS. Antennas and metal density of the block are not judged.
@@ -144,7 +144,7 @@ The kit TMR adder thus holds 110 cells with the Fuma switches against 102 with t
 
 ``block/report.tcl`` reports each run at both corners. The kit runs are built with the platform's copy of the kit's Liberty in ORFS, revision 0.1.3, and reported with it (``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib``). ``make compare`` also reports the same databases with revision 0.1.4 from the kit's ``libs.ref`` under ``$PDK_ROOT``, into the files ``*_ref_typ.txt`` and ``*_ref_slow.txt``. Both revisions set the maximum fanout of 8.
 
-The figures below are from ``make block`` (Fuma TMR) and ``make compare`` (the other runs), both with 3 workers on commit 2b43b64 on 2026-12-20. Power is at activity 0.2, as above. The kit's power includes the leakage of its fill and decap cells, 0.07 uW at the typical corner, which its cell area and cell count leave out.
+The figures below are from ``make block`` (Fuma TMR) with 4 workers and ``make compare`` (the other runs) with 4 workers, both on the cells of b0f85f1 on 2026-12-20; the kit runs gave the same figures as in the runs of 2b43b64 with 3 workers earlier that day. Power is at activity 0.2, as above. The kit's power includes the leakage of its fill and decap cells, 0.07 uW at the typical corner, which its cell area and cell count leave out.
 
 .. list-table::
    :header-rows: 1
@@ -159,12 +159,12 @@ The figures below are from ``make block`` (Fuma TMR) and ``make compare`` (the o
      - Power, slow (uW)
    * - Fuma TMR
      - 36
-     - 989.5
-     - 87.715
-     - 1.174
-     - 1.880
-     - 54.96
-     - 44.04
+     - 1008.8
+     - 88.295
+     - 1.160
+     - 1.859
+     - 55.68
+     - 44.58
    * - Kit TMR, Fuma switches
      - 110
      - 1106.8
@@ -185,10 +185,10 @@ The figures below are from ``make block`` (Fuma TMR) and ``make compare`` (the o
      - 18
      - 406.4
      - 64.415
-     - 0.986
-     - 1.575
-     - 19.45
-     - 15.60
+     - 0.984
+     - 1.572
+     - 19.31
+     - 15.49
    * - Kit single, defaults or Fuma switches
      - 35
      - 344.7
@@ -232,43 +232,43 @@ The gaps of Fuma are its figure over the kit's less one, with the kit's Liberty 
      - TMR, kit with defaults
      - Single
    * - Cell area
-     - -10.6 %
-     - -5.7 %
+     - -8.9 %
+     - -3.8 %
      - +17.9 %
    * - Delay, typical
-     - +14.4 %
-     - +17.0 %
-     - +72.6 %
+     - +13.1 %
+     - +15.6 %
+     - +72.3 %
    * - Delay, slow
-     - +16.4 %
-     - +19.4 %
-     - +75.1 %
+     - +15.1 %
+     - +18.0 %
+     - +74.8 %
    * - Power, typical
-     - +6.5 %
-     - +14.8 %
-     - +40.0 %
+     - +7.9 %
+     - +16.3 %
+     - +39.0 %
    * - Power, slow
-     - +8.8 %
-     - +17.4 %
-     - +42.5 %
+     - +10.1 %
+     - +18.9 %
+     - +41.4 %
    * - Delay, typical, 0.1.4
-     - +8.4 %
-     - +10.9 %
-     - +63.8 %
+     - +7.2 %
+     - +9.6 %
+     - +63.5 %
    * - Delay, slow, 0.1.4
-     - +10.6 %
-     - +13.4 %
-     - +67.4 %
+     - +9.4 %
+     - +12.1 %
+     - +67.0 %
    * - Power, typical, 0.1.4
-     - +1.0 %
-     - +8.5 %
-     - +34.3 %
+     - +2.3 %
+     - +9.9 %
+     - +33.3 %
    * - Power, slow, 0.1.4
-     - +3.6 %
-     - +11.5 %
-     - +37.1 %
+     - +4.9 %
+     - +12.8 %
+     - +36.1 %
 
-With the same flow switches, the Fuma TMR adder takes 10.6 % less cell area than the kit's, on a die 4.6 % narrower, although its row is 1.33 times as high: a mirror FA_X1 is as wide as the kit's mapped one-bit adder, and a vote is one cell where the kit's abc mapping spends three on average. The single Fuma adder takes 17.9 % more cell area than the kit's, because its four FA_X1 and 14 BUF_X2 stand against 21 small kit cells and 14 sg13g2_buf_1. On the same databases, the kit's later Liberty gives 4 % to 6 % more delay and 4 % to 6 % more power, so each gap of delay and power depends on the kit's Liberty by about that much.
+With the same flow switches, the Fuma TMR adder takes 8.9 % less cell area than the kit's, on a die 4.0 % narrower, although its row is 1.33 times as high: a mirror FA_X1 is as wide as the kit's mapped one-bit adder, and a vote is one cell where the kit's abc mapping spends three on average, while the sized FAP_X1 of the third copy takes two sites more than FA_X1. The single Fuma adder takes 17.9 % more cell area than the kit's, because its four FA_X1 and 14 BUF_X2 stand against 21 small kit cells and 14 sg13g2_buf_1. On the same databases, the kit's later Liberty gives 4 % to 6 % more delay and 4 % to 6 % more power, so each gap of delay and power depends on the kit's Liberty by about that much.
 
 Worst path
 ~~~~~~~~~~
@@ -287,7 +287,7 @@ In every TMR run the worst path runs from bit 0 of an input through one adder co
      - A[0]
      - A[0]
    * - Input port buffer
-     - 0.103
+     - 0.102
      - 0.067
      - 0.105
    * - Fanout buffer
@@ -295,11 +295,11 @@ In every TMR run the worst path runs from bit 0 of an input through one adder co
      - 0.206 (``fanout24``)
      - 0.190 (``place35``)
    * - Adder copy
-     - 0.886 (``add0``, four FA_X1)
+     - 0.884 (``add0``, four FA_X1)
      - 0.479 (``add1``, nor2, nor3, o21ai, xnor2)
      - 0.488 (``add1``, a21oi, nor3, o21ai, xnor2)
    * - Vote
-     - 0.116 (MAJ3_X1)
+     - 0.111 (MAJ3_X1)
      - 0.134 (a21oi, nor2)
      - 0.139 (a21oi, nor2)
    * - Synthesis buffer
@@ -307,20 +307,20 @@ In every TMR run the worst path runs from bit 0 of an input through one adder co
      - 0.066
      -
    * - Output port buffer
-     - 0.068
+     - 0.063
      - 0.073
      - 0.081
    * - Worst delay
-     - 1.174
+     - 1.160
      - 1.026
      - 1.004
 
-The kit's worst path carries in both runs one of the buffers that the maximum fanout of its Liberty caused, and with the Fuma switches also a synthesis buffer. The adder copies alone take 0.886 ns in Fuma against 0.479 ns and 0.488 ns in the kit, and 1.416 ns against 0.758 ns and 0.769 ns at the slow corner. The carry of the Fuma copy ripples through four FA_X1, about 0.2 ns a bit, where abc maps the kit's ``+`` as a lookahead ending in xnor2. The single adders show the same, at 0.986 ns against 0.571 ns.
+The kit's worst path carries in both runs one of the buffers that the maximum fanout of its Liberty caused, and with the Fuma switches also a synthesis buffer. The adder copies alone take 0.884 ns in Fuma against 0.479 ns and 0.488 ns in the kit, and 1.414 ns against 0.758 ns and 0.769 ns at the slow corner. The carry of the Fuma copy ripples through four FA_X1, about 0.2 ns a bit, where abc maps the kit's ``+`` as a lookahead ending in xnor2. The single adders show the same, at 0.984 ns against 0.571 ns.
 
 Power by instance
 ~~~~~~~~~~~~~~~~~
 
-The table splits the typical power of the TMR runs by instance. It was taken on 2026-12-20 from the databases of the runs above with OpenSTA's ``sta::instance_power``, at the activity and with the Liberty of the report, in a script run outside the Makefile; the groups add up to the report's total.
+The table splits the typical power of the TMR runs by instance. It was taken on 2026-12-20 from the databases of the runs of 2b43b64 with OpenSTA's ``sta::instance_power``, at the activity and with the Liberty of the report, in a script run outside the Makefile; the groups add up to the report's total. The Fuma column is that of the cells of 6454b58, before the pin-access repair and FAP_X1's new sizing, whose block draws 55.68 uW in all against the 54.96 uW of the table; it was not split again.
 
 .. list-table::
    :header-rows: 1
@@ -358,7 +358,7 @@ The table splits the typical power of the TMR runs by instance. It was taken on 
      - 0.07
      - 0.07
 
-The port buffers draw more in Fuma because the library's only buffer is BUF_X2, where the kit flow buffers with sg13g2_buf_1. The adder copies draw 28 % more than the kit's with the Fuma switches. The energy bench, which simulates every ordered pair of input vectors with their glitches, gives FA_X1 11 % less PDP than the kit's mapped one-bit adder (document Comparison with the kit, section Typical corner). This estimate counts no glitch, and the kit's lookahead mapping is not the one-bit mapping of that bench. Which of the two accounts for the adders' gap was not isolated. The kit's fanout and synthesis buffers draw 10.0 uW with the Fuma switches and 4.5 uW with the defaults, the main difference between the two kit runs.
+The port buffers draw more in Fuma because the library's only buffer is BUF_X2, where the kit flow buffers with sg13g2_buf_1. The adder copies draw 28 % more than the kit's with the Fuma switches. The energy bench, which simulates every ordered pair of input vectors with their glitches, gives FA_X1 11 % less PDP on its own supply than the kit's mapped one-bit adder, and 11 % more with the energy its drivers spend on its inputs (document Comparison with the kit, section Typical corner). This estimate counts no glitch, and the kit's lookahead mapping is not the one-bit mapping of that bench. Which of the two accounts for the adders' gap was not isolated. The kit's fanout and synthesis buffers draw 10.0 uW with the Fuma switches and 4.5 uW with the defaults, the main difference between the two kit runs.
 
 Dense block
 -----------
@@ -367,7 +367,7 @@ The dense block measures pin access in a block denser than the TMR adder. ``pyth
 
 ``make dense`` routes it through ORFS with ``block/dense/config.mk``, which includes the block configuration and sets ``SYNTH_NETLIST_FILES`` to the netlist, so synthesis copies it unchanged. Ports are not buffered (``DONT_BUFFER_PORTS=1``), the SDC's 100 ns clock leaves the repairs nothing to do, the core utilisation is 90 % with a placement density of 0.93, and detailed routing runs with ``-or_seed 7`` and a DRC report after every pass. The flow writes no report after the first pass, so ``make dense`` runs detailed routing once more from the same global route, stopped after that pass (``-droute_end_iter 0``). ``block/dense/pins.tcl`` writes every placed pin shape, and ``python -m fuma.droute`` reads the route log, the report of every pass, the pin shapes and the global-route log into ``build/dense/report.txt``. The router's count after each pass holds its Recheck markers, areas that it leaves to check again, with the violations, so the report counts the two apart from the report of each pass. A first-pass marker is counted at every cell pin of its nets whose Metal1 comes within M2.b (0.21 um) of it, because the router's via pads stand over the pins, so a marker near pins of two cells counts for each. The report lists every cell-and-pin group of 3 markers or more and counts the smaller groups. It refuses a log without passes, a pass without its count, a report whose count differs from the route log's, a missing report, and any line it cannot read. The block is a measurement and ``make test`` does not run it.
 
-Every run below is ``make dense WORKERS=3`` on 2026-12-20, one after another on the same machine. The cells are those of 6454b58 (from the files of 1339512), of 3b8f605, in which the in-cell Metal2 stands below its track and no two pins' access points stand within M2.b in any pad orientation, of 6411dac, which adds the sized FAP_X1 with its folded output inverter, and of b077c20 on branch access2, in which access points are held apart with both pads laid along Metal2 (reference manual, sections Placement and Routing). The first three runs were made in exports of 1339512, 3b8f605 and 6411dac, and their reports were written from the same files by ``python -m fuma.droute`` of b077c20. The counts of the 6454b58 and 3b8f605 runs equal those of the runs made earlier the same day, whose report counted Recheck markers with the violations. Each column is one sample: ``-or_seed 7`` does not change the placement, and the block places its cells in R0 and MX only (215 and 185 in the b077c20 run), so the flips MY and R180 are not routed.
+Every run below is ``make dense WORKERS=3`` on 2026-12-20, one after another on the same machine. The cells are those of 6454b58 (from the files of 1339512), of 3b8f605, in which the in-cell Metal2 stands below its track and no two pins' access points stand within M2.b in any pad orientation, of 6411dac, which adds the sized FAP_X1 with its folded output inverter, of b077c20 on branch access2, in which access points are held apart with both pads laid along Metal2 (reference manual, sections Placement and Routing), and of b0f85f1, whose BUF_X2 takes back its narrower output drains (the placements of one ordering ranked by their span). The last run was made with 4 workers in the project's tree. The first three runs were made in exports of 1339512, 3b8f605 and 6411dac, and their reports were written from the same files by ``python -m fuma.droute`` of b077c20. The counts of the 6454b58 and 3b8f605 runs equal those of the runs made earlier the same day, whose report counted Recheck markers with the violations. Each column is one sample: ``-or_seed 7`` does not change the placement, and the block places its cells in R0 and MX only (215 and 185 in the b077c20 run), so the flips MY and R180 are not routed.
 
 .. list-table::
    :header-rows: 1
@@ -377,33 +377,40 @@ Every run below is ``make dense WORKERS=3`` on 2026-12-20, one after another on 
      - 3b8f605 cells
      - 6411dac cells
      - b077c20 cells
+     - b0f85f1 cells
    * - FA_X1 and FAP_X1 sites
      - 21, 21
      - 22, 22
      - 22, 23
+     - 21, 23
      - 21, 23
    * - Placed utilisation
      - 91 %
      - 92 %
      - 93 %
      - 92 %
+     - 92 %
    * - Markers after each pass
      - 417, 141, 135, 6, 1, 1, 0
      - 147, 5, 4, 0
      - 114, 3, 1, 0
      - 135, 11, 5, 0
+     - 120, 9, 8, 0
    * - Violations after each pass
      - 355, 141, 135, 6, 1, 1, 0
      - 89, 5, 4, 0
      - 59, 3, 1, 0
      - 76, 11, 5, 0
+     - 70, 9, 8, 0
    * - Recheck markers after each pass
      - 62, then none
      - 58, then none
      - 55, then none
      - 59, then none
+     - 50, then none
    * - Passes
      - 7
+     - 4
      - 4
      - 4
      - 4
@@ -412,26 +419,31 @@ Every run below is ``make dense WORKERS=3`` on 2026-12-20, one after another on 
      - 20
      - 23
      - 18
+     - 12
    * - First-pass violations between two nets
      - 96
      - 20
      - 3
      - 9
+     - 15
    * - First-pass violations of one net alone
      - 196
      - 49
      - 33
      - 49
+     - 43
    * - Vertical resource, Metal2 against Metal4 (global route)
      - 2985 / 5075 = 0.588
      - 2964 / 5132 = 0.578
      - 2930 / 5151 = 0.569
      - 2952 / 5113 = 0.577
+     - 2945 / 5113 = 0.576
    * - ORFS flow up to the routed database
      - 198 s
      - 108 s
      - 119 s
      - 117 s
+     - 124 s
 
 First-pass violations by cell and pin, every group of 3 or more in any run:
 
@@ -543,7 +555,7 @@ The Recheck markers of the first pass lie near no pin, but for MAJ3_X1 C (3 of 6
 
 On the 6454b58 cells, the groups of MAJ3_X1 and MAJ3P_X1 are B and C, whose only access points stood 0.48 um apart on track 6, so that via pads laid across Metal2 came 0.19 um apart, and pads laid along Metal2 came 0.175 um from the in-cell Metal2 on track 5. FA_X1 and FAP_X1 pin A, at track 7 over the Metal2 on track 6, could take only a pad across Metal2. That pad stands 0.175 um from the 0.21 um pad of the router's Via2 one track above, a same-net spacing marker that took the router the most passes to clear.
 
-The b077c20 cells route in 4 passes, as those of 3b8f605 and 6411dac, and the aim of at most three passes is not reached. Against the 6411dac cells, which differ in the access rule and in rail contacts kept from landings, the first pass has 17 more violations and 5 fewer against the cells' own shapes. The FAP_X1 CO group of the b077c20 run is same-net spacing: the router puts a Via1 on CO's strap at x = 6.96 um, half-way between two grid lines, whose pad stands 0.035 to 0.04 um from the router's own Metal2 on the column of the chosen point, x = 7.20 um. In the 6411dac cell that strap stood at x = 6.755 um, under its chosen point at x = 6.72 um.
+The b077c20 and b0f85f1 cells route in 4 passes, as those of 3b8f605 and 6411dac, and the aim of at most three passes is not reached (``todo:PIN_ACCESS_PASSES``). In the b0f85f1 run only FAP_X1 CO (28) and MAJ3_X1 Y (5) reach 3 first-pass violations, and 14 smaller groups hold 19. Against the 6411dac cells, which differ in the access rule and in rail contacts kept from landings, the first pass has 17 more violations and 5 fewer against the cells' own shapes. The FAP_X1 CO group of the b077c20 run is same-net spacing: the router puts a Via1 on CO's strap at x = 6.96 um, half-way between two grid lines, whose pad stands 0.035 to 0.04 um from the router's own Metal2 on the column of the chosen point, x = 7.20 um. In the 6411dac cell that strap stood at x = 6.755 um, under its chosen point at x = 6.72 um.
 
 The router does not keep to the chosen points. Of the Via1s on cell pins in the final route, 1197 of 1453 stand on the chosen point in the 3b8f605 run, 1190 of 1458 in the 6411dac run and 1063 of 1463 in the b077c20 run. The others stand on grid points where the landing overhangs the pin (194, 203 and 341) or off the grid (62, 65 and 59), on other tracks of the pin's straps or on its other straps. The b077c20 cells keep the chosen points off the track just above a Metal2 trunk wherever a pin has such a point, and the router Via1 pads that stand exactly M2.b from the cells' Metal2 fell from 532 (3b8f605) and 547 (6411dac) to 393, of which 265 stand on chosen points of pins with no other choice (FA_X1 A and B, FAP_X1 A, B and CI) or none in a full set (MIN3_X1 A), and 128 on other points. In flipped rows the router lengthens such a pad by 0.01 um towards the trunk to reach M2.d. A trunk 0.045 um below its track would clear that. In a build of b077c20 with only that offset changed, which was not committed, FA_X1 kept 21 sites and the other cells their widths, but FAP_X1 found no routed ordering (no track left for CI), so the offset was not taken. These Via1 counts were made from the DEF of each run's routed database against the committed abstracts by a script that is not part of the project, and they are not in the report.
 
@@ -552,34 +564,31 @@ The trunk offset costs the router one Metal2 track beside each in-cell Metal2 tr
 Flow times
 ----------
 
-``make block`` and ``make compare`` ran with 3 workers (``NUM_CORES`` 3) on 2026-12-20, while other jobs shared the 8-core machine (a load average of about 10 at the start). Each time is the flow step alone, from the line ``RUN flow: N s`` that the target prints and writes to ``build/block/flow_time.txt`` or ``build/compare/RUN_flow.txt``.
+Each time is the flow step alone, from the line ``RUN flow: N s`` that the target prints and writes to ``build/block/flow_time.txt`` or ``build/compare/RUN_flow.txt``, in runs of 2026-12-20 on the 8-core machine while other jobs shared it. The later runs are ``make block`` and ``make compare`` with 4 workers on the cells of b0f85f1, the earlier ones the same targets with 3 workers on 2b43b64.
 
 .. list-table::
    :header-rows: 1
 
    * - Flow
-     - Commit
-     - Time (s)
+     - 2b43b64, 3 workers (s)
+     - b0f85f1, 4 workers (s)
    * - Fuma TMR (``make block``)
-     - 6454b58
-     - 139
-   * - Fuma TMR (``make block``)
-     - 2b43b64
      - 107
+     - 83
    * - Kit TMR, defaults
-     - 2b43b64
      - 85
+     - 75
    * - Kit single, defaults
-     - 2b43b64
      - 65
+     - 69
    * - Kit TMR, Fuma switches
-     - 2b43b64
      - 84
+     - 91
    * - Kit single, Fuma switches
-     - 2b43b64
      - 68
+     - 72
    * - Fuma single
-     - 2b43b64
      - 86
+     - 94
 
-The whole of ``make compare``, with its 20 reports, took 393 s, and the whole of ``make block`` on 2b43b64 128 s. In the 2-core run of ``.ci/run`` on a clean clone of d62c8d7 (under ``taskset -c 6,7``), the Fuma block's flow took 148 s (reference manual, section Run times).
+The 2-core times of the block flow in CI are in the reference manual, section Run times.
