@@ -13,7 +13,10 @@ KIT_ADDER := sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1
 WORKERS ?= $(shell nproc)
 TYPICAL := lib/fuma_typ_1p20V_25C.lib
 
-.PHONY: all venvs spice gds lef extract lib kit kit-tables block dense verilog views sizing sizing-check load-range test unit unit-rules signoff clean
+.PHONY: all venvs spice gds lef extract lib kit kit-tables reference block dense verilog views sizing sizing-check load-range test unit unit-rules signoff agreement clean
+
+# each step's start in the log, from which the manual's run times are taken
+STAMP = @echo "== $@ at $$(date +%T)"
 
 all: spice gds lef lib verilog
 
@@ -34,18 +37,23 @@ $(HDL21)/ready:
 
 # views, built under build/
 spice: $(HDL21)/ready
+	$(STAMP)
 	$(HDL21)/bin/python -m fuma.circuits build/spice $(SCHEMATICS)
 
 gds: $(VENV)/ready
+	$(STAMP)
 	$(PYTHON) -m fuma.draw --spice spice --out build/gds $(CELLS)
 
 lef: gds
+	$(STAMP)
 	$(PYTHON) -m fuma.views.lef --gds build/gds --spice spice --out build/lef $(CELLS)
 
 extract: lef
+	$(STAMP)
 	signoff extract signoff/fuma.toml $(CELLS) $(KIT_CELLS) $(KIT_ADDER)
 
 lib: extract
+	$(STAMP)
 	$(PYTHON) -m fuma.characterise --workers $(WORKERS) --lef build/lef --out build/lib $(CELLS)
 
 kit: extract
@@ -64,8 +72,37 @@ kit-tables: kit
 		done; \
 	done
 
+# the accuracy of the CI settings against tight ones at every corner, and of the longer step limit before them;
+# CI does not run it
+REFERENCE_CELLS := INV_X1 MAJ3_X1 FA_X1
+# name:options, the options joined by commas
+REFERENCE_RUNS := tight:--reference ci: steps200:--steps=200
+# bounds in % (median, worst) on the CI settings against the tight run, a table kind each
+ACCURACY := --bound delay=0.1,0.5 --bound slew=0.5,1 --bound energy=0.5,10 --bound capacitance=0.1,0.2
+
+reference: extract
+	$(STAMP)
+	mkdir -p build/reference
+	for spec in $(REFERENCE_RUNS); do \
+		name=$${spec%%:*}; options=$$(echo $${spec#*:} | tr , ' '); \
+		$(PYTHON) -m fuma.characterise --workers $(WORKERS) --lef build/lef $$options \
+			--out build/reference/$$name --work build/reference/$$name-work $(REFERENCE_CELLS) > build/reference/$$name.txt \
+			|| { cat build/reference/$$name.txt; exit 1; }; \
+		tail -1 build/reference/$$name.txt; \
+	done
+	for corner in $(CORNER_NAMES); do \
+		for name in ci steps200; do \
+			$(PYTHON) -m fuma.characterise.compare build/reference/tight/fuma_$$corner.lib build/reference/$$name/fuma_$$corner.lib \
+				--cells $(REFERENCE_CELLS) --title "$$name against tight at $$corner" --out build/reference/accuracy_$${name}_$$corner.rst \
+				|| exit 1; \
+		done; \
+		$(PYTHON) -m fuma.characterise.compare build/reference/tight/fuma_$$corner.lib build/reference/ci/fuma_$$corner.lib \
+			--cells $(REFERENCE_CELLS) $(ACCURACY) > /dev/null || exit 1; \
+	done
+
 # specify delays come from the committed typical Liberty
 verilog: $(VENV)/ready
+	$(STAMP)
 	$(PYTHON) -m fuma.views.verilog build/verilog --liberty $(TYPICAL)
 
 # copy fresh views over the committed ones; the drawing reads the committed schematics, so they are copied first,
@@ -95,14 +132,22 @@ sizing-check: extract $(HDL21)/ready
 	$(PYTHON) -m fuma.sizing --workers $(WORKERS) --sizes build/sizing/sized.toml --record build/sizing/sizing.rst \
 		--expect fuma/circuits/sized.toml MAJ3_X1 FA_X1
 
-test: unit kit block signoff
+# the kit cells' Liberty (make kit) is read by make kit-tables and the comparison documents alone, so CI leaves it out
+test: unit block signoff agreement
 
-# the tests shared among WORKERS processes
+# the tests shared among WORKERS processes, the users of a module fixture on one worker (tests/conftest.py)
 unit: all
-	$(PYTHON) -m pytest -q -n $(WORKERS) tests
+	$(STAMP)
+	$(PYTHON) -m pytest -q -n $(WORKERS) --dist loadgroup tests
 
 signoff: all
+	$(STAMP)
 	signoff run signoff/fuma.toml
+
+# the Liberty tables against the sign-off re-simulation of the run just made
+agreement: $(VENV)/ready
+	$(STAMP)
+	$(PYTHON) -m fuma.characterise.agreement build/signoff/fuma/report.json --median-max 0.1 --worst-max 1
 
 clean:
 	rm -rf build
@@ -130,6 +175,7 @@ define sta_reports
 endef
 
 block: gds lef
+	$(STAMP)
 	@[ -n "$(FLOW_HOME)" ] && [ -f "$(FLOW_HOME)/Makefile" ] || { echo "block: FLOW_HOME does not name the OpenROAD flow scripts"; exit 1; }
 	@command -v openroad >/dev/null && command -v yosys >/dev/null || { echo "block: openroad and yosys must be on PATH"; exit 1; }
 	rm -rf $(BLOCK_WORK)

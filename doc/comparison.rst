@@ -548,9 +548,9 @@ MAJ3P_X1 is the better choice up to 10 fF of added load and not from 15 fF on. I
 Characteriser against the kit's tables
 --------------------------------------
 
-The kit cells of the comparison are characterised by the project's own code on their ``signoff extract`` netlists (``make kit``), so that both sides of every table come from one method. ``make kit-tables`` compares those tables point by point with the kit's published Liberty of the same corner, revision 0.1.4 in the kit's ``libs.ref``, with ``python -m fuma.characterise.compare``. A difference is the project's figure over the kit's less one, in per cent of the kit's value, and never less than 1 % of the largest value of that table, so that an energy near zero does not read as a large error. Internal energy is compared as rise plus fall at each point, because the kit's Liberty shares a transition's internal energy between its two edges (sg13g2_inv_1 at a slew of 0.33 ns and 65 fF: 1.69 fJ on rise and 1.72 fJ on fall, against 3.89 and -0.29 fJ in the project's table). Each cell is tabled on the load axis of its drive, so sg13g2_buf_2 runs to 0.6 pF as in the kit.
+The kit cells of the comparison are characterised by the project's own code on their ``signoff extract`` netlists (``make kit``), so that both sides of every table come from one method. ``make kit-tables`` compares those tables point by point with the kit's published Liberty of the same corner, revision 0.1.4 in the kit's ``libs.ref``, with ``python -m fuma.characterise.compare``. A difference is the project's figure over the kit's less one, in per cent of the kit's value, and never less than 1 % of the largest value of that table, so that an energy near zero does not read as a large error. Internal energy is compared as rise plus fall at each point, because the kit's Liberty shares a transition's internal energy between its two edges (sg13g2_inv_1 at a slew of 0.33 ns and 65 fF: 1.69 fJ on rise and 1.72 fJ on fall, against 4.05 and -0.18 fJ in the project's table). Each cell is tabled on the load axis of its drive, so sg13g2_buf_2 runs to 0.6 pF as in the kit.
 
-The figures are from ``make kit-tables WORKERS=4`` on commit 566d360, 2026-12-20, each the median of the absolute differences and, after the slash, the difference of largest magnitude, in per cent, at the typical, slow and fast corners.
+The figures are from ``make kit-tables WORKERS=6`` on 2026-12-21 with the characteriser of the CI-time repair (reference manual, section Characterisation), each the median of the absolute differences and, after the slash, the difference of largest magnitude, in per cent, at the typical, slow and fast corners.
 
 .. list-table::
    :header-rows: 1
@@ -562,19 +562,19 @@ The figures are from ``make kit-tables WORKERS=4`` on commit 566d360, 2026-12-20
      - Fast
    * - sg13g2_inv_1
      - delay
-     - 4.9 / -12.7
+     - 4.8 / -12.6
      - 4.4 / -12.3
      - 4.1 / -11.7
    * -
      - slew
-     - 5.3 / -18.2
-     - 2.9 / -19.3
+     - 5.2 / -18.1
+     - 2.6 / -18.9
      - 4.9 / -16.3
    * -
      - energy
-     - 7.0 / +36.1
-     - 5.8 / +42.2
-     - 4.9 / +28.5
+     - 7.9 / +44.8
+     - 6.8 / +50.7
+     - 7.3 / +56.1
    * -
      - capacitance
      - 7.9 / +9.9
@@ -582,63 +582,63 @@ The figures are from ``make kit-tables WORKERS=4`` on commit 566d360, 2026-12-20
      - 5.3 / +6.8
    * - sg13g2_buf_2
      - delay
-     - 2.3 / -8.9
-     - 2.0 / -10.7
+     - 2.2 / -8.9
+     - 1.9 / -10.6
      - 2.4 / -11.3
    * -
      - slew
-     - 0.9 / -14.3
-     - 0.5 / -14.9
-     - 1.5 / -9.3
+     - 0.9 / -14.5
+     - 0.4 / -14.8
+     - 1.4 / -9.2
    * -
      - energy
-     - 1.6 / -3.9
-     - 1.2 / +12.4
-     - 3.2 / +5.6
+     - 2.3 / +14.9
+     - 1.7 / +16.9
+     - 3.1 / +14.0
    * -
      - capacitance
      - 15.8 / +17.8
-     - 19.5 / +21.9
+     - 19.4 / +21.8
      - 11.4 / +12.7
    * - sg13g2_nand2_1
      - delay
      - 4.0 / +11.8
-     - 3.8 / -9.7
-     - 3.7 / -25.5
+     - 3.7 / -9.7
+     - 3.6 / -25.6
    * -
      - slew
-     - 3.5 / -14.3
-     - 2.2 / -15.0
-     - 4.1 / -13.1
+     - 3.3 / -14.2
+     - 2.1 / -14.4
+     - 4.1 / -13.0
    * -
      - energy
-     - 7.4 / +51.2
-     - 8.8 / +55.1
-     - 6.8 / +48.0
+     - 9.9 / +58.6
+     - 10.4 / +57.6
+     - 7.9 / +54.4
    * -
      - capacitance
      - 10.6 / +16.3
-     - 12.6 / +19.4
+     - 12.7 / +19.4
      - 8.4 / +12.4
    * - sg13g2_o21ai_1
      - delay
      - 3.6 / +43.8
-     - 3.3 / +35.7
-     - 3.8 / +43.4
+     - 3.2 / +35.6
+     - 3.7 / +43.3
    * -
      - slew
-     - 2.6 / +36.1
-     - 1.6 / +37.4
-     - 3.1 / +38.1
+     - 2.5 / +36.1
+     - 1.6 / +37.3
+     - 2.9 / +38.3
    * -
      - energy
-     - 7.6 / +92.8
-     - 6.9 / +96.0
-     - 6.4 / +81.0
+     - 7.8 / +99.8
+     - 7.3 / +98.2
+     - 7.0 / +98.6
    * -
      - capacitance
      - 6.8 / +16.7
-     - 8.9 / +18.9
+     - 8.8 / +18.9
      - 6.5 / +13.8
 
 The medians lie within 5.3 % for delay and slew, as for the kit's other cells, and the largest differences sit at the corners of the grids, where the slowest input slew meets the smallest load. The kit writes the arc from B1 of sg13g2_o21ai_1 once for each state of A1 and A2 that sensitises it and once without a condition. The project writes the unconditional group alone, with the slowest state at every point, so the five conditional groups are left out of the comparison, and the unconditional group, whose state the kit does not name, gives the largest differences (+36 to +44 % in delay). The input capacitances of the extracted cells lie 5 to 22 % above the kit's.

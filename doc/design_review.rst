@@ -34,7 +34,7 @@ Architecture review
      - high
      - Characterisation on 2 cores would take about 20 CPU-minutes for release 1 with one transient a process.
      - All cores as workers, one ngspice process for all grid points of an arc, each release's 2-core time stated.
-     - ``.ci/run`` prints each step's time, and the characteriser prints its own (one ngspice process for each arc and corner). The release 1 times on 8 and 2 cores are in the reference manual (Run times).
+     - ``.ci/run`` prints each step's time, and the characteriser prints its own (one ngspice process for each input and corner, with its transients and Newton iterations). The release 1 times on 8 and 2 cores are in the reference manual (Run times).
    * - R5
      - high
      - A C-element is symmetric, so the filter bench cannot see the TFILT input swap written into both views.
@@ -538,3 +538,65 @@ The first repair of F5 (in-cell Metal2 off its track, and access points apart in
      - Routed block, section Dense block; open as ``todo:DENSE_SAMPLES``.
 
 Checked and found sound by the reviewer: the LEF's Metal2 obstructions equal to the drawn Metal2 in all ten cells, the trunks' geometry and the 5 nm grid, drc, lvs, lef and abutment of the change, the committed LEFs equal to a fresh build, pins of abutting cells at least 0.96 um apart across any edge, and every figure of the first Dense block section reproduced from the runs. Not checked by the reviewer: the TMR block, the other checks of ``signoff run``, MY and R180 placements in a routed block, and Via2s stacked on neighbouring points on one track, which would stand 0.19 um apart on Metal3 (``todo:METAL3_STACKED``).
+
+Review of the characterisation change
+-------------------------------------
+
+The characteriser of the CI-time repair (one ngspice process for each input instead of each arc, every output at the table's load, the load's charge measured, a step limit of a twentieth of the run, screening of side states, and ``make agreement``) was given with the requirements to a fresh reviewer. The reviewer read the change, counted the Newton iterations of old and new decks of FA_X1, ran MAJ3_X1, MAJ3P_X1 and MIN3_X1 at every corner with every state at every point and with 1000 steps, and simulated FA_X1 with the carry at 1 fF and at the table's load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 25 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Repair
+     - Covered by
+   * - T1
+     - high
+     - A transient of FA_X1 costs 1.27 times fewer Newton iterations than before (393,043 against 308,893 for the 400 transients of input A at the typical corner), not six times. The truncation tolerance, not the step limit, sets the steps, and the operating point takes 14 % of the iterations.
+     - Measured and stated. The tolerances are those with which the tables agree with the sign-off re-simulation, and a looser one leaves that agreement (section Solver settings and accuracy of the reference manual).
+     - Reference manual, sections Solver settings and accuracy and Run times; open as ``todo:TRANSIENT_COST``.
+   * - T2
+     - medium
+     - Screening chose a side state that led by 0.05 to 0.6 % at the nine screened points and missed the slowest state elsewhere at the slow and fast corners: MAJ3_X1 B to Y fall at the fast corner, 96.6 ps and 1 fF, by 0.86 %, and a slew of MAJ3P_X1 by 2.0 %, for 8 % of the library's iterations.
+     - Screening is gone. Every side state runs at every point.
+     - ``tests/test_characterise.py`` (``test_pin_runs_every_state_at_every_point_in_one_deck``); ``make reference``.
+   * - T3
+     - medium
+     - ``make agreement`` read a slew inside the range of several side states as 0 %, and 82 of 285 slew items did, so wrong-state slews pulled the median down.
+     - Such slews count in the worst alone and are counted apart; the median is taken over the items of one side state.
+     - ``tests/test_agreement.py``.
+   * - T4
+     - medium
+     - The sign-off re-simulation runs with the CI settings, so the agreement measures consistency and not accuracy. Against 1000 steps, INV_X1's delays have a median difference of 0.11 to 0.12 % at the slow and fast corners.
+     - ``make reference`` runs at all three corners, and its accuracy table stands beside the agreement in the reference manual.
+     - ``make reference``; reference manual, section Solver settings and accuracy.
+   * - T5
+     - medium
+     - Where the sum and the carry of FA_X1 toggle together, each output's internal power held the whole event, so a tool that adds the outputs counted about 70 fJ for an event of about 35 fJ.
+     - The event's internal energy is shared evenly among the outputs that toggle. The sign-off energy check passes it.
+     - ``tests/test_characterise.py`` (``test_internal_energy_takes_the_measured_load_charge``, ``test_arc_tables_of_two_outputs_read_their_own_fields``); ``signoff run``.
+   * - T6
+     - medium
+     - With the carry at the table's load, FA_X1's sum delay is 1.5 to 1.7 % shorter than with the carry at 1 fF (A rising with B high and CI low, 18.6 ps and 64.8 fF: 370.7 against 376.2 ps), so the tables are optimistic where the carry drives less than the sum, as in a ripple adder.
+     - Stated in the reference manual. Equal loads are kept, because the sign-off re-simulation loads every output alike.
+     - Reference manual, section Characterisation.
+   * - T7
+     - low
+     - Every transient starts from its operating point, where a floating stack node holds its leakage level. At the slow corner MAJ3_X1 A falling with B high and C low is 2.6 % slower after a sequence that leaves the node low (197.92 against 192.95 ps), 0.34 % past the slowest state's table value.
+     - Not repaired. The sign-off re-simulation starts from the operating point too.
+     - Open as ``todo:STACK_HISTORY``.
+   * - T8
+     - medium
+     - The input-pin structure cannot characterise a flip-flop: a latch's operating point sets no stored state, D has no combinational arc, states where no output toggles carry no clock power, setup and hold need bisection on the kit's 4 by 4 grid, and the agreement reads no constraint.
+     - For the sequential characteriser of release 3.
+     - Open as ``todo:SEQ_CONSTRAINTS``.
+   * - T9
+     - low
+     - The energy of a unate arc follows the state that is slowest in delay, so where two states' delays are within a hair it can jump by several per cent (MIN3_X1 B to Y at the slow corner, point [5][6]: 8.06 fJ against 8.73 fJ with 1000 steps).
+     - Not repaired. The kit's unconditional groups also take one state's tables, and the sign-off energy check allows a factor of 1.35.
+     - ``make reference``, energy rows.
+
+Checked and found sound by the reviewer: the cost order of the tasks (1,068 s on 2 workers against 2,135 s of tasks, as an order by measured times gives), the 0 V source in series with each load (a median delay change of 0.002 % and 1.9 % more iterations), the carry tables taken from the sum's transients, the leakage taken before the edge, and the agreement's refusal of failed or unread items. Not checked by the reviewer: FA_X1 and FAP_X1 against the reference at the slow and fast corners, the carry's delay against the sum's load, history in MIN3_X1, MAJ3P_X1 and FA_X1, other seeds of the sign-off's points, ``make kit`` and the CI's wall time.

@@ -85,9 +85,9 @@ The LEF abstract gives the size on ``FumaSite``, the rails as VDD and VSS with `
 Characterisation
 ----------------
 
-``python -m fuma.characterise CELL...`` writes ``PREFIX_CORNER.lib`` for each corner of the locked limits file from the netlists that ``signoff extract`` writes to ``build/extracted/``. ``make lib`` runs it on the library into ``build/lib/``, and ``make views`` copies the result to ``lib/``. ``make kit`` runs the same code on sg13g2_inv_1, sg13g2_buf_2, sg13g2_nand2_1 and sg13g2_o21ai_1 into ``build/kit/``.
+``python -m fuma.characterise CELL...`` writes ``PREFIX_CORNER.lib`` for each corner of the locked limits file from the netlists that ``signoff extract`` writes to ``build/extracted/``. ``make lib`` runs it on the library into ``build/lib/``, and ``make views`` copies the result to ``lib/``. ``make kit`` runs the same code on sg13g2_inv_1, sg13g2_buf_2, sg13g2_nand2_1 and sg13g2_o21ai_1 into ``build/kit/``, for the comparison documents alone.
 
-Each arc at each corner is one ngspice process (one thread) in its own run folder, and holds every grid point, side state and edge of the arc, together with the related pin's capacitance runs. The leakage of each cell at each corner is a second process. Processes run in a pool whose size defaults to the machine's cores (``WORKERS`` in the Makefile), the arcs with the most side states first, so that the long arcs of the adders do not run alone at the end.
+Each input of each cell at each corner is one ngspice process (one thread) in its own run folder. It holds every side state of that input in which an output toggles, both input edges and every grid point, with the input's capacitance runs. Each transient starts from its own operating point and measures every output that toggles, so the carry tables of FA_X1 come from the transients of its sum. The leakage of each cell at each corner is one more process. Processes run in a pool whose size defaults to the machine's cores (``WORKERS`` in the Makefile), the costliest first, by the input's side states times the cell's transistors, so that the adders' inputs do not run alone at the end.
 
 .. list-table::
    :header-rows: 1
@@ -95,19 +95,146 @@ Each arc at each corner is one ngspice process (one thread) in its own run folde
    * - Figure
      - Method
    * - Delay and slew tables
-     - 7 by 7 on the kit's grids: slew 0.0186 to 2.5074 ns, and load from 0.001 pF to 0.3 pF times the cell's drive, as the kit tables its cells of each drive (BUF_X2 and sg13g2_buf_2 to 0.6 pF, with the output's ``max_capacitance`` there). 50 % delay thresholds and 20 to 80 % slew thresholds. The input is a straight ramp whose 20 to 80 % time is the table's slew, from an ideal source, and the load a capacitor.
+     - 7 by 7 on the kit's grids: slew 0.0186 to 2.5074 ns, and load from 0.001 pF to 0.3 pF times the cell's drive, as the kit tables its cells of each drive (BUF_X2 and sg13g2_buf_2 to 0.6 pF, with the output's ``max_capacitance`` there). 50 % delay thresholds and 20 to 80 % slew thresholds. The input is a straight ramp whose 20 to 80 % time is the table's slew, from an ideal source. Every output carries a capacitor of the table's load, as in the sign-off re-simulation.
    * - Side states
-     - Every side state that sensitises the arc is simulated once. A unate arc is written as one timing group whose every point holds the slowest state, with the slew and energy of that state. A binate arc (S of FA_X1 in each input) is written as the kit's Liberty writes sg13g2_xor2_1: one timing group and one internal_power group for each state, with its ``when``, ``sdf_cond`` and its own sense, and one unconditional ``non_unate`` group built from the states' results, the slowest state at every point.
+     - A unate arc is written as one timing group whose every point holds the slowest state, with the slew and energy of that state. A binate arc (S of FA_X1 in each input) is written as the kit's Liberty writes sg13g2_xor2_1: one timing group and one internal_power group for each state, with its ``when``, ``sdf_cond`` and its own sense, and one unconditional ``non_unate`` group built from the states' results, the slowest state at every point. Every state of a binate arc or of an arc with one state runs at every point.
+   * - Screening
+     - A unate arc with more than one side state (each input of MIN3_X1, MAJ3_X1 and MAJ3P_X1) runs every state first at the corners and the middle of the grid, slew and load indices 0, 3 and 6. The state that is slowest at all nine points of an output edge then runs alone at the other 40, and where the nine points disagree every state runs at every point.
    * - Internal energy
-     - Supply charge times VDD over the run, less the leakage over the same time, less the load's C VDD\ :sup:`2` on the rising output edge, in pJ.
+     - Supply charge times VDD over the run, less the leakage over the same time, less VDD times the charge that each rising output's load took, in pJ. Each load sits behind a 0 V source of its own, so its charge is integrated on the same time steps as the supply's. Where the sum and the carry of FA_X1 toggle in one event, each output's group holds the whole energy of the event, as the sign-off energy check reads it, so a power tool that adds both counts that energy twice.
    * - Pin capacitance
-     - Charge from the pin's source over the swing, on a 50 ps edge into a 1 fF load, averaged over the sensitising states.
+     - Charge from the pin's source over the swing, on a 50 ps edge into a 1 fF load on every output, averaged over the pin's side states.
    * - Leakage
      - Supply power at the operating point of every input vector, as ``leakage_power`` with its ``when``, and their mean as ``cell_leakage_power``.
 
 Verilog specify delays are the middle point of the committed typical tables (slew 0.3294 ns, and load 0.0648 pF for an X1 cell), so a rebuilt Verilog model follows the committed Liberty and never a fresh run's noise. A binate arc gets one conditional path for each state and ``ifnone`` paths with the unconditional table's delay, as in the kit's models. Icarus Verilog 13 ignores ``ifnone`` on an edge-sensitive path with a warning, for the kit's models too, and the conditional paths cover every state.
 
-The transient runs take at least 200 time steps each. In a run of MAJ3_X1 and INV_X1 at the slow corner on 2026-12-19 against 400 steps, 50 and 100 steps left the delays and slews within 0.8 % but moved the internal energy of the first slew row by up to 8 %, because the energy is the difference of two larger charges, while 200 steps kept it within 0.8 %.
+Solver settings and accuracy
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Transients run with ``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``, and the longest time step of a run is its length over 20. The run is 0.1 ns of flat input, the ramp, and 1 ns plus 60 ns for each pF of load. ``make agreement`` holds the tables to the sign-off re-simulation of the same CI run: the difference of every delay and slew item of the arcs check, at a median of 0.1 % or less and a worst of 1 %. A delay re-simulated in several side states is held to the slowest, and a slew to the nearest end of the states' range.
+
+``make reference`` characterises INV_X1, MAJ3_X1 and FA_X1 at every corner with tight settings (``--reference``: ``reltol=1e-4 chgtol=1e-17`` and at least 1000 time steps a run), with the CI settings, and with the CI settings and at least 200 steps a run, the step limit before them. ``python -m fuma.characterise.compare`` gives each run's difference from the tight one, by table kind, with energy compared as rise plus fall, and the run fails unless the CI settings stay within the bounds of ``ACCURACY`` in the Makefile.
+
+The CI settings against the tight run, from ``make reference WORKERS=6`` on 2026-12-21 (median and, after the slash, worst difference in per cent):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Delay
+     - Slew
+     - Energy
+     - Capacitance
+   * - INV_X1
+     - typical
+     - 0.090 / -0.331
+     - 0.505 / +0.895
+     - 0.123 / +1.589
+     - 0.036 / -0.057
+   * - INV_X1
+     - slow
+     - 0.105 / -0.370
+     - 0.475 / +0.861
+     - 0.084 / +1.086
+     - 0.053 / -0.064
+   * - INV_X1
+     - fast
+     - 0.097 / -0.295
+     - 0.532 / +0.802
+     - 0.245 / +1.146
+     - 0.029 / -0.030
+   * - MAJ3_X1
+     - typical
+     - 0.038 / -0.104
+     - 0.347 / +0.731
+     - 0.079 / -3.070
+     - 0.033 / -0.041
+   * - MAJ3_X1
+     - slow
+     - 0.040 / +0.119
+     - 0.293 / +0.857
+     - 0.082 / -3.133
+     - 0.035 / -0.050
+   * - MAJ3_X1
+     - fast
+     - 0.038 / +0.115
+     - 0.379 / +0.766
+     - 0.078 / +0.248
+     - 0.030 / -0.045
+   * - FA_X1
+     - typical
+     - 0.035 / -0.138
+     - 0.311 / +0.844
+     - 0.031 / -5.607
+     - 0.011 / -0.013
+   * - FA_X1
+     - slow
+     - 0.037 / -0.117
+     - 0.294 / +0.830
+     - 0.037 / -3.446
+     - 0.013 / -0.022
+   * - FA_X1
+     - fast
+     - 0.034 / -0.134
+     - 0.310 / +0.856
+     - 0.029 / -2.747
+     - 0.008 / -0.015
+
+The bounds of ``ACCURACY`` hold the three cells together at each corner to a median of 0.1 % and a worst of 0.5 % in delay, 0.5 % and 1 % in slew, 0.5 % and 10 % in energy, and 0.1 % and 0.2 % in capacitance. The CI delays come out short of the tight ones and the largest slew differences are long. INV_X1, the fastest cell, has the largest median delay difference. The largest energy differences sit in the carry of FA_X1 at a slew of 0.0966 ns and heavy loads, where the carry's two side states are within 0.1 % in delay and the table takes the energy of whichever is slower (T9 of the review of the characterisation change). Against the sign-off re-simulation, ``make agreement`` gave a median of 0.000 % and a worst of 0.139 % in delay, and 0.035 % and 0.343 % in slew (``signoff run`` of the library characterised on 2026-12-21 with ``make lib WORKERS=6``), with 125 slew items re-simulated in several side states, 82 of them inside their states' range. The sign-off prints its figures to four digits, so most delay items read exactly 0 %.
+
+Where the sum and carry of FA_X1 share a load, the sum's delay is 1.5 to 1.7 % shorter than with the carry at 1 fF (T6 of the same review), so its tables are that much optimistic where the carry drives less than the sum.
+
+Each lever was measured on its own before it was kept. Costs are Newton iterations, which a run repeats whatever the machine's load, and the time of the tasks, which on this machine varied by 30 % in a day.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Measured
+     - Kept
+   * - One process for each input, every output measured in each transient
+     - FA_X1's carry tables come from its sum's transients: 13,200 transients for the library at three corners against 16,800
+     - yes
+   * - Every output at the table's load
+     - FA_X1 and FAP_X1 sum delays move by up to 4 %, and the worst delay difference from the sign-off re-simulation falls from 4.06 % to 0.14 %
+     - yes
+   * - Longest time step of a twentieth of the run, not a two-hundredth
+     - 4.03 million iterations for INV_X1, MAJ3_X1 and FA_X1 at three corners against 5.35 million, 966 against 1327 s of tasks; accuracy in the table above against a median of 0.024 to 0.036 % and a worst of 0.18 to 0.25 % in delay with the shorter step
+     - yes
+   * - The load's charge measured behind a 0 V source
+     - INV_X1's energy against the reference at the typical corner: a median of 0.29 % and a worst of 1.6 %, against 3.0 % and 17 % with C VDD\ :sup:`2` subtracted; 1.9 % more iterations
+     - yes
+   * - Screening the side states of a unate arc at nine points
+     - 8 % of the library's iterations, and a wrong state at points off the screen at the slow and fast corners (T2)
+     - no
+   * - Both input edges in one transient
+     - about a fifth fewer iterations on FA_X1's input A, but the second edge starts from the first edge's history, and the sum's delays move by up to 6 % from those of a start at the operating point, which the sign-off re-simulation makes
+     - no
+   * - Seven loads on seven copies of the cell in one transient
+     - 1.13 to 1.30 times the time of seven transients (MAJ3_X1 input A, one side state, rising input, seven slews, two runs on one core), because each iteration evaluates every copy
+     - no
+   * - ``trtol`` 1 or 7
+     - 35 to 60 % fewer iterations on MAJ3_X1 input A, slews 1.2 to 6.6 % off the reference in median, and tables that leave the sign-off re-simulation, which runs with the CI tolerances
+     - no
+   * - ``method=trap``
+     - 21 % fewer iterations on MAJ3_X1 at equal accuracy against the reference, and a median slew difference of 0.085 % from a run with the sign-off re-simulation's options, close to the 0.1 % bar
+     - no
+   * - A shorter tail, 0.3 ns plus 20 ns a pF
+     - 4 % fewer to 2 % more iterations, because the step follows the run's length
+     - no
+   * - Fewer processes
+     - loading the models takes 0.3 s a process, against 2 s of transients for INV_X1's input and about 90 s for each input of FA_X1
+     - no change
+   * - Costliest task first, by side states times transistors
+     - on 2 workers the same finish as an order by the measured task times (review of the characterisation change)
+     - yes
+   * - ``make kit`` out of ``make test``
+     - nothing in CI reads the kit cells' Liberty; 60 to 65 s on 2 cores
+     - yes
+
+All together, the library at three corners takes 8.96 million iterations, against 15.84 million for the earlier characteriser's decks run again with an iteration count: 1.77 times fewer in all and 1.39 times fewer a transient. That is short of the six times that release 3 needs, because the solver's truncation tolerance sets the step in the ramp and the transition, and it is the tolerance with which the tables agree with the sign-off re-simulation (``todo:TRANSIENT_COST``). FA_X1 and FAP_X1 take 63 % of the iterations.
 
 Sizing
 ------

@@ -8,19 +8,19 @@ from pathlib import Path
 
 import pytest
 
-from fuma.characterise.__main__ import characterise, corners, longest_first, main
+from fuma.characterise.__main__ import characterise, corners, cost, longest_first, main
 from fuma.characterise.cells import LIBRARY, Arc, Cell, CellError, cell
 from fuma.characterise.leakage import characterise_leakage
 from fuma.characterise.liberty import cell_group
 from fuma.characterise.spice import Corner, SimulationError, model_lines, records, run
-from fuma.characterise.timing import (FIELDS, LOADS, SLEWS, START, TAIL_NS, TAIL_NS_PER_PF, ArcTables, StateTables, TableError,
-                                      arc_deck, characterise_arc, check_grid, drive_loads, pick_slowest, ramp, tables)
+from fuma.characterise.timing import (CI, LOADS, SLEWS, ArcTables, Cost, PinState, Settings, StateTables, TableError,
+                                      arc_tables, characterise_pin, check_grid, drive_loads,
+                                      measured, pick_slowest, pin_deck, pin_states, run_length, simulate)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 EXTRACTED = ROOT / "build" / "extracted"
 TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25)
-ARC = Arc("A", "Y", "negative_unate", ((),))
 
 # switch inverter: on resistance in ohm, one grid point in ns and pF
 RESISTANCE = 10e3
@@ -28,9 +28,17 @@ SLEW, LOAD = 0.0186, 0.108
 TIME_CONSTANT = RESISTANCE * LOAD * 1e-12 * 1e9
 CHARGE_ENERGY = LOAD * 1e-12 * TYPICAL.vdd ** 2
 
+INVERTING = ("!A", lambda v: not v["A"])
 
-def inverter(name):
-    return Cell(name, ["A", "Y", "VDD", "VSS"], ["A"], ["Y"])
+
+def hand_cell(patch, name, inputs, functions):
+    """A cell of a test netlist, entered in the characteriser's table for as long as the patch lasts."""
+    patch.setitem(LIBRARY, name, (inputs, functions))
+    return cell(name, inputs + list(functions) + ["VDD", "VSS"], 0.0)
+
+
+def inverter(patch, name, outputs=("Y",)):
+    return hand_cell(patch, name, ["A"], {pin: INVERTING for pin in outputs})
 
 
 # table limits
@@ -88,12 +96,57 @@ def test_grid_of_a_drive_ends_at_its_load():
         check_grid(SLEWS, KIT_X2_LOADS, 1)
 
 
-def test_arc_deck_takes_the_loads_of_the_drive(tmp_path):
+def test_pin_deck_takes_the_loads_of_the_drive(tmp_path):
     buffer = cell("BUF_X2", ["A", "X", "VDD", "VSS"], 14.5152)
-    arc, = buffer.arcs()
-    deck, _ = arc_deck(buffer, arc, TYPICAL, tmp_path / "BUF_X2.spice")
+    deck, fields = pin_deck(buffer, "A", TYPICAL, tmp_path / "BUF_X2.spice", [(0, 1, 0, 6)])
+    assert fields == {"t.0.1.0.6": 8}
     assert "alter cload_x = 6e-13" in deck
     assert "alter cload_x = 3e-13" not in deck
+
+
+@pytest.mark.parametrize("steps", [CI.steps, 1000])
+def test_pin_deck_longest_step_is_the_run_over_steps(tmp_path, steps):
+    buffer = cell("BUF_X2", ["A", "X", "VDD", "VSS"], 14.5152)
+    deck, _ = pin_deck(buffer, "A", TYPICAL, tmp_path / "BUF_X2.spice", [(0, 1, 2, 4)], steps=steps)
+    step, stop, start, longest = (float(word) for word in re.search(r"(?m)^tran (.*)$", deck).group(1).split())
+    end = run_length(SLEWS[2], KIT_X2_LOADS[4])
+    assert (stop, start) == (pytest.approx(end * 1e-9, rel=1e-5), 0)
+    assert longest == pytest.approx(end / steps * 1e-9, rel=1e-5)
+    assert step == pytest.approx(end / max(200, steps) * 1e-9, rel=1e-5)
+
+
+def test_arc_tables_of_an_x2_cell_default_to_its_axis():
+    buffer = cell("BUF_X2", ["A", "X", "VDD", "VSS"], 14.5152)
+    arc, = buffer.arcs()
+    results = {}
+    for edge in (1, 0):
+        for i in range(len(SLEWS)):
+            for j in range(len(LOADS)):
+                results[f"t.0.{edge}.{i}.{j}"] = [0.1, 0.0, 0.0, 0.0, 0.3, 0.35, 0.45, (1 if edge else -1) * KIT_X2_LOADS[j] * 1e-12 * TYPICAL.vdd]
+        results[f"c.0.{edge}"] = [0.0] * 8
+    found = arc_tables(buffer, arc, TYPICAL, results)
+    assert found.loads == KIT_X2_LOADS
+    # the rising output's energy is less the CV2 of the X2 axis's last load, 0.6 pF
+    assert found.energy[1, 0, 6] == pytest.approx(-0.6e-12 * TYPICAL.vdd ** 2, rel=1e-9, abs=0)
+
+
+def test_internal_energy_takes_the_measured_load_charge(monkeypatch):
+    # the supply gives 5e-14 C beyond leakage, only the rising output's measured load charge is taken from it (S's,
+    # an odd -7e-14 C to tell it apart, at a falling input, CO's 4e-14 C at a rising one, never C VDD), and the rest
+    # is shared between the two outputs that toggle
+    adder = cell("FA_X1", FA_PORTS, 0.0)
+    states = pin_states(adder, "A")
+    values = [0.1, 0.0, -5e-14, 0.0, 0.3, 0.25, 0.35, -7e-14, 0.4, 0.3, 0.5, 4e-14]
+    delay, _, energy = measured(states, 1, 0, "S", values, LOAD, 1.0, TYPICAL.vdd)
+    assert states[1].level("S", 0) == 1 and states[1].level("CO", 0) == 0
+    assert delay == pytest.approx(0.2)
+    assert energy == pytest.approx(TYPICAL.vdd * (5e-14 - (-7e-14)) / 2, rel=1e-9, abs=0)
+    _, _, energy = measured(states, 1, 1, "S", values, LOAD, 1.0, TYPICAL.vdd)
+    assert energy == pytest.approx(TYPICAL.vdd * (5e-14 - 4e-14) / 2, rel=1e-9, abs=0)
+    # where the sum toggles alone, it holds the whole energy
+    _, _, energy = measured(states, 0, 1, "S", values[:8], LOAD, 1.0, TYPICAL.vdd)
+    assert states[0].toggles == (("S", 1),)
+    assert energy == pytest.approx(TYPICAL.vdd * (5e-14 - (-7e-14)), rel=1e-9, abs=0)
 
 
 # slowest side state
@@ -111,34 +164,49 @@ def test_pick_slowest_rejects_empty():
         pick_slowest([])
 
 
-SIDE_ARC = Arc("A", "Y", "negative_unate", ((("B", 0),), (("B", 1),)))
 SIDE_SLEWS = (0.0186, 0.0966)
 SIDE_LOADS = (0.001, 0.0234, 0.039)
 SIDE_LEAKAGE = -1e-6
+
+
+def side_cell(patch):
+    """Y follows A inverted whatever B is, so A has a unate arc of two side states."""
+    return hand_cell(patch, "SIDE", ["A", "B"], {"Y": INVERTING})
 
 
 def slower_state(edge, i, j):
     return (edge + i + j) % 2
 
 
-def side_results():
-    """Each state has its own slew and supply charge, so a table entry shows which state it came from."""
+def pin_results(the_cell, delay, slews=SIDE_SLEWS, loads=SIDE_LOADS):
+    """Every run of input A, in ns and C, with delay(k, output, output edge, i, j). Pin state k has its own slew
+    0.05 (k + 1) and supply charge (k + 1) 1e-13 beyond leakage, so a table entry shows which state it came from."""
     results = {}
-    length = {(i, j): START + ramp(slew) + TAIL_NS + TAIL_NS_PER_PF * load
-              for i, slew in enumerate(SIDE_SLEWS) for j, load in enumerate(SIDE_LOADS)}
-    for s in (0, 1):
-        for edge in (1, 0):
-            for i in range(len(SIDE_SLEWS)):
-                for j in range(len(SIDE_LOADS)):
-                    delay = 0.2 if slower_state(edge, i, j) == s else 0.1
-                    results[f"t.{s}.{edge}.{i}.{j}"] = [0.1, 0.1 + delay, 0.15, 0.15 + 0.05 * (s + 1), SIDE_LEAKAGE,
-                                                      -(s + 1) * 1e-13 + SIDE_LEAKAGE * length[i, j] * 1e-9, 0.0]
-            results[f"c.{s}.{edge}"] = [0.0] * 6 + [-(s + 1) * (edge + 1) * 1e-15]
+    for k, state in enumerate(pin_states(the_cell, "A")):
+        first = state.toggles[0][0]
+        for input_edge in (1, 0):
+            for i, slew in enumerate(slews):
+                for j, load in enumerate(loads):
+                    values = [0.1, SIDE_LEAKAGE, -(k + 1) * 1e-13 + SIDE_LEAKAGE * run_length(slew, load) * 1e-9, 0.0]
+                    for output, _ in state.toggles:
+                        # the load's charge: in on a rising output, out on a falling one
+                        charge = (1 if state.level(output, input_edge) else -1) * load * 1e-12 * TYPICAL.vdd
+                        values += [0.1 + delay(k, output, state.level(output, input_edge), i, j), 0.15, 0.15 + 0.05 * (k + 1), charge]
+                    results[f"t.{k}.{input_edge}.{i}.{j}"] = values
+            # pin charge depends on the state and on the edge of the first output
+            charge = -(k + 1) * (state.level(first, input_edge) + 1) * 1e-15
+            results[f"c.{k}.{input_edge}"] = [0.0, 0.0, 0.0, charge] + [0.0] * 4 * len(state.toggles)
     return results
 
 
-def test_tables_take_slowest_state_at_each_point():
-    found = tables(SIDE_ARC, TYPICAL, side_results(), SIDE_SLEWS, SIDE_LOADS)
+def side_results(side):
+    return pin_results(side, lambda k, _, edge, i, j: 0.2 if slower_state(edge, i, j) == k else 0.1)
+
+
+def test_arc_tables_take_slowest_state_at_each_point(monkeypatch):
+    side = side_cell(monkeypatch)
+    arc, = side.arcs()
+    found = arc_tables(side, arc, TYPICAL, side_results(side), SIDE_SLEWS, SIDE_LOADS)
     vdd = TYPICAL.vdd
     assert len(found.delay) == 2 * len(SIDE_SLEWS) * len(SIDE_LOADS)
     assert set(found.states.values()) == {0, 1}
@@ -153,25 +221,43 @@ def test_tables_take_slowest_state_at_each_point():
     assert found.capacitance == pytest.approx({0: 3e-15 / vdd, 1: 1.5e-15 / vdd}, rel=1e-9, abs=0)
 
 
-def test_tables_reject_delay_not_positive():
-    results = side_results()
-    for s in (0, 1):
-        results[f"t.{s}.1.0.0"][1] = 0.05
+def test_arc_tables_reject_delay_not_positive(monkeypatch):
+    side = side_cell(monkeypatch)
+    arc, = side.arcs()
+    results = side_results(side)
+    for k in (0, 1):
+        results[f"t.{k}.0.0.0"][4] = 0.05
     with pytest.raises(SimulationError, match="not positive"):
-        tables(SIDE_ARC, TYPICAL, results, SIDE_SLEWS, SIDE_LOADS)
+        arc_tables(side, arc, TYPICAL, results, SIDE_SLEWS, SIDE_LOADS)
 
 
-def test_tables_reject_one_state_not_positive():
+def test_arc_tables_reject_one_state_not_positive(monkeypatch):
     # a side state whose delay is not positive fails even where the other state is slower
-    results = side_results()
-    results["t.0.1.0.0"][1] = 0.05
-    results["t.1.1.0.0"][1] = 5.0
+    side = side_cell(monkeypatch)
+    arc, = side.arcs()
+    results = side_results(side)
+    results["t.0.0.0.0"][4] = 0.05
+    results["t.1.0.0.0"][4] = 5.0
     with pytest.raises(SimulationError, match="side state 0"):
-        tables(SIDE_ARC, TYPICAL, results, SIDE_SLEWS, SIDE_LOADS)
+        arc_tables(side, arc, TYPICAL, results, SIDE_SLEWS, SIDE_LOADS)
+
+
+@pytest.mark.parametrize("dropped, message", [
+    (("t.0.1.0.1", "t.1.1.0.1"), "A to Y: no result t.0.1.0.1 for side state"),
+    (("t.1.1.0.1",), "A to Y: no result t.1.1.0.1 for side state"),
+    (("c.1.0",), "input A: no result c.1.0 for a side state"),
+])
+def test_arc_tables_missing_result_fails(monkeypatch, dropped, message):
+    side = side_cell(monkeypatch)
+    arc, = side.arcs()
+    results = {key: values for key, values in side_results(side).items() if key not in dropped}
+    with pytest.raises(TableError, match=message):
+        arc_tables(side, arc, TYPICAL, results, SIDE_SLEWS, SIDE_LOADS)
 
 
 # binate arcs
 FA_PORTS = ["A", "B", "CI", "S", "CO", "VDD", "VSS"]
+MAJ3_PORTS = ["A", "B", "C", "Y", "VDD", "VSS"]
 XOR_PORTS = ["X", "A", "B", "VDD", "VSS"]
 
 
@@ -263,6 +349,10 @@ def test_function_strings_in_kit_style():
 BINATE = (((("B", 0),), POSITIVE), ((("B", 1),), NEGATIVE))
 
 
+def xor_cell(patch):
+    return hand_cell(patch, "XOR", ["A", "B"], {"Y": ("(A^B)", lambda v: v["A"] ^ v["B"])})
+
+
 def binate_arc(order):
     pairs = BINATE if order == "low first" else BINATE[::-1]
     return Arc("A", "Y", "non_unate", tuple(state for state, _ in pairs), tuple(sense for _, sense in pairs))
@@ -273,24 +363,16 @@ def binate_delay(level, edge, i, j):
     return 0.1 + 0.1 * ((edge + i + j + level) % 2) + 0.01 * level
 
 
-def binate_results(arc):
-    results = {}
-    for s, ((_, level),) in enumerate(arc.states):
-        for edge in (1, 0):
-            for i, slew in enumerate(SIDE_SLEWS):
-                for j, load in enumerate(SIDE_LOADS):
-                    length = START + ramp(slew) + TAIL_NS + TAIL_NS_PER_PF * load
-                    results[f"t.{s}.{edge}.{i}.{j}"] = [0.1, 0.1 + binate_delay(level, edge, i, j), 0.15, 0.2 + 0.05 * level,
-                                                      SIDE_LEAKAGE, -(level + 1) * 1e-13 + SIDE_LEAKAGE * length * 1e-9, 0.0]
-            # pin charge depends on the state and on the output edge
-            results[f"c.{s}.{edge}"] = [0.0] * 6 + [-(level + 1) * (edge + 1) * 1e-15]
-    return results
+def binate_results(xor):
+    # pin state k of A has B at level k
+    return pin_results(xor, lambda k, _, edge, i, j: binate_delay(k, edge, i, j))
 
 
 @pytest.mark.parametrize("order", ["low first", "high first"])
-def test_binate_unconditional_is_slowest_state(order):
+def test_binate_unconditional_is_slowest_state(monkeypatch, order):
+    xor = xor_cell(monkeypatch)
     arc = binate_arc(order)
-    found = tables(arc, TYPICAL, binate_results(arc), SIDE_SLEWS, SIDE_LOADS)
+    found = arc_tables(xor, arc, TYPICAL, binate_results(xor), SIDE_SLEWS, SIDE_LOADS)
     vdd = TYPICAL.vdd
     levels = [state[0][1] for state in arc.states]
     assert len(found.by_state) == 2
@@ -307,47 +389,59 @@ def test_binate_unconditional_is_slowest_state(order):
         assert found.by_state[1 - slower].energy[point] == pytest.approx(vdd * (levels[1 - slower] + 1) * 1e-13 - charged,
                                                                          rel=1e-9, abs=0)
     assert {found.states[point] for point in found.delay} == {0, 1}
+    assert all(len(own.delay) == 2 * len(SIDE_SLEWS) * len(SIDE_LOADS) for own in found.by_state)
     # a rising input makes the rising output with B low and the falling output with B high
     assert found.capacitance == pytest.approx({1: 2e-15 / vdd, 0: 2.5e-15 / vdd}, rel=1e-9, abs=0)
 
 
-def test_binate_tables_equal_in_both_orders():
-    low, high = (tables(binate_arc(order), TYPICAL, binate_results(binate_arc(order)), SIDE_SLEWS, SIDE_LOADS)
+def test_binate_tables_equal_in_both_orders(monkeypatch):
+    xor = xor_cell(monkeypatch)
+    low, high = (arc_tables(xor, binate_arc(order), TYPICAL, binate_results(xor), SIDE_SLEWS, SIDE_LOADS)
                  for order in ("low first", "high first"))
     assert (low.delay, low.slew, low.energy, low.capacitance) == (high.delay, high.slew, high.energy, high.capacitance)
     assert low.by_state[0] == high.by_state[1] and low.by_state[1] == high.by_state[0]
 
 
 @pytest.mark.parametrize("order", ["low first", "high first"])
-def test_binate_deck_edges_follow_state(order):
+def test_binate_deck_edges_follow_state(monkeypatch, order):
     arc = binate_arc(order)
-    the_cell = Cell("XOR", ["A", "B", "Y", "VDD", "VSS"], ["A", "B"], ["Y"])
-    deck, keys = arc_deck(the_cell, arc, TYPICAL, CASES / "switch_inverter.spice", (SLEW,), (LOAD,))
-    assert len(keys) == 2 * 2 * 2
+    xor = xor_cell(monkeypatch)
+    runs = [(k, edge, 0, 0) for k in (0, 1) for edge in (1, 0)] + [(k, edge) for k in (0, 1) for edge in (1, 0)]
+    deck, fields = pin_deck(xor, "A", TYPICAL, CASES / "switch_inverter.spice", runs, (SLEW,), (LOAD,))
+    assert len(fields) == 2 * 2 * 2 and set(fields.values()) == {8}
     seen = {}
     for run_lines in deck.split("destroy all")[:-1]:
         key = re.search(r'echo "R (\S+) ', run_lines).group(1)
+        assert re.findall(r"meas tran (\w+)", run_lines) == ["tin", "ileak", "qdd", "qin", "tout_y", "tlow_y", "thigh_y", "qload_y"]
         side = re.search(r"alter @v_b\[pwl\] = \[ 0 (\S+) ", run_lines).group(1)
         edge = re.search(r"meas tran tin when v\(n_a\)=0.6 (rise|fall)=1", run_lines).group(1)
-        output = re.search(r"meas tran tout when v\(n_y\)=0.6 (rise|fall)=1", run_lines).group(1)
+        output = re.search(r"meas tran tout_y when v\(n_y\)=0.6 (rise|fall)=1", run_lines).group(1)
         seen[key] = (float(side), edge, output)
-    assert set(seen) == set(keys)
-    low = [s for s, state in enumerate(arc.states) if state == (("B", 0),)][0]
-    for s in (0, 1):
-        for key, rising in ((f"t.{s}.1.0.0", "rise"), (f"t.{s}.0.0.0", "fall"), (f"c.{s}.1", "rise"), (f"c.{s}.0", "fall")):
-            volts, edge, output = seen[key]
-            assert output == rising
-            if s == low:
-                assert (volts, edge) == (0, rising)
-            else:
-                assert (volts, edge) == (TYPICAL.vdd, {"rise": "fall", "fall": "rise"}[rising])
+    assert set(seen) == set(fields)
+    states = pin_states(xor, "A")
+    for s, state in enumerate(arc.states):
+        k = [pin_state.side for pin_state in states].index(state)
+        for output_edge, rising in ((1, "rise"), (0, "fall")):
+            input_edge = arc.input_edge(output_edge, s)
+            for key in (f"t.{k}.{input_edge}.0.0", f"c.{k}.{input_edge}"):
+                volts, edge, output = seen[key]
+                assert output == rising
+                if state == (("B", 0),):
+                    assert (volts, edge) == (0, rising)
+                else:
+                    assert (volts, edge) == (TYPICAL.vdd, {"rise": "fall", "fall": "rise"}[rising])
 
 
-def test_binate_missing_state_fails():
-    arc = binate_arc("low first")
-    results = {key: values for key, values in binate_results(arc).items() if not key.startswith(("t.1.", "c.1."))}
-    with pytest.raises(TableError, match="A to Y: no result t.1.1.0.0 for a side state"):
-        tables(arc, TYPICAL, results, SIDE_SLEWS, SIDE_LOADS)
+@pytest.mark.parametrize("dropped, message", [
+    (("t.1.", "c.1."), "A to Y: no result t.1.* for side state"),
+    (("t.1.0.1.2",), "A to Y: no result t.1.0.1.2 for side state"),
+    (("c.1.1",), "input A: no result c.1.1 for a side state"),
+])
+def test_binate_missing_state_fails(monkeypatch, dropped, message):
+    xor = xor_cell(monkeypatch)
+    results = {key: values for key, values in binate_results(xor).items() if not key.startswith(dropped)}
+    with pytest.raises(TableError, match=message):
+        arc_tables(xor, binate_arc("low first"), TYPICAL, results, SIDE_SLEWS, SIDE_LOADS)
 
 
 @pytest.mark.parametrize("states, sense, senses, message", [
@@ -368,12 +462,89 @@ def test_garbled_arc_fails(states, sense, senses, message):
         Arc("A", "Y", sense, states, senses)
 
 
-@pytest.mark.parametrize("states", [((("C", 0),), (("C", 1),)), (((), (("B", 1),))), ((("B", 0), ("C", 1)), (("B", 1),))])
-def test_state_not_setting_side_pins_fails(states):
-    the_cell = Cell("XOR", ["A", "B", "Y", "VDD", "VSS"], ["A", "B"], ["Y"])
+@pytest.mark.parametrize("related, runs, message", [
+    ("C", [(0, 1, 0, 0)], "XOR: C is no input"),
+    ("Y", [(0, 1, 0, 0)], "XOR: Y is no input"),
+    ("A", [(2, 1, 0, 0)], "XOR: input A has no side state 2"),
+    ("A", [(0, 1, 0, 0), (2, 0)], "XOR: input A has no side state 2"),
+    ("A", [(-1, 1, 0, 0)], "XOR: input A has no side state -1"),
+    ("A", [(0, 2, 0, 0)], "XOR: input edge 2 is neither 1"),
+])
+def test_deck_of_no_input_or_state_fails(monkeypatch, related, runs, message):
+    xor = xor_cell(monkeypatch)
+    with pytest.raises(TableError, match=message):
+        pin_deck(xor, related, TYPICAL, CASES / "switch_inverter.spice", runs, (SLEW,), (LOAD,))
+
+
+@pytest.mark.parametrize("states", [((("C", 0),), (("C", 1),)), ((("B", 0), ("C", 1)), (("B", 1),))])
+def test_arc_state_that_is_no_pin_state_fails(monkeypatch, states):
+    xor = xor_cell(monkeypatch)
     arc = Arc("A", "Y", "non_unate", states, (POSITIVE, NEGATIVE))
-    with pytest.raises(TableError, match="does not set exactly B"):
-        arc_deck(the_cell, arc, TYPICAL, CASES / "switch_inverter.spice", (SLEW,), (LOAD,))
+    with pytest.raises(TableError, match="A to Y: side state .* is no state of input A"):
+        arc_tables(xor, arc, TYPICAL, {}, (SLEW,), (LOAD,))
+
+
+# several outputs of one pin
+def test_pin_states_list_every_toggling_output():
+    adder = cell("FA_X1", FA_PORTS, 0.0)
+    assert pin_states(adder, "A") == [PinState((("B", 0), ("CI", 0)), (("S", 1),)),
+                                      PinState((("B", 0), ("CI", 1)), (("S", 0), ("CO", 1))),
+                                      PinState((("B", 1), ("CI", 0)), (("S", 0), ("CO", 1))),
+                                      PinState((("B", 1), ("CI", 1)), (("S", 1),))]
+    assert [state.level("S", 0) for state in pin_states(adder, "A")] == [0, 1, 1, 0]
+
+
+def test_pin_deck_measures_every_toggling_output(tmp_path):
+    adder = cell("FA_X1", FA_PORTS, 0.0)
+    deck, fields = pin_deck(adder, "A", TYPICAL, tmp_path / "FA_X1.spice", [(0, 1, 0, 0), (1, 1, 0, 0), (1, 0)], (SLEW,), (LOAD,))
+    assert fields == {"t.0.1.0.0": 8, "t.1.1.0.0": 12, "c.1.0": 12}
+    assert re.findall(r'echo "R (\S+) (.*)"', deck)[1] == (
+        "t.1.1.0.0", "$&tin $&ileak $&qdd $&qin $&tout_s $&tlow_s $&thigh_s $&qload_s $&tout_co $&tlow_co $&thigh_co $&qload_co")
+    table, both, light = deck.split("destroy all")[:3]
+    for run_lines, farads in ((table, "1.08e-13"), (both, "1.08e-13"), (light, "1e-15")):
+        assert f"alter cload_s = {farads}" in run_lines and f"alter cload_co = {farads}" in run_lines
+    # with B low and CI high a rising A takes the sum down and the carry up
+    assert "meas tran tout_s when v(n_s)=0.6 fall=1" in both and "meas tran tout_co when v(n_co)=0.6 rise=1" in both
+    assert "tout_co" not in table
+
+
+def test_arc_tables_of_two_outputs_read_their_own_fields():
+    adder = cell("FA_X1", FA_PORTS, 0.0)
+    arcs = {arc.pin: arc for arc in adder.arcs() if arc.related == "A"}
+    results = pin_results(adder, lambda k, output, *_: (0.3 if output == "CO" else 0.2) + 0.01 * k)
+    total, carry = (arc_tables(adder, arcs[pin], TYPICAL, results, SIDE_SLEWS, SIDE_LOADS) for pin in ("S", "CO"))
+    vdd = TYPICAL.vdd
+    for (edge, i, j), delay in total.delay.items():
+        assert [own.delay[edge, i, j] for own in total.by_state] == pytest.approx([0.2, 0.21, 0.22, 0.23])
+        assert [own.delay[edge, i, j] for own in carry.by_state] == pytest.approx([0.31, 0.32])
+        assert (delay, total.states[edge, i, j]) == (pytest.approx(0.23), 3)
+        assert (carry.delay[edge, i, j], carry.states[edge, i, j]) == (pytest.approx(0.32), 1)
+        # where the carry toggles too, the load it charges is no internal energy of either arc, and the rest is
+        # shared between the two outputs
+        charged = SIDE_LOADS[j] * 1e-12 * vdd ** 2
+        assert [own.energy[edge, i, j] for own in total.by_state] == pytest.approx(
+            [vdd * 1e-13 - edge * charged, (vdd * 2e-13 - charged) / 2, (vdd * 3e-13 - charged) / 2, vdd * 4e-13 - edge * charged],
+            rel=1e-9, abs=0)
+        assert [own.energy[edge, i, j] for own in carry.by_state] == pytest.approx(
+            [(vdd * 2e-13 - charged) / 2, (vdd * 3e-13 - charged) / 2], rel=1e-9, abs=0)
+    assert total.capacitance == carry.capacitance
+
+
+def test_pin_runs_every_state_at_every_point_in_one_deck(tmp_path, monkeypatch):
+    names = []
+
+    def simulate(deck, fields, folder, name):
+        # every output crosses 0.2 ns after the input, with a slew of 0.1 ns
+        names.append(name)
+        return {key: [0.1, 0.0, -1e-13, -1e-15] + [0.3, 0.25, 0.35, 0.0] * ((count - 4) // 4) for key, count in fields.items()}, 7
+
+    monkeypatch.setattr("fuma.characterise.timing.simulate", simulate)
+    adder = cell("FA_X1", FA_PORTS, 0.0)
+    found, cost = characterise_pin(adder, "A", TYPICAL, tmp_path / "FA_X1.spice", tmp_path)
+    assert set(found) == {("A", "S"), ("A", "CO")}
+    assert names == ["a"]
+    assert cost == Cost(4 * 2 * len(SLEWS) * len(LOADS) + 4 * 2, 7)
+    assert all(len(own.delay) == 2 * len(SLEWS) * len(LOADS) for tables in found.values() for own in tables.by_state)
 
 
 # liberty groups of a binate arc
@@ -498,15 +669,22 @@ def test_parse_liberty_fails_on_garbled_text():
 
 # ngspice output
 KEYS = ["t.0.1.0.0", "t.0.0.0.0"]
-RISE = "R t.0.1.0.0 1.155E-10 8.64057E-10 3.56493E-10 1.85355E-09 -1.2E-12 -1.29462E-13 0"
-FALL = "R t.0.0.0.0 1.155E-10 8.63316E-10 1.85281E-09 3.55787E-10 -1.2E-12 -7.838E-21 0"
+RISE = "R t.0.1.0.0 1.155E-10 -1.2E-12 -7.838E-21 0 8.64057E-10 1.85281E-09 3.55787E-10"
+FALL = "R t.0.0.0.0 1.155E-10 -1.2E-12 -1.29462E-13 0 8.63316E-10 3.56493E-10 1.85355E-09"
+BOTH = "R t.1.1.0.0 1.155E-10 -1.2E-12 -1.3E-13 0 8.6E-10 3.5E-10 1.8E-09 9.1E-10 3.9E-10 1.9E-09"
 
 
 def test_records_reads_result_lines():
-    found = records(f"Circuit: arc\n{RISE}\nNo. of Data Rows : 412\n{FALL}\n", KEYS, FIELDS)
+    found = records(f"Circuit: arc\n{RISE}\nNo. of Data Rows : 412\n{FALL}\n", KEYS, 7)
     assert set(found) == set(KEYS)
-    assert found["t.0.1.0.0"][1] == pytest.approx(8.64057e-10, rel=1e-9, abs=0)
-    assert found["t.0.0.0.0"][5] == pytest.approx(-7.838e-21, rel=1e-9, abs=0)
+    assert found["t.0.1.0.0"][4] == pytest.approx(8.64057e-10, rel=1e-9, abs=0)
+    assert found["t.0.0.0.0"][2] == pytest.approx(-1.29462e-13, rel=1e-9, abs=0)
+
+
+def test_records_reads_a_count_for_each_key():
+    found = records(f"{RISE}\n{BOTH}\n", ["t.0.1.0.0", "t.1.1.0.0"], {"t.0.1.0.0": 7, "t.1.1.0.0": 10})
+    assert [len(values) for values in found.values()] == [7, 10]
+    assert found["t.1.1.0.0"][7] == pytest.approx(9.1e-10, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -520,36 +698,74 @@ def test_records_reads_result_lines():
 ])
 def test_records_reject_missing_or_garbled(text, message):
     with pytest.raises(SimulationError, match=message):
-        records(text, KEYS, FIELDS)
+        records(text, KEYS, 7)
 
 
-def test_stuck_output_fails(tmp_path):
+@pytest.mark.parametrize("text, fields, message", [
+    (f"{RISE}\n{FALL}", {"t.0.1.0.0": 7, "t.0.0.0.0": 10}, "a result line has 7 values, not 10: 'R t.0.0.0.0 "),
+    (f"{RISE}\n{BOTH}", {"t.0.1.0.0": 10, "t.1.1.0.0": 7}, "a result line has 7 values, not 10: 'R t.0.1.0.0 "),
+    (f"{RISE}\n{BOTH}", {"t.0.1.0.0": 7, "t.1.1.0.0": 7}, "a result line has 10 values, not 7: 'R t.1.1.0.0 "),
+    (f"{RISE}\n{FALL}\n{BOTH}", {"t.0.1.0.0": 7, "t.0.0.0.0": 7}, "not asked for: t.1.1.0.0"),
+    (f"{RISE}\nR\n{FALL}", {"t.0.1.0.0": 7, "t.0.0.0.0": 7}, "not asked for"),
+])
+def test_records_reject_a_count_not_of_its_key(text, fields, message):
+    with pytest.raises(SimulationError, match=message):
+        records(text, list(fields), fields)
+
+
+def test_simulate_takes_ns_and_one_count_of_iterations(tmp_path, monkeypatch):
+    printed = {"no count": f"{RISE}\n", "one": f"{RISE}\nTotal iterations = 412\n",
+               "two": f"{RISE}\nTotal iterations = 412\nTotal iterations = 12\n"}
+    monkeypatch.setattr("fuma.characterise.timing.run", lambda deck, folder, name: printed[name])
+    found, iterations = simulate("", {"t.0.1.0.0": 7}, tmp_path, "one")
+    assert iterations == 412
+    assert found["t.0.1.0.0"] == pytest.approx([0.1155, -1.2e-12, -7.838e-21, 0, 0.864057, 1.85281, 0.355787], rel=1e-9, abs=0)
+    for name, count in (("no count", 0), ("two", 2)):
+        with pytest.raises(SimulationError, match=f"ngspice printed {count} counts of iterations for {name}, not one"):
+            simulate("", {"t.0.1.0.0": 7}, tmp_path, name)
+
+
+def test_stuck_output_fails(tmp_path, monkeypatch):
     with pytest.raises(SimulationError):
-        characterise_arc(inverter("INV_TIED"), ARC, TYPICAL, CASES / "inv_tied.spice", tmp_path, (SLEW,), (LOAD,))
+        characterise_pin(inverter(monkeypatch, "INV_TIED"), "A", TYPICAL, CASES / "inv_tied.spice", tmp_path, (SLEW,), (LOAD,))
 
 
-def test_missing_netlist_fails(tmp_path):
+def test_missing_netlist_fails(tmp_path, monkeypatch):
     with pytest.raises(SimulationError, match="exited"):
-        characterise_arc(inverter("SWINV"), ARC, TYPICAL, tmp_path / "absent.spice", tmp_path, (SLEW,), (LOAD,))
+        characterise_pin(inverter(monkeypatch, "SWINV"), "A", TYPICAL, tmp_path / "absent.spice", tmp_path, (SLEW,), (LOAD,))
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(SimulationError, match="not on PATH"):
-        characterise_arc(inverter("SWINV"), ARC, TYPICAL, CASES / "switch_inverter.spice", tmp_path, (SLEW,), (LOAD,))
+        characterise_pin(inverter(monkeypatch, "SWINV"), "A", TYPICAL, CASES / "switch_inverter.spice", tmp_path,
+                         (SLEW,), (LOAD,))
 
 
 def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(SimulationError, match="PDK_ROOT"):
-        characterise_arc(inverter("SWINV"), ARC, TYPICAL, CASES / "switch_inverter.spice", tmp_path, (SLEW,), (LOAD,))
+        characterise_pin(inverter(monkeypatch, "SWINV"), "A", TYPICAL, CASES / "switch_inverter.spice", tmp_path,
+                         (SLEW,), (LOAD,))
 
 
 # switch inverter against RC results
 @pytest.fixture(scope="module")
-def switch_tables(tmp_path_factory):
+def switch_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("switch")
-    return characterise_arc(inverter("SWINV"), ARC, TYPICAL, CASES / "switch_inverter.spice", folder, (SLEW,), (LOAD,))
+    with pytest.MonkeyPatch.context() as patch:
+        return characterise_pin(inverter(patch, "SWINV"), "A", TYPICAL, CASES / "switch_inverter.spice", folder, (SLEW,), (LOAD,))
+
+
+@pytest.fixture(scope="module")
+def switch_tables(switch_runs):
+    return switch_runs[0]["A", "Y"]
+
+
+def test_switch_runs_one_transient_an_edge(switch_runs):
+    found, cost = switch_runs
+    assert set(found) == {("A", "Y")}
+    assert cost.transients == 2 + 2 and cost.iterations > 0
 
 
 @pytest.mark.parametrize("edge", [1, 0])
@@ -572,10 +788,12 @@ def test_switch_capacitance(switch_tables):
     assert all(value < 1e-16 for value in switch_tables.capacitance.values())
 
 
-def test_switch_supply_energy(tmp_path):
-    deck, keys = arc_deck(inverter("SWINV"), ARC, TYPICAL, CASES / "switch_inverter.spice", (SLEW,), (LOAD,))
-    found = records(run(deck, tmp_path, "supply"), keys, FIELDS)
-    rising, falling = (-TYPICAL.vdd * found[f"t.0.{edge}.0.0"][5] for edge in (1, 0))
+def test_switch_supply_energy(tmp_path, monkeypatch):
+    deck, fields = pin_deck(inverter(monkeypatch, "SWINV"), "A", TYPICAL, CASES / "switch_inverter.spice",
+                            [(0, 1, 0, 0), (0, 0, 0, 0)], (SLEW,), (LOAD,))
+    found = records(run(deck, tmp_path, "supply"), list(fields), fields)
+    # a falling input makes the rising output
+    rising, falling = (-TYPICAL.vdd * found[f"t.0.{edge}.0.0"][2] for edge in (0, 1))
     assert rising == pytest.approx(CHARGE_ENERGY, rel=0.03, abs=0)
     assert abs(falling) < 0.05 * CHARGE_ENERGY
 
@@ -630,9 +848,10 @@ def xor_runs(tmp_path_factory):
     xor = cell("sg13g2_xor2_1", ["X", "A", "B", "VDD", "VSS"], 0.0)
     arc, = [arc for arc in xor.arcs() if arc.related == "A"]
     folder = tmp_path_factory.mktemp("xor")
-    found = characterise_arc(xor, arc, TYPICAL, XOR_NETLIST.resolve(), folder / "arc", (XOR_SLEW,), (XOR_LOAD,))
+    found, cost = characterise_pin(xor, "A", TYPICAL, XOR_NETLIST.resolve(), folder / "pin", (XOR_SLEW,), (XOR_LOAD,))
+    assert set(found) == {("A", "X")} and cost.transients == 2 * 2 + 2 * 2
     reference = {level: pulse_run(folder / f"pulse_{level}", level) for level in (0, 1)}
-    return arc, found, reference
+    return arc, found["A", "X"], reference
 
 
 @pytest.mark.parametrize("level", [0, 1])
@@ -688,22 +907,33 @@ def extracted(folder, text):
     return folder / "extracted"
 
 
-# the order of the pool's tasks: the most side states first, equals in their given order, leakage last
-def test_tasks_run_longest_first():
-    ports = ["A", "B", "CI", "S", "CO", "VDD", "VSS"]
-    adder, inverter = cell("FA_X1", ports, 0.0), cell("INV_X1", ["A", "Y", "VDD", "VSS"], 0.0)
-    tasks = [("leakage", adder, None, "tt", "n", "f")]
-    tasks += [("arc", inverter, arc, "tt", "n", "f") for arc in inverter.arcs()]
-    tasks += [("arc", adder, arc, "tt", "n", "f") for arc in adder.arcs()]
-    ordered = longest_first(tasks)
-    assert sorted(map(id, ordered)) == sorted(map(id, tasks))
-    counts = [0 if task[0] == "leakage" else len(task[2].states) for task in ordered]
-    assert counts == sorted(counts, reverse=True) and counts[0] > 1 and counts[-1] == 0
-    # two arcs of unequal cost come out the same in both given orders
-    short, long = tasks[1], max(tasks[2:], key=lambda task: len(task[2].states))
-    assert longest_first([short, long]) == longest_first([long, short]) == [long, short]
-    equal = [task for task in tasks[2:] if len(task[2].states) == len(long[2].states)]
-    assert [task for task in ordered if task in equal] == equal
+# the order of the pool's tasks: side states times devices, equals in their given order, leakage last
+def device_netlist(folder, name, devices):
+    path = folder / f"{name}.spice"
+    path.write_text(f".subckt {name} A Y VDD VSS\n" + "".join(f"X{k} Y A VSS VSS sg13_lv_nmos\n" for k in range(devices)) + ".ends\n")
+    return path
+
+
+def test_tasks_run_longest_first(tmp_path):
+    adder, majority = cell("FA_X1", FA_PORTS, 0.0), cell("MAJ3_X1", MAJ3_PORTS, 0.0)
+    inverter_x1 = cell("INV_X1", ["A", "Y", "VDD", "VSS"], 0.0)
+    # the inverter's one state on a large netlist outweighs the majority's two on a small one
+    netlists = {"FA_X1": device_netlist(tmp_path, "FA_X1", 28), "MAJ3_X1": device_netlist(tmp_path, "MAJ3_X1", 12),
+                "INV_X1": device_netlist(tmp_path, "INV_X1", 30)}
+
+    def task(kind, the_cell, related):
+        return (kind, the_cell, related, TYPICAL, netlists[the_cell.name], tmp_path / the_cell.name, CI)
+
+    leakage = task("leakage", adder, None)
+    inverting = task("pin", inverter_x1, "A")
+    majorities = [task("pin", majority, pin) for pin in majority.inputs]
+    adders = [task("pin", adder, pin) for pin in adder.inputs]
+    ordered = longest_first([leakage, inverting, *majorities, *adders])
+    assert ordered == [*adders, inverting, *majorities, leakage]
+    assert [cost(task) for task in ordered] == [4 * 28] * 3 + [30] + [2 * 12] * 3 + [0]
+    # two tasks of unequal cost come out the same in both given orders
+    assert longest_first([majorities[0], inverting]) == longest_first([inverting, majorities[0]]) == [inverting, majorities[0]]
+    assert longest_first(adders[::-1]) == adders[::-1]
 
 
 def test_limits_without_corner_fails(tmp_path):
@@ -779,7 +1009,8 @@ def test_kit_without_models_fails(tmp_path, monkeypatch, kit):
     with pytest.raises(SimulationError, match="no ihp-sg13g2 device models under"):
         model_lines(TYPICAL)
     with pytest.raises(SimulationError, match="no ihp-sg13g2 device models under"):
-        characterise_arc(inverter("SWINV"), ARC, TYPICAL, CASES / "switch_inverter.spice", tmp_path / "run", (SLEW,), (LOAD,))
+        characterise_pin(inverter(monkeypatch, "SWINV"), "A", TYPICAL, CASES / "switch_inverter.spice", tmp_path / "run",
+                         (SLEW,), (LOAD,))
 
 
 def test_corner_with_bad_process_fails(tmp_path):
@@ -812,15 +1043,19 @@ def test_ngspice_time_out_fails(tmp_path):
 @pytest.mark.parametrize("value", ["1e999", "-1e999"])
 def test_records_reject_non_finite(value):
     with pytest.raises(SimulationError, match="a result is not finite"):
-        records(f"{RISE}\nR t.0.0.0.0 1e-10 {value} 1e-9 1e-9 0 0 0", KEYS, FIELDS)
+        records(f"{RISE}\nR t.0.0.0.0 1e-10 {value} 1e-9 1e-9 0 0 0", KEYS, 7)
 
 
-# a second output that switches with the arc's own keeps its light load, so its charge is no internal energy
-def test_other_output_load_is_not_internal_energy(tmp_path):
-    cell = Cell("SWINV2", ["A", "Y", "Z", "VDD", "VSS"], ["A"], ["Y", "Z"])
-    deck, _ = arc_deck(cell, ARC, TYPICAL, CASES / "switch_inverter2.spice", (SLEW,), (LOAD,))
-    assert "alter cload_y" in deck and "alter cload_z" not in deck
-    found = characterise_arc(cell, ARC, TYPICAL, CASES / "switch_inverter2.spice", tmp_path, (SLEW,), (LOAD,))
-    for edge in (1, 0):
-        assert abs(found.energy[edge, 0, 0]) < 0.05 * CHARGE_ENERGY
-        assert found.delay[edge, 0, 0] == pytest.approx(TIME_CONSTANT * math.log(2), rel=0.03)
+# a second output that switches with the arc's own takes the load too, and both loads' charge is no internal energy
+def test_both_output_loads_are_no_internal_energy(tmp_path, monkeypatch):
+    the_cell = inverter(monkeypatch, "SWINV2", ("Y", "Z"))
+    deck, fields = pin_deck(the_cell, "A", TYPICAL, CASES / "switch_inverter2.spice", [(0, 1, 0, 0)], (SLEW,), (LOAD,))
+    assert "alter cload_y = 1.08e-13" in deck and "alter cload_z = 1.08e-13" in deck
+    assert fields == {"t.0.1.0.0": 12}
+    found, cost = characterise_pin(the_cell, "A", TYPICAL, CASES / "switch_inverter2.spice", tmp_path, (SLEW,), (LOAD,))
+    assert set(found) == {("A", "Y"), ("A", "Z")}
+    assert cost.transients == 2 + 2
+    for tables in found.values():
+        for edge in (1, 0):
+            assert abs(tables.energy[edge, 0, 0]) < 0.05 * CHARGE_ENERGY
+            assert tables.delay[edge, 0, 0] == pytest.approx(TIME_CONSTANT * math.log(2), rel=0.03)

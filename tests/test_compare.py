@@ -124,6 +124,41 @@ def test_command_fails_past_its_bound(tmp_path, capsys):
     assert "+2.500" in out.read_text()
 
 
+# a table kind's own bounds, as the accuracy table against the reference run uses them
+def test_kind_bound_just_past_and_at():
+    found = [Summary("delay", 49, 0.1, 0.5, "x"), Summary("slew", 49, 0.3, -1.0, "y"), Summary("energy", 49, 2.0, 30.0, "z")]
+    bounds = {"delay": (0.1, 0.5), "slew": (0.3, 1.0), "energy": (2.0, 30.0)}
+    assert exceeded(found, bounds=bounds) == []
+    assert exceeded(found, bounds=bounds | {"delay": (0.0999, 0.5)}) == ["delay"]
+    assert exceeded(found, bounds=bounds | {"slew": (0.3, 0.9999)}) == ["slew"]
+    # a kind without its own bound takes the common ones
+    assert exceeded(found, 1.0, 1.0, {"energy": (2.0, 30.0)}) == []
+    assert exceeded(found, 1.0, 0.9, {"energy": (2.0, 30.0)}) == ["slew"]
+
+
+def test_kind_bound_of_an_absent_kind_fails():
+    with pytest.raises(LibertyError, match="no table of kind pulse width"):
+        exceeded([Summary("delay", 49, 0.1, 0.5, "x")], bounds={"pulse width": (1, 1)})
+
+
+def test_command_fails_past_a_kind_bound(tmp_path, capsys):
+    reference = write(tmp_path, "a.lib", library((1, 2, 3, 4)))
+    other = write(tmp_path, "b.lib", library((1, 2, 3, 4.1), slews=(0.5, 0.6, 0.7, 0.81)))
+    main([str(reference), str(other), "--cells", "INV_X1", "--bound", "delay=1,2.6", "--bound", "slew=1,1.3"])
+    with pytest.raises(SystemExit, match="compare: slew past the bound"):
+        main([str(reference), str(other), "--cells", "INV_X1", "--bound", "delay=1,2.6", "--bound", "slew=1,1.2"])
+    with pytest.raises(SystemExit, match="compare: delay past the bound"):
+        main([str(reference), str(other), "--cells", "INV_X1", "--bound", "delay=1,2.4"])
+
+
+@pytest.mark.parametrize("bound", ["delay", "delay=1", "delay=1,x", "=1,2", "delay=1,2,3", "delay=-1,2"])
+def test_garbled_kind_bound_fails(tmp_path, bound, capsys):
+    reference = write(tmp_path, "a.lib", library((1, 2, 3, 4)))
+    with pytest.raises(SystemExit):
+        main([str(reference), str(reference), "--cells", "INV_X1", "--bound", bound])
+    assert "KIND=MEDIAN,WORST" in capsys.readouterr().err
+
+
 def test_missing_table_fails(tmp_path):
     extra = """      timing () {
         related_pin : "B";

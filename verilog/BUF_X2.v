@@ -12,8 +12,8 @@ module BUF_X2 (X, A);
 
 	// timing
 	specify
-		(posedge A => (X : A)) = (0.326789,0.300123);
-		(negedge A => (X : A)) = (0.326789,0.300123);
+		(posedge A => (X : A)) = (0.326757,0.300098);
+		(negedge A => (X : A)) = (0.326757,0.300098);
 	endspecify
 
 endmodule

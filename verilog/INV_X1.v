@@ -12,8 +12,8 @@ module INV_X1 (Y, A);
 
 	// timing
 	specify
-		(posedge A => (Y : A)) = (0.332543,0.3011);
-		(negedge A => (Y : A)) = (0.332543,0.3011);
+		(posedge A => (Y : A)) = (0.33242,0.301159);
+		(negedge A => (Y : A)) = (0.33242,0.301159);
 	endspecify
 
 endmodule

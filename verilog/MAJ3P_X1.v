@@ -12,12 +12,12 @@ module MAJ3P_X1 (Y, A, B, C);
 
 	// timing
 	specify
-		(posedge A => (Y : A)) = (0.437211,0.381838);
-		(negedge A => (Y : A)) = (0.437211,0.381838);
-		(posedge B => (Y : B)) = (0.429916,0.36967);
-		(negedge B => (Y : B)) = (0.429916,0.36967);
-		(posedge C => (Y : C)) = (0.42626,0.372592);
-		(negedge C => (Y : C)) = (0.42626,0.372592);
+		(posedge A => (Y : A)) = (0.437293,0.381793);
+		(negedge A => (Y : A)) = (0.437293,0.381793);
+		(posedge B => (Y : B)) = (0.430057,0.369702);
+		(negedge B => (Y : B)) = (0.430057,0.369702);
+		(posedge C => (Y : C)) = (0.426324,0.372601);
+		(negedge C => (Y : C)) = (0.426324,0.372601);
 	endspecify
 
 endmodule

@@ -12,12 +12,12 @@ module MAJ3_X1 (Y, A, B, C);
 
 	// timing
 	specify
-		(posedge A => (Y : A)) = (0.376581,0.368196);
-		(negedge A => (Y : A)) = (0.376581,0.368196);
-		(posedge B => (Y : B)) = (0.369272,0.356905);
-		(negedge B => (Y : B)) = (0.369272,0.356905);
-		(posedge C => (Y : C)) = (0.365578,0.359228);
-		(negedge C => (Y : C)) = (0.365578,0.359228);
+		(posedge A => (Y : A)) = (0.376633,0.368203);
+		(negedge A => (Y : A)) = (0.376633,0.368203);
+		(posedge B => (Y : B)) = (0.369303,0.35686);
+		(negedge B => (Y : B)) = (0.369303,0.35686);
+		(posedge C => (Y : C)) = (0.365584,0.359195);
+		(negedge C => (Y : C)) = (0.365584,0.359195);
 	endspecify
 
 endmodule

@@ -12,12 +12,12 @@ module MIN3_X1 (Y, A, B, C);
 
 	// timing
 	specify
-		(posedge A => (Y : A)) = (0.543786,0.433708);
-		(negedge A => (Y : A)) = (0.543786,0.433708);
-		(posedge B => (Y : B)) = (0.527107,0.421376);
-		(negedge B => (Y : B)) = (0.527107,0.421376);
-		(posedge C => (Y : C)) = (0.532332,0.424475);
-		(negedge C => (Y : C)) = (0.532332,0.424475);
+		(posedge A => (Y : A)) = (0.543903,0.433758);
+		(negedge A => (Y : A)) = (0.543903,0.433758);
+		(posedge B => (Y : B)) = (0.527127,0.421337);
+		(negedge B => (Y : B)) = (0.527127,0.421337);
+		(posedge C => (Y : C)) = (0.532418,0.424597);
+		(negedge C => (Y : C)) = (0.532418,0.424597);
 	endspecify
 
 endmodule

@@ -268,10 +268,32 @@ def shared(reference, other):
             len(reference) - len(keys), len(other) - len(keys))
 
 
-def exceeded(summaries, median_max=None, worst_max=None):
-    """The kinds whose median or worst absolute difference lies above its bound."""
-    return [summary.kind for summary in summaries
-            if (median_max is not None and summary.median > median_max) or (worst_max is not None and abs(summary.worst) > worst_max)]
+def exceeded(summaries, median_max=None, worst_max=None, bounds=None):
+    """The kinds whose median or worst absolute difference lies above its bound; bounds gives a kind its own
+    (median, worst) in place of the common ones, and a kind it names must be among the summaries."""
+    bounds = bounds or {}
+    absent = sorted(set(bounds) - {summary.kind for summary in summaries})
+    if absent:
+        raise LibertyError(f"no table of kind {absent[0]} to hold to its bound")
+    over = []
+    for summary in summaries:
+        median, worst = bounds.get(summary.kind, (median_max, worst_max))
+        if (median is not None and summary.median > median) or (worst is not None and abs(summary.worst) > worst):
+            over.append(summary.kind)
+    return over
+
+
+def kind_bound(text):
+    """KIND=MEDIAN,WORST in %, as given on the command line."""
+    kind, _, numbers = text.partition("=")
+    parts = numbers.split(",")
+    try:
+        median, worst = (float(part) for part in parts)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not KIND=MEDIAN,WORST") from None
+    if not kind or median < 0 or worst < 0:
+        raise argparse.ArgumentTypeError(f"{text!r} is not KIND=MEDIAN,WORST")
+    return kind, (median, worst)
 
 
 def rst(summaries, title=None):
@@ -295,6 +317,8 @@ def main(argv=None):
     parser.add_argument("--out", help="file for the table, in reStructuredText")
     parser.add_argument("--median-max", type=float, help="bound on the median absolute difference, in %%")
     parser.add_argument("--worst-max", type=float, help="bound on the worst absolute difference, in %%")
+    parser.add_argument("--bound", type=kind_bound, action="append", default=[], metavar="KIND=MEDIAN,WORST",
+                        help="a table kind's own bounds on the median and worst absolute difference, in %%")
     args = parser.parse_args(argv)
     try:
         reference, other = read(args.reference, args.cells), read(args.other, args.cells)
@@ -303,6 +327,7 @@ def main(argv=None):
             reference, other, only_reference, only_other = shared(reference, other)
             note = f"\nTables left out: {only_reference} of the reference, {only_other} of the other.\n"
         summaries = compare(reference, other)
+        over = exceeded(summaries, args.median_max, args.worst_max, dict(args.bound))
     except (LibertyError, OSError) as error:
         raise SystemExit(f"compare: {error}")
     text = rst(summaries, args.title) + note
@@ -310,7 +335,6 @@ def main(argv=None):
     if args.out:
         Path(args.out).parent.mkdir(parents=True, exist_ok=True)
         Path(args.out).write_text(text)
-    over = exceeded(summaries, args.median_max, args.worst_max)
     if over:
         raise SystemExit(f"compare: {', '.join(over)} past the bound")
 

@@ -6,7 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
-STEPS = 200
+# the reference run: Newton and truncation tolerances ten times tighter
+REFERENCE_OPTIONS = "klu method=gear reltol=1e-4 chgtol=1e-17 trtol=0.15"
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
@@ -67,15 +68,19 @@ def run(deck, folder, name, timeout=600):
 
 
 def records(text, keys, fields):
-    """{key: [numbers]} from lines 'R key value...'; every key must be there once, with fields numbers."""
+    """{key: [numbers]} from lines 'R key value...'; every key must be there once, with fields numbers (one count
+    for every key, or {key: count})."""
     found = {}
     for line in text.splitlines():
         words = line.split()
         if not words or words[0] != "R":
             continue
-        if len(words) != 2 + fields:
-            raise SimulationError(f"a measurement failed: a result line has {len(words) - 2} values, not {fields}: {line!r}")
-        key, values = words[1], words[2:]
+        key, values = words[1] if len(words) > 1 else "", words[2:]
+        expected = fields.get(key) if isinstance(fields, dict) else fields
+        if expected is None:
+            raise SimulationError(f"ngspice printed results that were not asked for: {key}")
+        if len(values) != expected:
+            raise SimulationError(f"a measurement failed: a result line has {len(values)} values, not {expected}: {line!r}")
         if not all(NUMBER.fullmatch(value) for value in values):
             raise SimulationError(f"a measurement failed or is no number: {line!r}")
         if key in found:

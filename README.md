@@ -9,11 +9,11 @@ make
 make test
 ```
 
-`make` makes the two venvs under `.venv/` (Hdl21 and ihp-hdl21 from `python3.11`, and klayout with pytest and pytest-xdist) and builds the library under `build/`: schematics, GDS, LEF, the extracted netlists, Liberty at three corners and Verilog. `make test` runs the unit tests on `WORKERS` processes, characterises the kit's comparison cells (`make kit`), synthesises, places and routes the TMR adder block and checks its netlists (`make block`), and then runs `signoff run signoff/fuma.toml` on the whole library. After a change to a generator, `make views` copies the fresh views over the committed ones in `spice/`, `lef/`, `lib/` and `verilog/`.
+`make` makes the two venvs under `.venv/` (Hdl21 and ihp-hdl21 from `python3.11`, and klayout with pytest and pytest-xdist) and builds the library under `build/`: schematics, GDS, LEF, the extracted netlists, Liberty at three corners and Verilog. `make test` runs the unit tests on `WORKERS` processes, synthesises, places and routes the TMR adder block and checks its netlists (`make block`), runs `signoff run signoff/fuma.toml` on the whole library, and then holds the Liberty tables to the sign-off re-simulation of that run (`make agreement`). After a change to a generator, `make views` copies the fresh views over the committed ones in `spice/`, `lef/`, `lib/` and `verilog/`.
 
 `make sizing` reruns the sizing loop, which draws, extracts and simulates candidate widths of MAJ3_X1 and FA_X1 and writes the least-PDP choice to `fuma/circuits/sized.toml` and its record to `doc/sizing.rst`. CI does not run it; `make sizing-check` reruns it into `build/sizing/` and fails unless it makes the committed choice. After it, `make views` rebuilds the sized cells MAJ3P_X1 and FAP_X1. `make dense` routes the dense block of 400 row cells at 90 % utilisation and reports its detailed-routing passes, with violations and Recheck markers apart, and the first-pass markers by source and by cell and pin into `build/dense/report.txt`; CI does not run it either.
 
-These measurements run outside CI as well. `make compare` takes the TMR adder and a single adder onto the kit's cells through ORFS, with the platform's defaults and with the Fuma block's flow switches. `make kit-tables` compares the kit cells' tables from the project's characteriser with the kit's published Liberty. `make load-range` runs the sized cells' benches with added output loads.
+These measurements run outside CI as well. `make reference` characterises INV_X1, MAJ3_X1 and FA_X1 at every corner with tight settings, with the CI settings and with the earlier step limit, and writes the accuracy tables of the reference manual into `build/reference/`. `make kit` characterises the kit's comparison cells, which only the comparison documents read. `make compare` takes the TMR adder and a single adder onto the kit's cells through ORFS, with the platform's defaults and with the Fuma block's flow switches. `make kit-tables` compares the kit cells' tables from the project's characteriser with the kit's published Liberty. `make load-range` runs the sized cells' benches with added output loads.
 
 ## Tools
 
@@ -30,7 +30,7 @@ The project needs the kit under `$PDK_ROOT/ihp-sg13g2`, `python3.11`, KLayout, M
 | `fuma/sizing.py`, `fuma/loadrange.py` | the sizing loop, and the sized cells' benches over added loads |
 | `fuma/stick.py`, `fuma/route.py`, `fuma/place.py`, `fuma/draw.py` | ordering, in-cell routing, placement of the columns, drawing |
 | `fuma/views/` | LEF and Verilog writers |
-| `fuma/characterise/` | ngspice characterisation, the Liberty writer, and the comparison of two Liberty files table by table |
+| `fuma/characterise/` | ngspice characterisation, the Liberty writer, the comparison of two Liberty files table by table, and the tables against the sign-off re-simulation |
 | `spice/`, `lef/`, `lib/`, `verilog/` | committed views, each written by the command named in its first line |
 | `benches/` | the filler leakage bench and the energy benches against the kit's cells |
 | `block/` | the TMR adder's RTL, its techmap and ORFS configuration, the kit comparison runs and the dense block |
