@@ -215,6 +215,9 @@ Each lever was measured on its own before it was kept. Costs are Newton iteratio
    * - Seven loads on seven copies of the cell in one transient
      - 1.13 to 1.30 times the time of seven transients (MAJ3_X1 input A, one side state, rising input, seven slews, two runs on one core), because each iteration evaluates every copy
      - no
+   * - ``abstol`` of 1 nA a volt of the supply, as the sign-off re-simulation sets it, not ngspice's 1 pA
+     - 283,619 iterations for FA_X1's input A at the typical corner against 303,193 (6.5 % fewer), and 8.41 million for the library against 8.96 million; the worst delay difference from the sign-off re-simulation fell from 0.139 % to 0.096 %, but INV_X1's slews moved to 1.28 % from the tight run at the slow corner, past the bound of 1 % (``make reference WORKERS=6``, second run of 2026-12-21)
+     - no
    * - ``trtol`` 1 or 7
      - 35 to 60 % fewer iterations on MAJ3_X1 input A, slews 1.2 to 6.6 % off the reference in median, and tables that leave the sign-off re-simulation, which runs with the CI tolerances
      - no
@@ -234,7 +237,7 @@ Each lever was measured on its own before it was kept. Costs are Newton iteratio
      - nothing in CI reads the kit cells' Liberty; 60 to 65 s on 2 cores
      - yes
 
-All together, the library at three corners takes 8.96 million iterations, against 15.84 million for the earlier characteriser's decks run again with an iteration count: 1.77 times fewer in all and 1.39 times fewer a transient. That is short of the six times that release 3 needs, because the solver's truncation tolerance sets the step in the ramp and the transition, and it is the tolerance with which the tables agree with the sign-off re-simulation (``todo:TRANSIENT_COST``). FA_X1 and FAP_X1 take 63 % of the iterations.
+All together, the library at three corners takes 8.96 million iterations in 13,200 transients, against 15.84 million in 16,800 for the earlier characteriser's decks run again with an iteration count: 1.77 times fewer in all and 1.39 times fewer a transient. That is short of the six times that release 3 needs, because the solver's truncation tolerance sets the step in the ramp and the transition, and it is the tolerance with which the tables agree with the sign-off re-simulation (``todo:TRANSIENT_COST``). FA_X1 and FAP_X1 take 63 % of the iterations.
 
 Sizing
 ------
@@ -304,6 +307,73 @@ Release 2 was timed on 2026-12-20. The 8-core run is ``make venvs test`` in a fr
      - 912.1 s
 
 With the sizing loop, the 2-core run would take about 3890 s, past the 60 minutes that CI has. The characterisation of the library is 64 % of the 2-core run. Before the unit tests were spread over the workers and the arcs ordered, the 2-core run of 46ec9ed took 3198 s (library characterisation 1926.1 s), while a sizing loop ran on two other cores.
+
+The characteriser of the CI-time repair (section Characterisation) was timed in ``.ci/run`` on a clean clone of CI_COMMIT under ``taskset -c 4,5``, so that ``nproc`` and ``WORKERS`` give 2, on 2026-12-21, with CI_LOAD. The step times come from the ``==`` lines that ``make`` prints as each step begins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 2 cores
+   * - System packages, tools and venvs
+     - CI_VENVS
+   * - Schematics, GDS, LEF and extraction of the library and the kit cells
+     - CI_VIEWS
+   * - Characterisation of the library, 66 processes at 3 corners
+     - CI_LIB
+   * - Unit tests
+     - CI_UNIT
+   * - Block flow and its checks
+     - CI_BLOCK
+   * - ``signoff run``
+     - CI_SIGNOFF
+   * - ``make agreement``
+     - under 1 s
+   * - Whole run
+     - CI_WHOLE
+
+The 25 minutes that this repair aimed at are not reached (``todo:CI_TIME``). The characterisation of the library is still CI_SHARE of the run, because its cost a transient fell by 1.39 times and not by six (section Solver settings and accuracy).
+
+Release 3 adds DFFR_X1 (about 4,500 transient equivalents at three corners), TMRDFF_X1 (the same count on about four times the devices) and TFILT_X1 to CI, with their benches and a registered block. At today's cost a transient, the 2-core run would take about 87 minutes against the 45 minutes that release 3 has:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - 2 cores
+     - Basis
+   * - System packages, tools and venvs
+     - 70 s
+     - as measured
+   * - Views of 13 cells
+     - 60 s
+     - as measured for 10, and three more cells
+   * - Characterisation of the release 2 cells
+     - CI_LIB
+     - as measured
+   * - DFFR_X1, sequential arcs at 3 corners
+     - 500 s
+     - 4,500 transients at 0.22 s each, the cost of a transient of FA_X1 (28 devices) on one core
+   * - TMRDFF_X1, sequential arcs at 3 corners
+     - 1980 s
+     - 4,500 transients on four times the devices
+   * - TFILT_X1
+     - 15 s
+     - one input, one side state, 300 transients of a small cell
+   * - Unit tests
+     - 490 s
+     - as measured, and about 100 s of tests for the new cells
+   * - Registered block with its clock tree
+     - 200 s
+     - as measured, and the clock tree
+   * - ``signoff run`` with the new cells and benches
+     - 775 s
+     - as measured, 40 % more for three cells, and the replica-upset bench (48 cases at 3 corners, about 1 s each)
+   * - Whole run
+     - about 5,200 s
+     -
+
+To fit, TMRDFF_X1's searches must start from DFFR_X1's results with brackets a few steps wide, so that the TMR cell costs about a fifth of the transients that a search from scratch takes, and the sequential searches of both cells must share transients wherever a grid point allows (``todo:TRANSIENT_COST``).
 
 TMR cells
 ---------

@@ -13,7 +13,7 @@ from fuma.characterise.cells import LIBRARY, Arc, Cell, CellError, cell
 from fuma.characterise.leakage import characterise_leakage
 from fuma.characterise.liberty import cell_group
 from fuma.characterise.spice import Corner, SimulationError, model_lines, records, run
-from fuma.characterise.timing import (CI, LOADS, SLEWS, ArcTables, Cost, PinState, Settings, StateTables, TableError,
+from fuma.characterise.timing import (CI, LOADS, REFERENCE, SLEWS, ArcTables, Cost, PinState, Settings, StateTables, TableError,
                                       arc_tables, characterise_pin, check_grid, drive_loads,
                                       measured, pick_slowest, pin_deck, pin_states, run_length, simulate)
 
@@ -104,10 +104,20 @@ def test_pin_deck_takes_the_loads_of_the_drive(tmp_path):
     assert "alter cload_x = 3e-13" not in deck
 
 
+@pytest.mark.parametrize("corner, settings, options", [
+    (TYPICAL, CI, "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"),
+    (TYPICAL, REFERENCE, "klu method=gear reltol=1e-4 chgtol=1e-17 trtol=0.15"),
+])
+def test_pin_deck_options_follow_the_settings(tmp_path, corner, settings, options):
+    buffer = cell("BUF_X2", ["A", "X", "VDD", "VSS"], 14.5152)
+    deck, _ = pin_deck(buffer, "A", corner, tmp_path / "BUF_X2.spice", [(0, 1, 2, 4)], settings=settings)
+    assert re.findall(r"(?m)^\.option noinit (.*)$", deck) == [options]
+
+
 @pytest.mark.parametrize("steps", [CI.steps, 1000])
 def test_pin_deck_longest_step_is_the_run_over_steps(tmp_path, steps):
     buffer = cell("BUF_X2", ["A", "X", "VDD", "VSS"], 14.5152)
-    deck, _ = pin_deck(buffer, "A", TYPICAL, tmp_path / "BUF_X2.spice", [(0, 1, 2, 4)], steps=steps)
+    deck, _ = pin_deck(buffer, "A", TYPICAL, tmp_path / "BUF_X2.spice", [(0, 1, 2, 4)], settings=Settings(steps=steps))
     step, stop, start, longest = (float(word) for word in re.search(r"(?m)^tran (.*)$", deck).group(1).split())
     end = run_length(SLEWS[2], KIT_X2_LOADS[4])
     assert (stop, start) == (pytest.approx(end * 1e-9, rel=1e-5), 0)

@@ -127,7 +127,7 @@ def cap_key(state, input_edge):
     return f"c.{state}.{input_edge}"
 
 
-def pin_deck(cell, related, corner, netlist, runs, slews=SLEWS, loads=None, steps=CI.steps, options=OPTIONS):
+def pin_deck(cell, related, corner, netlist, runs, slews=SLEWS, loads=None, settings=CI):
     """One deck for the given runs of the related pin, each (state, input edge, slew index, load index) or
     (state, input edge) for a capacitance run. Every output takes the run's load, and every output that toggles
     is measured; {key: fields} tells how many numbers each run prints."""
@@ -144,7 +144,7 @@ def pin_deck(cell, related, corner, netlist, runs, slews=SLEWS, loads=None, step
     # each load behind a source of its own, whose charge is taken from the supply's with the same time steps
     for pin in cell.outputs:
         lines += [f"vload_{pin.lower()} {node(pin)} {node(pin)}_load 0", f"cload_{pin.lower()} {node(pin)}_load 0 1f"]
-    lines += [f".option noinit {options}", ".control"]
+    lines += [f".option noinit {settings.options}", ".control"]
     fields = {}
     for run_spec in runs:
         state, input_edge, *point = run_spec
@@ -163,6 +163,7 @@ def pin_deck(cell, related, corner, netlist, runs, slews=SLEWS, loads=None, step
             sources[pin] = [(0, vdd * level), (end, vdd * level)]
         lines.extend(f"alter @v_{pin.lower()}[pwl] = [ {pwl([(t * 1e-9, v) for t, v in points])} ]" for pin, points in sources.items())
         lines.extend(f"alter cload_{pin.lower()} = {load * 1e-12:.6g}" for pin in cell.outputs)
+        steps = settings.steps
         lines.append(f"tran {end / max(PRINT_STEPS, steps) * 1e-9:.6g} {end * 1e-9:.6g} 0 {end / steps * 1e-9:.6g}")
         lines.append(f"meas tran tin when v({node(related)})={MIDDLE * vdd:.6g} {'rise' if input_edge else 'fall'}=1")
         lines.append(f"meas tran ileak find i(vvdd) at={start / 2 * 1e-9:.6g}")
@@ -269,7 +270,7 @@ def characterise_pin(cell, related, corner, netlist, folder, slews=SLEWS, loads=
     runs = [(k, input_edge, i, j) for k in range(len(states)) for input_edge in (1, 0)
             for i in range(len(slews)) for j in range(len(loads))]
     runs += [(k, input_edge) for k in range(len(states)) for input_edge in (1, 0)]
-    deck, fields = pin_deck(cell, related, corner, netlist, runs, slews, loads, settings.steps, settings.options)
+    deck, fields = pin_deck(cell, related, corner, netlist, runs, slews, loads, settings)
     results, iterations = simulate(deck, fields, folder, related.lower())
     tables = {(arc.related, arc.pin): arc_tables(cell, arc, corner, results, slews, loads)
               for arc in cell.arcs() if arc.related == related}
