@@ -308,7 +308,7 @@ Release 2 was timed on 2026-12-20. The 8-core run is ``make venvs test`` in a fr
 
 With the sizing loop, the 2-core run would take about 3890 s, past the 60 minutes that CI has. The characterisation of the library is 64 % of the 2-core run. Before the unit tests were spread over the workers and the arcs ordered, the 2-core run of 46ec9ed took 3198 s (library characterisation 1926.1 s), while a sizing loop ran on two other cores.
 
-The characteriser of the CI-time repair (section Characterisation) was timed in ``.ci/run`` on a clean clone of CI_COMMIT under ``taskset -c 4,5``, so that ``nproc`` and ``WORKERS`` give 2, on 2026-12-21, with CI_LOAD. The step times come from the ``==`` lines that ``make`` prints as each step begins.
+The characteriser of the CI-time repair (section Characterisation) was timed in ``.ci/run`` on a clean clone of 5ae6c2e under ``taskset -c 4,5``, so that ``nproc`` and ``WORKERS`` give 2, on 2026-12-21, with single-core runs of other work on the machine's other cores for part of the characterisation. The step times come from the ``==`` lines that ``make`` prints as each step begins.
 
 .. list-table::
    :header-rows: 1
@@ -316,25 +316,25 @@ The characteriser of the CI-time repair (section Characterisation) was timed in 
    * - Step
      - 2 cores
    * - System packages, tools and venvs
-     - CI_VENVS
+     - 75 s
    * - Schematics, GDS, LEF and extraction of the library and the kit cells
-     - CI_VIEWS
+     - 65 s
    * - Characterisation of the library, 66 processes at 3 corners
-     - CI_LIB
+     - 1336 s
    * - Unit tests
-     - CI_UNIT
+     - 405 s
    * - Block flow and its checks
-     - CI_BLOCK
+     - 134 s
    * - ``signoff run``
-     - CI_SIGNOFF
+     - 548 s
    * - ``make agreement``
      - under 1 s
    * - Whole run
-     - CI_WHOLE
+     - 2564 s (42.7 min)
 
-The 25 minutes that this repair aimed at are not reached (``todo:CI_TIME``). The characterisation of the library is still CI_SHARE of the run, because its cost a transient fell by 1.39 times and not by six (section Solver settings and accuracy).
+The 25 minutes that this repair aimed at are not reached (``todo:CI_TIME``). The characterisation of the library is still 52 % of the run, because its cost a transient fell by 1.39 times and not by six (section Solver settings and accuracy).
 
-Release 3 adds DFFR_X1 (about 4,500 transient equivalents at three corners), TMRDFF_X1 (the same count on about four times the devices) and TFILT_X1 to CI, with their benches and a registered block. At today's cost a transient, the 2-core run would take about 87 minutes against the 45 minutes that release 3 has:
+Release 3 adds DFFR_X1 (about 4,500 transient equivalents at three corners), TMRDFF_X1 (the same count on about four times the devices) and TFILT_X1 to CI, with their benches and a registered block. At today's cost a transient, the 2-core run would take about 91 minutes against the 45 minutes that release 3 has:
 
 .. list-table::
    :header-rows: 1
@@ -343,13 +343,13 @@ Release 3 adds DFFR_X1 (about 4,500 transient equivalents at three corners), TMR
      - 2 cores
      - Basis
    * - System packages, tools and venvs
-     - 70 s
+     - 75 s
      - as measured
    * - Views of 13 cells
-     - 60 s
+     - 80 s
      - as measured for 10, and three more cells
    * - Characterisation of the release 2 cells
-     - CI_LIB
+     - 1336 s
      - as measured
    * - DFFR_X1, sequential arcs at 3 corners
      - 500 s
@@ -361,16 +361,16 @@ Release 3 adds DFFR_X1 (about 4,500 transient equivalents at three corners), TMR
      - 15 s
      - one input, one side state, 300 transients of a small cell
    * - Unit tests
-     - 490 s
+     - 505 s
      - as measured, and about 100 s of tests for the new cells
    * - Registered block with its clock tree
      - 200 s
      - as measured, and the clock tree
    * - ``signoff run`` with the new cells and benches
-     - 775 s
+     - 840 s
      - as measured, 40 % more for three cells, and the replica-upset bench (48 cases at 3 corners, about 1 s each)
    * - Whole run
-     - about 5,200 s
+     - about 5,500 s
      -
 
 To fit, TMRDFF_X1's searches must start from DFFR_X1's results with brackets a few steps wide, so that the TMR cell costs about a fifth of the transients that a search from scratch takes, and the sequential searches of both cells must share transients wherever a grid point allows (``todo:TRANSIENT_COST``).
