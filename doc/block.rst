@@ -68,9 +68,9 @@ Configuration
 Timing and power
 ----------------
 
-``block/report.tcl`` loads the final database with the flow's SDC and SPEF into OpenROAD's OpenSTA, at the typical corner (``lib/fuma_typ_1p20V_25C.lib``) and the slow corner (``lib/fuma_slow_1p08V_125C.lib``), one Liberty file a report. The flow extracts the SPEF once, with the platform's one set of extraction rules, so the slow figures pair slow cells with the same nominal wires; the kit figures below do the same. The SDC times every path from an input to an output against a virtual clock of 10 ns with no input or output delay and 5 fF on each output, so the worst arrival is the worst delay. Power is OpenSTA's vectorless estimate with every input toggling 0.2 times a clock period at a duty of 0.5 (the script takes an activity from 0 to 1), which propagates switching probabilities through the cells' functions and counts no glitch. OpenSTA also gives a tie's output the inputs' activity, though it never switches: by instance (Comparison with the kit), the ties and the buffers behind them add 0.72 uW to the Fuma figure at the typical corner, 0.50 uW to the kit's with the Fuma switches and 0.21 uW to the kit's with the platform's defaults. ``tests/test_report.py`` checks the script's choice of the worst path, its refusals of missing and garbled inputs, and its delay and power for two one-buffer chains against a hand calculation from the Liberty tables.
+``block/report.tcl`` loads the final database with the flow's SDC and SPEF into OpenROAD's OpenSTA, at the typical corner (``lib/fuma_typ_1p20V_25C.lib``) and the slow corner (``lib/fuma_slow_1p08V_125C.lib``), one Liberty file a report. The flow extracts the SPEF once, with the platform's one set of extraction rules, so the slow figures pair slow cells with the same nominal wires; the kit figures below do the same. The SDC times every path from an input to an output against a virtual clock of 10 ns with no input or output delay and 5 fF on each output, so the worst arrival is the worst delay. Power is OpenSTA's vectorless estimate with every input toggling 0.2 times a clock period at a duty of 0.5 (the script takes an activity from 0 to 1), which propagates switching probabilities through the cells' functions and counts no glitch. OpenSTA also gives a tie's output the inputs' activity, though it never switches: by instance (Comparison with the kit), the ties and the buffers behind them add 0.71 uW to the Fuma figure at the typical corner, 0.50 uW to the kit's with the Fuma switches and 0.21 uW to the kit's with the platform's defaults. ``tests/test_report.py`` checks the script's choice of the worst path, its refusals of missing and garbled inputs, and its delay and power for two one-buffer chains against a hand calculation from the Liberty tables.
 
-The figures below are those that ``make block`` printed on 2026-12-20 with 4 workers on the cells of b0f85f1, and the cell area and die of the same run.
+The figures below are those of the report of ``make block`` in ``.ci/run`` on a clean clone of the commit that brings them, on 2026-12-21 with 8 workers, on the cells of b0f85f1 with the Liberty of ed13724; the cell area, die and routing are from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -79,14 +79,14 @@ The figures below are those that ``make block`` printed on 2026-12-20 with 4 wor
      - Typical
      - Slow
    * - Worst delay
-     - 1.160 ns
-     - 1.859 ns
+     - 1.157 ns
+     - 1.855 ns
    * - Worst path
      - B[0], its BUF_X2, the carry of bits 0 to 2 and the sum of bit 3 in FA_X1 of the first copy, the MAJ3_X1 vote of S[3], its BUF_X2
      - the same
    * - Power (internal, switching, leakage)
-     - 55.68 uW (37.68, 17.99, 0.010)
-     - 44.58 uW (30.29, 14.25, 0.044)
+     - 44.01 uW (26.05, 17.95, 0.010)
+     - 35.22 uW (20.96, 14.22, 0.044)
    * - Cell area
      - 1008.8 um2 (36 cells, 16 of them BUF_X2)
      -
@@ -144,7 +144,7 @@ The kit TMR adder thus holds 110 cells with the Fuma switches against 102 with t
 
 ``block/report.tcl`` reports each run at both corners. The kit runs are built with the platform's copy of the kit's Liberty in ORFS, revision 0.1.3, and reported with it (``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib``). ``make compare`` also reports the same databases with revision 0.1.4 from the kit's ``libs.ref`` under ``$PDK_ROOT``, into the files ``*_ref_typ.txt`` and ``*_ref_slow.txt``. Both revisions set the maximum fanout of 8.
 
-The figures below are from ``make block`` (Fuma TMR) with 4 workers and ``make compare`` (the other runs) with 4 workers, both on the cells of b0f85f1 on 2026-12-20; the kit runs gave the same figures as in the runs of 2b43b64 with 3 workers earlier that day. Power is at activity 0.2, as above. The kit's power includes the leakage of its fill and decap cells, 0.07 uW at the typical corner, which its cell area and cell count leave out.
+The Fuma TMR figures below are those of the table above. The other runs are from ``make compare WORKERS=8`` on 2026-12-21, on the same cells and Liberty, after a ``make block`` with 8 workers whose report equals that of the CI run; the kit runs gave the same figures as the runs of 2b43b64 with 3 workers on 2026-12-20. Power is at activity 0.2, as above. The kit's power includes the leakage of its fill and decap cells, 0.07 uW at the typical corner, which its cell area and cell count leave out.
 
 .. list-table::
    :header-rows: 1
@@ -161,10 +161,10 @@ The figures below are from ``make block`` (Fuma TMR) with 4 workers and ``make c
      - 36
      - 1008.8
      - 88.295
-     - 1.160
-     - 1.859
-     - 55.68
-     - 44.58
+     - 1.157
+     - 1.855
+     - 44.01
+     - 35.22
    * - Kit TMR, Fuma switches
      - 110
      - 1106.8
@@ -185,10 +185,10 @@ The figures below are from ``make block`` (Fuma TMR) with 4 workers and ``make c
      - 18
      - 406.4
      - 64.415
-     - 0.984
-     - 1.572
-     - 19.31
-     - 15.49
+     - 0.981
+     - 1.569
+     - 15.37
+     - 12.32
    * - Kit single, defaults or Fuma switches
      - 35
      - 344.7
@@ -236,39 +236,39 @@ The gaps of Fuma are its figure over the kit's less one, with the kit's Liberty 
      - -3.8 %
      - +17.9 %
    * - Delay, typical
-     - +13.1 %
-     - +15.6 %
-     - +72.3 %
-   * - Delay, slow
-     - +15.1 %
-     - +18.0 %
-     - +74.8 %
-   * - Power, typical
-     - +7.9 %
-     - +16.3 %
-     - +39.0 %
-   * - Power, slow
-     - +10.1 %
-     - +18.9 %
-     - +41.4 %
-   * - Delay, typical, 0.1.4
-     - +7.2 %
-     - +9.6 %
-     - +63.5 %
-   * - Delay, slow, 0.1.4
-     - +9.4 %
-     - +12.1 %
-     - +67.0 %
-   * - Power, typical, 0.1.4
-     - +2.3 %
-     - +9.9 %
-     - +33.3 %
-   * - Power, slow, 0.1.4
-     - +4.9 %
      - +12.8 %
-     - +36.1 %
+     - +15.2 %
+     - +71.8 %
+   * - Delay, slow
+     - +14.8 %
+     - +17.8 %
+     - +74.4 %
+   * - Power, typical
+     - -14.7 %
+     - -8.0 %
+     - +10.7 %
+   * - Power, slow
+     - -13.0 %
+     - -6.1 %
+     - +12.5 %
+   * - Delay, typical, 0.1.4
+     - +6.9 %
+     - +9.3 %
+     - +63.1 %
+   * - Delay, slow, 0.1.4
+     - +9.1 %
+     - +11.9 %
+     - +66.7 %
+   * - Power, typical, 0.1.4
+     - -19.2 %
+     - -13.1 %
+     - +6.1 %
+   * - Power, slow, 0.1.4
+     - -17.2 %
+     - -10.9 %
+     - +8.2 %
 
-With the same flow switches, the Fuma TMR adder takes 8.9 % less cell area than the kit's, on a die 4.0 % narrower, although its row is 1.33 times as high: a mirror FA_X1 is as wide as the kit's mapped one-bit adder, and a vote is one cell where the kit's abc mapping spends three on average, while the sized FAP_X1 of the third copy takes two sites more than FA_X1. The single Fuma adder takes 17.9 % more cell area than the kit's, because its four FA_X1 and 14 BUF_X2 stand against 21 small kit cells and 14 sg13g2_buf_1. On the same databases, the kit's later Liberty gives 4 % to 6 % more delay and 4 % to 6 % more power, so each gap of delay and power depends on the kit's Liberty by about that much.
+With the same flow switches, the Fuma TMR adder takes 8.9 % less cell area than the kit's, on a die 4.0 % narrower, although its row is 1.33 times as high: a mirror FA_X1 is as wide as the kit's mapped one-bit adder, and a vote is one cell where the kit's abc mapping spends three on average, while the sized FAP_X1 of the third copy takes two sites more than FA_X1. The single Fuma adder takes 17.9 % more cell area than the kit's, because its four FA_X1 and 14 BUF_X2 stand against 21 small kit cells and 14 sg13g2_buf_1. The Fuma TMR adder draws 14.7 % less power than the kit's with the same switches and 8.0 % less than with the defaults at the typical corner, because its adder copies and votes draw less and it needs no fanout buffer (Power by instance). The single Fuma adder draws 10.7 % more than the kit's: it has no vote or fanout buffer to gain on, and its 14 port buffers are BUF_X2 against the kit's sg13g2_buf_1; its power was not split by instance, so the share of each is not known. On the same databases, the kit's later Liberty gives 4 % to 6 % more delay and 4 % to 6 % more power, so each gap of delay and power depends on the kit's Liberty by about that much.
 
 Worst path
 ~~~~~~~~~~
@@ -287,7 +287,7 @@ In every TMR run the worst path runs from bit 0 of an input through one adder co
      - A[0]
      - A[0]
    * - Input port buffer
-     - 0.102
+     - 0.101
      - 0.067
      - 0.105
    * - Fanout buffer
@@ -295,7 +295,7 @@ In every TMR run the worst path runs from bit 0 of an input through one adder co
      - 0.206 (``fanout24``)
      - 0.190 (``place35``)
    * - Adder copy
-     - 0.884 (``add0``, four FA_X1)
+     - 0.881 (``add0``, four FA_X1)
      - 0.479 (``add1``, nor2, nor3, o21ai, xnor2)
      - 0.488 (``add1``, a21oi, nor3, o21ai, xnor2)
    * - Vote
@@ -311,16 +311,16 @@ In every TMR run the worst path runs from bit 0 of an input through one adder co
      - 0.073
      - 0.081
    * - Worst delay
-     - 1.160
+     - 1.157
      - 1.026
      - 1.004
 
-The kit's worst path carries in both runs one of the buffers that the maximum fanout of its Liberty caused, and with the Fuma switches also a synthesis buffer. The adder copies alone take 0.884 ns in Fuma against 0.479 ns and 0.488 ns in the kit, and 1.414 ns against 0.758 ns and 0.769 ns at the slow corner. The carry of the Fuma copy ripples through four FA_X1, about 0.2 ns a bit, where abc maps the kit's ``+`` as a lookahead ending in xnor2. The single adders show the same, at 0.984 ns against 0.571 ns.
+The kit's worst path carries in both runs one of the buffers that the maximum fanout of its Liberty caused, and with the Fuma switches also a synthesis buffer. The adder copies alone take 0.881 ns in Fuma against 0.479 ns and 0.488 ns in the kit, and 1.376 ns against 0.758 ns and 0.769 ns at the slow corner. The carry of the Fuma copy ripples through four FA_X1, about 0.2 ns a bit, where abc maps the kit's ``+`` as a lookahead ending in xnor2. The single adders show the same, at 0.981 ns against 0.571 ns.
 
 Power by instance
 ~~~~~~~~~~~~~~~~~
 
-The table splits the typical power of the TMR runs by instance. It was taken on 2026-12-20 from the databases of the runs of 2b43b64 with OpenSTA's ``sta::instance_power``, at the activity and with the Liberty of the report, in a script run outside the Makefile; the groups add up to the report's total. The Fuma column is that of the cells of 6454b58, before the pin-access repair and FAP_X1's new sizing, whose block draws 55.68 uW in all against the 54.96 uW of the table; it was not split again.
+The table splits the typical power of the TMR runs by instance, at the activity and with the Liberty of the report, in commands run outside the Makefile; the groups add up to the report's total. The Fuma column was taken on 2026-12-21 with OpenSTA's ``report_power -instances`` over every instance, grouped by instance name, from the database of the ``make block`` with 8 workers whose report equals that of the CI run. The kit columns were taken on 2026-12-20 from the databases of the runs of 2b43b64 with OpenSTA's ``sta::instance_power``, and the kit runs of ``make compare`` on 2026-12-21 gave the same totals.
 
 .. list-table::
    :header-rows: 1
@@ -330,15 +330,15 @@ The table splits the typical power of the TMR runs by instance. It was taken on 
      - Kit TMR, Fuma switches
      - Kit TMR, defaults
    * - Adder copies
-     - 33.00 (12)
+     - 22.35 (12)
      - 25.73 (63)
      - 26.39 (63)
    * - Votes
-     - 6.13 (6)
+     - 6.11 (6)
      - 7.06 (15)
      - 7.02 (15)
    * - Port buffers
-     - 15.12 (14)
+     - 14.85 (14)
      - 8.21 (14)
      - 9.65 (14)
    * - Fanout buffers
@@ -350,7 +350,7 @@ The table splits the typical power of the TMR runs by instance. It was taken on 
      - 3.40 (4)
      -
    * - Ties and the buffers behind them
-     - 0.72 (4)
+     - 0.71 (4)
      - 0.50 (4)
      - 0.21 (2)
    * - Fill and decap cells
@@ -358,7 +358,7 @@ The table splits the typical power of the TMR runs by instance. It was taken on 
      - 0.07
      - 0.07
 
-The port buffers draw more in Fuma because the library's only buffer is BUF_X2, where the kit flow buffers with sg13g2_buf_1. The adder copies draw 28 % more than the kit's with the Fuma switches. The energy bench, which simulates every ordered pair of input vectors with their glitches, gives FA_X1 11 % less PDP on its own supply than the kit's mapped one-bit adder, and 11 % more with the energy its drivers spend on its inputs (document Comparison with the kit, section Typical corner). This estimate counts no glitch, and the kit's lookahead mapping is not the one-bit mapping of that bench. Which of the two accounts for the adders' gap was not isolated. The kit's fanout and synthesis buffers draw 10.0 uW with the Fuma switches and 4.5 uW with the defaults, the main difference between the two kit runs.
+The adder copies draw 13 % less than the kit's with the Fuma switches and 15 % less than with the defaults. The energy bench points the same way: simulating every ordered pair of input vectors with their glitches, it gives FA_X1 17 % less energy on its own supply than the kit's mapped one-bit adder, and 75 % more input energy (document Comparison with the kit, section Typical corner). OpenSTA's estimate counts no glitch, and the kit's lookahead mapping is not the one-bit mapping of that bench, so the two are not compared in figures. OpenSTA charges a net's switching power to the cell that drives it, so the copies' input energy is in the port buffers' figure: the nine Fuma input buffers draw 7.46 uW, 5.58 uW of it switching, and the five output buffers 7.39 uW, 4.66 uW of it internal. The port buffers draw more in Fuma also because the library's only buffer is BUF_X2, where the kit flow buffers with sg13g2_buf_1; the kit's port buffers were not split into internal and switching power, so the share of each cause is not known. The kit's fanout and synthesis buffers draw 10.0 uW with the Fuma switches and 4.5 uW with the defaults, the main difference between the two kit runs.
 
 Dense block
 -----------

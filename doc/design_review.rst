@@ -598,5 +598,10 @@ The characteriser of the CI-time repair (one ngspice process for each input inst
      - The energy of a unate arc follows the state that is slowest in delay, so where two states' delays are within a hair it can jump by several per cent (MIN3_X1 B to Y at the slow corner, point [5][6]: 8.06 fJ against 8.73 fJ with 1000 steps).
      - Not repaired. The kit's unconditional groups also take one state's tables, and the sign-off energy check allows a factor of 1.35.
      - ``make reference``, energy rows.
+   * - T10
+     - medium
+     - Found after the review: the routed block's power was made with the Liberty before T5, which counted each sum-and-carry event twice, about a quarter too high.
+     - Retaken with the committed Liberty.
+     - Routed block, section Timing and power.
 
 Checked and found sound by the reviewer: the cost order of the tasks (1,068 s on 2 workers against 2,135 s of tasks, as an order by measured times gives), the 0 V source in series with each load (a median delay change of 0.002 % and 1.9 % more iterations), the carry tables taken from the sum's transients, the leakage taken before the edge, and the agreement's refusal of failed or unread items. Not checked by the reviewer: FA_X1 and FAP_X1 against the reference at the slow and fast corners, the carry's delay against the sum's load, history in MIN3_X1, MAJ3P_X1 and FA_X1, other seeds of the sign-off's points, ``make kit`` and the CI's wall time.

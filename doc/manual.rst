@@ -101,7 +101,7 @@ Each input of each cell at each corner is one ngspice process (one thread) in it
    * - Screening
      - A unate arc with more than one side state (each input of MIN3_X1, MAJ3_X1 and MAJ3P_X1) runs every state first at the corners and the middle of the grid, slew and load indices 0, 3 and 6. The state that is slowest at all nine points of an output edge then runs alone at the other 40, and where the nine points disagree every state runs at every point.
    * - Internal energy
-     - Supply charge times VDD over the run, less the leakage over the same time, less VDD times the charge that each rising output's load took, in pJ. Each load sits behind a 0 V source of its own, so its charge is integrated on the same time steps as the supply's. Where the sum and the carry of FA_X1 toggle in one event, each output's group holds the whole energy of the event, as the sign-off energy check reads it, so a power tool that adds both counts that energy twice.
+     - Supply charge times VDD over the run, less the leakage over the same time, less VDD times the charge that each rising output's load took, in pJ. Each load sits behind a 0 V source of its own, so its charge is integrated on the same time steps as the supply's. Where the sum and the carry of FA_X1 or FAP_X1 toggle in one event, the event's energy is shared evenly between the two outputs' groups, so a power tool that adds both counts it once.
    * - Pin capacitance
      - Charge from the pin's source over the swing, on a 50 ps edge into a 1 fF load on every output, averaged over the pin's side states.
    * - Leakage
