@@ -98,8 +98,6 @@ Each input of each cell at each corner is one ngspice process (one thread) in it
      - 7 by 7 on the kit's grids: slew 0.0186 to 2.5074 ns, and load from 0.001 pF to 0.3 pF times the cell's drive, as the kit tables its cells of each drive (BUF_X2 and sg13g2_buf_2 to 0.6 pF, with the output's ``max_capacitance`` there). 50 % delay thresholds and 20 to 80 % slew thresholds. The input is a straight ramp whose 20 to 80 % time is the table's slew, from an ideal source. Every output carries a capacitor of the table's load, as in the sign-off re-simulation.
    * - Side states
      - A unate arc is written as one timing group whose every point holds the slowest state, with the slew and energy of that state. A binate arc (S of FA_X1 in each input) is written as the kit's Liberty writes sg13g2_xor2_1: one timing group and one internal_power group for each state, with its ``when``, ``sdf_cond`` and its own sense, and one unconditional ``non_unate`` group built from the states' results, the slowest state at every point. Every state of a binate arc or of an arc with one state runs at every point.
-   * - Screening
-     - A unate arc with more than one side state (each input of MIN3_X1, MAJ3_X1 and MAJ3P_X1) runs every state first at the corners and the middle of the grid, slew and load indices 0, 3 and 6. The state that is slowest at all nine points of an output edge then runs alone at the other 40, and where the nine points disagree every state runs at every point.
    * - Internal energy
      - Supply charge times VDD over the run, less the leakage over the same time, less VDD times the charge that each rising output's load took, in pJ. Each load sits behind a 0 V source of its own, so its charge is integrated on the same time steps as the supply's. Where the sum and the carry of FA_X1 or FAP_X1 toggle in one event, the event's energy is shared evenly between the two outputs' groups, so a power tool that adds both counts it once.
    * - Pin capacitance
